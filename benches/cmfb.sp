@@ -1,0 +1,122 @@
+cmfb: phase margin of the transconductor's common-mode loop on three loads
+* bias + ota_loop (the amplifier with its CMFB loop open between cms and cmc) + bpnet, the
+* comparator on cinp/cinm (save held low), inputs through 1 kohm a side at vcm. The loop is
+* broken at the CMFB control node by Tian's double injection (exact under any loading):
+* Vz (cms -> cmc, DC 0, so the loop is closed at DC) and Iz (into cms). Two .ac runs a case:
+*   voltage injection: Tv = -V(cms)/V(cmc);  current injection: Ti = (1 - I(Vz))/I(Vz)
+*   (I(Vz) is the share of Iz that flows into the cmc side); T = (Tv Ti - 1)/(Tv + Ti + 2).
+* Cases (design review R7, R10): inh on and int0 off (Cp only, outputs shorted by the
+* inhibit switch); int0 on (the 1 pF pair on the outputs); int0 on with the outputs held at
+* the full end-of-window differential, Vod = 0.64 V (+-320 mV a side), by a DC Vid found on a
+* .dc sweep. pm = 180 + phase of T at its unity-gain crossing; a loop whose gain never falls
+* through 1 has no crossing, its measure fails and the run has no value. A loop with
+* positive feedback at low frequency (Re T < 0) prints -180.
+.include cells/ota.spice
+.csparam vdd_cs = {vdd}
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vcm sq_cm 0 {vcm}
+Vsq_p sq_p sq_cm DC 0
+Rsq_p sq_p inp 1k
+Rsq_n sq_cm inn 1k
+Vph_int0 int0 0 DC 0
+Vph_int1 int1 0 DC 0
+Vph_inh inh 0 DC {vdd}
+Vph_cmp cmp 0 DC 0
+Vph_dump dump 0 DC {vdd}
+Vph_save save 0 DC 0
+Vph_clamp clamp 0 DC {vdd}
+Vph_latch latch 0 DC 0
+xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
+xota vdd 0 inp inn outp outm vcmref ib_ota ib_cmfb cmc cms ota_loop
+Vz cms cmc DC 0 AC 1
+Iz 0 cms DC 0 AC 0
+xbp vdd 0 outp outm cinp cinm vcmref int0 int1 inh cmp dump bpnet
+xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
+.control
+save v(cms) v(cmc) i(vz) v(outp) v(outm)
+* ---- case 1: inh on, int0 off: Cp only ----
+ac dec 20 10k 10g
+set pv = $curplot
+let tv = -v(cms) / v(cmc)
+alter @vz[acmag] = 0
+alter @iz[acmag] = 1
+ac dec 20 10k 10g
+let ti = (1 - i(vz)) / i(vz)
+let tl = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+let tmag = db(tl)
+let tph = cph(tl) * 180 / pi
+meas ac fc_inh when tmag=0 fall=1
+meas ac ph_inh find tph at=fc_inh
+let pm_inh = 180 + ph_inh
+if real(tl[0]) <= 0
+  let pm_inh = -180
+end
+let t0_inh = tmag[0]
+* ---- case 2: int0 on, inh off: the 1 pF pair ----
+alter @vph_inh[dc] = 0
+alter @vph_dump[dc] = 0
+alter @vph_int0[dc] = $&vdd_cs
+alter @vz[acmag] = 1
+alter @iz[acmag] = 0
+ac dec 20 10k 10g
+set pv = $curplot
+let tv = -v(cms) / v(cmc)
+alter @vz[acmag] = 0
+alter @iz[acmag] = 1
+ac dec 20 10k 10g
+let ti = (1 - i(vz)) / i(vz)
+let tl = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+let tmag = db(tl)
+let tph = cph(tl) * 180 / pi
+meas ac fc_int when tmag=0 fall=1
+meas ac ph_int find tph at=fc_int
+let pm_int = 180 + ph_int
+if real(tl[0]) <= 0
+  let pm_int = -180
+end
+* ---- case 3: int0 on, outputs held at Vod = 0.64 V ----
+dc vsq_p 0 5m 2u
+let vod = v(outp) - v(outm)
+meas dc vhold when vod=0.64 cross=1
+alter @vsq_p[dc] = $&vhold
+alter @vz[acmag] = 1
+alter @iz[acmag] = 0
+ac dec 20 10k 10g
+set pv = $curplot
+let tv = -v(cms) / v(cmc)
+let vod_full = v(outp)[0] - v(outm)[0]
+alter @vz[acmag] = 0
+alter @iz[acmag] = 1
+ac dec 20 10k 10g
+let ti = (1 - i(vz)) / i(vz)
+let tl = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+let tmag = db(tl)
+let tph = cph(tl) * 180 / pi
+meas ac fc_full when tmag=0 fall=1
+meas ac ph_full find tph at=fc_full
+let pm_full = 180 + ph_full
+if real(tl[0]) <= 0
+  let pm_full = -180
+end
+let pm = pm_inh
+if pm_int < pm
+  let pm = pm_int
+end
+if pm_full < pm
+  let pm = pm_full
+end
+let fc_inh_mhz = fc_inh / 1e6
+let fc_int_mhz = fc_int / 1e6
+let fc_full_mhz = fc_full / 1e6
+let vhold_mv = vhold * 1e3
+echo "pm_deg = $&pm"
+echo "pm_inh_deg = $&pm_inh"
+echo "pm_int_deg = $&pm_int"
+echo "pm_full_deg = $&pm_full"
+echo "fc_inh_mhz = $&fc_inh_mhz"
+echo "fc_int_mhz = $&fc_int_mhz"
+echo "fc_full_mhz = $&fc_full_mhz"
+echo "vid_hold_mv = $&vhold_mv"
+.endc
+.end

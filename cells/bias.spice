@@ -1,0 +1,55 @@
+* bias: cascoded current mirrors from the bench's 10 uA reference, and vcmref = vdd/2.
+* iref: the bench's 10 uA flows in and is sunk by a low-voltage cascoded NMOS diode.
+* ib_ota (10 uA), ib_cmfb (5 uA), ib_cmp (5 uA): cascoded PMOS outputs that SOURCE
+* current into each block's own NMOS diode (0.5-0.8 V). Every current is a mirror
+* ratio of iref, so it holds at every corner with the fixed reference.
+* Cascode gates come from a res_high_po drop inside each diode stack (no extra branch):
+* the main device then sits at Vds ~ I*R ~ 0.26 V (0.22-0.30 V over the res corners),
+* above its Vdsat (<= 0.15 V at gm/ID >= 14) at every corner.
+* Supply current at tt: iref 10 + PMOS diode branch 5 + outputs 20 + divider 2.3 = 37 uA.
+.subckt bias vdd vss iref vcmref ib_ota ib_cmfb ib_cmp
+
+* --- NMOS input stack: iref -> R -> cascode -> main device ---
+* gm/ID=15 at L=2 (nfet_01v8 tt 27C table, id/W=0.91 uA/um): W=11 for 10 uA, drawn as two
+* units of W=5.5 so that every ratio below is a count of equal units (a W ratio of unequal
+* devices was 5% off through the narrow-width terms); ss_m40C at that density: gm/ID >= 14.
+XMN1A nsn  nbn  vss  vss sky130_fd_pr__nfet_01v8 W=5.5 L=2 nf=1 ad=1.60 as=1.60 pd=11.58 ps=11.58
+XMN1B nsn  nbn  vss  vss sky130_fd_pr__nfet_01v8 W=5.5 L=2 nf=1 ad=1.60 as=1.60 pd=11.58 ps=11.58
+* cascode: gm/ID ~15 at L=0.5 (nfet_01v8 tt 27C table); short L, it only needs to stay saturated
+XMN1C nbn  iref nsn  vss sky130_fd_pr__nfet_01v8 W=11 L=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* 25.8 kohm (W=0.35 L=25, about 1 kohm/um + heads): 10 uA x 25.8k = 0.26 V sets Vds of XMN1
+XRN   iref nbn  vss sky130_fd_pr__res_high_po W=0.35 L=25
+
+* --- NMOS mirror, 5 uA (half of XMN1), pulls the PMOS diode stack ---
+XMN2  nsn2 nbn  vss  vss sky130_fd_pr__nfet_01v8 W=5.5 L=2 nf=1 ad=1.60 as=1.60 pd=11.58 ps=11.58
+XMN2C pcg  iref nsn2 vss sky130_fd_pr__nfet_01v8 W=5.5 L=0.5 nf=1 ad=1.60 as=1.60 pd=11.58 ps=11.58
+
+* --- PMOS diode stack, 5 uA: vdd -> main -> cascode -> pbg -> R -> pcg ---
+* gm/ID=14 at L=2 (pfet_01v8_lvt tt 27C table): W=10 for 5 uA (|Vth| 0.44 V, the
+* regular pfet_01v8 has |Vth| ~1 V and no headroom at 1.62 V)
+XMP1  psp  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
+XMP1C pbg  pcg  psp  vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
+* 50.8 kohm (W=0.35 L=50): 5 uA x 50.8k = 0.25 V sets Vsd of XMP1
+XRP   pbg  pcg  vss sky130_fd_pr__res_high_po W=0.35 L=50
+
+* --- PMOS outputs, same density as XMP1 (2:1:1 of the 5 uA diode) ---
+* ib_ota 10 uA: 2 units of XMP1
+XMPO1A po1 pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
+XMPO1B po1 pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
+XMPO1C ib_ota pcg po1 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=2 ad=5.80 as=5.80 pd=41.16 ps=41.16
+* ib_cmfb 5 uA: 1 x XMP1
+XMPO2  po2 pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
+XMPO2C ib_cmfb pcg po2 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
+* ib_cmp 5 uA: 1 x XMP1
+XMPO3  po3 pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
+XMPO3C ib_cmp pcg po3 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
+
+* --- vcmref = vdd/2: two equal res_high_po of ~400 kohm (W=0.35 L=400): 2.3 uA at 1.8 V ---
+XRD1 vdd vcmref vss sky130_fd_pr__res_high_po W=0.35 L=400
+XRD2 vcmref vss vss sky130_fd_pr__res_high_po W=0.35 L=400
+* MOS decoupling, split equally to vss and vdd so that a supply step or ramp divides by 2:
+* nfet_01v8_lvt 2 x 100 um2 (~0.8 pF each, inverted at 0.81 V even at ss_cold)
+XCN1 vss vcmref vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=10 nf=2 ad=5.80 as=5.80 pd=41.16 ps=41.16
+* pfet_01v8_lvt 2 x 100 um2 (~0.8 pF each, Vsg = vdd/2 > |Vth|)
+XCP1 vdd vcmref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=10 nf=2 ad=5.80 as=5.80 pd=41.16 ps=41.16
+.ends bias

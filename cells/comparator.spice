@@ -1,0 +1,141 @@
+* comparator: resistively loaded preamplifier, isolation switches, clamped regenerative
+* latch and a hold stage. dec = 1 when V(inp) > V(inn).
+*
+* Phases (full-swing logic, active high, complements made here):
+*   save  = 1: preamp gates on inp/inn;  save = 0: gates shorted together, held at vcmi
+*              (vdd/2 from an internal res_high_po divider) and isolated from inp/inn.
+*   clamp = 1: latch outputs la/lb shorted (switching point).
+*   latch = 1: latch supplied (head and tail switches on); with clamp = 1 it resets la/lb
+*              to the switching point, with clamp = 0 it regenerates from the preamp's
+*              differential current.
+*   en = latch AND NOT clamp opens the hold stage (170-185 ns of the bit); dec/decb are held
+*              by a static NAND SR latch at every other time (valid at 180 ns).
+* Bias: ib takes the bias block's 5 uA into the diode XMB0; the preamp tail mirrors it x4.
+*
+* Sizing tables: gm/ID sweeps of nfet_01v8_lvt and nfet_01v8 (VDS = 0.5 V, W = 10) at the
+* tt 27C, ss -40C, ss 125C and ff -40C model corners (build/gmid/ tables).
+* Preamp operating point, 10 uA a side, 0.81 V input common mode (vdd/2 at 1.62 V):
+*   pair J = 0.5 uA/um at L=2: gm/ID=20, VGS=0.58 (ss -40C); gm/ID=18, VGS=0.50 (tt 27C);
+*   gm/ID=14.5 (ss 125C); gm/ID=20 (ff -40C).  Source node ~0.23 V at ss_cold.
+*   load R = 58 kohm (tt); gain = gm R: ss_cold 200u*64k = 12.8, tt 180u*58k = 10.4,
+*   ss_hot 145u*70k = 10.1, ff_cold 200u*48k = 9.6 (R corners: +14%/-15% sheet, x0.97 at
+*   -40C, x1.06 at 125C).
+* Offset (architecture section 4): pair 40 um2 each, loads 84 um2 each, gain >= 8 so that
+* the latch's offset is divided down; input capacitance ~0.2 pF a side (gate area is set by
+* the offset).
+
+.subckt comparator vdd vss inp inn ib save clamp latch dec decb
+
+* ---- phase complements and hold-stage enable (minimum logic, nfet W=0.42 / pfet W=0.84) ----
+XIS1 saveb save vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIS2 saveb save vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIC1 clampb clamp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIC2 clampb clamp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* latchb drives the head switch (W=8): 2x inverter
+XIL1 latchb latch vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIL2 latchb latch vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* latchbd: latchb delayed by two slow inverters (L=1, ~1.5 ns at tt), so that the hold
+* stage opens only once la/lb have separated; any kick it gives them then cannot turn the
+* decision (opened at once it biased the latch by > 4 mV toward the previous decision).
+XDL1 ld1 latchb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDL2 ld1 latchb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDL3 latchbd ld1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDL4 latchbd ld1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* en = NOR(latchbd, clamp) = latch AND NOT clamp (delayed rise); series PMOS doubled
+XNE1 en latchbd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNE2 en clamp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNE3 ne1 latchbd vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNE4 en clamp ne1 vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XIE1 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIE2 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ---- bias: 5 uA diode, x4 tail ----
+* nfet_01v8 gm/ID=15 at L=2 (tt 27C table, J=0.96 uA/um): W=5 for 5 uA; VDSAT ~0.13 V keeps
+* the tail saturated at its ~0.23 V drain (ss -40C).
+XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* tail: 4 units of the diode = 20 uA (mirror ratio only sets the gain, so m copies are fine)
+XMT0 tail ib vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ---- preamplifier ----
+* pair: nfet_01v8_lvt gm/ID=20 at L=2 (ss -40C table, J=0.5 uA/um): W=20 for 10 uA;
+* W*L = 40 um2 each for offset (R11). Drawn as two instances (separate mismatch draws).
+XM1 om ga tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM2 op gb tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* loads: 58 kohm = 409 (head) + 471.7*(L+0.247) at W=0.69; area 84 um2 each (>= 40, R11);
+* 10 uA * 58k = 0.58 V drop (0.64 V at ss_cold) keeps the pair's VDS >= 0.7 V
+XR1 vdd om vss sky130_fd_pr__res_high_po W=0.69 L=122
+XR2 vdd op vss sky130_fd_pr__res_high_po W=0.69 L=122
+Cw1 om vss 5f ; estimate: wire load, removed when drawn
+Cw2 op vss 5f ; estimate: wire load, removed when drawn
+
+* ---- input isolation switches (lvt TGs: at vdd=1.62 the 0.81 V common mode leaves only
+* ~0.8 V of gate drive; lvt pair on at ss -40C). Small to keep injection and load small. ----
+XSA1 inp save ga vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSA2 inp saveb ga vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSB1 inn save gb vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB2 inn saveb gb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* save = 0: gates shorted to each other and to vcmi
+XSS1 ga saveb gb vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSS2 ga save gb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC1 ga saveb vcmi vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSC2 ga save vcmi vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD1 gb saveb vcmi vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSD2 gb save vcmi vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vcmi = vdd/2: 2 x 269 kohm (W=0.35, L=270: 325*270.2/0.326 + head), 3.3 uA at 1.8 V
+XRD1 vdd vcmi vss sky130_fd_pr__res_high_po W=0.35 L=270
+XRD2 vcmi vss vss sky130_fd_pr__res_high_po W=0.35 L=270
+* decoupling: nfet gate W=4 L=4, ~0.14 pF, takes the gates' switching charge
+XCD vss vcmi vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cw3 ga vss 3f ; estimate: wire load, removed when drawn
+Cw4 gb vss 3f ; estimate: wire load, removed when drawn
+
+* ---- regenerative latch (StrongARM-like stack: no static current once decided) ----
+* input pair driven by the preamp outputs (~1.0-1.4 V): om high (inp < inn) pulls la... see
+* sign: inp > inn -> op high -> XL1 discharges xa -> la low, lb high -> dec high.
+XL1 xa op lt vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2 xb om lt vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL3 la lb xa vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL4 lb la xb vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL5 la lb lh vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL6 lb la lh vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail and head switches (latch = 1)
+XL7 lt latch vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL8 lh latchb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* clamp TG: la to lb while clamp = 1
+XL9 la clamp lb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL10 la clampb lb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw5 la vss 3f ; estimate: wire load, removed when drawn
+Cw6 lb vss 3f ; estimate: wire load, removed when drawn
+
+* ---- sense buffers: la/lb to ba/bb, always on ----
+* la/lb see only these two equal gates, whatever the stored decision. Long L (=1) limits the
+* current they draw while la/lb sit at the switching point (145-170 ns).
+XBA1 ba la vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBA2 ba la vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBB1 bb lb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBB2 bb lb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- hold stage: gated set/reset into a NAND SR latch ----
+* sn = NAND(ba, en), rn = NAND(bb, en): both high (hold) while en = 0; while en = 1 the
+* side whose latch output went low sets or resets the SR latch. The gating NANDs' outputs
+* dec = 1 when la is low (inp > inn). Minimum logic sizes
+* (series NMOS doubled).
+XGS1 sn ba vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGS2 sn en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGS3 sn ba gs vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGS4 gs en vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGR1 rn bb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGR2 rn en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGR3 rn bb gr vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGR4 gr en vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* SR latch: dec = NAND(sn, decb), decb = NAND(rn, dec)
+XSR1 dec sn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSR2 dec decb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSR3 dec sn sr1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSR4 sr1 decb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRS1 decb rn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRS2 decb dec vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRS3 decb rn sr2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRS4 sr2 dec vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends comparator

@@ -1,0 +1,99 @@
+* ota: source-degenerated folded-cascode transconductor with continuous-time CMFB.
+* Current flows out of outp when inp > inn (the inp device's drain is on outm's fold node).
+* ota_loop holds the amplifier with the CMFB loop open: cms is the CMFB sense output (the
+* gate of the diode that collects the vcmref-side sense currents), cmc the control node (the
+* gates of the CMFB share of the folding sources). ota joins them; the cmfb bench breaks them.
+*
+* Currents (tt, every one a mirror of ib = 10 uA or ib_cmfb = 5 uA, so they hold at
+* every corner): input tails 2 x 90 uA, output branches 2 x 90 uA, folding sources
+* 2 x (150 fixed + 30 CMFB share), PMOS bias stack 5 uA, CMFB sense 4 x 2.5 uA.
+* From vdd: 360 + 5 + 10 = 375 uA (ib and ib_cmfb are counted in bias).
+*
+* Gm_ota = i_out per side / Vid = 1/(2/gm + Rs), Rs between the split tails' sources.
+
+.subckt ota_loop vdd vss inp inn outp outm vcmref ib ib_cmfb cmc cms
+
+* ---------------- NMOS bias: ib (10 uA) into a low-voltage cascoded diode -------------
+* main unit: gm/ID=14 at L=1 (nfet_01v8 tt 27C table, 1.94 uA/um): W=5 for 10 uA;
+* gm/ID=14.3 at the same density in ss_m40C: Vdsat ~0.14 V at the coldest corner.
+XNB   nbs  nbg  vss  vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cascode unit: gm/ID~12 at L=0.5 (nfet_01v8_lvt tt 27C table, 5 uA/um): W=2 for 10 uA
+XNBC  nbg  ib   nbs  vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 25.8 kohm: 10 uA x R = 0.26 V is the Vds of every cascoded NMOS source below
+XRNB  ib   nbg  vss sky130_fd_pr__res_high_po W=0.35 L=25
+
+* ---------------- input pair, split tails, degeneration ----------------
+* gm/ID~17 at L=0.5 (nfet_01v8_lvt tt 27C table, 1.1 uA/um at 90 uA): W=80 (8 x 10 um);
+* ss_125C at that density gives gm/ID ~15.5: gm ~1.45 mS, 2/gm ~1.4 kohm.
+XM1  fm  inp  s1  vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+XM2  fp  inn  s2  vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+* Rs ~0.85 kohm (W=2 L=4.0 res_high_po; 0.98 kohm at L=4.8, 162 ohm/um + 0.2 kohm heads).
+* Gm = 1/(2/gm + Rs) less ~10% of body effect: ss_hot (Rs x1.19) ~390 uS, so that
+* Gm_eff = Gm C/(C_high + Cp) with Cp ~0.23 pF a side (OTA drains + TGs) is >= 280 uS
+XRS  s1  s2  vss sky130_fd_pr__res_high_po W=2 L=4.0
+* tails: 9 units of XNB each (90 uA), not cascoded: Vds ~0.2 V with the gate at 0.825 V
+XT1  s1  nbg  vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+XT2  s2  nbg  vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+
+* ---------------- PMOS bias stack, 5 uA from ib_cmfb ----------------
+* ib_cmfb diode: 2 units of W=2 L=2 nfet_01v8 (gm/ID~13 at 1.25 uA/um, tt 27C table)
+XNC   ib_cmfb ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* 5 uA into the PMOS stack (2 units)
+XNP   pbc  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* PMOS main unit: gm/ID=10 at L=1 (pfet_01v8_lvt tt 27C table, 0.75 uA/um): W=6.5 for 5 uA
+XPB   pbs  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+* PMOS cascode unit: gm/ID~12 at L=0.5 (pfet_01v8_lvt tt 27C table, 0.75 uA/um): W=6.5
+XPBC  pbg  pbc  pbs  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+* 60.7 kohm: 5 uA x R = 0.30 V is the Vsd of the folding sources
+XRPB  pbg  pbc  vss sky130_fd_pr__res_high_po W=0.35 L=60
+
+* ---------------- folding sources: 150 uA fixed (30 units) + 30 uA CMFB share ----------
+XP1  fp  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=195 L=1 nf=30 ad=56.55 as=56.55 pd=407.40 ps=407.40
+XP2  fm  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=195 L=1 nf=30 ad=56.55 as=56.55 pd=407.40 ps=407.40
+* share: 6 units of the 5 uA sense diode XPY, 30 uA a side (1/6 of the folding current)
+XPS1 fp  cmc  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
+XPS2 fm  cmc  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
+
+* ---------------- output branches, 90 uA a side ----------------
+* PMOS cascodes: 18 units of XPBC (same density, 0.77 uA/um, gm/ID~12 at L=0.5)
+XPC1 outp pbc fp  vdd sky130_fd_pr__pfet_01v8_lvt W=117 L=0.5 nf=18 ad=33.93 as=33.93 pd=244.44 ps=244.44
+XPC2 outm pbc fm  vdd sky130_fd_pr__pfet_01v8_lvt W=117 L=0.5 nf=18 ad=33.93 as=33.93 pd=244.44 ps=244.44
+* NMOS cascodes: 9 units of XNBC (5 uA/um, gm/ID~12 at L=0.5)
+XNC1 outp ib  ns1 vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
+XNC2 outm ib  ns2 vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
+* NMOS sinks: 9 units of XNB (90 uA)
+XNS1 ns1 nbg vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+XNS2 ns2 nbg vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+
+* ---------------- CMFB: degenerated differential-difference sense pairs ----------------
+* pair A compares outp with vcmref, pair B outm with vcmref; out-side drains to cmx,
+* vcmref-side drains to the diode cms. A CM rise takes current from cms, so the share
+* falls and the outputs come down. Each tail 2.5 uA; Rc = 200 kohm between the sources:
+* i = Vd/(Rc + 2/gm) ~ Vd/240k, 1.5 uA of 2.5 uA at 350 mV a side (still linear).
+* sense devices: gm/ID~22 at L=0.5 (nfet_01v8_lvt tt 27C table, 0.25 uA/um, weak inversion):
+* W=10, so the source sits high enough for the tail at the lowest output (0.57 V at ss)
+XSA1 cmx outp   sa1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+XSA2 cms vcmref sa2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+XRCA sa1 sa2 vss sky130_fd_pr__res_high_po W=0.35 L=200
+XSB1 cmx outm   sb1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+XSB2 cms vcmref sb2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+XRCB sb1 sb2 vss sky130_fd_pr__res_high_po W=0.35 L=200
+* sense tails: 1 unit of XNC each (2.5 uA)
+XTA1 sa1 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTA2 sa2 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB1 sb1 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTB2 sb2 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diodes: 5 uA each, pfet_01v8_lvt gm/ID=10 at L=1 (0.75 uA/um): W=6.5 (unit of the share),
+* each with a cascode of the output cascode's density on pbc, so that the diode's Vsd equals
+* the share's (the fold node's): without it the share/diode ratio read 3.7 instead of 4 at
+* ss_cold (Vsd 0.82 V against 0.35 V) and the output CM sat 290 mV low.
+XPY  ysd cms vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+XPYC cms pbc ysd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+XPX  xsd cmx vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+XPXC cmx pbc xsd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+.ends ota_loop
+
+.subckt ota vdd vss inp inn outp outm vcmref ib ib_cmfb
+* the CMFB loop closed: sense output drives the share gates
+XL vdd vss inp inn outp outm vcmref ib ib_cmfb cm cm ota_loop
+.ends ota

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Stimuli of the sawgrass-ppm benches, written as ngspice source lines.
+
+All times are in seconds and come from the frame of architecture.md section 2:
+a bit is 200 ns, a window opens 10 ns (half-frame 0) or 110 ns (half-frame 1)
+after the bit starts, and a squared pulse is a 2 ns sin^2 shape centred 4 ns
+after its window opens. The squarer drives the IP through 1 kohm a side (in the
+decks); here each side is a PWL source of +vd/2 or -vd/2 about the node sq_cm,
+which a deck ties to {vcm}. The clock is 100 MHz with 200 ps edges (50 ohm in
+the deck).
+
+Files written into the output folder (see README.txt written beside them):
+  decode_sq.inc     16 PRBS7 symbols at 50 mV peak, bit 0 at T0
+  decode_bits.inc   .csparam lines: t0, nbits, sent_word (symbol k is bit k)
+  clock.inc         clock and reset (released between edges, before T0)
+  window.inc        phases of one window for the block benches
+  bit.inc           phases of one whole bit for the offset benches
+  offset_sq.inc     the offset bench's DC Vid over window 0 of that bit
+  pulse_<s><mV>.inc one pulse in that window, s = p (inp high) or n (inn high)
+"""
+import argparse
+import math
+import os
+import sys
+
+BIT = 200e-9          # one 2-PPM symbol
+HALF = 100e-9         # one half-frame
+WIN_OPEN = 10e-9      # inh opens 10 ns after the half-frame starts
+PULSE_AT = 4e-9       # pulse centre after the window opens
+PULSE_LEN = 2e-9      # sin^2 pulse, full length
+STEP = 0.1e-9         # PWL resolution of a pulse
+EDGE = 0.2e-9         # clock, reset and phase edges
+T0 = 400e-9           # decode: first bit starts at this rising clock edge
+T_RST = 392.5e-9      # decode: reset released between the edges at 390 and 395 ns
+NBITS = 16
+DECODE_MV = 50.0
+
+# Single-window block benches (gm, ramp, pulse, cmfb): phase edges in seconds.
+WIN = {"dump_off": 15e-9, "int0_on": 20e-9, "inh_off": 25e-9, "int0_off": 55e-9, "inh_on": 60e-9}
+WIN_PULSE_CENTRE = WIN["inh_off"] + PULSE_AT
+
+# Single-bit benches (offset, offset_sch): one whole bit of the phase table
+# starting at TB, from the reset state (inh = dump = clamp = 1). Edges in ns
+# within the bit, from architecture.md section 2.
+TB = 20e-9
+BIT_EDGES = {                      # name: (level before the bit, toggle times in ns)
+    "dump": (1, [0, 185]),
+    "int0": (0, [5, 40]),
+    "inh": (1, [10, 45, 110, 145]),
+    "int1": (0, [105, 140]),
+    "clamp": (1, [170]),
+    "latch": (0, [145, 150, 170, 185]),
+    "cmp": (0, [150, 180]),
+    "save": (0, [155, 180]),
+}
+OFFSET_STEP = (1e-9, 50e-9)        # the DC Vid of the offset bench: on over window 0 only
+
+
+def prbs7(nbits, seed=0x7F):
+    """PRBS7, x^7 + x^6 + 1, Fibonacci form; the output is the oldest state bit.
+
+    With the all-ones seed the first seven bits are ones, and every later bit
+    is b[n] = b[n-6] xor b[n-7].
+    """
+    if not 0 < seed < 128:
+        raise ValueError("PRBS7 seed must be a non-zero 7-bit value")
+    state = seed
+    out = []
+    for _ in range(nbits):
+        bit = (state >> 6) & 1                  # oldest of the seven
+        new = ((state >> 6) ^ (state >> 5)) & 1  # taps 7 and 6
+        state = ((state << 1) | new) & 0x7F
+        out.append(bit)
+    return out
+
+
+def bits_to_word(bits):
+    """Symbol k as bit k (value 2^k) of one integer, for the deck's control loop."""
+    if any(b not in (0, 1) for b in bits):
+        raise ValueError("symbols are 0 or 1")
+    return sum(b << k for k, b in enumerate(bits))
+
+
+def sin2_pulse(centre, peak):
+    """(t, v) points of one sin^2 pulse of the given peak, zero outside its 2 ns."""
+    n = int(round(PULSE_LEN / STEP))
+    start = centre - PULSE_LEN / 2
+    return [(start + k * STEP, round(peak * math.sin(math.pi * k / n) ** 2, 9)) for k in range(n + 1)]
+
+
+def pulse_centres(bits, t0=T0):
+    """Centre of each symbol's pulse: half-frame 0 for '0', half-frame 1 for '1'."""
+    return [t0 + k * BIT + b * HALF + WIN_OPEN + PULSE_AT for k, b in enumerate(bits)]
+
+
+def pwl_points(pulses, t_end):
+    """Join pulses (lists of (t, v)) into one PWL point list, zero between them."""
+    pts = [(0.0, 0.0)]
+    for pulse in pulses:
+        if pulse[0][0] <= pts[-1][0]:
+            raise ValueError("pulses overlap or are out of order")
+        pts.extend(pulse)
+    pts.append((max(t_end, pts[-1][0] + STEP), 0.0))
+    return pts
+
+
+def pwl_line(name, node_p, node_n, pts, scale=1.0):
+    body = " ".join(f"{t * 1e9:.4f}n {v * scale * 1e-3:.6g}" for t, v in pts)
+    return f"{name} {node_p} {node_n} PWL({body})\n"
+
+
+def squarer_sources(prefix, pts_mv):
+    """Both sides of the squarer: +vd/2 on the p side, -vd/2 on the n side, in volts."""
+    return (pwl_line(f"V{prefix}_p", f"{prefix}_p", "sq_cm", pts_mv, 0.5)
+            + pwl_line(f"V{prefix}_n", f"{prefix}_n", "sq_cm", pts_mv, -0.5))
+
+
+def step_source(name, node, t_edges, start_high):
+    """Logic-level PWL (0 or {vdd}) toggling at each edge time, EDGE long."""
+    level = 1 if start_high else 0
+    pts = [f"0 {{{level}*vdd}}"]
+    for t in t_edges:
+        pts.append(f"{t * 1e9:.4f}n {{{level}*vdd}}")
+        level ^= 1
+        pts.append(f"{(t + EDGE) * 1e9:.4f}n {{{level}*vdd}}")
+    return f"{name} {node} 0 PWL({' '.join(pts)})\n"
+
+
+def write_all(out):
+    os.makedirs(out, exist_ok=True)
+    bits = prbs7(NBITS)
+    t_end = T0 + NBITS * BIT
+    header = "* generated by stim/gen.py; do not edit\n"
+    files = {}
+    pulses = [sin2_pulse(c, DECODE_MV) for c in pulse_centres(bits)]
+    files["decode_sq.inc"] = header + squarer_sources("sq", pwl_points(pulses, t_end))
+    files["decode_bits.inc"] = header + "".join(
+        [f".csparam t0 = {T0:.4g}\n", f".csparam nbits = {NBITS}\n",
+         f"* sent_word: bit k (value 2^k) is symbol k, sent in time order {''.join(map(str, bits))}\n",
+         f".csparam sent_word = {bits_to_word(bits)}\n"])
+    files["clock.inc"] = header + (
+        f"Vclk_s clk_s 0 PULSE(0 {{vdd}} 0 {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
+        f"{(5e-9 - EDGE) * 1e9:g}n 10n)\nRclk clk_s clk 50\n"
+        + step_source("Vrst_s", "rst_s", [T_RST], False) + "Rrst rst_s rst_n 50\n")
+    files["window.inc"] = header + (
+        step_source("Vph_dump", "dump", [WIN["dump_off"]], True)
+        + step_source("Vph_int0", "int0", [WIN["int0_on"], WIN["int0_off"]], False)
+        + step_source("Vph_inh", "inh", [WIN["inh_off"], WIN["inh_on"]], True)
+        + "Vph_int1 int1 0 0\nVph_cmp cmp 0 0\n"
+        + "Vph_save save 0 0\nVph_clamp clamp 0 {vdd}\nVph_latch latch 0 0\n")
+    files["bit.inc"] = header + "".join(
+        step_source(f"Vph_{name}", name, [TB + t * 1e-9 for t in times], start)
+        for name, (start, times) in BIT_EDGES.items())
+    on, off = (TB + t for t in OFFSET_STEP)
+    files["offset_sq.inc"] = header + "".join(
+        f"Voff_{side} sq_{side} sq_cm PWL(0 0 {on * 1e9:.4f}n 0 {(on + EDGE) * 1e9:.4f}n {{{sign}vid/2}} "
+        f"{off * 1e9:.4f}n {{{sign}vid/2}} {(off + EDGE) * 1e9:.4f}n 0)\n"
+        for side, sign in (("p", ""), ("n", "-")))
+    for mv in (150, 10):
+        for sign in ("p", "n"):
+            peak = mv if sign == "p" else -mv
+            pts = pwl_points([sin2_pulse(WIN_PULSE_CENTRE, peak)], 100e-9)
+            files[f"pulse_{sign}{mv}.inc"] = header + squarer_sources(f"sq{sign}{mv}", pts)
+    files["README.txt"] = (
+        "Generated by stim/gen.py (make stim); do not edit.\n"
+        f"decode: T0 = {T0 * 1e9:g} ns, reset released at {T_RST * 1e9:g} ns, {NBITS} PRBS7 bits "
+        f"{''.join(map(str, bits))}, {DECODE_MV:g} mV peak pulses; nodes sq_p, sq_n about sq_cm.\n"
+        "window: dump off 15 ns, int0 on 20 ns, inh off 25 ns (window opens), int0 off 55 ns "
+        "(window closes), inh on 60 ns; int1 = cmp = save = latch = 0, clamp = vdd.\n"
+        f"bit: one whole bit of the phase table starting at {TB * 1e9:g} ns from the reset state.\n"
+        "offset_sq.inc: a DC Vid = {vid} (a .param of the deck) on sq_p/sq_n over window 0 of that bit "
+        f"only ({(TB + OFFSET_STEP[0]) * 1e9:g} to {(TB + OFFSET_STEP[1]) * 1e9:g} ns).\n"
+        "pulse_<p|n><mV>.inc: one pulse centred at 29 ns on nodes sq<p|n><mV>_p and _n about sq_cm.\n")
+    for name, text in files.items():
+        with open(os.path.join(out, name), "w") as f:
+            f.write(text)
+    return files
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="write the benches' stimuli")
+    ap.add_argument("--out", default="build/stim")
+    args = ap.parse_args(argv)
+    for name in sorted(write_all(args.out)):
+        print(f"stim: wrote {os.path.join(args.out, name)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+"""Known answers for the stimulus generator (stim/gen.py)."""
+import math
+import os
+import re
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "stim"))
+import gen  # noqa: E402
+
+# PRBS7 (x^7 + x^6 + 1) from the all-ones seed, typed in from the sequence's
+# definition: seven ones, then b[n] = b[n-6] xor b[n-7].
+PRBS7_FIRST_28 = "1111111000000100000110000101"
+
+
+def test_prbs7_known_prefix():
+    assert "".join(map(str, gen.prbs7(28))) == PRBS7_FIRST_28
+
+
+def test_prbs7_period_and_balance():
+    seq = gen.prbs7(254)
+    assert seq[:127] == seq[127:]
+    assert sum(seq[:127]) == 64          # 2^(n-1) ones in a maximal-length period
+
+
+def test_prbs7_bad_seed_fails():
+    with pytest.raises(ValueError):
+        gen.prbs7(4, seed=0)
+    with pytest.raises(ValueError):
+        gen.prbs7(4, seed=128)
+
+
+def test_pulse_shape_area_and_centre():
+    pts = gen.sin2_pulse(14e-9, 50.0)
+    t = [p[0] for p in pts]
+    v = [p[1] for p in pts]
+    assert len(pts) == 21
+    assert t[0] == pytest.approx(13e-9) and t[-1] == pytest.approx(15e-9)
+    assert max(v) == pytest.approx(50.0) and v[10] == pytest.approx(50.0)
+    assert v[0] == 0 and v[-1] == 0
+    area = sum((t[k + 1] - t[k]) * (v[k] + v[k + 1]) / 2 for k in range(20))
+    assert area == pytest.approx(50.0 * 1e-9, rel=1e-3)   # peak x 1 ns: 50 mV ns
+
+
+def test_pulse_centres_follow_symbols():
+    # '0' in half-frame 0, '1' in half-frame 1; window opens 10 ns in, pulse 4 ns later
+    assert gen.pulse_centres([0, 1], t0=0) == pytest.approx([14e-9, 200e-9 + 114e-9])
+    assert gen.pulse_centres([1, 0], t0=400e-9) == pytest.approx([514e-9, 614e-9])
+
+
+def test_pulses_out_of_order_fail():
+    a, b = gen.sin2_pulse(20e-9, 1), gen.sin2_pulse(10e-9, 1)
+    with pytest.raises(ValueError):
+        gen.pwl_points([a, b], 100e-9)
+
+
+def _pwl(text, name):
+    line = next(l for l in text.splitlines() if l.startswith(name + " "))
+    nums = re.findall(r"([-0-9.e+]+)n ([-0-9.e+]+)", line)
+    return [(float(t) * 1e-9, float(v)) for t, v in nums]
+
+
+def test_written_files_signs_and_levels(tmp_path):
+    files = gen.write_all(str(tmp_path))
+    sq = files["decode_sq.inc"]
+    p, n = _pwl(sq, "Vsq_p"), _pwl(sq, "Vsq_n")
+    assert max(v for _, v in p) == pytest.approx(0.025)     # +vd/2 on the p side, volts
+    assert min(v for _, v in n) == pytest.approx(-0.025)    # -vd/2 on the n side
+    # the first symbol is '1': its pulse peaks 114 ns after T0, not 14 ns
+    peak_t = max(p, key=lambda tv: tv[1])[0]
+    assert peak_t == pytest.approx(400e-9 + 114e-9)
+    word = int(re.search(r"sent_word = (\d+)", files["decode_bits.inc"]).group(1))
+    assert "".join(str((word >> k) & 1) for k in range(16)) == PRBS7_FIRST_28[:16]
+    assert {"pulse_p150.inc", "pulse_n150.inc", "pulse_p10.inc", "pulse_n10.inc"} <= set(files)
+    neg = _pwl(files["pulse_n150.inc"], "Vsqn150_p")
+    assert min(v for _, v in neg) == pytest.approx(-0.075)   # n pulse: inp goes low
+
+
+def test_window_phase_order():
+    w = gen.WIN
+    # make-before-break at the start, break-before-make at the end (R1)
+    assert w["dump_off"] < w["int0_on"] < w["inh_off"] < w["int0_off"] < w["inh_on"]
+    assert w["int0_off"] - w["inh_off"] == pytest.approx(30e-9)
+
+
+def test_bits_to_word_order():
+    # symbol 0 is the least significant bit: a swapped order gives another word
+    assert gen.bits_to_word([1, 0, 0]) == 1
+    assert gen.bits_to_word([0, 0, 1]) == 4
+    with pytest.raises(ValueError):
+        gen.bits_to_word([0, 2])
