@@ -33,6 +33,10 @@ build/rtl/phasegen.vvp: rtl/phasegen.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/phasegen.sv
 
+demo: all
+	$(SIGNOFF) sim signoff/sawgrass.toml decode --corner tt
+	$(PYTHON) scripts/demo.py build/signoff/sawgrass.sim.decode/spec/decode/tt build/demo
+
 unit:
 	$(PYTHON) -m pytest -q tests
 

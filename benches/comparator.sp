@@ -79,9 +79,11 @@ ccm cm 0 {csrc}
 xcmpp cp cmp cmpb inp vddb tgate
 xcmpm cm cmp cmpb inn vddb tgate
 
+* lvt transmission gate: at 1.62 V and -40 C a standard-threshold gate barely conducts at the
+* 0.81 V common mode
 .subckt tgate a g gb b vdd
-xn a g b 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp a gb b vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn a g b 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp a gb b vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tgate
 
 xdut vddc 0 inp inn ib save clamp latch dec decb comparator

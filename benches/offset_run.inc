@@ -6,6 +6,7 @@
 * flip. The decision offset, referred to one half-frame's integrated differential voltage, is
 * vos = f - z: what the signal itself must add to V0d, so that an asymmetry between the two
 * windows (unequal lengths, unequal injection) counts in the offset and does not cancel.
+* The deck prints its readings; benches/measure.py (post step) makes vos_mv from them.
 .param vid=0
 .csparam vdd_cs = {vdd}
 .include $ROOT/build/stim/bit.inc
@@ -23,25 +24,34 @@ save v(dec) v(xdut.xcore.xbp.c0p) v(xdut.xcore.xbp.c0m) v(xdut.xcore.xbp.c1p) v(
 * the bit starts at 20 ns; V0d is held after int0 opens (40 ns), V1d after int1 (140 ns),
 * dec is read at 180 ns (as the phase generator captures it)
 let n_bisect = 10
+* every vector that lives across simulations is made here, before the first tran, so that it
+* is in the const plot; later it is written and read as const.NAME (a vector made after a
+* tran lives in that run's plot and is lost at the next)
+let z = 0
+let f_lo = 0
+let f_hi = 0
+let d_lo = 0
+let d_hi = 0
+let vid_now = 0
 let lo = -10e-3
 let hi = 10e-3
 let k = -3
-while k < n_bisect
-  if k = -3
-    let vid_now = 0
+while const.k lt const.n_bisect
+  if const.k = -3
+    let const.vid_now = 0
   end
-  if k = -2
-    let vid_now = lo
+  if const.k = -2
+    let const.vid_now = const.lo
   end
-  if k = -1
-    let vid_now = hi
+  if const.k = -1
+    let const.vid_now = const.hi
   end
-  if k >= 0
-    let vid_now = (lo + hi) / 2
+  if const.k ge 0
+    let const.vid_now = (const.lo + const.hi) / 2
   end
-  alterparam vid = $&vid_now
+  alterparam vid = $&const.vid_now
   reset
-  tran 20p 202n
+  tran 0.2n 202n
   meas tran r0p find v(xdut.xcore.xbp.c0p) at=64n
   meas tran r0m find v(xdut.xcore.xbp.c0m) at=64n
   meas tran r1p find v(xdut.xcore.xbp.c1p) at=164n
@@ -49,39 +59,30 @@ while k < n_bisect
   meas tran rdec find v(dec) at=200n
   let diff = (r0p - r0m) - (r1p - r1m)
   let d = rdec gt vdd_cs / 2
-  if k = -3
-    let z = diff
+  if const.k = -3
+    let const.z = diff
   end
-  if k = -2
-    let d_lo = d
-    let f_lo = diff
+  if const.k = -2
+    let const.d_lo = d
+    let const.f_lo = diff
   end
-  if k = -1
-    let d_hi = d
-    let f_hi = diff
+  if const.k = -1
+    let const.d_hi = d
+    let const.f_hi = diff
   end
-  if k >= 0
-    if d = d_lo
-      let lo = vid_now
-      let f_lo = diff
+  if const.k ge 0
+    if d = const.d_lo
+      let const.lo = const.vid_now
+      let const.f_lo = diff
     else
-      let hi = vid_now
-      let f_hi = diff
+      let const.hi = const.vid_now
+      let const.f_hi = diff
     end
   end
-  let k = k + 1
+  let const.k = const.k + 1
 end
-if d_lo = d_hi
-  echo "offset: the decision does not flip between -10 and +10 mV of Vid; no figure"
-else
-  let f = (f_lo + f_hi) / 2
-  let vos_mv = (f - z) * 1e3
-  let zero_mv = z * 1e3
-  let flip_mv = f * 1e3
-  let vid_flip_mv = (lo + hi) / 2 * 1e3
-  echo "vos_mv = $&vos_mv"
-  echo "zero_mv = $&zero_mv"
-  echo "flip_mv = $&flip_mv"
-  echo "vid_flip_mv = $&vid_flip_mv"
-end
+* the readings of this sample; benches/measure.py (the post step) makes vos_mv from them
+echo "offset_zero $&const.z"
+echo "offset_end $&const.lo $&const.f_lo $&const.d_lo"
+echo "offset_end $&const.hi $&const.f_hi $&const.d_hi"
 .endc

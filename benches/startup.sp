@@ -6,7 +6,6 @@ startup: supply ramp with the phase generator held in reset
 * preamplifier outputs stay within 20 mV of their final values (read at 4 us).
 .include cells/bpi_core.spice
 .include cells/sawgrass.spice
-.csparam vdd_cs = {vdd}
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Iref vdd iref 10u
 Vcm sq_cm 0 PWL(0 0 1u {vcm})
@@ -26,25 +25,9 @@ adec [dec] [dec_d] bridge_in
 .control
 save v(vdd) v(xdut.outp) v(xdut.outm) v(xdut.xcmp.op) v(xdut.xcmp.om)
 tran 1n 4u 0 5n uic
-meas tran t90 when v(vdd)=$&vdd_cs*0.9 rise=1
-let cm = (v(xdut.outp) + v(xdut.outm)) / 2
-let t_last = 0
-* the last time each signal is outside 20 mV of its final value
-foreach sig cm v(xdut.xcmp.op) v(xdut.xcmp.om)
-  let x = $sig
-  let x_end = x[length(x) - 1]
-  let off_band = abs(x - x_end) gt 0.02
-  let t_sig = vecmax(time * off_band)
-  if t_sig gt t_last
-    let t_last = t_sig
-  end
-end
-let settle = (t_last - t90) * 1e9
-if settle lt 0
-  let settle = 0
-end
-echo "settle_ns = $&settle"
-let cm_end = cm[length(cm) - 1]
-echo "cm_final_v = $&cm_end"
+set wr_singlescale
+set wr_vecnames
+* raw waveforms; benches/measure.py (the post step) prints settle_ns and cm_final_v
+wrdata startup_meas.txt v(vdd) v(xdut.outp) v(xdut.outm) v(xdut.xcmp.op) v(xdut.xcmp.om)
 .endc
 .end

@@ -6,7 +6,8 @@
 * Cascode gates come from a res_high_po drop inside each diode stack (no extra branch):
 * the main device then sits at Vds ~ I*R ~ 0.26 V (0.22-0.30 V over the res corners),
 * above its Vdsat (<= 0.15 V at gm/ID >= 14) at every corner.
-* Supply current at tt: iref 10 + PMOS diode branch 5 + outputs 20 + divider 2.3 = 37 uA.
+* Supply current at tt: iref 10 + PMOS diode branch 5 + outputs 20 + divider 15 = 50 uA
+* (over the 40 uA plan by the divider, which start-up needs; power stays inside its limit).
 .subckt bias vdd vss iref vcmref ib_ota ib_cmfb ib_cmp
 
 * --- NMOS input stack: iref -> R -> cascode -> main device ---
@@ -44,9 +45,12 @@ XMPO2C ib_cmfb pcg po2 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.90 a
 XMPO3  po3 pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
 XMPO3C ib_cmp pcg po3 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
 
-* --- vcmref = vdd/2: two equal res_high_po of ~400 kohm (W=0.35 L=400): 2.3 uA at 1.8 V ---
-XRD1 vdd vcmref vss sky130_fd_pr__res_high_po W=0.35 L=400
-XRD2 vcmref vss vss sky130_fd_pr__res_high_po W=0.35 L=400
+* --- vcmref = vdd/2: two equal res_high_po of ~60 kohm (W=0.35 L=58): 15 uA at 1.8 V ---
+* The Thevenin 30 kohm sets start-up: in reset dump hangs the four 1 pF integration
+* capacitors on vcmref, so it drives about 6 pF; 30k x 6 pF = 180 ns settles within 20 mV in
+* under 1 us after the supply reaches 90%. A 400 kohm divider (2.3 uA) took 2.6 us.
+XRD1 vdd vcmref vss sky130_fd_pr__res_high_po W=0.35 L=58
+XRD2 vcmref vss vss sky130_fd_pr__res_high_po W=0.35 L=58
 * MOS decoupling, split equally to vss and vdd so that a supply step or ramp divides by 2:
 * nfet_01v8_lvt 2 x 100 um2 (~0.8 pF each, inverted at 0.81 V even at ss_cold)
 XCN1 vss vcmref vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=10 nf=2 ad=5.80 as=5.80 pd=41.16 ps=41.16

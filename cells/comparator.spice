@@ -26,28 +26,26 @@
 
 .subckt comparator vdd vss inp inn ib save clamp latch dec decb
 
-* ---- phase complements and hold-stage enable (minimum logic, nfet W=0.42 / pfet W=0.84) ----
+* ---- phase complements and latch enables (minimum logic: nfet W=0.42, pfet W=0.84) ----
 XIS1 saveb save vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIS2 saveb save vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIC1 clampb clamp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIC2 clampb clamp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* latchb drives the head switch (W=8): 2x inverter
-XIL1 latchb latch vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIL2 latchb latch vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* latchbd: latchb delayed by two slow inverters (L=1, ~1.5 ns at tt), so that the hold
-* stage opens only once la/lb have separated; any kick it gives them then cannot turn the
-* decision (opened at once it biased the latch by > 4 mV toward the previous decision).
-XDL1 ld1 latchb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDL2 ld1 latchb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDL3 latchbd ld1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDL4 latchbd ld1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* en = NOR(latchbd, clamp) = latch AND NOT clamp (delayed rise); series PMOS doubled
-XNE1 en latchbd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNE2 en clamp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNE3 ne1 latchbd vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNE4 en clamp ne1 vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XIE1 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIE2 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* en0 = latch AND NOT clamp (170-185 ns): evaluates the latch; precharge while en0 = 0
+XN01 n0 latch vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN02 n0 clampb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN03 n0 latch n0m vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN04 n0m clampb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* en0 drives the tail switch (W=4) and four precharge gates (W=1): 2.4x inverter
+XI01 en0 n0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI02 en0 n0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* en: en0 delayed by two slow inverters (L=1, ~1.5 ns at tt), so that the hold stage opens
+* only once la/lb have separated; any kick it gives them then cannot turn the decision
+* (opened at once, its state-dependent kick biased the latch by mV toward one side).
+XDL11 enbd en0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDL12 enbd en0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDL21 en enbd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDL22 en enbd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- bias: 5 uA diode, x4 tail ----
 * nfet_01v8 gm/ID=15 at L=2 (tt 27C table, J=0.96 uA/um): W=5 for 5 uA; VDSAT ~0.13 V keeps
@@ -89,31 +87,40 @@ XCD vss vcmi vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.5
 Cw3 ga vss 3f ; estimate: wire load, removed when drawn
 Cw4 gb vss 3f ; estimate: wire load, removed when drawn
 
-* ---- regenerative latch (StrongARM-like stack: no static current once decided) ----
-* input pair driven by the preamp outputs (~1.0-1.4 V): om high (inp < inn) pulls la... see
-* sign: inp > inn -> op high -> XL1 discharges xa -> la low, lb high -> dec high.
-XL1 xa op lt vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2 xb om lt vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL3 la lb xa vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL4 lb la xb vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL5 la lb lh vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL6 lb la lh vdd sky130_fd_pr__pfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail and head switches (latch = 1)
-XL7 lt latch vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL8 lh latchb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- regenerative latch: precharged StrongARM-type stack, all lvt ----
+* While en0 = 0 (also through the 145-150 ns latch pulse, where clamp = 1) la, lb, xa, xb are
+* precharged to vdd and la/lb are shorted by the clamp; at 170 ns en0 rises: the input pair
+* discharges xa/xb by its differential current, then the cross-coupled pairs regenerate.
+* No static current once decided. Reset to the switching point (la = lb at the latch's trip
+* level) does not work here: at ss_cold, 1.62 V, that level (~0.62 V) sits below the stacked
+* NMOS thresholds and the latch did not regenerate in 10 ns.
+* Sign: inp > inn -> op high -> XL1 discharges xa, then la -> la low -> dec high.
+* input pair: gates at the preamp outputs (1.0 V at ss_cold to 1.5 V at ff_cold); W*L = 3 um2
+* each so that its mismatch, divided by the preamp gain (>= 8), stays ~0.5 mV at the input
+XL1 xa op lt vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL2 xb om lt vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cross-coupled NMOS and PMOS (lvt: the 1.62 V supply holds a two-high cross-coupled stack)
+XL3 la lb xa vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL4 lb la xb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL5 la lb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL6 lb la vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail switch (en0 = 1) and precharge switches (en0 = 0)
+XL7 lt en0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL8 la en0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL9 lb en0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL10 xa en0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL11 xb en0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clamp TG: la to lb while clamp = 1
-XL9 la clamp lb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL10 la clampb lb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL12 la clamp lb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL13 la clampb lb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw5 la vss 3f ; estimate: wire load, removed when drawn
 Cw6 lb vss 3f ; estimate: wire load, removed when drawn
 
-* ---- sense buffers: la/lb to ba/bb, always on ----
-* la/lb see only these two equal gates, whatever the stored decision. Long L (=1) limits the
-* current they draw while la/lb sit at the switching point (145-170 ns).
-XBA1 ba la vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBA2 ba la vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBB1 bb lb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBB2 bb lb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- sense buffers: la/lb to ba/bb (equal loads on la and lb, whatever the stored state) ----
+XBA1 ba la vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBA2 ba la vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBB1 bb lb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBB2 bb lb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- hold stage: gated set/reset into a NAND SR latch ----
 * sn = NAND(ba, en), rn = NAND(bb, en): both high (hold) while en = 0; while en = 1 the

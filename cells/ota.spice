@@ -7,7 +7,8 @@
 * Currents (tt, every one a mirror of ib = 10 uA or ib_cmfb = 5 uA, so they hold at
 * every corner): input tails 2 x 90 uA, output branches 2 x 90 uA, folding sources
 * 2 x (150 fixed + 30 CMFB share), PMOS bias stack 5 uA, CMFB sense 4 x 2.5 uA.
-* From vdd: 360 + 5 + 10 = 375 uA (ib and ib_cmfb are counted in bias).
+* From vdd: 360 + 5 + 10 = 375 uA designed, 377 uA simulated at tt (ib and ib_cmfb are
+* counted in bias).
 *
 * Gm_ota = i_out per side / Vid = 1/(2/gm + Rs), Rs between the split tails' sources.
 

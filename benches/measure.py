@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Figures of the sawgrass-ppm benches, from what their decks wrote.
+
+Run by signoff as a bench's post step (`python3 benches/measure.py BENCH`, in
+the project root, with the run folder in $SIGNOFF_DIR and the corner's supply
+in $SIGNOFF_VDD). Each deck writes its raw waveforms (wrdata, one time column)
+or its raw readings; this module turns them into the figures that the rows
+judge and prints them as `name = number`. It exits non-zero, printing no
+figure, on a missing file, a garbled line or a result it cannot decide.
+"""
+import math
+import os
+import re
+import sys
+
+BIT = 200e-9
+
+
+class MeasureError(Exception):
+    """A figure that cannot be made from what the deck wrote."""
+
+
+# ---- reading ---------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames) in the order of `names`.
+
+    The first column is time; `names` are the wanted header names after it. A missing
+    file, a missing name, a short or unparsed row fails.
+    """
+    try:
+        with open(path) as f:
+            lines = [line.split() for line in f if line.strip()]
+    except OSError as err:
+        raise MeasureError(f"cannot read {path}: {err.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    head = [h.lower() for h in lines[0]]
+    index = []
+    for name in names:
+        if name.lower() not in head:
+            raise MeasureError(f"{path}: no column {name} (has {' '.join(lines[0])})")
+        index.append(head.index(name.lower()))
+    cols = [[] for _ in range(len(names) + 1)]
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(head):
+            raise MeasureError(f"{path}:{number}: {len(row)} values, {len(head)} names")
+        try:
+            values = [float(x) for x in row]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line") from None
+        cols[0].append(values[0])
+        for k, i in enumerate(index):
+            cols[k + 1].append(values[i])
+    if any(b <= a for a, b in zip(cols[0], cols[0][1:])):
+        raise MeasureError(f"{path}: time does not rise")
+    return cols
+
+
+def read_params(path, names):
+    """`.csparam name = value` lines of a generated include file."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as err:
+        raise MeasureError(f"cannot read {path}: {err.strerror}") from None
+    found = dict(re.findall(r"(?m)^\.csparam\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {' '.join(missing)}")
+    return {n: float(found[n]) for n in names}
+
+
+# ---- waveform arithmetic ---------------------------------------------------------------
+
+def value_at(t, v, when):
+    """v at time `when`, linearly interpolated; outside the run fails."""
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"{when:.4g} s is outside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= when:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return v[lo]
+    return v[lo] + (v[hi] - v[lo]) * (when - t[lo]) / (t[hi] - t[lo])
+
+
+def crossing(t, v, level, edge, after=None):
+    """First time after `after` that v crosses `level`, rising or falling, interpolated."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    for k in range(1, len(t)):
+        if after is not None and t[k] <= after:
+            continue
+        a, b = v[k - 1] - level, v[k] - level
+        if (edge == "rise" and a < 0 <= b) or (edge == "fall" and a > 0 >= b):
+            return t[k - 1] + (t[k] - t[k - 1]) * a / (a - b)
+    raise MeasureError(f"no {edge} through {level:g} after {after}")
+
+
+def average(t, v, start, stop):
+    """Time average of v over [start, stop] by the trapezoid rule on the run's own steps."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("averaging window outside the run")
+    pts = [(start, value_at(t, v, start))]
+    pts += [(a, b) for a, b in zip(t, v) if start < a < stop]
+    pts.append((stop, value_at(t, v, stop)))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(pts, pts[1:]))
+    return area / (stop - start)
+
+
+# ---- benches -------------------------------------------------------------------------
+
+def decode_figures(cols, sent, t0, vdd):
+    """Figures of the 16-symbol decode.
+
+    cols: time, bit_out, bit_valid, inh_g, int0_g, int1_g, i(vdd) (into the source's +).
+    A bit counts as correct when, 185 ns into it (bit_out is registered at 180 ns),
+    bit_valid is high and bit_out equals the symbol sent. The windows of the first bit
+    run from inh_g falling to int0_g (int1_g) falling, through vdd/2.
+    """
+    t, out, valid, inh, int0, int1, ivdd = cols
+    half = vdd / 2
+    decided = []
+    for k in range(len(sent)):
+        when = t0 + k * BIT + 185e-9
+        ok_valid = value_at(t, valid, when) > half
+        decided.append(int(value_at(t, out, when) > half) if ok_valid else None)
+    correct = sum(1 for s, d in zip(sent, decided) if d == s)
+    open0 = crossing(t, inh, half, "fall", after=t0)
+    close0 = crossing(t, int0, half, "fall", after=open0)
+    open1 = crossing(t, inh, half, "fall", after=t0 + BIT / 2)
+    close1 = crossing(t, int1, half, "fall", after=open1)
+    power = -average(t, ivdd, t0, t0 + len(sent) * BIT) * vdd
+    return {
+        "correct": correct,
+        "window0_ns": (close0 - open0) * 1e9,
+        "window1_ns": (close1 - open1) * 1e9,
+        "power_mw": power * 1e3,
+        "energy_pj": power * BIT * 1e12,
+    }, decided
+
+
+def offset_figures(zero, bracket):
+    """Decision offset from the deck's search (all in volts of V0d - V1d).
+
+    zero: (V0d - V1d) with no input in either window, of this sample.
+    bracket: two (vid, V0d - V1d, decision) readings on either side of the flip, in
+    either order. The flip is the mean of their V0d - V1d, and the offset is what the
+    signal itself adds: flip - zero.
+    """
+    if len(bracket) != 2:
+        raise MeasureError("the search must leave two readings about the flip")
+    (va, fa, da), (vb, fb, db) = bracket
+    if da == db:
+        raise MeasureError("no flip: both ends of the search decided alike")
+    flip = (fa + fb) / 2
+    return {"vos_mv": (flip - zero) * 1e3, "zero_mv": zero * 1e3, "flip_mv": flip * 1e3,
+            "vid_flip_mv": (va + vb) / 2 * 1e3}
+
+
+def settle_time(t, signals, t_from, band):
+    """Time after t_from until every signal stays within `band` of its last value."""
+    last = t_from
+    for v in signals:
+        final = v[-1]
+        for a, x in zip(t, v):
+            if abs(x - final) > band and a > last:
+                last = a
+    return last - t_from
+
+
+def startup_figures(cols, vdd):
+    """cols: time, vdd, outp, outm, preamp op, preamp om. From vdd reaching 90%."""
+    t, supply, outp, outm, op, om = cols
+    t90 = crossing(t, supply, 0.9 * vdd, "rise")
+    cm = [(a + b) / 2 for a, b in zip(outp, outm)]
+    if t[-1] - t90 < 2e-6:
+        raise MeasureError("the run ends less than 2 us after the supply reached 90%")
+    return {"settle_ns": settle_time(t, [cm, op, om], t90, 0.02) * 1e9, "cm_final_v": cm[-1]}
+
+
+# ---- the post steps ------------------------------------------------------------------
+
+def _env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"${name} is not set: run as signoff's post step")
+    return value
+
+
+def run(bench):
+    folder = _env("SIGNOFF_DIR")
+    vdd = float(_env("SIGNOFF_VDD"))
+    if bench == "decode":
+        cols = read_columns(os.path.join(folder, "decode_meas.txt"),
+                            ["v(bit_out)", "v(bit_valid)", "v(xdut.xcore.xbp.inh_g)",
+                             "v(xdut.xcore.xbp.int0_g)", "v(xdut.xcore.xbp.int1_g)", "i(vdd)"])
+        p = read_params(os.path.join("build", "stim", "decode_bits.inc"), ["t0", "nbits", "sent_word"])
+        word, n = int(p["sent_word"]), int(p["nbits"])
+        sent = [(word >> k) & 1 for k in range(n)]
+        figures, decided = decode_figures(cols, sent, p["t0"], vdd)
+        for k, (s, d) in enumerate(zip(sent, decided)):
+            print(f"bit {k} sent {s} decided {'-' if d is None else d}")
+    elif bench in ("offset", "offset_sch"):
+        text = open(os.path.join(folder, "run.log")).read()
+        zero = re.findall(r"(?m)^offset_zero ([-+0-9.eE]+)$", text)
+        ends = re.findall(r"(?m)^offset_end ([-+0-9.eE]+) ([-+0-9.eE]+) ([01])$", text)
+        if len(zero) != 1:
+            raise MeasureError("run.log: no single offset_zero line")
+        figures = offset_figures(float(zero[0]), [(float(a), float(b), int(c)) for a, b, c in ends])
+    elif bench == "startup":
+        cols = read_columns(os.path.join(folder, "startup_meas.txt"),
+                            ["v(vdd)", "v(xdut.outp)", "v(xdut.outm)", "v(xdut.xcmp.op)", "v(xdut.xcmp.om)"])
+        figures = startup_figures(cols, vdd)
+    else:
+        raise MeasureError(f"no bench {bench}")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: measure.py BENCH", file=sys.stderr)
+        return 2
+    try:
+        run(argv[1])
+    except (MeasureError, OSError) as err:
+        print(f"measure: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
