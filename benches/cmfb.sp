@@ -8,9 +8,11 @@ cmfb: phase margin of the transconductor's common-mode loop on three loads
 * Cases (design review R7, R10): inh on and int0 off (Cp only, outputs shorted by the
 * inhibit switch); int0 on (the 1 pF pair on the outputs); int0 on with the outputs held at
 * the full end-of-window differential, Vod = 0.64 V (+-320 mV a side), by a DC Vid found by
-* bisection on operating points (0 to 5 mV; a Vid that cannot reach 0.64 V gives no value). pm = 180 + phase of T at its unity-gain crossing; a loop whose gain never falls
-* through 1 has no crossing, its measure fails and the run has no value. A loop with
-* positive feedback at low frequency (Re T < 0) prints -180.
+* bisection on operating points (0 to 5 mV; a Vid that cannot reach 0.64 V gives no value).
+* The deck writes T of each case (cmfb_inh.txt, cmfb_int.txt, cmfb_full.txt); benches/
+* measure.py (the post step) prints pm = 180 + phase of T at its unity-gain crossing for each
+* and pm_deg, the worst. A loop whose gain never falls through 1 has no crossing and the run
+* has no value; a loop with positive feedback at low frequency (Re T < 0) prints -180.
 .include cells/ota.spice
 .csparam vdd_cs = {vdd}
 Vdd vdd 0 {vdd}
@@ -35,10 +37,9 @@ xbp vdd 0 outp outm cinp cinm vcmref int0 int1 inh cmp dump bpnet
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 save v(cms) v(cmc) i(vz) v(outp) v(outm)
-* results live in the const plot (made before any analysis) so that later plots see them
-let pm_inh = 0
-let pm_int = 0
-let pm_full = 0
+set wr_singlescale
+set wr_vecnames
+* values that live across analyses are made here, in the const plot, before any analysis
 let lo = 0
 let hi = 5m
 let k = 0
@@ -46,7 +47,6 @@ let ok_full = 0
 let mid = 0
 let vod_mid = 0
 let vod_hi = 0
-let pm = 0
 * ---- case 1: inh on, int0 off: Cp only ----
 ac dec 20 10k 10g
 set pv = $curplot
@@ -56,16 +56,9 @@ alter @iz[acmag] = 1
 ac dec 20 10k 10g
 let ti = (1 - i(vz)) / i(vz)
 let tl = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
-let tmag = db(tl)
-let tph = cph(tl) * 180 / pi
-meas ac fc_inh when tmag=0 fall=1
-meas ac ph_inh find tph at=fc_inh
-let pm_inh = 180 + ph_inh
-if real(tl[0]) <= 0
-  let pm_inh = -180
-end
-let fc_mhz = fc_inh / 1e6
-echo "fc_inh_mhz = $&fc_mhz"
+let t_re = real(tl)
+let t_im = imag(tl)
+wrdata cmfb_inh.txt t_re t_im
 * ---- case 2: int0 on, inh off: the 1 pF pair ----
 alter @vph_inh[dc] = 0
 alter @vph_dump[dc] = 0
@@ -80,16 +73,9 @@ alter @iz[acmag] = 1
 ac dec 20 10k 10g
 let ti = (1 - i(vz)) / i(vz)
 let tl = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
-let tmag = db(tl)
-let tph = cph(tl) * 180 / pi
-meas ac fc_int when tmag=0 fall=1
-meas ac ph_int find tph at=fc_int
-let pm_int = 180 + ph_int
-if real(tl[0]) <= 0
-  let pm_int = -180
-end
-let fc_mhz = fc_int / 1e6
-echo "fc_int_mhz = $&fc_mhz"
+let t_re = real(tl)
+let t_im = imag(tl)
+wrdata cmfb_int.txt t_re t_im
 * ---- case 3: int0 on, outputs held at Vod = 0.64 V ----
 alter @vsq_p[dc] = $&hi
 op
@@ -125,29 +111,11 @@ if ok_full = 1
   ac dec 20 10k 10g
   let ti = (1 - i(vz)) / i(vz)
   let tl = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
-  let tmag = db(tl)
-  let tph = cph(tl) * 180 / pi
-  meas ac fc_full when tmag=0 fall=1
-  meas ac ph_full find tph at=fc_full
-  let pm_full = 180 + ph_full
-  if real(tl[0]) <= 0
-    let pm_full = -180
-  end
-  let fc_mhz = fc_full / 1e6
-  echo "fc_full_mhz = $&fc_mhz"
+  let t_re = real(tl)
+  let t_im = imag(tl)
+  wrdata cmfb_full.txt t_re t_im
   let vid_mv = mid * 1e3
   echo "vid_hold_mv = $&vid_mv"
-  let pm = pm_inh
-  if pm_int < pm
-    let pm = pm_int
-  end
-  if pm_full < pm
-    let pm = pm_full
-  end
-  echo "pm_deg = $&pm"
-  echo "pm_inh_deg = $&pm_inh"
-  echo "pm_int_deg = $&pm_int"
-  echo "pm_full_deg = $&pm_full"
 else
   echo "cmfb: 5 mV of Vid does not hold the outputs at 0.64 V; no figure"
 end

@@ -1,4 +1,4 @@
-* comparator block bench: five bits (-1, +1, +1, -1, -1 mV), then an offset bisection
+* comparator block bench: seven bits (-10, +10, -10, -1, +1, +1, -1 mV), then an offset bisection
 *
 * Source: each input is a 1 pF capacitor (plain C: the redistributed pair seen from cinp or
 * cinm) charged to vcmref +- vin/2 through a transmission gate while chg = 1 (5-140 ns of
@@ -8,22 +8,27 @@
 * bridge (adc_bridge) and an estimated 2 fF of gate each.
 *
 * Prints:
-*   res_ok     1 when the five decisions (read at 180 ns of each bit) are 0 1 1 0 0: each
-*              change and each repeat, so that a latch that remembers (or inverts) its last
-*              decision fails
-*   gain       preamp differential gain: (vpre(bit2) - vpre(bit3)) / (vpin(bit2) - vpin(bit3))
+*   res_ok     1 when the decisions of bits 3-6 (+-1 mV, read at 180 ns) are 0 1 1 0: a
+*              repeat and a change each way, so that a latch that keeps (or inverts) its
+*              last decision fails. Meaningful without mismatch (the corners); in a mismatch
+*              sample it is 0 whenever |offset| > ~1 mV.
+*   gain       preamp differential gain: (vpre(bit5) - vpre(bit6)) / (vpin(bit5) - vpin(bit6))
 *              at 169 ns (vpre = op - om, vpin = inp - inn); offsets cancel in the differences
 *   att        comparator-pin differential over source differential (2 mV), same two bits
-*   delay_ns   latch rising (vdd/2, 170 ns) to dec crossing vdd/2, worst of bit 1 (rise) and
-*              bit 3 (fall)
-*   kick_mv    largest excursion of v(inp, inn) from its 169.9 ns value during 170-180 ns (bit 1)
-*   idd_ua     comparator supply current (vdd pin) averaged over bits 1-4; ib's 5 uA comes
+*   delay_ns   latch rising (vdd/2, 170 ns) to dec crossing vdd/2 at +-10 mV, worst of bit 1
+*              (rise) and bit 2 (fall)
+*   kick_mv    largest excursion of v(inp, inn) from its 169.9 ns value during 170-180 ns
+*              (bit 4)
+*   idd_ua     comparator supply current (vdd pin) averaged over bits 1-6; ib's 5 uA comes
 *              from the bias block and is not in it
 *   vos_mv     source differential vin at which the decision flips: bisection over
 *              +-16 mV in 12 steps (7.8 uV), one mismatch sample (alterparam/reset keep it)
 *   vos_in_mv  vos_mv * att: the flip referred to the comparator's pins
 
-.param vin0=-1m vin1=1m vin2=1m vin3=-1m vin4=-1m
+* bits 0-2 at -10, +10, -10 mV (a defined start, then a rise and a fall that every mismatch
+* sample makes: the delay); bits 3-6 at -1, +1, +1, -1 mV (resolution: repeat and change
+* both ways); bit 0 is then reused alone by the offset bisection
+.param vin0=-10m vin1=10m vin2=-10m vin3=-1m vin4=1m vin5=1m vin6=-1m
 .param csrc=1p
 
 * supplies: the comparator alone on vddc, so that its current is read there
@@ -34,41 +39,51 @@ vddb vddb 0 {vdd}
 iib vddb ib 5u
 
 * phases of the bit (ns): chg 5-140 (bench only), clamp 145-170, latch 145-150 and 170-185,
-* cmp 150-180, save 155-180; 200 ps edges; five bits
+* cmp 150-180, save 155-180; 200 ps edges; 7 bits
 .param e=0.2n
-vchg chg 0 pwl(0 0 5n 0 {5n+e} {vdd} 140n {vdd} {140n+e} 0 205n 0 {205n+e} {vdd} 340n {vdd} 
-+ {340n+e} 0 405n 0 {405n+e} {vdd} 540n {vdd} {540n+e} 0 605n 0 {605n+e} {vdd} 740n {vdd} 
-+ {740n+e} 0 805n 0 {805n+e} {vdd} 940n {vdd} {940n+e} 0)
-vclamp clamp 0 pwl(0 0 145n 0 {145n+e} {vdd} 170n {vdd} {170n+e} 0 345n 0 {345n+e} {vdd} 
-+ 370n {vdd} {370n+e} 0 545n 0 {545n+e} {vdd} 570n {vdd} {570n+e} 0 745n 0 {745n+e} {vdd} 
-+ 770n {vdd} {770n+e} 0 945n 0 {945n+e} {vdd} 970n {vdd} {970n+e} 0)
-vlatch latch 0 pwl(0 0 145n 0 {145n+e} {vdd} 150n {vdd} {150n+e} 0 170n 0 {170n+e} {vdd} 
-+ 185n {vdd} {185n+e} 0 345n 0 {345n+e} {vdd} 350n {vdd} {350n+e} 0 370n 0 {370n+e} {vdd} 
-+ 385n {vdd} {385n+e} 0 545n 0 {545n+e} {vdd} 550n {vdd} {550n+e} 0 570n 0 {570n+e} {vdd} 
-+ 585n {vdd} {585n+e} 0 745n 0 {745n+e} {vdd} 750n {vdd} {750n+e} 0 770n 0 {770n+e} {vdd} 
-+ 785n {vdd} {785n+e} 0 945n 0 {945n+e} {vdd} 950n {vdd} {950n+e} 0 970n 0 {970n+e} {vdd} 
-+ 985n {vdd} {985n+e} 0)
-vcmp cmp 0 pwl(0 0 150n 0 {150n+e} {vdd} 180n {vdd} {180n+e} 0 350n 0 {350n+e} {vdd} 380n {vdd} 
-+ {380n+e} 0 550n 0 {550n+e} {vdd} 580n {vdd} {580n+e} 0 750n 0 {750n+e} {vdd} 780n {vdd} 
-+ {780n+e} 0 950n 0 {950n+e} {vdd} 980n {vdd} {980n+e} 0)
-vsave save 0 pwl(0 0 155n 0 {155n+e} {vdd} 180n {vdd} {180n+e} 0 355n 0 {355n+e} {vdd} 
-+ 380n {vdd} {380n+e} 0 555n 0 {555n+e} {vdd} 580n {vdd} {580n+e} 0 755n 0 {755n+e} {vdd} 
-+ 780n {vdd} {780n+e} 0 955n 0 {955n+e} {vdd} 980n {vdd} {980n+e} 0)
+vchg chg 0 pwl(0 0 5n 0 {5n+e} {vdd} 140n {vdd} {140n+e} 0 205n 0 {205n+e} {vdd} 340n {vdd}
++ {340n+e} 0 405n 0 {405n+e} {vdd} 540n {vdd} {540n+e} 0 605n 0 {605n+e} {vdd} 740n {vdd}
++ {740n+e} 0 805n 0 {805n+e} {vdd} 940n {vdd} {940n+e} 0 1005n 0 {1005n+e} {vdd} 1140n {vdd}
++ {1140n+e} 0 1205n 0 {1205n+e} {vdd} 1340n {vdd} {1340n+e} 0)
+vclamp clamp 0 pwl(0 0 145n 0 {145n+e} {vdd} 170n {vdd} {170n+e} 0 345n 0 {345n+e} {vdd}
++ 370n {vdd} {370n+e} 0 545n 0 {545n+e} {vdd} 570n {vdd} {570n+e} 0 745n 0 {745n+e} {vdd}
++ 770n {vdd} {770n+e} 0 945n 0 {945n+e} {vdd} 970n {vdd} {970n+e} 0 1145n 0 {1145n+e} {vdd}
++ 1170n {vdd} {1170n+e} 0 1345n 0 {1345n+e} {vdd} 1370n {vdd} {1370n+e} 0)
+vlatch latch 0 pwl(0 0 145n 0 {145n+e} {vdd} 150n {vdd} {150n+e} 0 170n 0 {170n+e} {vdd}
++ 185n {vdd} {185n+e} 0 345n 0 {345n+e} {vdd} 350n {vdd} {350n+e} 0 370n 0 {370n+e} {vdd}
++ 385n {vdd} {385n+e} 0 545n 0 {545n+e} {vdd} 550n {vdd} {550n+e} 0 570n 0 {570n+e} {vdd}
++ 585n {vdd} {585n+e} 0 745n 0 {745n+e} {vdd} 750n {vdd} {750n+e} 0 770n 0 {770n+e} {vdd}
++ 785n {vdd} {785n+e} 0 945n 0 {945n+e} {vdd} 950n {vdd} {950n+e} 0 970n 0 {970n+e} {vdd}
++ 985n {vdd} {985n+e} 0 1145n 0 {1145n+e} {vdd} 1150n {vdd} {1150n+e} 0 1170n 0 {1170n+e} {vdd}
++ 1185n {vdd} {1185n+e} 0 1345n 0 {1345n+e} {vdd} 1350n {vdd} {1350n+e} 0 1370n 0
++ {1370n+e} {vdd} 1385n {vdd} {1385n+e} 0)
+vcmp cmp 0 pwl(0 0 150n 0 {150n+e} {vdd} 180n {vdd} {180n+e} 0 350n 0 {350n+e} {vdd} 380n {vdd}
++ {380n+e} 0 550n 0 {550n+e} {vdd} 580n {vdd} {580n+e} 0 750n 0 {750n+e} {vdd} 780n {vdd}
++ {780n+e} 0 950n 0 {950n+e} {vdd} 980n {vdd} {980n+e} 0 1150n 0 {1150n+e} {vdd} 1180n {vdd}
++ {1180n+e} 0 1350n 0 {1350n+e} {vdd} 1380n {vdd} {1380n+e} 0)
+vsave save 0 pwl(0 0 155n 0 {155n+e} {vdd} 180n {vdd} {180n+e} 0 355n 0 {355n+e} {vdd}
++ 380n {vdd} {380n+e} 0 555n 0 {555n+e} {vdd} 580n {vdd} {580n+e} 0 755n 0 {755n+e} {vdd}
++ 780n {vdd} {780n+e} 0 955n 0 {955n+e} {vdd} 980n {vdd} {980n+e} 0 1155n 0 {1155n+e} {vdd}
++ 1180n {vdd} {1180n+e} 0 1355n 0 {1355n+e} {vdd} 1380n {vdd} {1380n+e} 0)
 * complements for the bench's own transmission gates
-vchgb chgb 0 pwl(0 {vdd} 5n {vdd} {5n+e} 0 140n 0 {140n+e} {vdd} 205n {vdd} {205n+e} 0 340n 0 
-+ {340n+e} {vdd} 405n {vdd} {405n+e} 0 540n 0 {540n+e} {vdd} 605n {vdd} {605n+e} 0 740n 0 
-+ {740n+e} {vdd} 805n {vdd} {805n+e} 0 940n 0 {940n+e} {vdd})
-vcmpb cmpb 0 pwl(0 {vdd} 150n {vdd} {150n+e} 0 180n 0 {180n+e} {vdd} 350n {vdd} {350n+e} 0 
-+ 380n 0 {380n+e} {vdd} 550n {vdd} {550n+e} 0 580n 0 {580n+e} {vdd} 750n {vdd} {750n+e} 0 
-+ 780n 0 {780n+e} {vdd} 950n {vdd} {950n+e} 0 980n 0 {980n+e} {vdd})
+vchgb chgb 0 pwl(0 {vdd} 5n {vdd} {5n+e} 0 140n 0 {140n+e} {vdd} 205n {vdd} {205n+e} 0 340n 0
++ {340n+e} {vdd} 405n {vdd} {405n+e} 0 540n 0 {540n+e} {vdd} 605n {vdd} {605n+e} 0 740n 0
++ {740n+e} {vdd} 805n {vdd} {805n+e} 0 940n 0 {940n+e} {vdd} 1005n {vdd} {1005n+e} 0 1140n 0
++ {1140n+e} {vdd} 1205n {vdd} {1205n+e} 0 1340n 0 {1340n+e} {vdd})
+vcmpb cmpb 0 pwl(0 {vdd} 150n {vdd} {150n+e} 0 180n 0 {180n+e} {vdd} 350n {vdd} {350n+e} 0
++ 380n 0 {380n+e} {vdd} 550n {vdd} {550n+e} 0 580n 0 {580n+e} {vdd} 750n {vdd} {750n+e} 0
++ 780n 0 {780n+e} {vdd} 950n {vdd} {950n+e} 0 980n 0 {980n+e} {vdd} 1150n {vdd} {1150n+e} 0
++ 1180n 0 {1180n+e} {vdd} 1350n {vdd} {1350n+e} 0 1380n 0 {1380n+e} {vdd})
 
 * source levels vcmref +- vin/2, stepped at 190 ns of each bit (while chg is off)
-vsp sp 0 pwl(0 {vdd/2+vin0/2} 190n {vdd/2+vin0/2} {190n+e} {vdd/2+vin1/2} 390n {vdd/2+vin1/2} 
-+ {390n+e} {vdd/2+vin2/2} 590n {vdd/2+vin2/2} {590n+e} {vdd/2+vin3/2} 790n {vdd/2+vin3/2} 
-+ {790n+e} {vdd/2+vin4/2})
-vsm sm 0 pwl(0 {vdd/2-vin0/2} 190n {vdd/2-vin0/2} {190n+e} {vdd/2-vin1/2} 390n {vdd/2-vin1/2} 
-+ {390n+e} {vdd/2-vin2/2} 590n {vdd/2-vin2/2} {590n+e} {vdd/2-vin3/2} 790n {vdd/2-vin3/2} 
-+ {790n+e} {vdd/2-vin4/2})
+vsp sp 0 pwl(0 {vdd/2+vin0/2} 190n {vdd/2+vin0/2} {190n+e} {vdd/2+vin1/2} 390n {vdd/2+vin1/2}
++ {390n+e} {vdd/2+vin2/2} 590n {vdd/2+vin2/2} {590n+e} {vdd/2+vin3/2} 790n {vdd/2+vin3/2}
++ {790n+e} {vdd/2+vin4/2} 990n {vdd/2+vin4/2} {990n+e} {vdd/2+vin5/2} 1190n {vdd/2+vin5/2}
++ {1190n+e} {vdd/2+vin6/2})
+vsm sm 0 pwl(0 {vdd/2-vin0/2} 190n {vdd/2-vin0/2} {190n+e} {vdd/2-vin1/2} 390n {vdd/2-vin1/2}
++ {390n+e} {vdd/2-vin2/2} 590n {vdd/2-vin2/2} {590n+e} {vdd/2-vin3/2} 790n {vdd/2-vin3/2}
++ {790n+e} {vdd/2-vin4/2} 990n {vdd/2-vin4/2} {990n+e} {vdd/2-vin5/2} 1190n {vdd/2-vin5/2}
++ {1190n+e} {vdd/2-vin6/2})
 
 * charge gates and source capacitors
 xchp sp chg chgb cp vddb tgate
@@ -97,50 +112,49 @@ cldb decb 0 2f
 .control
 set noaskquit
 save v(inp) v(inn) v(dec) v(latch) v(vddc) v(xdut.op) v(xdut.om) i(vddc)
-tran 0.05n 1000n 0 0.1n
+tran 0.05n 1400n 0 0.1n
 meas tran vsup find v(vddc) at=1n
 let vh = vsup / 2
 
-* decisions at 180 ns of each bit: expected 0 1 1 0 0
-meas tran d0 find v(dec) at=180n
-meas tran d1 find v(dec) at=380n
-meas tran d2 find v(dec) at=580n
+* resolution: decisions at 180 ns of bits 3-6, expected 0 1 1 0
 meas tran d3 find v(dec) at=780n
 meas tran d4 find v(dec) at=980n
-let res_ok = (d0 lt vh) & (d1 gt vh) & (d2 gt vh) & (d3 lt vh) & (d4 lt vh)
+meas tran d5 find v(dec) at=1180n
+meas tran d6 find v(dec) at=1380n
+let res_ok = (d3 lt vh) & (d4 gt vh) & (d5 gt vh) & (d6 lt vh)
 
-* preamp gain and source-to-pin attenuation at 169 ns of bits 2 (+1 mV) and 3 (-1 mV)
-meas tran po2 find v(xdut.op) at=569n
-meas tran mo2 find v(xdut.om) at=569n
-meas tran pi2 find v(inp) at=569n
-meas tran mi2 find v(inn) at=569n
-meas tran po3 find v(xdut.op) at=769n
-meas tran mo3 find v(xdut.om) at=769n
-meas tran pi3 find v(inp) at=769n
-meas tran mi3 find v(inn) at=769n
-let gain = ((po2 - mo2) - (po3 - mo3)) / ((pi2 - mi2) - (pi3 - mi3))
-let att = ((pi2 - mi2) - (pi3 - mi3)) / 2m
+* preamp gain and source-to-pin attenuation at 169 ns of bits 5 (+1 mV) and 6 (-1 mV)
+meas tran po5 find v(xdut.op) at=1169n
+meas tran mo5 find v(xdut.om) at=1169n
+meas tran pi5 find v(inp) at=1169n
+meas tran mi5 find v(inn) at=1169n
+meas tran po6 find v(xdut.op) at=1369n
+meas tran mo6 find v(xdut.om) at=1369n
+meas tran pi6 find v(inp) at=1369n
+meas tran mi6 find v(inn) at=1369n
+let gain = ((po5 - mo5) - (po6 - mo6)) / ((pi5 - mi5) - (pi6 - mi6))
+let att = ((pi5 - mi5) - (pi6 - mi6)) / 2m
 
-* decision delay: latch rising to dec crossing vdd/2 (bit 1 rises, bit 3 falls)
+* decision delay at +-10 mV: latch rising to dec crossing vdd/2 (bit 1 rises, bit 2 falls)
 meas tran tl1 when v(latch)=$&vh rise=1 td=369n
 meas tran tr1 when v(dec)=$&vh rise=1 td=369n
-meas tran tl3 when v(latch)=$&vh rise=1 td=769n
-meas tran tf3 when v(dec)=$&vh fall=1 td=769n
+meas tran tl2 when v(latch)=$&vh rise=1 td=569n
+meas tran tf2 when v(dec)=$&vh fall=1 td=569n
 let dr = tr1 - tl1
-let df = tf3 - tl3
+let df = tf2 - tl2
 let delay_ns = 1e9 * ((dr + df) / 2 + abs(dr - df) / 2)
 
-* kickback onto the source during regeneration (bit 1)
+* kickback onto the source during regeneration (bit 4, +1 mV)
 let vd = v(inp) - v(inn)
-meas tran vd0 find vd at=369.9n
-meas tran vdmax max vd from=370n to=380n
-meas tran vdmin min vd from=370n to=380n
+meas tran vd0 find vd at=969.9n
+meas tran vdmax max vd from=970n to=980n
+meas tran vdmin min vd from=970n to=980n
 let kup = vdmax - vd0
 let kdn = vd0 - vdmin
 let kick_mv = 1e3 * ((kup + kdn) / 2 + abs(kup - kdn) / 2)
 
-* supply current over bits 1-4
-meas tran iavg avg i(vddc) from=200n to=1000n
+* supply current over bits 1-6
+meas tran iavg avg i(vddc) from=200n to=1400n
 let idd_ua = -1e6 * iavg
 
 echo "res_ok = $&res_ok"

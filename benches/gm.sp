@@ -2,12 +2,12 @@ gm: effective transconductance of the integrator core into C0 over one window
 * bias + bpi_core, the comparator on cinp/cinm (save held low), phases of one window from the
 * stimulus generator (inh opens at 25 ns, int0 opens at 55 ns). A constant Vid = 10 mV reaches
 * inp/inn through the squarer's 1 kohm a side. The window is timed from the analog switch edge:
-* t0 = inh's NMOS gate node inside bpnet falling through vdd/2. Slope of Vod = V(C0p) - V(C0m)
-* from t0 + 5 ns to t0 + 25 ns; gm_us = (C/2) dVod/dt / Vid with C = 1 pF as drawn. Signed: a
+* t0 = inh's NMOS gate node inside bpnet falling through vdd/2. benches/measure.py fits the
+* slope of Vod = V(C0p) - V(C0m) from t0 + 5 ns to t0 + 25 ns (least squares on the run's
+* points) and prints gm_us = (C/2) dVod/dt / Vid with C = 1 pF as drawn. Signed: a
 * polarity slip (current into outp for inp > inn) prints a negative figure (design review R2).
 .include cells/bpi_core.spice
 .param vid=10m
-.csparam vdd_cs = {vdd}
 .csparam vid_cs = {vid}
 .include $ROOT/build/stim/window.inc
 Vdd vdd 0 {vdd}
@@ -23,13 +23,10 @@ xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 save v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g)
 tran 20p 60n
-let vod = v(xcore.xbp.c0p) - v(xcore.xbp.c0m)
-meas tran t0 when v(xcore.xbp.inh_g) = $&vdd_cs/2 fall=1
-let ta = t0 + 5n
-let tb = t0 + 25n
-meas tran va find vod at=$&ta
-meas tran vb find vod at=$&tb
-let gm = 0.5e-12 * (vb - va) / (tb - ta) / vid_cs * 1e6
-echo "gm_us = $&gm"
+set wr_singlescale
+set wr_vecnames
+* raw waveforms and the input; benches/measure.py (the post step) prints gm_us
+wrdata gm_meas.txt v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g)
+echo "gm_vid $&vid_cs"
 .endc
 .end

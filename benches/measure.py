@@ -115,6 +115,97 @@ def average(t, v, start, stop):
 
 # ---- benches -------------------------------------------------------------------------
 
+C_DRAWN = 1e-12      # one integration capacitor as drawn
+
+
+def fit_slope(t, v, start, stop):
+    """Least-squares slope and intercept of v(t) over [start, stop] (the run's own points)."""
+    pts = [(a, b) for a, b in zip(t, v) if start <= a <= stop]
+    if len(pts) < 3:
+        raise MeasureError("fewer than three points in the fitting window")
+    n = len(pts)
+    mt = sum(a for a, _ in pts) / n
+    mv = sum(b for _, b in pts) / n
+    stt = sum((a - mt) ** 2 for a, _ in pts)
+    slope = sum((a - mt) * (b - mv) for a, b in pts) / stt
+    return slope, mv - slope * mt
+
+
+def gm_figures(cols, vdd, vid):
+    """cols: time, C0p, C0m, inh gate. Signed Gm_eff = (C/2) dVod/dt / Vid from a fit of
+    Vod over 5 to 25 ns after the window opens (inh gate falling through vdd/2)."""
+    if vid == 0:
+        raise MeasureError("Vid is zero")
+    t, c0p, c0m, inh = cols
+    t_open = crossing(t, inh, vdd / 2, "fall")
+    vod = [a - b for a, b in zip(c0p, c0m)]
+    slope, _ = fit_slope(t, vod, t_open + 5e-9, t_open + 25e-9)
+    return {"gm_us": C_DRAWN / 2 * slope / vid * 1e6}
+
+
+def ramp_figures(cols, vdd):
+    """cols: time, C0p, C0m, inh gate, int0 gate. The window runs from inh falling to int0
+    falling (vdd/2). Error of Vod at the window's end against the line fitted from 3 to 10 ns
+    after it opens, as a share of that line's rise over the whole window."""
+    t, c0p, c0m, inh, int0 = cols
+    t_open = crossing(t, inh, vdd / 2, "fall")
+    t_close = crossing(t, int0, vdd / 2, "fall", after=t_open)
+    vod = [a - b for a, b in zip(c0p, c0m)]
+    slope, cept = fit_slope(t, vod, t_open + 3e-9, t_open + 10e-9)
+    ideal = slope * (t_close - t_open)
+    if ideal == 0:
+        raise MeasureError("the early slope is zero")
+    v_end = value_at(t, vod, t_close)
+    line = slope * t_close + cept
+    return {"err_pct": abs(v_end - line) / abs(ideal) * 100,
+            "window_ns": (t_close - t_open) * 1e9, "vod_end_mv": v_end * 1e3}
+
+
+def pulse_figures(vp150, vn150, vp10, vn10):
+    """Each pulse read as half the difference of its + and - runs (offsets and common
+    injection drop out); error of the 150 mV reading against 15 x the 10 mV one."""
+    v150 = (vp150 - vn150) / 2
+    v10 = (vp10 - vn10) / 2
+    if v10 == 0:
+        raise MeasureError("the 10 mV pulse reads zero")
+    return {"err_pct": abs(v150 - 15 * v10) / abs(15 * v10) * 100,
+            "v150_mv": v150 * 1e3, "v10_mv": v10 * 1e3}
+
+
+def phase_margin(freq, t_re, t_im):
+    """Phase margin of a loop from its return ratio T (positive real at DC for negative
+    feedback): 180 + the phase of T, unwrapped from DC, where |T| first falls through 1.
+    Positive feedback at the lowest frequency gives -180; no crossing fails."""
+    if not freq:
+        raise MeasureError("no frequency points")
+    if t_re[0] <= 0:
+        return -180.0
+    mags = [math.hypot(a, b) for a, b in zip(t_re, t_im)]
+    phases, last = [], 0.0
+    for a, b in zip(t_re, t_im):
+        ph = math.degrees(math.atan2(b, a))
+        while ph - last > 180:
+            ph -= 360
+        while ph - last < -180:
+            ph += 360
+        phases.append(ph)
+        last = ph
+    for k in range(1, len(freq)):
+        if mags[k - 1] >= 1 > mags[k]:
+            # interpolate on log|T| against log f
+            la, lb = math.log(mags[k - 1]), math.log(mags[k])
+            w = la / (la - lb)
+            return 180 + phases[k - 1] + w * (phases[k] - phases[k - 1])
+    raise MeasureError("the loop gain never falls through 1: no crossover")
+
+
+def cmfb_figures(margins):
+    """The worst (lowest) phase margin of the cases, and each case's own."""
+    if not margins:
+        raise MeasureError("no loop case")
+    return {"pm_deg": min(margins.values()), **{f"pm_{k}_deg": v for k, v in margins.items()}}
+
+
 def decode_figures(cols, sent, t0, vdd):
     """Figures of the 16-symbol decode.
 
@@ -213,6 +304,33 @@ def run(bench):
         if len(zero) != 1:
             raise MeasureError("run.log: no single offset_zero line")
         figures = offset_figures(float(zero[0]), [(float(a), float(b), int(c)) for a, b, c in ends])
+    elif bench == "gm":
+        cols = read_columns(os.path.join(folder, "gm_meas.txt"),
+                            ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)", "v(xcore.xbp.inh_g)"])
+        text = open(os.path.join(folder, "run.log")).read()
+        vid = re.findall(r"(?m)^gm_vid ([-+0-9.eE]+)$", text)
+        if len(vid) != 1:
+            raise MeasureError("run.log: no single gm_vid line")
+        figures = gm_figures(cols, vdd, float(vid[0]))
+    elif bench == "ramp":
+        cols = read_columns(os.path.join(folder, "ramp_meas.txt"),
+                            ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)", "v(xcore.xbp.inh_g)",
+                             "v(xcore.xbp.int0_g)"])
+        figures = ramp_figures(cols, vdd)
+    elif bench == "pulse":
+        names = [f"v(x{c}.xcore.xbp.c0{s})" for c in ("p150", "n150", "p10", "n10") for s in "pm"]
+        cols = read_columns(os.path.join(folder, "pulse_meas.txt"), names + ["v(xp150.xcore.xbp.int0_g)"])
+        t = cols[0]
+        t_close = crossing(t, cols[9], vdd / 2, "fall")
+        reads = [value_at(t, cols[1 + 2 * k], t_close) - value_at(t, cols[2 + 2 * k], t_close)
+                 for k in range(4)]
+        figures = pulse_figures(*reads)
+    elif bench == "cmfb":
+        margins = {}
+        for case in ("inh", "int", "full"):
+            freq, t_re, t_im = read_columns(os.path.join(folder, f"cmfb_{case}.txt"), ["t_re", "t_im"])
+            margins[case] = phase_margin(freq, t_re, t_im)
+        figures = cmfb_figures(margins)
     elif bench == "startup":
         cols = read_columns(os.path.join(folder, "startup_meas.txt"),
                             ["v(vdd)", "v(xdut.outp)", "v(xdut.outm)", "v(xdut.xcmp.op)", "v(xdut.xcmp.om)"])

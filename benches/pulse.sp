@@ -3,12 +3,11 @@ pulse: integrated 150 mV pulse against 15 x the 10 mV pulse, each as +pulse minu
 * the stimulus generator; each copy takes one 2 ns sin^2 pulse (centred 29 ns, 4 ns after the
 * window opens) through the squarer's 1 kohm a side: +150 mV, -150 mV (inp and inn swapped),
 * +10 mV, -10 mV. Vod = V(C0p) - V(C0m) is read at t1, int0's NMOS gate falling through vdd/2.
-* Each reading is half the difference of its + and - copies, so offset and common injection
-* drop out (design review R4): v150 = (Vp150 - Vn150)/2, v10 = (Vp10 - Vn10)/2;
-* err_pct = |v150 - 15 v10| / |15 v10| x 100. The copies share the corner; with mismatch
+* benches/measure.py reads each as half the difference of its + and - copies, so offset and
+* common injection drop out (design review R4): v150 = (Vp150 - Vn150)/2, v10 = (Vp10 -
+* Vn10)/2, and prints err_pct = |v150 - 15 v10| / |15 v10| x 100. The copies share the corner; with mismatch
 * samples each copy would draw its own devices, so this bench runs without samples.
 .include cells/bpi_core.spice
-.csparam vdd_cs = {vdd}
 .include $ROOT/build/stim/window.inc
 .include $ROOT/build/stim/pulse_p150.inc
 .include $ROOT/build/stim/pulse_n150.inc
@@ -33,22 +32,11 @@ save v(xp150.xcore.xbp.c0p) v(xp150.xcore.xbp.c0m) v(xn150.xcore.xbp.c0p) v(xn15
 + v(xp10.xcore.xbp.c0p) v(xp10.xcore.xbp.c0m) v(xn10.xcore.xbp.c0p) v(xn10.xcore.xbp.c0m)
 + v(xp150.xcore.xbp.int0_g)
 tran 20p 60n
-meas tran t1 when v(xp150.xcore.xbp.int0_g) = $&vdd_cs/2 fall=1
-let dp150 = v(xp150.xcore.xbp.c0p) - v(xp150.xcore.xbp.c0m)
-let dn150 = v(xn150.xcore.xbp.c0p) - v(xn150.xcore.xbp.c0m)
-let dp10 = v(xp10.xcore.xbp.c0p) - v(xp10.xcore.xbp.c0m)
-let dn10 = v(xn10.xcore.xbp.c0p) - v(xn10.xcore.xbp.c0m)
-meas tran vp150 find dp150 at=$&t1
-meas tran vn150 find dn150 at=$&t1
-meas tran vp10 find dp10 at=$&t1
-meas tran vn10 find dn10 at=$&t1
-let v150 = (vp150 - vn150) / 2
-let v10 = (vp10 - vn10) / 2
-let err = abs(v150 - 15 * v10) / abs(15 * v10) * 100
-let v150_mv = v150 * 1e3
-let v10_mv = v10 * 1e3
-echo "err_pct = $&err"
-echo "v150_mv = $&v150_mv"
-echo "v10_mv = $&v10_mv"
+set wr_singlescale
+set wr_vecnames
+* raw waveforms; benches/measure.py (the post step) prints err_pct, v150_mv, v10_mv
+wrdata pulse_meas.txt v(xp150.xcore.xbp.c0p) v(xp150.xcore.xbp.c0m) v(xn150.xcore.xbp.c0p)
++ v(xn150.xcore.xbp.c0m) v(xp10.xcore.xbp.c0p) v(xp10.xcore.xbp.c0m) v(xn10.xcore.xbp.c0p)
++ v(xn10.xcore.xbp.c0m) v(xp150.xcore.xbp.int0_g)
 .endc
 .end

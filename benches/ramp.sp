@@ -3,11 +3,11 @@ ramp: end-of-window error of a constant 20 mV input against the early-slope line
 * stimulus generator. Vid = 20 mV constant through the squarer's 1 kohm a side. The window is
 * timed from the analog switch edges inside bpnet (design review R1): t0 = inh's NMOS gate
 * falling through vdd/2 (window opens), t1 = int0's NMOS gate falling through vdd/2 (window
-* closes). Early-slope line through Vod at t0 + 3 ns and t0 + 10 ns; err_pct = |Vod(t1) -
-* line(t1)| / (slope x (t1 - t0)) x 100: leakage (tau) and compression both read as error.
+* closes). benches/measure.py fits the early-slope line to Vod from t0 + 3 ns to t0 + 10 ns and
+* prints err_pct = |Vod(t1) - line(t1)| / |slope x (t1 - t0)| x 100: leakage (tau) and
+* compression both read as error.
 .include cells/bpi_core.spice
 .param vid=20m
-.csparam vdd_cs = {vdd}
 .include $ROOT/build/stim/window.inc
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -22,22 +22,9 @@ xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 save v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g)
 tran 20p 60n
-let vod = v(xcore.xbp.c0p) - v(xcore.xbp.c0m)
-meas tran t0 when v(xcore.xbp.inh_g) = $&vdd_cs/2 fall=1
-meas tran t1 when v(xcore.xbp.int0_g) = $&vdd_cs/2 fall=1
-let ta = t0 + 3n
-let tb = t0 + 10n
-meas tran va find vod at=$&ta
-meas tran vb find vod at=$&tb
-meas tran vend find vod at=$&t1
-let slope = (vb - va) / (tb - ta)
-let vline = va + slope * (t1 - ta)
-let ideal = slope * (t1 - t0)
-let err = abs(vend - vline) / abs(ideal) * 100
-let win = (t1 - t0) * 1e9
-let vend_mv = vend * 1e3
-echo "err_pct = $&err"
-echo "window_ns = $&win"
-echo "vod_end_mv = $&vend_mv"
+set wr_singlescale
+set wr_vecnames
+* raw waveforms; benches/measure.py (the post step) prints err_pct, window_ns, vod_end_mv
+wrdata ramp_meas.txt v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g)
 .endc
 .end

@@ -2,7 +2,8 @@
 """make demo: the decisions and waveforms of one decode run at typical.
 
 Reads the run folder of `signoff sim signoff/sawgrass.toml decode --corner tt`
-(run.log and decode_waves.txt, written by benches/decode.sp), prints the sent
+(post.log, written by benches/measure.py, and decode_waves.txt, written by
+benches/decode.sp), prints the sent
 and decided bits, and plots the squarer input, the two integrated pair
 voltages, the comparator input and the decision into build/demo/decode_tt.png.
 Fails on a missing or garbled input.
@@ -11,7 +12,7 @@ import os
 import re
 import sys
 
-BIT_LINE = re.compile(r"^bit (\d+) sent ([01]) decided ([01])$")
+BIT_LINE = re.compile(r"^bit (\d+) sent ([01]) decided ([01-])$")
 FIGURE = re.compile(r"^(correct|power_mw|window0_ns|window1_ns) = ([-+0-9.eE]+)$")
 
 
@@ -22,15 +23,15 @@ def read_decisions(log_text):
         line = line.strip()
         m = BIT_LINE.match(line)
         if m:
-            bits[int(m.group(1))] = (int(m.group(2)), int(m.group(3)))
+            bits[int(m.group(1))] = (int(m.group(2)), m.group(3))
             continue
         m = FIGURE.match(line)
         if m:
             figures[m.group(1)] = float(m.group(2))
     if not bits or sorted(bits) != list(range(len(bits))):
-        raise ValueError("run.log: the bit lines are missing or out of order")
+        raise ValueError("post.log: the bit lines are missing or out of order")
     if "correct" not in figures:
-        raise ValueError("run.log: no 'correct' figure")
+        raise ValueError("post.log: no 'correct' figure")
     return [bits[k] for k in sorted(bits)], figures
 
 
@@ -68,7 +69,7 @@ def plot(head, cols, out):
 
 
 def main(run_dir, out_dir):
-    with open(os.path.join(run_dir, "run.log")) as f:
+    with open(os.path.join(run_dir, "post.log")) as f:
         bits, figures = read_decisions(f.read())
     with open(os.path.join(run_dir, "decode_waves.txt")) as f:
         head, cols = read_waves(f.read())

@@ -17,7 +17,7 @@ power_mw = 0.795
 
 def test_decisions_in_order():
     bits, figures = demo.read_decisions(LOG)
-    assert bits == [(1, 1), (0, 1)]          # sent, decided: not swapped
+    assert bits == [(1, "1"), (0, "1")]      # sent, decided: not swapped
     assert figures["correct"] == 1 and figures["power_mw"] == pytest.approx(0.795)
 
 

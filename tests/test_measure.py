@@ -1,0 +1,269 @@
+"""Known answers, both orders and bad inputs for the benches' figures (benches/measure.py)."""
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure as m  # noqa: E402
+
+NS = 1e-9
+
+
+def grid(stop, step=0.1 * NS):
+    n = int(round(stop / step))
+    return [k * step for k in range(n + 1)]
+
+
+def gate(t, t_fall, vdd=1.8, t_rise=None):
+    """A logic gate net: high, falling at t_fall (200 ps), rising again at t_rise."""
+    out = []
+    for a in t:
+        v = vdd
+        if a >= t_fall:
+            v = max(0.0, vdd * (1 - (a - t_fall) / (0.2 * NS)))
+        if t_rise is not None and a >= t_rise:
+            v = min(vdd, vdd * (a - t_rise) / (0.2 * NS))
+        out.append(v)
+    return out
+
+
+# ---- primitives --------------------------------------------------------------------------
+
+def test_crossing_edges_are_told_apart():
+    t = grid(10 * NS)
+    v = gate(t, 3 * NS, t_rise=6 * NS)
+    assert m.crossing(t, v, 0.9, "fall") == pytest.approx(3.1 * NS, abs=1e-12)
+    assert m.crossing(t, v, 0.9, "rise") == pytest.approx(6.1 * NS, abs=1e-12)
+    with pytest.raises(m.MeasureError):
+        m.crossing(t, v, 0.9, "fall", after=4 * NS)
+
+
+def test_value_at_and_average():
+    t = [0.0, 1.0, 2.0]
+    v = [0.0, 2.0, 2.0]
+    assert m.value_at(t, v, 0.5) == pytest.approx(1.0)
+    assert m.average(t, v, 0.0, 2.0) == pytest.approx(1.5)
+    with pytest.raises(m.MeasureError):
+        m.value_at(t, v, 3.0)
+
+
+def test_fit_slope_known_line():
+    t = grid(20 * NS)
+    slope, cept = m.fit_slope(t, [3e6 * a + 0.1 for a in t], 2 * NS, 12 * NS)
+    assert slope == pytest.approx(3e6) and cept == pytest.approx(0.1)
+
+
+# ---- gm ------------------------------------------------------------------------------------
+
+def gm_cols(gm, vid, t_open=25 * NS):
+    # each plate moves by i/C with i = gm vid: dVod/dt = 2 gm vid / C
+    t = grid(60 * NS)
+    rate = gm * vid / 1e-12
+    c0p = [0.9 + rate * max(0.0, a - t_open - 0.1 * NS) for a in t]
+    c0m = [0.9 - rate * max(0.0, a - t_open - 0.1 * NS) for a in t]
+    return [t, c0p, c0m, gate(t, t_open)]
+
+
+def test_gm_known_answer_and_sign():
+    assert m.gm_figures(gm_cols(300e-6, 0.01), 1.8, 0.01)["gm_us"] == pytest.approx(300, rel=1e-3)
+    # a polarity slip (current into outp for inp > inn) reads negative
+    assert m.gm_figures(gm_cols(-300e-6, 0.01), 1.8, 0.01)["gm_us"] == pytest.approx(-300, rel=1e-3)
+
+
+def test_gm_no_window_fails():
+    t, c0p, c0m, _ = gm_cols(300e-6, 0.01)
+    with pytest.raises(m.MeasureError):
+        m.gm_figures([t, c0p, c0m, [1.8] * len(t)], 1.8, 0.01)
+    with pytest.raises(m.MeasureError):
+        m.gm_figures(gm_cols(300e-6, 0.01), 1.8, 0.0)
+
+
+# ---- ramp ----------------------------------------------------------------------------------
+
+def ramp_cols(tau, t_open=25 * NS, t_close=55 * NS):
+    t = grid(60 * NS)
+    rate = 1e7  # V/s of Vod at the start
+    vod = []
+    for a in t:
+        x = min(max(0.0, a - t_open - 0.1 * NS), t_close - t_open)
+        vod.append(rate * x if tau is None else rate * tau * (1 - math.exp(-x / tau)))
+    c0p = [0.9 + v / 2 for v in vod]
+    c0m = [0.9 - v / 2 for v in vod]
+    return [t, c0p, c0m, gate(t, t_open), gate([0.0] + t[1:], t_close)]
+
+
+def test_ramp_ideal_is_zero_and_leakage_reads_t_over_2tau():
+    assert m.ramp_figures(ramp_cols(None), 1.8)["err_pct"] == pytest.approx(0, abs=0.05)
+    # leakage with tau = 300 ns: the line fitted over 3-10 ns already carries the early droop,
+    # so the end reads 2.99% off (worked by hand from v = R tau (1 - exp(-x/tau)): the line
+    # through x = 6.5 ns with slope R exp(-6.5/300) gives 29.426 R at 30 ns against 28.548 R,
+    # over an ideal 29.357 R); T / (2 tau) = 5% is the first-order bound on it
+    err = m.ramp_figures(ramp_cols(300 * NS), 1.8)["err_pct"]
+    assert err == pytest.approx(2.99, abs=0.1)
+    assert m.ramp_figures(ramp_cols(300 * NS), 1.8)["window_ns"] == pytest.approx(30, abs=0.05)
+
+
+def test_ramp_without_closing_edge_fails():
+    t, c0p, c0m, inh, _ = ramp_cols(None)
+    with pytest.raises(m.MeasureError):
+        m.ramp_figures([t, c0p, c0m, inh, [1.8] * len(t)], 1.8)
+
+
+# ---- pulse ---------------------------------------------------------------------------------
+
+def test_pulse_offsets_drop_out():
+    off = 0.01
+    assert m.pulse_figures(0.1 + off, -0.1 + off, 0.1 / 15 + off, -0.1 / 15 + off)["err_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_pulse_compression_and_slips():
+    # 150 mV reading 10% low
+    assert m.pulse_figures(0.09, -0.09, 0.1 / 15, -0.1 / 15)["err_pct"] == pytest.approx(10)
+    # a factor of 2 on the small pulse
+    assert m.pulse_figures(0.1, -0.1, 0.2 / 15, -0.2 / 15)["err_pct"] == pytest.approx(50)
+    # a sign slip between the two readings is a 200% error, not a pass
+    assert m.pulse_figures(0.1, -0.1, -0.1 / 15, 0.1 / 15)["err_pct"] == pytest.approx(200)
+    with pytest.raises(m.MeasureError):
+        m.pulse_figures(0.1, -0.1, 0.01, 0.01)
+
+
+# ---- cmfb ----------------------------------------------------------------------------------
+
+def loop(poles, gain, fmin=1e3, fmax=1e10, n=400):
+    freq = [fmin * (fmax / fmin) ** (k / (n - 1)) for k in range(n)]
+    t = []
+    for f in freq:
+        z = complex(gain)
+        for p in poles:
+            z /= 1 + 1j * f / p
+        t.append(z)
+    return freq, [z.real for z in t], [z.imag for z in t]
+
+
+def test_phase_margin_two_poles():
+    # A = 1000, poles at 1 kHz and fp2: crossing near 1 MHz; choose fp2 = 1 MHz -> pm ~ 51.8
+    freq, re_, im_ = loop([1e3, 1e6], 1000)
+    fc = None
+    # exact: |T| = 1 solved numerically
+    lo, hi = 1e5, 1e8
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        mag = 1000 / abs((1 + 1j * mid / 1e3) * (1 + 1j * mid / 1e6))
+        lo, hi = (mid, hi) if mag > 1 else (lo, mid)
+    fc = lo
+    exact = 180 - math.degrees(math.atan(fc / 1e3) + math.atan(fc / 1e6))
+    assert m.phase_margin(freq, re_, im_) == pytest.approx(exact, abs=0.5)
+
+
+def test_phase_margin_one_pole_is_90():
+    freq, re_, im_ = loop([1e4], 100)
+    assert m.phase_margin(freq, re_, im_) == pytest.approx(90.6, abs=0.3)
+
+
+def test_phase_margin_no_crossing_and_positive_feedback():
+    freq, re_, im_ = loop([1e4], 0.5)
+    with pytest.raises(m.MeasureError):
+        m.phase_margin(freq, re_, im_)
+    freq, re_, im_ = loop([1e4], -100)
+    assert m.phase_margin(freq, re_, im_) == -180.0
+
+
+def test_cmfb_worst_in_both_orders():
+    a = m.cmfb_figures({"inh": 62.0, "int": 80.0, "full": 71.0})
+    b = m.cmfb_figures({"full": 71.0, "int": 80.0, "inh": 62.0})
+    assert a["pm_deg"] == b["pm_deg"] == 62.0
+    assert m.cmfb_figures({"inh": 90.0, "int": 55.0})["pm_deg"] == 55.0
+    with pytest.raises(m.MeasureError):
+        m.cmfb_figures({})
+
+
+# ---- offset --------------------------------------------------------------------------------
+
+def test_offset_subtracts_the_zero_input_reading():
+    # a sample whose windows differ gives V0d - V1d = -12 mV with no input (window 1 longer);
+    # the flip is at +10 mV: the signal must add 22 mV
+    f = m.offset_figures(-0.012, [(-0.001, 0.0099, 1), (-0.0009, 0.0101, 0)])
+    assert f["vos_mv"] == pytest.approx(22.0)
+    g = m.offset_figures(-0.012, [(-0.0009, 0.0101, 0), (-0.001, 0.0099, 1)])
+    assert g["vos_mv"] == pytest.approx(22.0)
+    assert m.offset_figures(0.0, [(0, -0.002, 1), (0, -0.001, 0)])["vos_mv"] == pytest.approx(-1.5)
+
+
+def test_offset_without_flip_fails():
+    with pytest.raises(m.MeasureError):
+        m.offset_figures(0.0, [(0.01, 0.1, 1), (-0.01, -0.1, 1)])
+    with pytest.raises(m.MeasureError):
+        m.offset_figures(0.0, [(0.01, 0.1, 1)])
+
+
+# ---- decode ---------------------------------------------------------------------------------
+
+def decode_cols(decided, valid=None, ivdd=-1e-3, t0=400 * NS):
+    n = len(decided)
+    t = grid(t0 + n * 200 * NS + 20 * NS, 0.5 * NS)
+    out, val, inh, i0, i1 = [], [], [], [], []
+    for a in t:
+        k = int((a - t0) // (200 * NS)) if a >= t0 else -1
+        x = (a - t0) - k * 200 * NS
+        inside = 0 <= k < n and 180 * NS <= x < 190 * NS
+        out.append(1.8 * decided[k] if 0 <= k < n and x >= 180 * NS else 0.0)
+        val.append(1.8 if inside and (valid is None or valid[k]) else 0.0)
+        inh.append(0.0 if k >= 0 and (10 * NS <= x < 45 * NS or 110 * NS <= x < 145 * NS) else 1.8)
+        i0.append(1.8 if k >= 0 and 5 * NS <= x < 40 * NS else 0.0)
+        i1.append(1.8 if k >= 0 and 105 * NS <= x < 140.5 * NS else 0.0)
+    return [t, out, val, inh, i0, i1, [ivdd] * len(t)]
+
+
+def test_decode_counts_and_windows():
+    sent = [1, 0, 1, 1]
+    f, decided = m.decode_figures(decode_cols([1, 0, 0, 1]), sent, 400 * NS, 1.8)
+    assert decided == [1, 0, 0, 1] and f["correct"] == 3
+    assert f["window0_ns"] == pytest.approx(30, abs=0.6)
+    assert f["window1_ns"] == pytest.approx(30.5, abs=0.6)     # int1 drawn 0.5 ns longer
+    assert f["power_mw"] == pytest.approx(1.8)
+    assert f["energy_pj"] == pytest.approx(360)
+
+
+def test_decode_needs_bit_valid():
+    f, decided = m.decode_figures(decode_cols([1, 0], valid=[1, 0]), [1, 0], 400 * NS, 1.8)
+    assert f["correct"] == 1 and decided == [1, None]
+
+
+# ---- startup --------------------------------------------------------------------------------
+
+def test_settle_time_known_and_late_signal_wins():
+    t = [k * 10 * NS for k in range(400)]                      # 0 .. 3.99 us
+    early = [1.0 if a < 1.2e-6 else 0.9 for a in t]
+    late = [0.5 if a < 1.6e-6 else 0.8 for a in t]
+    assert m.settle_time(t, [early, late], 0.9e-6, 0.02) == pytest.approx(0.69e-6, abs=1e-12)
+    assert m.settle_time(t, [late, early], 0.9e-6, 0.02) == pytest.approx(0.69e-6, abs=1e-12)
+    assert m.settle_time(t, [[0.9] * len(t)], 0.9e-6, 0.02) == 0
+
+
+# ---- reading ----------------------------------------------------------------------------------
+
+def test_read_columns_good_and_bad(tmp_path):
+    good = tmp_path / "a.txt"
+    good.write_text(" time v(a) v(b)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
+    t, b = m.read_columns(str(good), ["v(b)"])
+    assert t == [0, 1e-9, 2e-9] and b == [2, 4, 6]
+    bad = tmp_path / "b.txt"
+    bad.write_text(" time v(a)\n0 1\n1e-9 x\n2e-9 3\n")
+    with pytest.raises(m.MeasureError):
+        m.read_columns(str(bad), ["v(a)"])
+    with pytest.raises(m.MeasureError):
+        m.read_columns(str(good), ["v(c)"])
+    with pytest.raises(m.MeasureError):
+        m.read_columns(str(tmp_path / "none.txt"), ["v(a)"])
+    back = tmp_path / "c.txt"
+    back.write_text(" time v(a)\n0 1\n2e-9 2\n1e-9 3\n")
+    with pytest.raises(m.MeasureError):
+        m.read_columns(str(back), ["v(a)"])
+
+
+def test_post_step_without_signoff_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert m.main(["measure.py", "gm"]) == 1
+    assert m.main(["measure.py"]) == 2
