@@ -3,9 +3,9 @@
 * Source: each input is a 1 pF capacitor (plain C: the redistributed pair seen from cinp or
 * cinm) charged to vcmref +- vin/2 through a transmission gate while chg = 1 (5-140 ns of
 * the bit), and connected to the comparator through the cmp transmission gate (150-180 ns),
-* as bpnet does. vcmref = vdd/2. Phases are the bit's phase table as inline PWL with 200 ps
-* edges. ib: 5 uA from vdd through a current source. dec/decb load: the logic's input
-* bridge (adc_bridge) and an estimated 2 fF of gate each.
+* as bpnet does. vcmref = vdd/2 from the bias block's divider. Phases are the bit's phase
+* table as inline PWL with 200 ps edges. ib: 5 uA from the bias block (fed 10 uA into iref).
+* dec/decb load: the logic's input bridge (adc_bridge) and an estimated 2 fF of gate each.
 *
 * Prints:
 *   res_ok     1 when the decisions of bits 3-6 (+-1 mV, read at 180 ns) are 0 1 1 0: a
@@ -15,8 +15,8 @@
 *   gain       preamp differential gain: (vpre(bit5) - vpre(bit6)) / (vpin(bit5) - vpin(bit6))
 *              at 169 ns (vpre = op - om, vpin = inp - inn); offsets cancel in the differences
 *   att        comparator-pin differential over source differential (2 mV), same two bits
-*   delay_ns   latch rising (vdd/2, 170 ns) to dec crossing vdd/2 at +-10 mV, worst of bit 1
-*              (rise) and bit 2 (fall)
+*   delay_ns   latch rising (vdd/2, 170 ns) to dec rising / decb falling through vdd/2 (the
+*              later of the two) for the +10 mV decision of bit 1
 *   kick_mv    largest excursion of v(inp, inn) from its 169.9 ns value during 170-180 ns
 *              (bit 4)
 *   idd_ua     comparator supply current (vdd pin) averaged over bits 1-6; ib's 5 uA comes
@@ -25,8 +25,8 @@
 *              +-16 mV in 12 steps (7.8 uV), one mismatch sample (alterparam/reset keep it)
 *   vos_in_mv  vos_mv * att: the flip referred to the comparator's pins
 
-* bits 0-2 at -10, +10, -10 mV (a defined start, then a rise and a fall that every mismatch
-* sample makes: the delay); bits 3-6 at -1, +1, +1, -1 mV (resolution: repeat and change
+* bits 0-2 at -10, +10, -10 mV (decisions that every mismatch sample makes; bit 1 gives the
+* delay); bits 3-6 at -1, +1, +1, -1 mV (resolution: repeat and change
 * both ways); bit 0 is then reused alone by the offset bisection
 .param vin0=-10m vin1=10m vin2=-10m vin3=-1m vin4=1m vin5=1m vin6=-1m
 .param csrc=1p
@@ -35,8 +35,13 @@
 vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
 
-* bias current from the bias block (5 uA, sourced into ib)
-iib vddb ib 5u
+* the bias block, fed the bench's 10 uA into iref: it sources 5 uA into ib and makes vcmref
+* (its res_high_po divider). Its other outputs go into NMOS diodes like the OTA's own
+* (10 uA into ib_ota, 5 uA into ib_cmfb). It is on vddb, so its current is not the comparator's.
+iref vddb iref 10u
+xbias vddb 0 iref vcmref ibo ibc ib bias
+xdo ibo ibo 0 0 sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * phases of the bit (ns): chg 5-140 (bench only), clamp 145-170, latch 145-150 and 170-185,
 * cmp 150-180, save 155-180; 200 ps edges; 7 bits
@@ -75,15 +80,16 @@ vcmpb cmpb 0 pwl(0 {vdd} 150n {vdd} {150n+e} 0 180n 0 {180n+e} {vdd} 350n {vdd} 
 + 780n 0 {780n+e} {vdd} 950n {vdd} {950n+e} 0 980n 0 {980n+e} {vdd} 1150n {vdd} {1150n+e} 0
 + 1180n 0 {1180n+e} {vdd} 1350n {vdd} {1350n+e} 0 1380n 0 {1380n+e} {vdd})
 
-* source levels vcmref +- vin/2, stepped at 190 ns of each bit (while chg is off)
-vsp sp 0 pwl(0 {vdd/2+vin0/2} 190n {vdd/2+vin0/2} {190n+e} {vdd/2+vin1/2} 390n {vdd/2+vin1/2}
-+ {390n+e} {vdd/2+vin2/2} 590n {vdd/2+vin2/2} {590n+e} {vdd/2+vin3/2} 790n {vdd/2+vin3/2}
-+ {790n+e} {vdd/2+vin4/2} 990n {vdd/2+vin4/2} {990n+e} {vdd/2+vin5/2} 1190n {vdd/2+vin5/2}
-+ {1190n+e} {vdd/2+vin6/2})
-vsm sm 0 pwl(0 {vdd/2-vin0/2} 190n {vdd/2-vin0/2} {190n+e} {vdd/2-vin1/2} 390n {vdd/2-vin1/2}
-+ {390n+e} {vdd/2-vin2/2} 590n {vdd/2-vin2/2} {590n+e} {vdd/2-vin3/2} 790n {vdd/2-vin3/2}
-+ {790n+e} {vdd/2-vin4/2} 990n {vdd/2-vin4/2} {990n+e} {vdd/2-vin5/2} 1190n {vdd/2-vin5/2}
-+ {1190n+e} {vdd/2-vin6/2})
+* source levels vcmref +- vin/2 (vcmref from the bias block's divider, as in the core), stepped
+* at 190 ns of each bit (while chg is off)
+vsp sp vcmref pwl(0 {+vin0/2} 190n {+vin0/2} {190n+e} {+vin1/2} 390n {+vin1/2}
++ {390n+e} {+vin2/2} 590n {+vin2/2} {590n+e} {+vin3/2} 790n {+vin3/2}
++ {790n+e} {+vin4/2} 990n {+vin4/2} {990n+e} {+vin5/2} 1190n {+vin5/2}
++ {1190n+e} {+vin6/2})
+vsm sm vcmref pwl(0 {-vin0/2} 190n {-vin0/2} {190n+e} {-vin1/2} 390n {-vin1/2}
++ {390n+e} {-vin2/2} 590n {-vin2/2} {590n+e} {-vin3/2} 790n {-vin3/2}
++ {790n+e} {-vin4/2} 990n {-vin4/2} {990n+e} {-vin5/2} 1190n {-vin5/2}
++ {1190n+e} {-vin6/2})
 
 * charge gates and source capacitors
 xchp sp chg chgb cp vddb tgate
@@ -111,10 +117,12 @@ cldb decb 0 2f
 
 .control
 set noaskquit
-save v(inp) v(inn) v(dec) v(latch) v(vddc) v(xdut.op) v(xdut.om) i(vddc)
+save v(inp) v(inn) v(dec) v(decb) v(latch) v(vddc) v(vcmref) v(xdut.op) v(xdut.om) i(vddc)
 tran 0.05n 1400n 0 0.1n
 meas tran vsup find v(vddc) at=1n
 let vh = vsup / 2
+* the input common mode at the comparator (vcmref, R5), bit 4 at 169 ns
+meas tran vcm_in find v(vcmref) at=969n
 
 * resolution: decisions at 180 ns of bits 3-6, expected 0 1 1 0
 meas tran d3 find v(dec) at=780n
@@ -135,13 +143,13 @@ meas tran mi6 find v(inn) at=1369n
 let gain = ((po5 - mo5) - (po6 - mo6)) / ((pi5 - mi5) - (pi6 - mi6))
 let att = ((pi5 - mi5) - (pi6 - mi6)) / 2m
 
-* decision delay at +-10 mV: latch rising to dec crossing vdd/2 (bit 1 rises, bit 2 falls)
+* decision delay at +10 mV (bit 1): latch rising to dec rising and decb falling through vdd/2.
+* (The hold stage is cleared to dec = 0 while clamp = 1, so only a 1 moves the outputs.)
 meas tran tl1 when v(latch)=$&vh rise=1 td=369n
 meas tran tr1 when v(dec)=$&vh rise=1 td=369n
-meas tran tl2 when v(latch)=$&vh rise=1 td=569n
-meas tran tf2 when v(dec)=$&vh fall=1 td=569n
+meas tran tf1 when v(decb)=$&vh fall=1 td=369n
 let dr = tr1 - tl1
-let df = tf2 - tl2
+let df = tf1 - tl1
 let delay_ns = 1e9 * ((dr + df) / 2 + abs(dr - df) / 2)
 
 * kickback onto the source during regeneration (bit 4, +1 mV)
@@ -163,6 +171,7 @@ echo "att = $&att"
 echo "delay_ns = $&delay_ns"
 echo "kick_mv = $&kick_mv"
 echo "idd_ua = $&idd_ua"
+echo "vcm_in_v = $&vcm_in"
 set att_s = "$&att"
 set vh_s = "$&vh"
 destroy all

@@ -297,7 +297,7 @@ def run(bench):
         figures, decided = decode_figures(cols, sent, p["t0"], vdd)
         for k, (s, d) in enumerate(zip(sent, decided)):
             print(f"bit {k} sent {s} decided {'-' if d is None else d}")
-    elif bench in ("offset", "offset_sch"):
+    elif bench in ("offset", "offset_sch", "offset_case_s1"):
         text = open(os.path.join(folder, "run.log")).read()
         zero = re.findall(r"(?m)^offset_zero ([-+0-9.eE]+)$", text)
         ends = re.findall(r"(?m)^offset_end ([-+0-9.eE]+) ([-+0-9.eE]+) ([01])$", text)

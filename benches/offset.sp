@@ -5,5 +5,7 @@ offset: decision offset of the whole circuit, one mismatch sample a run
 .include cells/bpi_core.spice
 .include cells/sawgrass.spice
 xdut vdd 0 iref inp inn int0 int1 inh cmp dump save clamp latch dec decb sawgrass
+.include $ROOT/build/stim/bit.inc
+.include $ROOT/build/stim/offset_sq.inc
 .include benches/offset_run.inc
 .end

@@ -1,5 +1,6 @@
 * Shared body of the offset benches (offset.sp, offset_sch.sp): sources, load and the search.
-* The deck before it defines xdut, with the capacitor tops at xdut.xcore.xbp.c0p ... c1m.
+* The deck before it defines xdut (capacitor tops at xdut.xcore.xbp.c0p ... c1m) and includes
+* the phases of one bit and the squarer sources (build/stim/bit.inc, offset_sq.inc).
 * One run is one mismatch sample: alterparam/reset keep it. First the sample's own
 * zero-input reading z = (V0d - V1d) with no input in either window; then a bisection on a
 * DC Vid in window 0 (zero in window 1) for the decision's flip, read as f = V0d - V1d at the
@@ -9,8 +10,6 @@
 * The deck prints its readings; benches/measure.py (post step) makes vos_mv from them.
 .param vid=0
 .csparam vdd_cs = {vdd}
-.include $ROOT/build/stim/bit.inc
-.include $ROOT/build/stim/offset_sq.inc
 Vcm sq_cm 0 {vcm}
 Rsq_p sq_p inp 1k
 Rsq_n sq_n inn 1k

@@ -12,5 +12,7 @@ xcore vdd vss inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cm
 xcmp vdd vss cinp cinm ib_cmp save clamp latch dec decb comparator
 .ends sawgrass_sch
 xdut vdd 0 iref inp inn int0 int1 inh cmp dump save clamp latch dec decb sawgrass_sch
+.include $ROOT/build/stim/bit.inc
+.include $ROOT/build/stim/offset_sq.inc
 .include benches/offset_run.inc
 .end

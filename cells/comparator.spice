@@ -1,28 +1,32 @@
-* comparator: resistively loaded preamplifier, isolation switches, clamped regenerative
-* latch and a hold stage. dec = 1 when V(inp) > V(inn).
+* comparator: resistively loaded preamplifier, input isolation switches, precharged
+* regenerative latch with a clamp, and a static hold stage. dec = 1 when V(inp) > V(inn).
 *
-* Phases (full-swing logic, active high, complements made here):
-*   save  = 1: preamp gates on inp/inn;  save = 0: gates shorted together, held at vcmi
-*              (vdd/2 from an internal res_high_po divider) and isolated from inp/inn.
-*   clamp = 1: latch outputs la/lb shorted (switching point).
-*   latch = 1: latch supplied (head and tail switches on); with clamp = 1 it resets la/lb
-*              to the switching point, with clamp = 0 it regenerates from the preamp's
-*              differential current.
-*   en = latch AND NOT clamp opens the hold stage (170-185 ns of the bit); dec/decb are held
-*              by a static NAND SR latch at every other time (valid at 180 ns).
+* Phases (full-swing logic, active high; complements made here):
+*   save  = 1 (155-180 ns): preamp gates on inp/inn. save = 0: gates shorted together, held
+*           at vcmi (vdd/2 from an internal res_high_po divider) and isolated from inp/inn.
+*   clamp = 1 (145-170 ns): latch outputs la/lb shorted.
+*   latch = 1 and clamp = 0 (170-185 ns): en0 = 1, the latch evaluates and regenerates.
+*           At every other time, the 145-150 ns latch pulse included (clamp = 1 there), the
+*           latch is held in reset: la, lb, xa, xb precharged to vdd, la/lb clamped.
+*   en = en0 delayed ~1.5 ns: opens the hold stage, a static NAND SR latch that holds
+*           dec/decb from the decision (~172 ns) until clamp rises in the next bit (145 ns),
+*           which clears it to dec = 0 (a defined state in reset and before each decision).
+*           The logic captures dec at 180 ns.
 * Bias: ib takes the bias block's 5 uA into the diode XMB0; the preamp tail mirrors it x4.
 *
-* Sizing tables: gm/ID sweeps of nfet_01v8_lvt and nfet_01v8 (VDS = 0.5 V, W = 10) at the
-* tt 27C, ss -40C, ss 125C and ff -40C model corners (build/gmid/ tables).
-* Preamp operating point, 10 uA a side, 0.81 V input common mode (vdd/2 at 1.62 V):
-*   pair J = 0.5 uA/um at L=2: gm/ID=20, VGS=0.58 (ss -40C); gm/ID=18, VGS=0.50 (tt 27C);
-*   gm/ID=14.5 (ss 125C); gm/ID=20 (ff -40C).  Source node ~0.23 V at ss_cold.
-*   load R = 58 kohm (tt); gain = gm R: ss_cold 200u*64k = 12.8, tt 180u*58k = 10.4,
-*   ss_hot 145u*70k = 10.1, ff_cold 200u*48k = 9.6 (R corners: +14%/-15% sheet, x0.97 at
-*   -40C, x1.06 at 125C).
-* Offset (architecture section 4): pair 40 um2 each, loads 84 um2 each, gain >= 8 so that
-* the latch's offset is divided down; input capacitance ~0.2 pF a side (gate area is set by
-* the offset).
+* Sizes from the project's gm/ID tables (build/gmid/, W=5, |VDS|=0.6 V) and, for ff -40C,
+* a sweep of the same devices at that corner. Preamp, 10 uA a side at a 0.81 V input
+* common mode (vdd/2 at 1.62 V), pair at 0.5 uA/um, L=2 (nfet_01v8_lvt tables):
+*   gm/ID = 20.0, VGS = 0.58 (ss -40C); 17.3, 0.52 (tt 27C); 14.5, 0.49 (ss 125C); ~20 (ff -40C).
+*   Tail node ~0.23 V at ss_cold, so the tail mirror keeps > 0.1 V over its VDSAT.
+*   Load R = 68 kohm at tt; drop 0.68 V (tt), 0.69 V (ss_cold: outputs at 0.93 V, pair VDS
+*   0.7 V). Gain gm R (with the pair's ro): 10.6 tt, 10.9 ss_cold, 10.0 ss_hot, 10.5 ff_cold,
+*   as measured by benches/comparator.sp.
+* Offset (architecture section 4, R11): pair 40 um2 each and loads 99 um2 each (both
+*   >= 40 um2), gain >= 10 so that the latch's offset is divided down; every device whose
+*   mismatch matters is its own instance. Input-referred sigma at the pins 1.44 mV (30
+*   samples, tt). The pair's gate area sets the input capacitance, ~0.27 pF a side.
+* Current at tt: preamp 20 uA + vcmi divider 3.3 uA + switching ~1 uA = 24.5 uA (<= 50).
 
 .subckt comparator vdd vss inp inn ib save clamp latch dec decb
 
@@ -36,9 +40,9 @@ XN01 n0 latch vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.
 XN02 n0 clampb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN03 n0 latch n0m vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN04 n0m clampb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* en0 drives the tail switch (W=4) and four precharge gates (W=1): 2.4x inverter
-XI01 en0 n0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI02 en0 n0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* en0 drives the tail switch (W=6) and four precharge gates (W=2): 4.8x inverter
+XI01 en0 n0 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI02 en0 n0 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * en: en0 delayed by two slow inverters (L=1, ~1.5 ns at tt), so that the hold stage opens
 * only once la/lb have separated; any kick it gives them then cannot turn the decision
 * (opened at once, its state-dependent kick biased the latch by mV toward one side).
@@ -48,21 +52,22 @@ XDL21 en enbd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.121
 XDL22 en enbd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- bias: 5 uA diode, x4 tail ----
-* nfet_01v8 gm/ID=15 at L=2 (tt 27C table, J=0.96 uA/um): W=5 for 5 uA; VDSAT ~0.13 V keeps
-* the tail saturated at its ~0.23 V drain (ss -40C).
+* nfet_01v8 gm/ID=14 at L=2 (tt 27C table, 1.0 uA/um; 16.7 ss -40C): W=5 for 5 uA;
+* VDSAT ~0.13 V keeps the tail saturated at its ~0.23 V drain (ss -40C).
 XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tail: 4 units of the diode = 20 uA (mirror ratio only sets the gain, so m copies are fine)
 XMT0 tail ib vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- preamplifier ----
-* pair: nfet_01v8_lvt gm/ID=20 at L=2 (ss -40C table, J=0.5 uA/um): W=20 for 10 uA;
-* W*L = 40 um2 each for offset (R11). Drawn as two instances (separate mismatch draws).
+* pair: nfet_01v8_lvt gm/ID=20 at L=2 (ss -40C table, 0.5 uA/um; 17.3 tt 27C): W=20 for
+* 10 uA; W*L = 40 um2 each for offset (R11). Two instances (separate mismatch draws).
 XM1 om ga tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XM2 op gb tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* loads: 58 kohm = 409 (head) + 471.7*(L+0.247) at W=0.69; area 84 um2 each (>= 40, R11);
-* 10 uA * 58k = 0.58 V drop (0.64 V at ss_cold) keeps the pair's VDS >= 0.7 V
-XR1 vdd om vss sky130_fd_pr__res_high_po W=0.69 L=122
-XR2 vdd op vss sky130_fd_pr__res_high_po W=0.69 L=122
+* loads: 68 kohm = 409 (head) + 471.7*(L+0.247) at W=0.69; area 99 um2 each (>= 40, R11);
+* 10 uA * 68k = 0.68 V drop keeps the pair's VDS >= 0.7 V and the latch input gates
+* >= 0.93 V at ss_cold
+XR1 vdd om vss sky130_fd_pr__res_high_po W=0.69 L=143
+XR2 vdd op vss sky130_fd_pr__res_high_po W=0.69 L=143
 Cw1 om vss 5f ; estimate: wire load, removed when drawn
 Cw2 op vss 5f ; estimate: wire load, removed when drawn
 
@@ -95,21 +100,23 @@ Cw4 gb vss 3f ; estimate: wire load, removed when drawn
 * level) does not work here: at ss_cold, 1.62 V, that level (~0.62 V) sits below the stacked
 * NMOS thresholds and the latch did not regenerate in 10 ns.
 * Sign: inp > inn -> op high -> XL1 discharges xa, then la -> la low -> dec high.
-* input pair: gates at the preamp outputs (1.0 V at ss_cold to 1.5 V at ff_cold); W*L = 3 um2
-* each so that its mismatch, divided by the preamp gain (>= 8), stays ~0.5 mV at the input
-XL1 xa op lt vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL2 xb om lt vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* cross-coupled NMOS and PMOS (lvt: the 1.62 V supply holds a two-high cross-coupled stack)
-XL3 la lb xa vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL4 lb la xb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL5 la lb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL6 lb la vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair: gates at the preamp outputs (0.93 V at ss_cold to 1.42 V at ff_cold), lvt
+* (VGS - Vth >= 0.35 V at ss_cold); W*L = 6 um2 each so that its mismatch (5.5 mV um/sqrt(WL)
+* per device), divided by the preamp gain (>= 10), is ~0.3 mV at the input
+XL1 xa op lt vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XL2 xb om lt vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* cross-coupled NMOS and PMOS (lvt: a 1.62 V supply at -40C holds the two-high cross-coupled
+* stack over the input pair); 1.2-1.4 um2 each: they act after the input pair has integrated
+XL3 la lb xa vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL4 lb la xb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL5 la lb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL6 lb la vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail switch (en0 = 1) and precharge switches (en0 = 0)
-XL7 lt en0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL8 la en0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL9 lb en0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL10 xa en0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL11 xb en0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL7 lt en0 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL8 la en0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL9 lb en0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL10 xa en0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL11 xb en0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clamp TG: la to lb while clamp = 1
 XL12 la clamp lb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL13 la clampb lb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -124,9 +131,8 @@ XBB2 bb lb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.243
 
 * ---- hold stage: gated set/reset into a NAND SR latch ----
 * sn = NAND(ba, en), rn = NAND(bb, en): both high (hold) while en = 0; while en = 1 the
-* side whose latch output went low sets or resets the SR latch. The gating NANDs' outputs
-* dec = 1 when la is low (inp > inn). Minimum logic sizes
-* (series NMOS doubled).
+* side whose latch output went low sets or resets the SR latch. dec = 1 when la went low
+* (inp > inn). Minimum logic sizes, series NMOS doubled.
 XGS1 sn ba vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGS2 sn en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGS3 sn ba gs vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -135,14 +141,19 @@ XGR1 rn bb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.243
 XGR2 rn en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGR3 rn bb gr vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGR4 gr en vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* SR latch: dec = NAND(sn, decb), decb = NAND(rn, dec)
+* SR latch: dec = NAND(sn, decb), decb = NAND(rn, dec, clampb). clamp = 1 (145-170 ns, and
+* in reset) clears it to dec = 0, so that it starts defined and every decision starts from
+* the same state; it is set or left clear at ~172 ns and read at 180 ns.
 XSR1 dec sn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSR2 dec decb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSR3 dec sn sr1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSR4 sr1 decb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* three-input NAND, series NMOS tripled
 XRS1 decb rn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRS2 decb dec vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRS3 decb rn sr2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRS4 sr2 dec vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRS3 decb clampb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRS4 decb rn sr2 vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XRS5 sr2 dec sr3 vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XRS6 sr3 clampb vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 .ends comparator

@@ -16,6 +16,8 @@ Files written into the output folder (see README.txt written beside them):
   window.inc        phases of one window for the block benches
   bit.inc           phases of one whole bit for the offset benches
   offset_sq.inc     the offset bench's DC Vid over window 0 of that bit
+  bit_case_s1.inc, offset_case_s1_sq.inc   the same with window 1 3 ns longer and a
+                    common input over both windows (second review, case 1)
   pulse_<s><mV>.inc one pulse in that window, s = p (inp high) or n (inn high)
 """
 import argparse
@@ -54,6 +56,11 @@ BIT_EDGES = {                      # name: (level before the bit, toggle times i
     "save": (0, [155, 180]),
 }
 OFFSET_STEP = (1e-9, 50e-9)        # the DC Vid of the offset bench: on over window 0 only
+# Second review, case 1: window 1 made 3 ns longer (int1 opens at 143 ns, inh closes at
+# 148 ns, break-before-make kept) and a common DC input over both windows (vcom, a .param of
+# the deck) standing for an integrated transconductor offset.
+BIT_EDGES_CASE_S1 = dict(BIT_EDGES, int1=(0, [105, 143]), inh=(1, [10, 45, 110, 148]))
+CASE_S1_COMMON = (1e-9, 150e-9)
 
 
 def prbs7(nbits, seed=0x7F):
@@ -156,6 +163,15 @@ def write_all(out):
         f"Voff_{side} sq_{side} sq_cm PWL(0 0 {on * 1e9:.4f}n 0 {(on + EDGE) * 1e9:.4f}n {{{sign}vid/2}} "
         f"{off * 1e9:.4f}n {{{sign}vid/2}} {(off + EDGE) * 1e9:.4f}n 0)\n"
         for side, sign in (("p", ""), ("n", "-")))
+    files["bit_case_s1.inc"] = header + "".join(
+        step_source(f"Vph_{name}", name, [TB + t * 1e-9 for t in times], start)
+        for name, (start, times) in BIT_EDGES_CASE_S1.items())
+    c_on, c_off = (TB + t for t in CASE_S1_COMMON)
+    files["offset_case_s1_sq.inc"] = header + "".join(
+        f"Voff_{side} sq_{side} sq_cm PWL(0 0 {on * 1e9:.4f}n 0 {(on + EDGE) * 1e9:.4f}n {{{sign}(vid+vcom)/2}} "
+        f"{off * 1e9:.4f}n {{{sign}(vid+vcom)/2}} {(off + EDGE) * 1e9:.4f}n {{{sign}vcom/2}} "
+        f"{c_off * 1e9:.4f}n {{{sign}vcom/2}} {(c_off + EDGE) * 1e9:.4f}n 0)\n"
+        for side, sign in (("p", ""), ("n", "-")))
     for mv in (150, 10):
         for sign in ("p", "n"):
             peak = mv if sign == "p" else -mv
@@ -170,6 +186,9 @@ def write_all(out):
         f"bit: one whole bit of the phase table starting at {TB * 1e9:g} ns from the reset state.\n"
         "offset_sq.inc: a DC Vid = {vid} (a .param of the deck) on sq_p/sq_n over window 0 of that bit "
         f"only ({(TB + OFFSET_STEP[0]) * 1e9:g} to {(TB + OFFSET_STEP[1]) * 1e9:g} ns).\n"
+        "bit_case_s1.inc, offset_case_s1_sq.inc: as bit.inc and offset_sq.inc, with window 1 3 ns "
+        "longer (int1 opens at 143 ns, inh closes at 148 ns) and a common DC input {vcom} over "
+        "both windows.\n"
         "pulse_<p|n><mV>.inc: one pulse centred at 29 ns on nodes sq<p|n><mV>_p and _n about sq_cm.\n")
     for name, text in files.items():
         with open(os.path.join(out, name), "w") as f:

@@ -1,0 +1,15 @@
+offset_case_s1: the offset search sees an asymmetry between the windows
+* Second review, case 1, on the nominal circuit: window 1 is made 3 ns longer than window 0
+* (int1 opens at 143 ns of the bit) and a common DC input over both windows (vcom = 5.3 mV,
+* about 120 mV of V0d in 30 ns at tt, standing for an integrated transconductor offset) is
+* added. With no signal V0d - V1d is then about -12 mV, so the signal in window 0 must add
+* about 12 mV before the decision flips: vos_mv must read that, not the V0d - V1d at the flip
+* (about 0 here), which would hide any asymmetry between the windows.
+.include cells/bpi_core.spice
+.include cells/sawgrass.spice
+xdut vdd 0 iref inp inn int0 int1 inh cmp dump save clamp latch dec decb sawgrass
+.param vcom=5.3m
+.include $ROOT/build/stim/bit_case_s1.inc
+.include $ROOT/build/stim/offset_case_s1_sq.inc
+.include benches/offset_run.inc
+.end
