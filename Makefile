@@ -41,6 +41,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 test: all unit signoff

@@ -7,7 +7,8 @@
 * table as inline PWL with 200 ps edges. ib: 5 uA from the bias block (fed 10 uA into iref).
 * dec/decb load: the logic's input bridge (adc_bridge) and an estimated 2 fF of gate each.
 *
-* Prints:
+* The deck writes the seven bits' waveforms and the bisection's steps; benches/measure.py
+* (the post step) prints:
 *   res_ok     1 when the decisions of bits 3-6 (+-1 mV, read at 180 ns) are 0 1 1 0: a
 *              repeat and a change each way, so that a latch that keeps (or inverts) its
 *              last decision fails. Meaningful without mismatch (the corners); in a mismatch
@@ -21,8 +22,10 @@
 *              (bit 4)
 *   idd_ua     comparator supply current (vdd pin) averaged over bits 1-6; ib's 5 uA comes
 *              from the bias block and is not in it
+*   vcm_in_v   vcmref at the comparator's input common mode (R5), 169 ns of bit 4
 *   vos_mv     source differential vin at which the decision flips: bisection over
-*              +-16 mV in 12 steps (7.8 uV), one mismatch sample (alterparam/reset keep it)
+*              +-16 mV in 12 steps (7.8 uV), one mismatch sample (alterparam/reset keep it);
+*              a flip outside +-16 mV gives no figure
 *   vos_in_mv  vos_mv * att: the flip referred to the comparator's pins
 
 * bits 0-2 at -10, +10, -10 mV (decisions that every mismatch sample makes; bit 1 gives the
@@ -30,6 +33,7 @@
 * both ways); bit 0 is then reused alone by the offset bisection
 .param vin0=-10m vin1=10m vin2=-10m vin3=-1m vin4=1m vin5=1m vin6=-1m
 .param csrc=1p
+.csparam vdd_cs = {vdd}
 
 * supplies: the comparator alone on vddc, so that its current is read there
 vddc vddc 0 {vdd}
@@ -117,69 +121,20 @@ cldb decb 0 2f
 
 .control
 set noaskquit
-save v(inp) v(inn) v(dec) v(decb) v(latch) v(vddc) v(vcmref) v(xdut.op) v(xdut.om) i(vddc)
+save v(inp) v(inn) v(dec) v(decb) v(latch) v(vcmref) v(xdut.op) v(xdut.om) i(vddc)
 tran 0.05n 1400n 0 0.1n
-meas tran vsup find v(vddc) at=1n
-let vh = vsup / 2
-* the input common mode at the comparator (vcmref, R5), bit 4 at 169 ns
-meas tran vcm_in find v(vcmref) at=969n
-
-* resolution: decisions at 180 ns of bits 3-6, expected 0 1 1 0
-meas tran d3 find v(dec) at=780n
-meas tran d4 find v(dec) at=980n
-meas tran d5 find v(dec) at=1180n
-meas tran d6 find v(dec) at=1380n
-let res_ok = (d3 lt vh) & (d4 gt vh) & (d5 gt vh) & (d6 lt vh)
-
-* preamp gain and source-to-pin attenuation at 169 ns of bits 5 (+1 mV) and 6 (-1 mV)
-meas tran po5 find v(xdut.op) at=1169n
-meas tran mo5 find v(xdut.om) at=1169n
-meas tran pi5 find v(inp) at=1169n
-meas tran mi5 find v(inn) at=1169n
-meas tran po6 find v(xdut.op) at=1369n
-meas tran mo6 find v(xdut.om) at=1369n
-meas tran pi6 find v(inp) at=1369n
-meas tran mi6 find v(inn) at=1369n
-let gain = ((po5 - mo5) - (po6 - mo6)) / ((pi5 - mi5) - (pi6 - mi6))
-let att = ((pi5 - mi5) - (pi6 - mi6)) / 2m
-
-* decision delay at +10 mV (bit 1): latch rising to dec rising and decb falling through vdd/2.
-* (The hold stage is cleared to dec = 0 while clamp = 1, so only a 1 moves the outputs.)
-meas tran tl1 when v(latch)=$&vh rise=1 td=369n
-meas tran tr1 when v(dec)=$&vh rise=1 td=369n
-meas tran tf1 when v(decb)=$&vh fall=1 td=369n
-let dr = tr1 - tl1
-let df = tf1 - tl1
-let delay_ns = 1e9 * ((dr + df) / 2 + abs(dr - df) / 2)
-
-* kickback onto the source during regeneration (bit 4, +1 mV)
-let vd = v(inp) - v(inn)
-meas tran vd0 find vd at=969.9n
-meas tran vdmax max vd from=970n to=980n
-meas tran vdmin min vd from=970n to=980n
-let kup = vdmax - vd0
-let kdn = vd0 - vdmin
-let kick_mv = 1e3 * ((kup + kdn) / 2 + abs(kup - kdn) / 2)
-
-* supply current over bits 1-6
-meas tran iavg avg i(vddc) from=200n to=1400n
-let idd_ua = -1e6 * iavg
-
-echo "res_ok = $&res_ok"
-echo "gain = $&gain"
-echo "att = $&att"
-echo "delay_ns = $&delay_ns"
-echo "kick_mv = $&kick_mv"
-echo "idd_ua = $&idd_ua"
-echo "vcm_in_v = $&vcm_in"
-set att_s = "$&att"
-set vh_s = "$&vh"
+set wr_singlescale
+set wr_vecnames
+* the seven bits' waveforms for benches/measure.py (the post step)
+wrdata comparator_meas.txt v(inp) v(inn) v(dec) v(decb) v(latch) v(vcmref) v(xdut.op)
++ v(xdut.om) i(vddc)
 destroy all
 
 * offset: bisection on vin0 (bit 0 alone, decision read at 180 ns); the loop's vectors
-* live in the const plot, which every simulation's plot can see
+* live in the const plot, which every simulation's plot can see. Each step is printed as
+* "cmp_step vin dec"; the post step takes the flip from them.
 setplot const
-let vh = $vh_s
+let vh = vdd_cs / 2
 let lo = -16m
 let hi = 16m
 let k = 0
@@ -193,6 +148,7 @@ while k < 12
   set db_s = "$&db"
   destroy all
   setplot const
+  echo "cmp_step $&mid $db_s"
   if $db_s gt vh
     let hi = mid
   else
@@ -200,9 +156,5 @@ while k < 12
   end
   let k = k + 1
 end
-let vos_mv = 1e3 * (lo + hi) / 2
-let vos_in_mv = vos_mv * $att_s
-echo "vos_mv = $&vos_mv"
-echo "vos_in_mv = $&vos_in_mv"
 .endc
 .end

@@ -206,6 +206,61 @@ def cmfb_figures(margins):
     return {"pm_deg": min(margins.values()), **{f"pm_{k}_deg": v for k, v in margins.items()}}
 
 
+# comparator bench: the seven bits (ns of the run) and the +1/-1 mV pair of bits 5 and 6
+CMP_DECIDE = {3: 780e-9, 4: 980e-9, 5: 1180e-9, 6: 1380e-9}
+CMP_EXPECT = {3: 0, 4: 1, 5: 1, 6: 0}
+CMP_VIN_STEP = 2e-3          # vin5 - vin6 at the source
+
+
+def comparator_figures(cols, vdd):
+    """cols: time, inp, inn, dec, decb, latch, vcmref, preamp op, preamp om, i(vdd of the cell).
+
+    res_ok: bits 3-6 (-1, +1, +1, -1 mV) decided 0 1 1 0 at 180 ns of each bit (a repeat and
+    a change each way). gain and att from bits 5 and 6 at 169 ns, as differences, so offsets
+    drop out. delay: latch rising to the later of dec rising and decb falling, bit 1 (+10 mV).
+    kick: the largest excursion of v(inp) - v(inn) during regeneration (970-980 ns, bit 4)
+    from its value at 969.9 ns. idd: the cell's supply current over bits 1-6."""
+    t, inp, inn, dec, decb, latch, vcmref, op, om, idd = cols
+    half = vdd / 2
+    got = {k: int(value_at(t, dec, when) > half) for k, when in CMP_DECIDE.items()}
+    res_ok = int(got == CMP_EXPECT)
+    at5, at6 = 1169e-9, 1369e-9
+
+    def diff(a, b, when):
+        return value_at(t, a, when) - value_at(t, b, when)
+    d_in = diff(inp, inn, at5) - diff(inp, inn, at6)
+    if d_in == 0:
+        raise MeasureError("no input difference between bits 5 and 6")
+    gain = (diff(op, om, at5) - diff(op, om, at6)) / d_in
+    t_latch = crossing(t, latch, half, "rise", after=369e-9)
+    t_dec = crossing(t, dec, half, "rise", after=369e-9)
+    t_decb = crossing(t, decb, half, "fall", after=369e-9)
+    delay = max(t_dec, t_decb) - t_latch
+    vd = [a - b for a, b in zip(inp, inn)]
+    v0 = value_at(t, vd, 969.9e-9)
+    window = [v for a, v in zip(t, vd) if 970e-9 <= a <= 980e-9]
+    if not window:
+        raise MeasureError("no points in the kickback window")
+    kick = max(max(window) - v0, v0 - min(window))
+    return {"res_ok": res_ok, "gain": gain, "att": d_in / CMP_VIN_STEP,
+            "delay_ns": delay * 1e9, "kick_mv": kick * 1e3,
+            "idd_ua": -average(t, idd, 200e-9, 1400e-9) * 1e6,
+            "vcm_in_v": value_at(t, vcmref, 969e-9)}
+
+
+def bisection_flip(steps, vdd, lo, hi):
+    """The flip of a bisection from its steps (vin, decision level): between the highest vin
+    decided 0 and the lowest decided 1. A flip outside [lo, hi] (every step alike) fails."""
+    low = [v for v, d in steps if d <= vdd / 2]
+    high = [v for v, d in steps if d > vdd / 2]
+    if not low or not high:
+        raise MeasureError(f"the decision does not flip between {lo * 1e3:g} and {hi * 1e3:g} mV")
+    a, b = max(low), min(high)
+    if a >= b:
+        raise MeasureError("the decisions are not monotonic in vin")
+    return (a + b) / 2
+
+
 def decode_figures(cols, sent, t0, vdd):
     """Figures of the 16-symbol decode.
 
@@ -331,6 +386,19 @@ def run(bench):
             freq, t_re, t_im = read_columns(os.path.join(folder, f"cmfb_{case}.txt"), ["t_re", "t_im"])
             margins[case] = phase_margin(freq, t_re, t_im)
         figures = cmfb_figures(margins)
+    elif bench == "comparator":
+        cols = read_columns(os.path.join(folder, "comparator_meas.txt"),
+                            ["v(inp)", "v(inn)", "v(dec)", "v(decb)", "v(latch)", "v(vcmref)",
+                             "v(xdut.op)", "v(xdut.om)", "i(vddc)"])
+        figures = comparator_figures(cols, vdd)
+        text = open(os.path.join(folder, "run.log")).read()
+        steps = [(float(a), float(b)) for a, b in
+                 re.findall(r"(?m)^cmp_step ([-+0-9.eE]+) ([-+0-9.eE]+)$", text)]
+        if len(steps) != 12:
+            raise MeasureError(f"run.log: {len(steps)} bisection steps, not 12")
+        vos = bisection_flip(steps, vdd, -16e-3, 16e-3)
+        figures["vos_mv"] = vos * 1e3
+        figures["vos_in_mv"] = vos * 1e3 * figures["att"]
     elif bench == "startup":
         cols = read_columns(os.path.join(folder, "startup_meas.txt"),
                             ["v(vdd)", "v(xdut.outp)", "v(xdut.outm)", "v(xdut.xcmp.op)", "v(xdut.xcmp.om)"])

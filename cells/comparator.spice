@@ -18,15 +18,16 @@
 * a sweep of the same devices at that corner. Preamp, 10 uA a side at a 0.81 V input
 * common mode (vdd/2 at 1.62 V), pair at 0.5 uA/um, L=2 (nfet_01v8_lvt tables):
 *   gm/ID = 20.0, VGS = 0.58 (ss -40C); 17.3, 0.52 (tt 27C); 14.5, 0.49 (ss 125C); ~20 (ff -40C).
-*   Tail node ~0.23 V at ss_cold, so the tail mirror keeps > 0.1 V over its VDSAT.
+*   Tail node ~0.20 V at ss_cold, so the tail mirror keeps ~0.07 V over its VDSAT.
 *   Load R = 68 kohm at tt; drop 0.68 V (tt), 0.69 V (ss_cold: outputs at 0.93 V, pair VDS
 *   0.7 V). Gain gm R (with the pair's ro): 10.6 tt, 10.9 ss_cold, 10.0 ss_hot, 10.5 ff_cold,
 *   as measured by benches/comparator.sp.
 * Offset (architecture section 4, R11): pair 40 um2 each and loads 99 um2 each (both
 *   >= 40 um2), gain >= 10 so that the latch's offset is divided down; every device whose
-*   mismatch matters is its own instance. Input-referred sigma at the pins 1.44 mV (30
-*   samples, tt). The pair's gate area sets the input capacitance, ~0.27 pF a side.
-* Current at tt: preamp 20 uA + vcmi divider 3.3 uA + switching ~1 uA = 24.5 uA (<= 50).
+*   mismatch matters is its own instance. Offset at the pins: sigma 1.42 mV, mean -0.31 mV
+*   (30 samples, tt, benches/comparator.sp). The pair's gate area sets the input
+*   capacitance, ~0.28 pF a side (a 1 pF source keeps 78% of its differential).
+* Current at tt: preamp 20 uA + vcmi divider 3.3 uA + switching ~1.3 uA = 24.6 uA (<= 50).
 
 .subckt comparator vdd vss inp inn ib save clamp latch dec decb
 
@@ -53,7 +54,7 @@ XDL22 en enbd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.243
 
 * ---- bias: 5 uA diode, x4 tail ----
 * nfet_01v8 gm/ID=14 at L=2 (tt 27C table, 1.0 uA/um; 16.7 ss -40C): W=5 for 5 uA;
-* VDSAT ~0.13 V keeps the tail saturated at its ~0.23 V drain (ss -40C).
+* VDSAT ~0.13 V keeps the tail saturated at its ~0.20 V drain (ss -40C).
 XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tail: 4 units of the diode = 20 uA (mirror ratio only sets the gain, so m copies are fine)
 XMT0 tail ib vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58

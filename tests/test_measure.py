@@ -267,3 +267,67 @@ def test_post_step_without_signoff_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert m.main(["measure.py", "gm"]) == 1
     assert m.main(["measure.py"]) == 2
+
+
+# ---- comparator ------------------------------------------------------------------------------
+
+def ramp_up(a, t_edge, vdd=1.8):
+    return vdd * min(1.0, max(0.0, (a - t_edge) / (0.2 * NS)))
+
+
+def comparator_cols(decisions=(0, 1, 1, 0), gain=10.0, att=0.8, offset=0.003, kick=0.5e-3,
+                    dec_at=371.2, decb_at=371.0):
+    t = grid(1400 * NS, 0.1 * NS)
+    vin = {5: 1e-3, 6: -1e-3}
+    cols = [[] for _ in range(9)]
+    for a in t:
+        k = int(a // (200 * NS))
+        x = a - k * 200 * NS
+        d = att * vin.get(k, 0.0) + offset          # pin differential, with a common offset
+        if k == 4 and 970 * NS <= a <= 980 * NS:
+            d += kick
+        dec = 1.8 if (k in (3, 4, 5, 6) and decisions[k - 3] and 172 * NS <= x < 199 * NS) else 0.0
+        decb = 1.8
+        if k == 1:                                   # bit 1: +10 mV, latch at 370 ns
+            dec = ramp_up(a, dec_at * NS)            # dec rises 1.2 ns after the latch
+            decb = 1.8 - ramp_up(a, decb_at * NS)    # decb falls 1.0 ns after it
+        latch = ramp_up(x, 170 * NS) if x < 185 * NS else 0.0
+        pre = gain * d + 0.02                      # preamp with its own offset
+        for col, v in zip(cols, (a, 0.9 + d / 2, 0.9 - d / 2, dec, decb, latch, 0.9,
+                                 1.2 + pre / 2, 1.2 - pre / 2)):
+            col.append(v)
+    cols.append([-24e-6] * len(t))
+    return cols
+
+
+def test_comparator_known_answers():
+    f = m.comparator_figures(comparator_cols(), 1.8)
+    assert f["res_ok"] == 1
+    assert f["gain"] == pytest.approx(10.0, rel=1e-6)
+    assert f["att"] == pytest.approx(0.8, rel=1e-6)
+    assert f["delay_ns"] == pytest.approx(1.2, abs=0.02)       # the later of dec and decb
+    assert f["kick_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert f["idd_ua"] == pytest.approx(24.0)
+    assert f["vcm_in_v"] == pytest.approx(0.9)
+
+
+def test_comparator_delay_is_the_later_edge_in_both_orders():
+    swapped = m.comparator_figures(comparator_cols(dec_at=371.0, decb_at=371.2), 1.8)
+    assert swapped["delay_ns"] == pytest.approx(1.2, abs=0.02)
+
+
+def test_comparator_wrong_or_stuck_decisions():
+    assert m.comparator_figures(comparator_cols(decisions=(0, 1, 0, 0)), 1.8)["res_ok"] == 0
+    assert m.comparator_figures(comparator_cols(decisions=(1, 1, 1, 1)), 1.8)["res_ok"] == 0
+    assert m.comparator_figures(comparator_cols(decisions=(1, 0, 0, 1)), 1.8)["res_ok"] == 0
+    assert m.comparator_figures(comparator_cols(gain=-10.0), 1.8)["gain"] == pytest.approx(-10.0)
+
+
+def test_bisection_flip_in_both_orders_and_out_of_range():
+    steps = [(0.0, 0.0), (8e-3, 1.8), (4e-3, 1.8), (2e-3, 0.0), (3e-3, 1.8)]
+    assert m.bisection_flip(steps, 1.8, -16e-3, 16e-3) == pytest.approx(2.5e-3)
+    assert m.bisection_flip(list(reversed(steps)), 1.8, -16e-3, 16e-3) == pytest.approx(2.5e-3)
+    with pytest.raises(m.MeasureError):
+        m.bisection_flip([(0.0, 0.0), (8e-3, 0.0), (12e-3, 0.0)], 1.8, -16e-3, 16e-3)
+    with pytest.raises(m.MeasureError):
+        m.bisection_flip([(0.0, 1.8), (4e-3, 0.0)], 1.8, -16e-3, 16e-3)
