@@ -56,4 +56,11 @@ XRD2 vcmref vss vss sky130_fd_pr__res_high_po W=0.35 L=58
 XCN1 vss vcmref vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=10 nf=2 ad=5.80 as=5.80 pd=41.16 ps=41.16
 * pfet_01v8_lvt 2 x 100 um2 (~0.8 pF each, Vsg = vdd/2 > |Vth|)
 XCP1 vdd vcmref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=10 nf=2 ad=5.80 as=5.80 pd=41.16 ps=41.16
+* --- estimated wire loads (plain capacitors; they go when the block is drawn) ---
+* vcmref runs to the OTA's CMFB, bpnet's dump switches and the comparator side, about 200 um;
+* each current output runs about 100 um to its block
+Cw_vcmref vcmref vss 20f ; estimate: wire load, removed when drawn
+Cw_ib_ota ib_ota vss 10f ; estimate: wire load, removed when drawn
+Cw_ib_cmfb ib_cmfb vss 10f ; estimate: wire load, removed when drawn
+Cw_ib_cmp ib_cmp vss 10f ; estimate: wire load, removed when drawn
 .ends bias

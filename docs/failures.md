@@ -49,6 +49,50 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
 - Fix: each output is also forced to its reset value by the level of rst_n
   (rtl/phasegen.sv); the reset test checks every output is known during reset.
 
+### Comparator: the output stage kicked the latch and biased it toward its last decision
+- Symptom: the flip point followed the previous decision by more than 4 mV (the offset
+  bisection pinned at +-4 mV), while an alternating -1/+1/-1 mV test still passed
+  (comparator bench, scratch, tt).
+- Cause: the output stage switched straight on the latch nodes; its internal nodes, charged
+  by the stored decision, kicked la/lb when it opened. A NAND latch without delay kept the
+  same bias through the buffers.
+- Fix: buffers on la/lb, a gated NAND set/reset latch, and its enable opened about 1.5 ns
+  after the latch fires; residual about 40 uV (scratch run, previous bit at +-5 mV: the flip
+  moved +-27 uV at tt, +-43 uV at ss_hot). The bench now decides a repeat as well as a change
+  each way (res_ok).
+
+### Comparator: latch reset to the switching point did not regenerate at ss_cold
+- Symptom: res_ok = 0 and no decision within 10 ns at ss_cold (1.62 V, -40 C).
+- Cause: the switching level (about 0.62 V) sits below the stacked NMOS thresholds there.
+- Fix: a latch precharged to vdd, lvt throughout, that evaluates only while latch = 1 and
+  clamp = 0 (the 145-150 ns latch pulse leaves it in reset). This departs from the plan's
+  "reset to the switching point".
+
+### Comparator: dec metastable at the operating point
+- Symptom: at start-up the operating point left dec = decb = 0.84 V.
+- Fix: clamp clears the output latch to dec = 0 (from 145 ns of each bit and in reset), a
+  defined state; dec is valid from about 172 ns to 180 ns, when the logic captures it.
+
+### Comparator: offset sigma 2.02 mV at the source in the first cut
+- Symptom: over 30 samples at tt, sigma 1.59 mV at the pins, 2.02 mV referred to the
+  1 pF sources (comparator bench, `--samples 30`), against 1.8 mV.
+- Fix: preamp loads 58 to 68 kohm (gain 9.2 to 10.5) and the latch's input pair 3 to
+  6 um2: sigma 1.42 mV at the pins (mean -0.31 mV), 1.81 mV at the source (mean -0.40 mV)
+  (`signoff sim signoff/sawgrass.toml comparator --corner tt --samples 30`, schematic). The
+  preamp pair alone gives about 1.22 mV of it (the kit's 5.46 mV um/sqrt(WL) on 40 um2), so
+  the area rule of R11 leaves little room. This is the comparator-only offset run that R11
+  asks for; the whole circuit's offset row is met (3-sigma 11.1 mV against 15).
+
+### Comparator bench: switches at standard threshold barely conducted at ss_cold
+- Symptom: att = 0.27 at ss_cold: the 1 pF sources were barely connected.
+- Cause: almost no gate drive at a 0.81 V common mode.
+- Fix: lvt transmission gates in the bench, as bpnet uses.
+
+### Comparator bench: 20 of 30 mismatch samples voided
+- Cause: the delay was measured on +-1 mV bits, which a sample with more than 1 mV of offset
+  never crosses, so its measure failed.
+- Fix: the delay is read on the +-10 mV bits.
+
 ## Benches and tools
 
 ### ngspice control: `>` in a `let` is a redirection
