@@ -60,7 +60,7 @@ OFFSET_STEP = (1e-9, 50e-9)        # the DC Vid of the offset bench: on over win
 # 148 ns, break-before-make kept) and a common DC input over both windows (vcom, a .param of
 # the deck) standing for an integrated transconductor offset.
 BIT_EDGES_CASE_S1 = dict(BIT_EDGES, int1=(0, [105, 143]), inh=(1, [10, 45, 110, 148]))
-CASE_S1_COMMON = (1e-9, 150e-9)
+CASE_S1_COMMON = (1e-9, 150e-9)   # on with the offset step, off at 150 ns of the bit
 
 
 def prbs7(nbits, seed=0x7F):
@@ -133,6 +133,28 @@ def step_source(name, node, t_edges, start_high):
     return f"{name} {node} 0 PWL({' '.join(pts)})\n"
 
 
+def bit_phases(edges):
+    """Phase sources of one bit starting at TB: {name: (level before, toggle times in ns)}."""
+    return "".join(step_source(f"Vph_{name}", name, [TB + t * 1e-9 for t in times], start)
+                   for name, (start, times) in edges.items())
+
+
+def level_sources(levels):
+    """Both squarer sides (+ on p, - on n) stepping, EDGE long, through [(time, level)]:
+    each level an expression of the deck's .params, "0" for none; zero before the first."""
+    def value(expr, sign):
+        return "0" if expr == "0" else f"{{{sign}{expr}}}"
+    text = ""
+    for side, sign in (("p", ""), ("n", "-")):
+        pts, prev = ["0 0"], "0"
+        for t, expr in levels:
+            pts.append(f"{t * 1e9:.4f}n {value(prev, sign)}")
+            pts.append(f"{(t + EDGE) * 1e9:.4f}n {value(expr, sign)}")
+            prev = expr
+        text += f"Voff_{side} sq_{side} sq_cm PWL({' '.join(pts)})\n"
+    return text
+
+
 def write_all(out):
     os.makedirs(out, exist_ok=True)
     bits = prbs7(NBITS)
@@ -155,23 +177,13 @@ def write_all(out):
         + step_source("Vph_inh", "inh", [WIN["inh_off"], WIN["inh_on"]], True)
         + "Vph_int1 int1 0 0\nVph_cmp cmp 0 0\n"
         + "Vph_save save 0 0\nVph_clamp clamp 0 {vdd}\nVph_latch latch 0 0\n")
-    files["bit.inc"] = header + "".join(
-        step_source(f"Vph_{name}", name, [TB + t * 1e-9 for t in times], start)
-        for name, (start, times) in BIT_EDGES.items())
+    files["bit.inc"] = header + bit_phases(BIT_EDGES)
     on, off = (TB + t for t in OFFSET_STEP)
-    files["offset_sq.inc"] = header + "".join(
-        f"Voff_{side} sq_{side} sq_cm PWL(0 0 {on * 1e9:.4f}n 0 {(on + EDGE) * 1e9:.4f}n {{{sign}vid/2}} "
-        f"{off * 1e9:.4f}n {{{sign}vid/2}} {(off + EDGE) * 1e9:.4f}n 0)\n"
-        for side, sign in (("p", ""), ("n", "-")))
-    files["bit_case_s1.inc"] = header + "".join(
-        step_source(f"Vph_{name}", name, [TB + t * 1e-9 for t in times], start)
-        for name, (start, times) in BIT_EDGES_CASE_S1.items())
-    c_on, c_off = (TB + t for t in CASE_S1_COMMON)
-    files["offset_case_s1_sq.inc"] = header + "".join(
-        f"Voff_{side} sq_{side} sq_cm PWL(0 0 {on * 1e9:.4f}n 0 {(on + EDGE) * 1e9:.4f}n {{{sign}(vid+vcom)/2}} "
-        f"{off * 1e9:.4f}n {{{sign}(vid+vcom)/2}} {(off + EDGE) * 1e9:.4f}n {{{sign}vcom/2}} "
-        f"{c_off * 1e9:.4f}n {{{sign}vcom/2}} {(c_off + EDGE) * 1e9:.4f}n 0)\n"
-        for side, sign in (("p", ""), ("n", "-")))
+    files["offset_sq.inc"] = header + level_sources([(on, "vid/2"), (off, "0")])
+    files["bit_case_s1.inc"] = header + bit_phases(BIT_EDGES_CASE_S1)
+    c_off = TB + CASE_S1_COMMON[1]
+    files["offset_case_s1_sq.inc"] = header + level_sources(
+        [(on, "(vid+vcom)/2"), (off, "vcom/2"), (c_off, "0")])
     for mv in (150, 10):
         for sign in ("p", "n"):
             peak = mv if sign == "p" else -mv

@@ -90,3 +90,19 @@ def test_bits_to_word_order():
     assert gen.bits_to_word([0, 0, 1]) == 4
     with pytest.raises(ValueError):
         gen.bits_to_word([0, 2])
+
+
+def test_level_sources_signs_and_order():
+    text = gen.level_sources([(10e-9, "vid/2"), (50e-9, "0")])
+    p, n = text.splitlines()
+    assert p == "Voff_p sq_p sq_cm PWL(0 0 10.0000n 0 10.2000n {vid/2} 50.0000n {vid/2} 50.2000n 0)"
+    assert n == "Voff_n sq_n sq_cm PWL(0 0 10.0000n 0 10.2000n {-vid/2} 50.0000n {-vid/2} 50.2000n 0)"
+
+
+def test_case_s1_window_one_is_3ns_longer():
+    case = gen.BIT_EDGES_CASE_S1
+    base = gen.BIT_EDGES
+    w0 = base["int0"][1][1] - base["inh"][1][0]                 # 40 - 10
+    w1 = case["int1"][1][1] - case["inh"][1][2]                 # 143 - 110
+    assert (w0, w1) == (30, 33)
+    assert case["inh"][1][3] > case["int1"][1][1]               # break-before-make kept

@@ -28,15 +28,54 @@ clk 100 MHz -> phasegen (rtl/phasegen.sv) -------------------+------------------
 ## Results
 
 Every figure below is from the schematic netlists (cells/*.spice with junction areas and
-estimated wire loads) in ngspice 45, made by `signoff sim signoff/sawgrass.toml BENCH
---corner C` (C named in the column; the offset rows with their 30 fixed-seed mismatch samples
-at tt). "Limit" is the locked row's. Nothing here is extracted: no block is drawn yet.
+estimated wire loads) in ngspice 45; the offset rows with their 30 fixed-seed mismatch samples
+at tt. The limit in brackets is the locked row's. Nothing here is extracted: no block is drawn
+yet.
 
-RESULTS_TABLE
+All figures: `signoff run signoff/sawgrass.toml` (the whole run, schematic netlists), read
+from its build/signoff/sawgrass/spec/values.csv and each bench's post.log.
 
-Benchmarks (8-core machine, one ngspice thread a run, others running beside): one 16-symbol
-decode at one corner takes about 1 min 20 s of wall time at tt (3.6 us of simulated time);
-one offset sample (13 transients of 202 ns) takes 36-43 s.
+| row (locked limit) | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| decode, decode_tt: symbols right of 16 (16) | 16 | 16 | 16 | 16 | met |
+| gm_eff: Gm_eff, uS (>= 250) | 372.4 | 346.9 | 277.8 | 485.9 | met on the schematic; extracted: core not drawn |
+| ramp_linearity: %, 20 mV over 30 ns (<= 10) | 0.95 | 2.12 | 1.27 | 0.96 | met |
+| pulse_linearity: %, 150 mV pulse (<= 10) | 4.69 | 4.50 | 3.24 | 6.57 | met |
+| offset: mV, \|mean\| + 3 sigma of 30 samples (<= 15) | 11.07 | | | | met (typical only, as locked) |
+| offset_schematic: mV, the same (<= 15) | 11.07 | | | | met |
+| power: mW at 5 Mbit/s (<= 1.0) | 0.818 | (0.727) | (0.733) | (0.905) | met (typical only, as locked; others for information) |
+| energy_per_bit (stretch): pJ (<= 120) | 163.7 | | | | not met; gates nothing |
+| cmfb_stability: worst phase margin, deg (>= 60) | 78.2 | 76.0 | 82.4 | 75.4 | met (the inhibited, Cp-only load is the worst at every corner) |
+| startup: ns (<= 1000) | 492.5 | 592.5 | 632.5 | 382.5 | met |
+| logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | | | | met (no corner) |
+| model_agreement, model_ber_loss | | | | | not built yet |
+| flow_setup_slack, flow_hold_slack, flow_route | | | | | not built yet |
+
+The project's own rows, in the same run:
+
+| row | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| comparator_resolution: +-1 mV decided 0 1 1 0 (1) | 1 | 1 | 1 | 1 | met |
+| offset_window_asymmetry: mV, window 1 3 ns longer (9 to 15) | 11.39 | | | | met |
+
+Other figures of the same run: windows (inh opening to int opening, analog switch edges)
+30.055 / 30.055 ns at tt, 30.070 / 30.073 ns at ss_hot; comparator preamp gain 10.6 at tt
+(10.0 to 10.9 over the corners), decision delay 1.14 ns at tt (1.74 ns at ss_hot), comparator
+current 24.6 uA at tt. Over 30 mismatch samples at tt the comparator alone has an input-referred
+offset sigma of 1.42 mV (`signoff sim signoff/sawgrass.toml comparator --corner tt --samples 30`,
+schematic).
+
+![decode at tt](docs/img/decode_tt.png)
+
+The 16 symbols at tt: squarer input, the two pairs' integrated voltages, the comparator input
+Vcin = (V1d - V0d)/2 and dec (docs/img/decode_tt.png, made by `make demo`, which runs
+scripts/demo.py on `signoff sim signoff/sawgrass.toml decode --corner tt`, schematic).
+
+Benchmarks (8-core machine, one ngspice thread a run): one 16-symbol decode at one corner
+takes 1 min 13 s of wall time at tt (`make demo`, 3.6 us of simulated time), and 1 min 22 s
+with other runs beside it; one offset sample (13 transients of 202 ns) takes 36-43 s; the
+whole `signoff run` takes about 8 minutes (`-j 6` and `-j 7`), and `.ci/run` on a clean clone
+about 10.5 minutes.
 
 ## Sign-off
 
@@ -83,5 +122,12 @@ signoff and the SKY130 kit under `$PDK_ROOT`, as on this machine kind.
 `signoff/pending` is the one list of what is not met or not built; CI prints it. Now: the
 core's layout and its analog configuration, the behavioural model (model_agreement,
 model_ber_loss), the logic's flow (flow rows), the planted faults in circuits and layout,
-the datasheet, and the stretch row energy_per_bit (159 pJ at tt against 120: the static
-design draws current all the time; a duty-cycled mode is the way).
+the datasheet, the runs at the crossings of the ranges, and the stretch row energy_per_bit
+(163.7 pJ at tt against 120: the static design draws its bias all the time; a duty-cycled
+mode is the way).
+
+Known limits of this first cut, seen and not yet mended: the OTA's output common mode sits
+108 mV under vcmref at ss_cold and 77 mV over it at ff_cold (a weak common-mode loop; the
+rows hold there); the comparator's input nets keep about 1% of the last bit's Vcin between
+comparisons (an estimate from their capacitance against the 2 pF they meet, not measured; the held value is visible in `make demo`'s plot); the comparator's latch is precharged to vdd
+rather than reset to its switching point as planned (see docs/failures.md).
