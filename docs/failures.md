@@ -20,7 +20,8 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   constant of about 1.4 us. Moving all decoupling to vdd only reached 2197 ns.
 - Fix: 2 x 60 kohm divider (15 uA at 1.8 V): settle_ns = 487.5 at tt, 592.5 at ss_cold,
   632.5 at ss_hot, 377.5 at ff_cold (same command, each corner). The bias block now draws
-  about 50 uA against its 40 uA plan; decode power at tt stays 0.79 mW against 1.0 mW.
+  about 50 uA against its 40 uA plan; decode power at tt went from 0.794 to 0.818 mW, against
+  1.0 mW (`signoff run signoff/sawgrass.toml`).
 
 ### OTA output common mode 290 mV low at ss_cold
 - Symptom: output common mode 0.52 V against vcmref 0.81 V (scratch DC run at ss_cold).
