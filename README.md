@@ -75,7 +75,7 @@ Benchmarks (8-core machine, one ngspice thread a run): one 16-symbol decode at o
 takes 1 min 13 s of wall time at tt (`make demo`, 3.6 us of simulated time), and 1 min 22 s
 with other runs beside it; one offset sample (13 transients of 202 ns) takes 36-43 s; the
 whole `signoff run` takes about 8 minutes (`-j 6` and `-j 7`), and `.ci/run` on a clean clone
-about 10.5 minutes.
+with ../shared beside it 7 min 33 s.
 
 ## Sign-off
 
