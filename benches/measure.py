@@ -332,6 +332,15 @@ def startup_figures(cols, vdd):
 
 # ---- the post steps ------------------------------------------------------------------
 
+def log_matches(folder, pattern, count=None):
+    """Matches of a deck's own reading lines in its run.log; a wrong count fails."""
+    with open(os.path.join(folder, "run.log")) as f:
+        found = re.findall(pattern, f.read(), re.M)
+    if count is not None and len(found) != count:
+        raise MeasureError(f"run.log: {len(found)} lines like {pattern!r}, not {count}")
+    return found
+
+
 def _env(name):
     value = os.environ.get(name)
     if not value:
@@ -353,19 +362,13 @@ def run(bench):
         for k, (s, d) in enumerate(zip(sent, decided)):
             print(f"bit {k} sent {s} decided {'-' if d is None else d}")
     elif bench in ("offset", "offset_sch", "offset_case_s1"):
-        text = open(os.path.join(folder, "run.log")).read()
-        zero = re.findall(r"(?m)^offset_zero ([-+0-9.eE]+)$", text)
-        ends = re.findall(r"(?m)^offset_end ([-+0-9.eE]+) ([-+0-9.eE]+) ([01])$", text)
-        if len(zero) != 1:
-            raise MeasureError("run.log: no single offset_zero line")
+        zero = log_matches(folder, r"^offset_zero ([-+0-9.eE]+)$", 1)
+        ends = log_matches(folder, r"^offset_end ([-+0-9.eE]+) ([-+0-9.eE]+) ([01])$")
         figures = offset_figures(float(zero[0]), [(float(a), float(b), int(c)) for a, b, c in ends])
     elif bench == "gm":
         cols = read_columns(os.path.join(folder, "gm_meas.txt"),
                             ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)", "v(xcore.xbp.inh_g)"])
-        text = open(os.path.join(folder, "run.log")).read()
-        vid = re.findall(r"(?m)^gm_vid ([-+0-9.eE]+)$", text)
-        if len(vid) != 1:
-            raise MeasureError("run.log: no single gm_vid line")
+        vid = log_matches(folder, r"^gm_vid ([-+0-9.eE]+)$", 1)
         figures = gm_figures(cols, vdd, float(vid[0]))
     elif bench == "ramp":
         cols = read_columns(os.path.join(folder, "ramp_meas.txt"),
@@ -391,11 +394,8 @@ def run(bench):
                             ["v(inp)", "v(inn)", "v(dec)", "v(decb)", "v(latch)", "v(vcmref)",
                              "v(xdut.op)", "v(xdut.om)", "i(vddc)"])
         figures = comparator_figures(cols, vdd)
-        text = open(os.path.join(folder, "run.log")).read()
         steps = [(float(a), float(b)) for a, b in
-                 re.findall(r"(?m)^cmp_step ([-+0-9.eE]+) ([-+0-9.eE]+)$", text)]
-        if len(steps) != 12:
-            raise MeasureError(f"run.log: {len(steps)} bisection steps, not 12")
+                 log_matches(folder, r"^cmp_step ([-+0-9.eE]+) ([-+0-9.eE]+)$", 12)]
         vos = bisection_flip(steps, vdd, -16e-3, 16e-3)
         figures["vos_mv"] = vos * 1e3
         figures["vos_in_mv"] = vos * 1e3 * figures["att"]

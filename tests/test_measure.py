@@ -331,3 +331,12 @@ def test_bisection_flip_in_both_orders_and_out_of_range():
         m.bisection_flip([(0.0, 0.0), (8e-3, 0.0), (12e-3, 0.0)], 1.8, -16e-3, 16e-3)
     with pytest.raises(m.MeasureError):
         m.bisection_flip([(0.0, 1.8), (4e-3, 0.0)], 1.8, -16e-3, 16e-3)
+
+
+def test_log_matches_counts(tmp_path):
+    (tmp_path / "run.log").write_text("offset_zero 0.001\noffset_end 0 1e-3 1\nnoise\n")
+    assert m.log_matches(str(tmp_path), r"^offset_zero ([-+0-9.eE]+)$", 1) == ["0.001"]
+    with pytest.raises(m.MeasureError):
+        m.log_matches(str(tmp_path), r"^gm_vid ([-+0-9.eE]+)$", 1)
+    with pytest.raises(OSError):
+        m.log_matches(str(tmp_path / "none"), r"^x$", 1)

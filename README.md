@@ -126,8 +126,14 @@ the datasheet, the runs at the crossings of the ranges, and the stretch row ener
 (163.7 pJ at tt against 120: the static design draws its bias all the time; a duty-cycled
 mode is the way).
 
-Known limits of this first cut, seen and not yet mended: the OTA's output common mode sits
-108 mV under vcmref at ss_cold and 77 mV over it at ff_cold (a weak common-mode loop; the
-rows hold there); the comparator's input nets keep about 1% of the last bit's Vcin between
-comparisons (an estimate from their capacitance against the 2 pF they meet, not measured; the held value is visible in `make demo`'s plot); the comparator's latch is precharged to vdd
-rather than reset to its switching point as planned (see docs/failures.md).
+Known limits of this first cut, seen and not yet mended:
+- The OTA's output common mode sits 108 mV under vcmref at ss_cold and 77 mV over it at
+  ff_cold, a weak common-mode loop; the rows hold there. Figures: the startup bench's
+  cm_final_v (0.702 V at ss_cold, 1.067 V at ff_cold) against the comparator bench's
+  vcm_in_v, which is vcmref (0.810 V, 0.990 V), both from `signoff run
+  signoff/sawgrass.toml`, schematic.
+- The comparator's input nets keep about 1% of the last bit's Vcin between comparisons: an
+  estimate from their capacitance (about 20 fF) against the 2 pF they meet, not measured; the
+  held value is visible in `make demo`'s plot.
+- The comparator's latch is precharged to vdd rather than reset to its switching point as
+  planned (see docs/failures.md).
