@@ -1,10 +1,13 @@
 # sawgrass-ppm: everything is driven from here. `make help` lists the targets.
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: help all gmid stim rtl unit test demo signoff clean
+JOBS ?= $(shell nproc)
+
+.PHONY: help all venv gmid stim rtl unit test demo signoff layout crossings offset-200 clean
 
 help:
 	@echo "make gmid    gm/ID sizing tables and plots into build/gmid/"
@@ -13,18 +16,30 @@ help:
 	@echo "make unit    the project's unit tests (pytest)"
 	@echo "make demo    decode 16 symbols at typical; bits and a plot into build/demo/"
 	@echo "make test    what CI runs: build, unit tests, signoff run on every configuration"
+	@echo "make layout  the drawn core: build/layout/bpi_core.gds and a PNG of it"
+	@echo "make crossings   each block's shortest bench at the crossings of the ranges (outside CI)"
+	@echo "make offset-200  the offset benches over 200 mismatch samples at tt (outside CI)"
 
 all: stim rtl
 
+# The Python packages the scripts and tests import, in a venv of the project's own, so that
+# every target works on a fresh clone with an empty HOME.
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
 gmid: build/gmid/README.txt
 
-build/gmid/README.txt: gmid/sweep.py
+build/gmid/README.txt: gmid/sweep.py $(VENV)/.installed
 	$(PYTHON) gmid/sweep.py --out build/gmid
 	$(PYTHON) gmid/plot.py build/gmid
 
 stim: build/stim/README.txt
 
-build/stim/README.txt: stim/gen.py
+build/stim/README.txt: stim/gen.py $(VENV)/.installed
 	$(PYTHON) stim/gen.py --out build/stim
 
 rtl: build/rtl/phasegen.vvp
@@ -37,7 +52,7 @@ demo: all
 	$(SIGNOFF) sim signoff/sawgrass.toml decode --corner tt
 	$(PYTHON) scripts/demo.py build/signoff/sawgrass.sim.decode/spec/decode/tt build/demo
 
-unit:
+unit: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -45,6 +60,22 @@ signoff: all
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 test: all unit signoff
+
+# Each block's shortest bench at the crossings of the ranges, into doc/crossings.md.
+CROSSING_CORNERS := ff_hot_low,ss_cold_high,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_cold_rc_high
+crossings: all
+	@for b in bias gm switches comparator; do \
+	  $(SIGNOFF) sim signoff/crossings/crossings.toml $$b --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	    --out build/crossings/$$b || echo "crossings: $$b did not finish"; done
+	-$(SIGNOFF) sim signoff/crossings/crossings.toml decode --corner ff_hot_low,ss_cold_high -j 2 --out build/crossings/decode
+	$(PYTHON) scripts/crossings.py build/crossings doc/crossings.md
+
+# Offset over 200 fixed-seed samples at tt: the core as configured (extracted once drawn)
+# and its schematic. About 40 s a sample and bench on one core.
+offset-200: all
+	$(SIGNOFF) sim signoff/sawgrass.toml offset offset_sch --corner tt --samples 200 -j $(JOBS) --out build/offset200
+	@echo "== offset (signoff/sawgrass.toml)"; $(PYTHON) scripts/offset_stats.py build/offset200/spec/offset
+	@echo "== offset_sch (schematic)"; $(PYTHON) scripts/offset_stats.py build/offset200/spec/offset_sch
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ gm: effective transconductance of the integrator core into C0 over one window
 * slope of Vod = V(C0p) - V(C0m) from t0 + 5 ns to t0 + 25 ns (least squares on the run's
 * points) and prints gm_us = (C/2) dVod/dt / Vid with C = 1 pF as drawn. Signed: a
 * polarity slip (current into outp for inp > inn) prints a negative figure (design review R2).
+* cm_err_mv is the outputs' common mode minus vcmref, averaged over the same 5 to 25 ns.
 .include cells/bpi_core.spice
 .param vid=10m
 .csparam vid_cs = {vid}
@@ -21,12 +22,12 @@ xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
 xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
-save v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g)
+save v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(outp) v(outm) v(vcmref)
 tran 20p 60n
 set wr_singlescale
 set wr_vecnames
-* raw waveforms and the input; benches/measure.py (the post step) prints gm_us
-wrdata gm_meas.txt v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g)
+* raw waveforms and the input; benches/measure.py (the post step) prints gm_us and cm_err_mv
+wrdata gm_meas.txt v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(outp) v(outm) v(vcmref)
 echo "gm_vid $&vid_cs"
 .endc
 .end

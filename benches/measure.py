@@ -143,6 +143,34 @@ def gm_figures(cols, vdd, vid):
     return {"gm_us": C_DRAWN / 2 * slope / vid * 1e6}
 
 
+def cm_error(cols, vdd):
+    """cols: time, outp, outm, vcmref, inh gate. Output common mode minus vcmref, averaged
+    over the same span as the Gm fit (5 to 25 ns after the window opens)."""
+    t, outp, outm, vcmref, inh = cols
+    t_open = crossing(t, inh, vdd / 2, "fall")
+    error = [(a + b) / 2 - c for a, b, c in zip(outp, outm, vcmref)]
+    return {"cm_err_mv": average(t, error, t_open + 5e-9, t_open + 25e-9) * 1e3}
+
+
+def cm_step_figures(cols, t_step, band=1e-3):
+    """cols: time, outp, outm, vcmref. Settling and overshoot of the output common mode
+    after a step of vcmref at t_step; the final values are the run's last."""
+    t, outp, outm, vcmref = cols
+    cm = [(a + b) / 2 for a, b in zip(outp, outm)]
+    before, final = value_at(t, cm, t_step), cm[-1]
+    step = final - before
+    if abs(step) < 5 * band:
+        raise MeasureError(f"the common mode moved {step * 1e3:.2f} mV: no step to judge")
+    if abs(vcmref[-1] - final) > 0.05:
+        raise MeasureError("the common mode did not follow vcmref")
+    after = [(a, x) for a, x in zip(t, cm) if a >= t_step]
+    if t[-1] - t_step < 500e-9:
+        raise MeasureError("the run ends less than 500 ns after the step")
+    peak = max((x - final) * (1 if step > 0 else -1) for _, x in after)
+    last = max((a for a, x in after if abs(x - final) > band), default=t_step)
+    return {"cm_settle_ns": (last - t_step) * 1e9, "cm_overshoot_pct": max(peak, 0.0) / abs(step) * 100}
+
+
 def ramp_figures(cols, vdd):
     """cols: time, C0p, C0m, inh gate, int0 gate. The window runs from inh falling to int0
     falling (vdd/2). Error of Vod at the window's end against the line fitted from 3 to 10 ns
@@ -365,11 +393,16 @@ def run(bench):
         zero = log_matches(folder, r"^offset_zero ([-+0-9.eE]+)$", 1)
         ends = log_matches(folder, r"^offset_end ([-+0-9.eE]+) ([-+0-9.eE]+) ([01])$")
         figures = offset_figures(float(zero[0]), [(float(a), float(b), int(c)) for a, b, c in ends])
-    elif bench == "gm":
-        cols = read_columns(os.path.join(folder, "gm_meas.txt"),
-                            ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)", "v(xcore.xbp.inh_g)"])
+    elif bench in ("gm", "gm_core"):
+        names = ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)", "v(xcore.xbp.inh_g)",
+                 "v(outp)", "v(outm)", "v(vcmref)"]
+        t, c0p, c0m, inh, outp, outm, vcmref = read_columns(os.path.join(folder, f"{bench}_meas.txt"), names)
         vid = log_matches(folder, r"^gm_vid ([-+0-9.eE]+)$", 1)
-        figures = gm_figures(cols, vdd, float(vid[0]))
+        figures = gm_figures([t, c0p, c0m, inh], vdd, float(vid[0]))
+        figures.update(cm_error([t, outp, outm, vcmref, inh], vdd))
+    elif bench == "cm_step":
+        cols = read_columns(os.path.join(folder, "cm_step_meas.txt"), ["v(outp)", "v(outm)", "v(vcmref)"])
+        figures = cm_step_figures(cols, 100e-9)
     elif bench == "ramp":
         cols = read_columns(os.path.join(folder, "ramp_meas.txt"),
                             ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)", "v(xcore.xbp.inh_g)",

@@ -124,25 +124,5 @@ XPa_dp dump_gb dump vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=2.32 as=2
 XNb_dp dump_g dump_gb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPb_dp dump_g dump_gb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- estimated wire loads ---------------------------------------------------------------------
-Cw_c0p c0p vss 10f ; estimate: wire load (top-plate net across the 4x4 array), removed when drawn
-Cw_c0m c0m vss 10f ; estimate: wire load (top-plate net across the 4x4 array), removed when drawn
-Cw_c1p c1p vss 10f ; estimate: wire load (top-plate net across the 4x4 array), removed when drawn
-Cw_c1m c1m vss 10f ; estimate: wire load (top-plate net across the 4x4 array), removed when drawn
-Cw_outp outp vss 10f ; estimate: wire load (OTA output to the int and inh TGs), removed when drawn
-Cw_outm outm vss 10f ; estimate: wire load (OTA output to the int and inh TGs), removed when drawn
-Cw_cinp cinp vss 5f ; estimate: wire load (cmp TGs to the comparator), removed when drawn
-Cw_cinm cinm vss 5f ; estimate: wire load (cmp TGs to the comparator), removed when drawn
-Cw_vcm vcmref vss 10f ; estimate: wire load (vcmref route to the dump TGs), removed when drawn
-Cw_i0g int0_g vss 3f ; estimate: wire load (gate route), removed when drawn
-Cw_i0gb int0_gb vss 3f ; estimate: wire load (gate route), removed when drawn
-Cw_i1g int1_g vss 3f ; estimate: wire load (gate route), removed when drawn
-Cw_i1gb int1_gb vss 3f ; estimate: wire load (gate route), removed when drawn
-Cw_ihg inh_g vss 3f ; estimate: wire load (gate route), removed when drawn
-Cw_ihgb inh_gb vss 3f ; estimate: wire load (gate route), removed when drawn
-Cw_cmg cmp_g vss 5f ; estimate: wire load (gate route to 4 TGs), removed when drawn
-Cw_cmgb cmp_gb vss 5f ; estimate: wire load (gate route to 4 TGs), removed when drawn
-Cw_dpg dump_g vss 5f ; estimate: wire load (gate route to 4 TGs), removed when drawn
-Cw_dpgb dump_gb vss 5f ; estimate: wire load (gate route to 4 TGs), removed when drawn
 
 .ends bpnet

@@ -92,17 +92,6 @@ XPY  ysd cms vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 
 XPYC cms pbc ysd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
 XPX  xsd cmx vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
 XPXC cmx pbc xsd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
-* ---------------- estimated wire loads (plain capacitors; they go when the core is drawn) ----
-* outputs: the route to bpnet's eight switches and the inhibit gate, about 60 um of met2
-Cw_outp outp vss 8f ; estimate: wire load, removed when drawn
-Cw_outm outm vss 8f ; estimate: wire load, removed when drawn
-* fold nodes and the degenerated sources: short, inside the pair and mirror arrays
-Cw_fp fp vss 3f ; estimate: wire load, removed when drawn
-Cw_fm fm vss 3f ; estimate: wire load, removed when drawn
-Cw_s1 s1 vss 2f ; estimate: wire load, removed when drawn
-Cw_s2 s2 vss 2f ; estimate: wire load, removed when drawn
-* CMFB control line to both share devices
-Cw_cmc cmc vss 3f ; estimate: wire load, removed when drawn
 .ends ota_loop
 
 .subckt ota vdd vss inp inn outp outm vcmref ib ib_cmfb

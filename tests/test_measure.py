@@ -80,6 +80,22 @@ def test_gm_no_window_fails():
         m.gm_figures(gm_cols(300e-6, 0.01), 1.8, 0.0)
 
 
+def test_cm_error_known_answer_both_signs():
+    t, _, _, inh = gm_cols(300e-6, 0.01)
+    ref = [0.9] * len(t)
+    high = m.cm_error([t, [0.915 + 0.001 * k / len(t) for k in range(len(t))], [0.915] * len(t), ref, inh], 1.8)
+    assert high["cm_err_mv"] == pytest.approx(15.25, abs=0.1)
+    low = m.cm_error([t, [0.88] * len(t), [0.89] * len(t), ref, inh], 1.8)
+    assert low["cm_err_mv"] == pytest.approx(-15, abs=1e-6)
+
+
+def test_cm_error_no_window_fails():
+    t, _, _, _ = gm_cols(300e-6, 0.01)
+    flat = [0.9] * len(t)
+    with pytest.raises(m.MeasureError):
+        m.cm_error([t, flat, flat, flat, [1.8] * len(t)], 1.8)
+
+
 # ---- ramp ----------------------------------------------------------------------------------
 
 def ramp_cols(tau, t_open=25 * NS, t_close=55 * NS):
@@ -340,3 +356,46 @@ def test_log_matches_counts(tmp_path):
         m.log_matches(str(tmp_path), r"^gm_vid ([-+0-9.eE]+)$", 1)
     with pytest.raises(OSError):
         m.log_matches(str(tmp_path / "none"), r"^x$", 1)
+
+
+# ---- cm_step ---------------------------------------------------------------------------------
+
+def cm_step_cols(sign):
+    # the common mode rises 25 mV (a 5 mV overshoot on a 20 mV step) over 100-150 ns, falls
+    # back to +20 mV at 200 ns and stays; a downward step mirrors it
+    t = grid(700 * NS)
+    cm = []
+    for a in t:
+        if a <= 100 * NS:
+            d = 0.0
+        elif a <= 150 * NS:
+            d = 0.025 * (a - 100 * NS) / (50 * NS)
+        elif a <= 200 * NS:
+            d = 0.025 - 0.005 * (a - 150 * NS) / (50 * NS)
+        else:
+            d = 0.020
+        cm.append(0.9 + sign * d)
+    ref = [0.9 + (sign * 0.02 if a > 100 * NS else 0.0) for a in t]
+    return [t, [c + 0.1 for c in cm], [c - 0.1 for c in cm], ref]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cm_step_known_answer_both_directions(sign):
+    f = m.cm_step_figures(cm_step_cols(sign), 100 * NS)
+    assert f["cm_overshoot_pct"] == pytest.approx(25, abs=0.5)
+    assert f["cm_settle_ns"] == pytest.approx(90, abs=1)
+
+
+def test_cm_step_without_step_fails():
+    t, p, n, ref = cm_step_cols(1)
+    flat = [0.9] * len(t)
+    with pytest.raises(m.MeasureError):
+        m.cm_step_figures([t, [x + 0.1 for x in flat], [x - 0.1 for x in flat], flat], 100 * NS)
+
+
+def test_cm_step_short_run_fails():
+    t, p, n, ref = cm_step_cols(1)
+    cut = [k for k, a in enumerate(t) if a <= 400 * NS]
+    with pytest.raises(m.MeasureError):
+        m.cm_step_figures([[t[k] for k in cut], [p[k] for k in cut], [n[k] for k in cut],
+                           [ref[k] for k in cut]], 100 * NS)

@@ -14,6 +14,18 @@ import gen  # noqa: E402
 PRBS7_FIRST_28 = "1111111000000100000110000101"
 
 
+# The decode seed 0x0B, worked by hand: the seed's bits oldest first (0001011), then
+# b[n] = b[n-6] xor b[n-7].
+DECODE_FIRST_16 = "0001011001110101"
+
+
+def test_decode_pattern_transitions():
+    bits = gen.prbs7(16, gen.DECODE_SEED)
+    assert "".join(map(str, bits)) == DECODE_FIRST_16
+    pairs = ["".join(map(str, pair)) for pair in zip(bits, bits[1:])]
+    assert all(pairs.count(kind) >= 2 for kind in ("00", "01", "10", "11"))
+
+
 def test_prbs7_known_prefix():
     assert "".join(map(str, gen.prbs7(28))) == PRBS7_FIRST_28
 
@@ -67,11 +79,11 @@ def test_written_files_signs_and_levels(tmp_path):
     p, n = _pwl(sq, "Vsq_p"), _pwl(sq, "Vsq_n")
     assert max(v for _, v in p) == pytest.approx(0.025)     # +vd/2 on the p side, volts
     assert min(v for _, v in n) == pytest.approx(-0.025)    # -vd/2 on the n side
-    # the first symbol is '1': its pulse peaks 114 ns after T0, not 14 ns
-    peak_t = max(p, key=lambda tv: tv[1])[0]
-    assert peak_t == pytest.approx(400e-9 + 114e-9)
+    # the first symbol is '0': its pulse peaks 14 ns after T0, not 114 ns
+    first_peak = min(t for t, v in p if v == pytest.approx(0.025))
+    assert first_peak == pytest.approx(400e-9 + 14e-9)
     word = int(re.search(r"sent_word = (\d+)", files["decode_bits.inc"]).group(1))
-    assert "".join(str((word >> k) & 1) for k in range(16)) == PRBS7_FIRST_28[:16]
+    assert "".join(str((word >> k) & 1) for k in range(16)) == DECODE_FIRST_16
     assert {"pulse_p150.inc", "pulse_n150.inc", "pulse_p10.inc", "pulse_n10.inc"} <= set(files)
     neg = _pwl(files["pulse_n150.inc"], "Vsqn150_p")
     assert min(v for _, v in neg) == pytest.approx(-0.075)   # n pulse: inp goes low

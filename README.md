@@ -65,10 +65,10 @@ current 24.6 uA at tt. Over 30 mismatch samples at tt the comparator alone has a
 offset sigma of 1.42 mV (`signoff sim signoff/sawgrass.toml comparator --corner tt --samples 30`,
 schematic).
 
-![decode at tt](docs/img/decode_tt.png)
+![decode at tt](doc/img/decode_tt.png)
 
 The 16 symbols at tt: squarer input, the two pairs' integrated voltages, the comparator input
-Vcin = (V1d - V0d)/2 and dec (docs/img/decode_tt.png, made by `make demo`, which runs
+Vcin = (V1d - V0d)/2 and dec (doc/img/decode_tt.png, made by `make demo`, which runs
 scripts/demo.py on `signoff sim signoff/sawgrass.toml decode --corner tt`, schematic).
 
 Benchmarks (8-core machine, one ngspice thread a run): one 16-symbol decode at one corner
@@ -113,8 +113,8 @@ signoff and the SKY130 kit under `$PDK_ROOT`, as on this machine kind.
 | stim/gen.py | the stimuli: PRBS7 symbols, sin^2 pulses, clock, reset and phases |
 | gmid/ | gm/ID sweeps and plots |
 | tests/ | unit tests (pytest), the logic bench (tests/logic), planted faults (tests/faults) |
-| docs/failures.md | each design failure met: symptom, cause, fix |
-| docs/review.md | each finding of the design reviews and the test or run that covers it |
+| doc/failures.md | each design failure met: symptom, cause, fix |
+| doc/review.md | each finding of the design reviews and the test or run that covers it |
 | signoff/ | the configuration, the locked limits and the pending list |
 
 ## What is open
@@ -136,4 +136,4 @@ Known limits of this first cut, seen and not yet mended:
   estimate from their capacitance (about 20 fF) against the 2 pF they meet, not measured; the
   held value is visible in `make demo`'s plot.
 - The comparator's latch is precharged to vdd rather than reset to its switching point as
-  planned (see docs/failures.md).
+  planned (see doc/failures.md).

@@ -17,7 +17,7 @@ the line says otherwise. "Not built yet" parts stand in signoff/pending.
 | R8 | the Gm budget left out the resistor and capacitor corners | gm at every corner (extracted once drawn) | gm_us 277.8 at ss_hot (lowest), 346.9 ss_cold, 485.9 ff_cold; extracted: not built yet |
 | R9 | the OTA current did not cover a 150 mV pulse at ff_cold | pulse at ff_cold; power at tt | err_pct 6.57 at ff_cold; power 0.818 mW at tt |
 | R10 | CMFB phase margin collapses on the Cp-only load | cmfb prints pm_inh_deg (inh on, no pair) | pm_inh_deg 78.2 at tt, 75.4 at ff_cold (the worst of the three loads at every corner) |
-| R11 | the offset budget missed the redistribution's 2.28 factor | offset and offset_schematic, 30 samples each; the comparator bench's own offset search | offset and offset_schematic: |mean| + 3 sigma 11.07 mV (limit 15); comparator alone, 30 samples: sigma 1.42 mV at its pins, 1.81 mV at the 1 pF sources (`signoff sim signoff/sawgrass.toml comparator --corner tt --samples 30`), in docs/failures.md |
+| R11 | the offset budget missed the redistribution's 2.28 factor | offset and offset_schematic, 30 samples each; the comparator bench's own offset search | offset and offset_schematic: |mean| + 3 sigma 11.07 mV (limit 15); comparator alone, 30 samples: sigma 1.42 mV at its pins, 1.81 mV at the 1 pF sources (`signoff sim signoff/sawgrass.toml comparator --corner tt --samples 30`), in doc/failures.md |
 | R12 | the start-up row had no meaning while the clock runs | startup holds the generator's outputs at their reset levels while vdd ramps | settle_ns 492.5 at tt, 592.5 ss_cold, 632.5 ss_hot, 382.5 ff_cold |
 | R-minor | ramp and pulse print magnitudes | benches/measure.py takes abs() of both errors; unit tests | met |
 | R-minor | the model's offset term | see S2: the plan's -X/2 has the wrong sign | model not built yet |

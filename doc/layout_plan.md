@@ -1,0 +1,101 @@
+# bpi_core layout plan
+
+The core is drawn by one Magic batch script, layout/bpi_core.tcl, from the kit's device
+generators (sky130::*), with every wire an explicit path. It holds two subcells, ota and
+bpnet, placed side by side and joined in the top cell, where every port of
+cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into git.
+
+## Floorplan
+
+```
+  y ^   vdd (met1 rail, joined by met3 straps)                  int0 int1 inh cmp dump (top edge)
+    |  +---------------------------+ +----------+-------------------------------+
+    |  | PMOS: bias stack, folding | | drivers  |  dummy ring of MIM units       |
+    |  |  sources + CMFB share,    | | (5 alike)|   +---+---+---+---+          |
+    |  |  PMOS cascodes, CMFB diodes| |          |   | A | B | C | D |          |
+    |  |------- axis x = xc -------| | int0 TGs |   | C | D | A | B |          |
+ inp|  | NMOS: input pair ABBA x 2  |=outp/outm=| inh TG   |   | B | A | D | C |--> cinp cinm
+ inn|  |  rows, tails, degeneration| | int1 TGs |   | D | C | B | A |          |
+  ib|  |  R on the axis, sinks,    | | cmp TGs  |   +---+---+---+---+          |
+    |  |  NMOS cascodes, CMFB pairs| | dump TGs |                               |
+    |  +---------------------------+ +----------+-------------------------------+
+    |   vss (met1 rail)                                  A = C0p, B = C0m, C = C1p, D = C1m
+    +--------------------------------------------------------------------------> x
+```
+
+- The ota is symmetric about its vertical axis. PMOS devices sit in one n-well at the top,
+  NMOS devices below, each row with its own substrate or well taps.
+- bpnet holds the 13 transmission gates and the five phase drivers in one column beside
+  the ota, and the 4 x 4 MIM array with its dummy ring to the right.
+
+## Matching
+
+- Input pair (XM1 = A, XM2 = B, 8 fingers each): two rows, ABBA ABBA over BAAB BAAB,
+  one dummy finger at each end of each row (gate, source and drain on vss). The split
+  tails XT1/XT2 are interleaved the same way in the row below, and the degeneration
+  resistor XRS lies on the axis between them, so s1 and s2 have equal lengths.
+- Every other p/m pair (folding sources with their CMFB share, PMOS and NMOS cascodes,
+  NMOS sinks, CMFB sense pairs) is interdigitated ABBA, so each net's centroid lies on the
+  axis, with a dummy finger at each row end. A pair with an odd finger count (nf = 9) is
+  drawn in two rows, cross-coupled (A B A B ... A over B A B A ... B), at its own finger
+  width: halving the fingers to make the count even would move the device into another
+  model bin and break its ratio to the bias unit.
+- Capacitors: 16 units of 250 fF (cap_mim_m3_1 W = L = 11.03) in the common-centroid
+  pattern of the figure. Each of C0p, C0m, C1p and C1m appears once in every row and every
+  column, and its four units have their centroid at the array's centre. A ring of 20 dummy
+  units surrounds the array (top and bottom plates on vss).
+- int0's and int1's switches and drivers are drawn as one cell placed twice as a translated
+  copy (never mirrored), so that any p/m asymmetry inside the cell is the same in both
+  windows and drops out of V1d - V0d. A mirrored copy would turn it into +d in one window
+  and -d in the other, which doubles. outp and outm run as a vertical spine past both
+  cells, both cells on the same side of it, and inh sits between them on the spine.
+- The cmp and dump switches are drawn per window in the same way (the c0 set and the c1
+  set as translated copies), so c0x and c1x plate routes have equal lengths.
+- Phase inputs enter the column symmetrically: int0's and int1's lines have equal lengths
+  and cross outp/outm the same number of times.
+
+## Routing and metals
+
+| metal | carries |
+|---|---|
+| li, met1 | device terminals, short local wiring, vdd and vss rails along each row |
+| met2 | horizontal signals: outp/outm (a parallel pair of equal length, ota to the switch column), the plate nets from the switches to the array, inp/inn/ib/ib_cmfb/vcmref at the edges |
+| met3 | vertical straps of vdd and vss; the MIM bottom plates, one sheet tied to vss |
+| met4 | the MIM top plates and the four plate buses inside the array |
+| met5 | not used |
+
+- Wire on outp, outm and the four plate nets is budgeted, because it adds to C + Cp on
+  the integration node and Gm_eff = Gm_ota C/(C + Cp + Cwire). At the slowest corner
+  (cap high, C = 1.134 pF, device Cp about 0.23 pF) every 10 fF costs about 0.7% of Gm_eff.
+  Budget: at most 15 fF of wire on each of outp and outm (the join inside the ota, the run
+  to the switch column and the spine there, together) and at most 25 fF on each plate net.
+- outp and outm run at least 1 um apart, or with a vss line between them, because the
+  coupling between the two counts twice for a differential signal (60 um of min-spaced
+  met2 gives 6.8 fF of coupling, 16 fF of load a side). They have the same neighbours on
+  both sides, from the ota's cascode drains to the switch column.
+- Inside the array only met4 and met5 are free (met3 is the vss sheet). A single met4
+  bus per net cannot join the Latin square (A's two diagonal corners cut D's apart), so
+  each net's units are joined by met5 trunks over the channels, with via4 drops onto each
+  unit's met4 plate, drawn alike for all four nets so that every net has the same trunk
+  length and the same neighbours. The two nets of a pair (c0p/c0m, c1p/c1m) are never
+  adjacent without a vss line between them. Any met3 that is not the sheet stays at
+  least 1.34 um from every capm (capm.11), and no via2 comes within 0.1 um of a capm
+  (capm.8), so the via stacks from met2 up to met4/met5 sit outside the array.
+- Phase lines come down from the top edge on met2 to their drivers and never cross the
+  array or run beside outp/outm. A vss line separates every gate net (int0, int1, inh,
+  cmp and dump, both polarities) from the plate nets, outp/outm and cinp/cinm in the
+  switch column. cmp's gate lines matter most: a charge they couple into cinp or cinm
+  stays on the 2 pF redistribution node (1 fF of one-sided coupling is 1.8 mV referred to
+  one half-frame).
+- vcmref runs on met2 from the ota's edge to the dump switches, with vss on both sides.
+
+## Review
+
+The plan was reviewed before drawing. Its findings (L1 to L6) and the changes above are in
+doc/design_review.rst.
+
+## Checks
+
+Each subcell is first matched alone (`signoff extract` on a scratch configuration), then the
+core by `signoff extract signoff/core.toml bpi_core`, and by `signoff run signoff/core.toml`
+(KLayout and Magic DRC, lvs, pex, gm_core at every corner).
