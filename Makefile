@@ -48,6 +48,19 @@ build/rtl/phasegen.vvp: rtl/phasegen.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/phasegen.sv
 
+# The drawn core: Magic draws it from layout/*.tcl, KLayout makes the PNG for the documents.
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/bpi_core.gds doc/img/bpi_core.png
+
+build/layout/bpi_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	$(MAGIC) layout/bpi_core.tcl > build/layout/magic.log 2>&1 </dev/null
+	@grep -q "bpi_core: written" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+doc/img/bpi_core.png: build/layout/bpi_core.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd width=900
+
 demo: all
 	$(SIGNOFF) sim signoff/sawgrass.toml decode --corner tt
 	$(PYTHON) scripts/demo.py build/signoff/sawgrass.sim.decode/spec/decode/tt build/demo
@@ -55,11 +68,11 @@ demo: all
 unit: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-test: all unit signoff
+test: all layout unit signoff
 
 # Each block's shortest bench at the crossings of the ranges, into doc/crossings.md.
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,tt_rc_high,tt_rc_low,ss_cold_rc_low,ff_cold_rc_high

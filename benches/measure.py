@@ -22,11 +22,16 @@ class MeasureError(Exception):
 
 # ---- reading ---------------------------------------------------------------------------
 
+def _plain(name):
+    return name.lower().replace(".", "_")
+
+
 def read_columns(path, names):
     """Columns of a wrdata file (wr_singlescale, wr_vecnames) in the order of `names`.
 
     The first column is time; `names` are the wanted header names after it. A missing
-    file, a missing name, a short or unparsed row fails.
+    file, a missing name, a short or unparsed row fails. Inside an extracted block the deck's
+    probe v(x1.x2.n) comes out as v(x1.x2_n), so a name matches with '.' and '_' alike.
     """
     try:
         with open(path) as f:
@@ -35,12 +40,12 @@ def read_columns(path, names):
         raise MeasureError(f"cannot read {path}: {err.strerror}") from None
     if len(lines) < 3:
         raise MeasureError(f"{path}: no data")
-    head = [h.lower() for h in lines[0]]
+    head = [_plain(h) for h in lines[0]]
     index = []
     for name in names:
-        if name.lower() not in head:
+        if _plain(name) not in head:
             raise MeasureError(f"{path}: no column {name} (has {' '.join(lines[0])})")
-        index.append(head.index(name.lower()))
+        index.append(head.index(_plain(name)))
     cols = [[] for _ in range(len(names) + 1)]
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(head):

@@ -399,3 +399,13 @@ def test_cm_step_short_run_fails():
     with pytest.raises(m.MeasureError):
         m.cm_step_figures([[t[k] for k in cut], [p[k] for k in cut], [n[k] for k in cut],
                            [ref[k] for k in cut]], 100 * NS)
+
+
+def test_read_columns_extracted_names(tmp_path):
+    # the deck asks for v(xcore.xbp.c0p); an extracted core writes v(xcore.xbp_c0p)
+    f = tmp_path / "ext.txt"
+    f.write_text("time v(xcore.xbp_c0p) v(xcore.xbp_c0m)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
+    t, p, n = m.read_columns(str(f), ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)"])
+    assert (p, n) == ([1.0, 3.0, 5.0], [2.0, 4.0, 6.0])
+    with pytest.raises(m.MeasureError):
+        m.read_columns(str(f), ["v(xcore.xbp.c1p)"])

@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan and every later change of the architecture were reviewed before they were built
+by reviewers who had no part in them and got only the requirements, the plan and the
+netlists. Their findings, with the failing case each was shown on, are below. Severity:
+high means a row of the specification would miss, medium that a margin is eaten or a
+check would fail, low that it costs something. Figures in the status column name their
+run; "schematic" and "extracted" say which netlist of the core made them.
+
+Plan of the demodulator (R1 to R12, S1, S2)
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+     - status
+   * - R1
+     - Break-before-make at a window's start: inh opened at 10 ns, int0 closed at 15 ns, so
+       the pulse charged Cp alone and a 30 ns ramp measured over 25 ns read 17% low.
+     - high
+     - int0/int1 close at 5 and 105 ns, half a clock before inh opens; break-before-make
+       only at the window's end.
+     - decode prints window0_ns and window1_ns from the analog switch edges; ramp times its
+       window from the same edges; the logic bench checks every phase edge.
+     - STATUS_R1
+   * - R2
+     - Inverted decision: for a '1', Vcin = (V0d - V1d)/2 < 0 and every bit flipped.
+     - high
+     - Signs fixed at the ports (current out of outp for inp > inn; cmp puts C1p, C0m on
+       cinp).
+     - gm prints a signed gm_us (a unit test reads a reversed polarity as negative);
+       decode_tt.
+     - STATUS_R2
+   * - R3
+     - bpi_core had no cinp/cinm ports, so the comparator's gates floated and the extracted
+       core could not be probed at the redistribution nodes.
+     - high
+     - cinp and cinm are ports of bpi_core, labelled in its layout's top cell.
+     - decode on the top netlist; lvs of the core (signoff/core.toml).
+     - STATUS_R3
+   * - R4
+     - The pulse bench's 15 x 10 mV reference multiplied additive errors by 14: 0.6 mV of
+       common offset read as a 10% error.
+     - medium
+     - Each pulse is read as half the difference of a +pulse and a -pulse.
+     - pulse; tests/test_measure.py with a common offset in both orders.
+     - STATUS_R4
+   * - R5
+     - The comparator's input common mode is 0.81 V at ss_cold, below a plain pair's
+       headroom.
+     - high
+     - lvt preamp pair in weak inversion with a low-voltage tail.
+     - comparator bench at ss_cold with the real vcmref (row comparator_resolution);
+       decode at ss_cold.
+     - STATUS_R5
+   * - R6
+     - A 150 mV pulse takes the low gate to 0.825 V, and the tail may leave saturation at
+       ss_cold.
+     - medium
+     - Each tail budgeted with its gate at 0.825 V at ss_cold.
+     - pulse at ss_cold.
+     - STATUS_R6
+   * - R7
+     - The CMFB sense pairs steer fully at full swing, so the loop goes blind late in a
+       window at ff_cold.
+     - medium
+     - Degenerated sense pairs, linear to +-350 mV a side.
+     - cmfb prints pm_full_deg with the outputs held at Vod = 0.64 V.
+     - STATUS_R7
+   * - R8
+     - The Gm budget left out the resistor and capacitor corners: 217 to 243 uS at ss_hot
+       from a 330 uS design.
+     - high
+     - Gm_ota >= 350 uS at ss_hot.
+     - gm at every corner on the extracted core; gm_core in signoff/core.toml.
+     - STATUS_R8
+   * - R9
+     - The OTA current did not cover a 150 mV pulse at ff_cold (75 uA a side of signal).
+     - medium
+     - Tail and output branch each >= 1.2 x 75 uA.
+     - pulse at ff_cold; power at tt.
+     - STATUS_R9
+   * - R10
+     - A CMFB margin set on the integrating load collapses on the Cp-only load (70 deg
+       became 14 deg).
+     - high
+     - Loop sized on the Cp-only load at ff_cold.
+     - cmfb prints pm_inh_deg (inh on, no pair).
+     - STATUS_R10
+   * - R11
+     - The offset budget missed the redistribution's 2.28 factor: a 2.0 to 2.25 mV
+       comparator gives 15.1 to 16.6 mV.
+     - high
+     - Comparator sigma <= 1.8 mV at its input; preamp area and gain rules.
+     - offset and offset_schematic (30 samples); make offset-200 (200 samples, in
+       doc/offset200.md); the comparator's own offset run in doc/failures.md.
+     - STATUS_R11
+   * - R12
+     - The start-up row's preamp outputs move every bit while the clock runs, so "settled"
+       had no meaning.
+     - medium
+     - The start-up bench holds the phase generator in reset while vdd ramps.
+     - startup.
+     - STATUS_R12
+   * - R-minor
+     - ramp and pulse must print magnitudes; save must close after cmp.
+     - low
+     - abs() of both errors; save closes half a clock after cmp.
+     - unit tests; the logic bench.
+     - met
+   * - S1
+     - The offset bench subtracted the integrator's own half-frame asymmetry: with window 1
+       3 ns longer and 120 mV of common input the true offset is 22 mV, the bench printed
+       10 mV.
+     - high
+     - vos = (V0d - V1d at the flip) - (the same sample's zero-input reading).
+     - the project's row offset_window_asymmetry; offset and offset_schematic; a unit test
+       with the case's numbers.
+     - STATUS_S1
+   * - S2
+     - The model's offset term had the wrong sign: X = +12 mV and V1d - V0d = -5 mV decide
+       1, a model with -X/2 decides 0.
+     - medium
+     - V_demod = (V1d - V0d)/2 + X/2.
+     - a model unit test at non-zero X.
+     - not built yet: the model is listed in signoff/pending
+
+Common-mode loop change (C1 to C6)
+----------------------------------
+
+The output common mode sat 108 mV under vcmref at ss_cold. The change that replaced the
+proportional CMFB with a proportional-integral one (doc/cmfb.md) was reviewed in its
+proposed form. The findings below are those of the proposal; the fixes are in the loop as
+built.
+
+CMFB_TABLE
+
+Layout plan of the core (L1 to L6)
+----------------------------------
+
+The floorplan and matching plan (doc/layout_plan.md) were reviewed before drawing.
+
+LAYOUT_TABLE

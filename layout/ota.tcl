@@ -1,0 +1,684 @@
+# layout/ota.tcl -- draws the cell `ota` (cells/ota.spice) of sawgrass-ppm's bpi_core.
+#
+# Source it in   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+# It creates the cell ota and draws it; it saves nothing and writes no GDS (the caller does).
+#
+# How it is drawn (doc/layout_plan.md):
+#  - every transistor is drawn as fingers of a kit generator (nf=1, or nf=2 units with a
+#    shared drain for the PMOS cascodes; no guard ring), placed in rows; a finger's
+#    source/drain strips go by a vertical met1 stub to horizontal met2 tracks on one side of
+#    the row, its gate (contact on the other side) to tracks on the other;
+#  - met2 is horizontal only (one net a track), met3 vertical only: links between the tracks
+#    of a net in different rows, and the vdd/vss straps at the left and right edges;
+#  - every row has a dummy finger and a tap at each end, and a tap strip along it;
+#  - the CMFB's small devices sit in a block at the bottom (ota::brow, ota::bres, ota::bmims)
+#    whose rows are joined by met3 to a bus of its own, linked to the rest like any row.
+# PMOS rows (one n-well) at the top, NMOS rows below, symmetric about x = XC.
+# It turns drc off (interactive DRC only) and leaves ota as the edit cell.
+# Units: um.  A = the "p" half of a pair, B = the "m" half.
+
+namespace eval ota {
+    variable W  92.0        ;# cell width
+    variable XC 46.0        ;# symmetry axis
+    variable TP 0.7         ;# track pitch
+    variable T              ;# T(row,net) = {y xmin xmax width}
+    variable D              ;# generated device definitions
+    variable COLS {}        ;# met3 links drawn (for a collision check)
+    variable Y              ;# Y(row) = the row's centre
+    variable TOP            ;# the top of the rows stacked so far
+}
+
+# ---------------------------------------------------------------- drawing helpers
+proc ota::u {v} { return [format %.3fum $v] }
+proc ota::r {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+# via1 (met1-met2) and via2 (met2-met3) with their pads, centred at x y
+# (met1 pads long along the vertical stubs, met2 pads long along the horizontal tracks)
+proc ota::v1 {x y} {
+    r metal1 [expr {$x-.13}] [expr {$y-.16}] [expr {$x+.13}] [expr {$y+.16}]
+    r metal2 [expr {$x-.16}] [expr {$y-.13}] [expr {$x+.16}] [expr {$y+.13}]
+    r via1   [expr {$x-.13}] [expr {$y-.13}] [expr {$x+.13}] [expr {$y+.13}]
+}
+proc ota::v2 {x y} {
+    r metal2 [expr {$x-.185}] [expr {$y-.14}] [expr {$x+.185}] [expr {$y+.14}]
+    r metal3 [expr {$x-.2}] [expr {$y-.19}] [expr {$x+.2}] [expr {$y+.19}]
+    r via2   [expr {$x-.14}] [expr {$y-.14}] [expr {$x+.14}] [expr {$y+.14}]
+}
+
+# ---------------------------------------------------------------- tracks (met2) and links (met3)
+proc ota::track {row net y {wd 0.3}} { variable T; set T($row,$net) [list $y 1e9 -1e9 $wd] }
+# widen track row/net to reach x; return its y
+proc ota::reach {row net x} {
+    variable T
+    lassign $T($row,$net) y a b wd
+    set T($row,$net) [list $y [expr {min($a,$x)}] [expr {max($b,$x)}] $wd]
+    return $y
+}
+# met1 stub from (x,y0) to the track, via1 onto it
+proc ota::stub {row net x y0} {
+    set y [reach $row $net $x]
+    r metal1 [expr {$x-.115}] $y0 [expr {$x+.115}] $y
+    v1 $x $y
+}
+# a terminal pad (met1) that is its own one-point track: via1 on it
+proc ota::pad {row net x y} { track $row $net $y; reach $row $net $x; v1 $x $y }
+# vertical met3 link of net at x through the tracks of the given rows
+proc ota::link {net x rows} {
+    variable COLS
+    set ys {}
+    foreach row $rows { set y [reach $row $net $x]; v2 $x $y; lappend ys $y }
+    set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+    r metal3 [expr {$x-.2}] [expr {$y1-.19}] [expr {$x+.2}] [expr {$y2+.19}]
+    lappend COLS [list $net $x $y1 $y2]
+}
+# the rail track of a row to the edge straps (sides: l, r or lr)
+proc ota::strap {row net sides} {
+    variable W
+    if {$net eq "vss"} {set o 0.6} else {set o 1.6}
+    foreach s [split $sides ""] {
+        set x [expr {$s eq "l" ? $o : $W-$o}]
+        v2 $x [reach $row $net $x]
+    }
+}
+proc ota::draw_tracks {} {
+    variable T
+    foreach k [array names T] {
+        lassign $T($k) y a b wd
+        if {$b > $a} { r metal2 $a [expr {$y-$wd/2}] $b [expr {$y+$wd/2}] }
+    }
+}
+# a met2 pin: extend the track to the cell edge (side l or r) and label it there
+proc ota::pin {row net side} {
+    variable W
+    set x [expr {$side eq "l" ? 0.0 : $W}]
+    set y [reach $row $net $x]
+    if {$side eq "l"} {set x2 0.4} else {set x2 [expr {$W-0.4}]}
+    r metal2 $x [expr {$y-.15}] $x2 [expr {$y+.15}]
+    label $net c metal2
+    port make
+    variable PIN
+    set PIN($net) [list $x $y]
+}
+
+# ---------------------------------------------------------------- devices
+# one finger of a kit generator, centred at x y; dir +1: gate contact below, -1: above
+proc ota::fet {dev w l x y dir {nf 1} {li 0}} {
+    variable D
+    set key $dev/$w/$l/$dir/$nf/$li
+    if {![info exists D($key)]} {
+        box 0 0 0 0
+        if {$dir > 0} {set tc 0; set bc 1} else {set tc 1; set bc 0}
+        set v [expr {$li ? 0 : 100}]
+        magic::gencell sky130::$dev ota_tmp w $w l $l nf $nf guard 0 topc $tc botc $bc \
+            viasrc $v viadrn $v
+        set D($key) [instance list celldef ota_tmp]
+        delete
+    }
+    # the generator centres the cell's bounding box, not the device: the channel's centre
+    # sits 0.155 (nfet) or 0.18 (pfet) um from the origin, away from the gate contact
+    set off [expr {$dir * ([string match *pfet* $dev] ? 0.18 : 0.155)}]
+    getcell $D($key) child 0 0 parent [u $x] [u [expr {$y - $off}]]
+}
+# a substrate (p) or n-well (n) tap, a column of height h centred at x y, met1 on top
+proc ota::tap {kind x y h} {
+    set y1 [expr {$y-$h/2.0}]; set y2 [expr {$y+$h/2.0}]
+    r ${kind}subdiff     [expr {$x-.25}] $y1 [expr {$x+.25}] $y2
+    r ${kind}subdiffcont [expr {$x-.085}] [expr {$y1+.2}] [expr {$x+.085}] [expr {$y2-.2}]
+    r locali [expr {$x-.085}] [expr {$y1+.12}] [expr {$x+.085}] [expr {$y1+.2}]
+    r locali [expr {$x-.085}] [expr {$y2-.2}] [expr {$x+.085}] [expr {$y2-.12}]
+    r viali  [expr {$x-.085}] [expr {$y1+.2}] [expr {$x+.085}] [expr {$y2-.2}]
+    r metal1 [expr {$x-.115}] [expr {$y1+.14}] [expr {$x+.115}] [expr {$y2-.14}]
+}
+# A row of devices.  pat: tokens left to right (t tap, d dummy finger, . gap, other letters
+# looked up in map as {left-diff right-diff gate} for one finger, or {source drain gate 2} for a
+# two-finger unit with its drain in the middle; a 5th and 6th element give the token its own
+# w and l, w not over the row's).  Token ia sits at x xa; one-finger tokens take pitch p (or
+# l + 0.9 if more), two-finger units p + l + 0.29.  dir +1: source/drain tracks above the row and gate
+# tracks below, -1 the other way; sd, g: the nets of those tracks, nearest the row first (gate
+# tracks are row NAMEg); rail: vss or vdd (dummies and taps).  A tap strip runs along the row
+# on its source/drain side, tied to the taps at the row's ends.  sd "-" leaves a track empty.
+# opt: track widths by net; li 1 for source/drain strips in li alone (met1 only in the stubs:
+# less coupling between them); sdrow CH to use the tracks of channel CH (see chan) instead.
+proc ota::row {name dev w l anchor p yc dir pat map sd g rail {opt {}}} {
+    variable TP
+    set h [expr {$w/2.0}]
+    set k 0
+    if {[dict exists $opt sdrow]} {
+        set sr [dict get $opt sdrow]
+    } else {
+        set sr $name
+        foreach n $sd {
+            set wd [expr {[dict exists $opt $n] ? [dict get $opt $n] : 0.3}]
+            if {$n ne "-"} { track $name $n [expr {$yc + $dir*($h + 0.8 + $k*$TP)}] $wd }
+            incr k
+        }
+    }
+    set k 0
+    foreach n $g { track ${name}g $n [expr {$yc - $dir*($h + 1.0 + $k*$TP)}]; incr k }
+    # token specs and widths
+    set specs {}; set ws {}
+    foreach t $pat {
+        if {$t eq "t" || $t eq "."} {
+            set f $t
+        } elseif {$t eq "d"} {
+            set f [list $rail $rail d 1]
+        } else {
+            set f [dict get $map $t]
+            if {[llength $f] < 4} {lappend f 1}
+        }
+        if {[llength $f] >= 4 && [llength $f] < 6} { lappend f $w $l }
+        lappend specs $f
+        if {[llength $f] < 6} {
+            lappend ws $p
+        } else {
+            set li_ [lindex $f 5]
+            lappend ws [expr {[lindex $f 3] == 2 ? $p + $li_ + 0.29 : max($p, $li_ + 0.9)}]
+        }
+    }
+    lassign $anchor xa ia
+    set x $xa
+    for {set i $ia} {$i > 0} {incr i -1} { set x [expr {$x - ([lindex $ws $i] + [lindex $ws $i-1])/2.0}] }
+    set li [expr {[dict exists $opt li] ? [dict get $opt li] : 0}]
+    set hr $h
+    set kind [expr {[string match *pfet* $dev] ? "n" : "p"}]
+    set xs {}
+    foreach f $specs wi $ws {
+        lappend xs $x
+        if {$f eq "t"} {
+            tap $kind $x $yc $w
+            stub $sr $rail $x [expr {$yc + $dir*($hr - 0.2)}]
+        } elseif {$f ne "."} {
+            lassign $f ln rn gn nf wf lf
+            set h  [expr {$wf/2.0}]
+            set dx [expr {$lf/2.0 + 0.145}]           ;# one finger: S/D strip from its centre
+            set d2 [expr {$lf + 0.29}]                ;# two fingers: outer strips from the centre
+            set ys [expr {$yc + $dir*($h - ($li ? 0.4 : 0.2))}]   ;# stub start, in the S/D strip
+            set yg [expr {$yc - $dir*($h + 0.25)}]    ;# stub start, on the gate contact
+            fet $dev $wf $lf $x $yc $dir $nf $li
+            if {$nf == 2} {
+                set sx [list [expr {$x-$d2}] $ln $x $rn [expr {$x+$d2}] $ln]
+                set gx [list [expr {$x-$dx}] [expr {$x+$dx}]]
+            } else {
+                set sx [list [expr {$x-$dx}] $ln [expr {$x+$dx}] $rn]
+                set gx [list $x]
+            }
+            foreach {xx n} $sx {
+                if {$li} {
+                    set ym [expr {$yc + $dir*($h - 0.2)}]
+                    r viali [expr {$xx-.085}] [expr {$ym-.085}] [expr {$xx+.085}] [expr {$ym+.085}]
+                }
+                stub $sr $n $xx $ys
+            }
+            if {$gn eq "d"} {
+                # dummy: gate contact tied to the left strip
+                r metal1 [expr {$x-$dx-.115}] [expr {$yc-$dir*($h-.35)}] [expr {$x+min(.1,$dx-.255)}] [expr {$yc-$dir*($h+.39)}]
+                if {$li} {
+                    set ym [expr {$yc - $dir*($h - 0.2)}]
+                    r viali [expr {$x-$dx-.085}] [expr {$ym-.085}] [expr {$x-$dx+.085}] [expr {$ym+.085}]
+                }
+            } else {
+                foreach xg $gx { stub ${name}g $gn $xg $yg }
+            }
+        }
+        set wn [lindex $ws [llength $xs]]
+        if {$wn ne ""} { set x [expr {$x + ($wi + $wn)/2.0}] }
+    }
+    # tap strip along the source/drain side (latch-up: every diffusion within 15 um of a tap)
+    set x1 [lindex $xs 0]; set x2 [lindex $xs end]
+    set ya [expr {$yc + $dir*($hr+0.3)}]; set yb [expr {$yc + $dir*($hr+0.71)}]; set ym [expr {($ya+$yb)/2}]
+    r ${kind}subdiff [expr {$x1-.3}] $ya [expr {$x2+.3}] $yb
+    r ${kind}subdiffcont [expr {$x1-.1}] [expr {$ym-.085}] [expr {$x2+.1}] [expr {$ym+.085}]
+    r locali [expr {$x1-.18}] [expr {$ym-.085}] [expr {$x1-.1}] [expr {$ym+.085}]
+    r locali [expr {$x2+.1}] [expr {$ym-.085}] [expr {$x2+.18}] [expr {$ym+.085}]
+    foreach f $specs xt $xs {
+        if {$f eq "t"} { r viali [expr {$xt-.085}] [expr {$ym-.085}] [expr {$xt+.085}] [expr {$ym+.085}] }
+    }
+}
+# a channel of shared tracks, nets from y0 upwards at the track pitch ("-" empty)
+proc ota::chan {name y0 nets {opt {}}} {
+    variable TP
+    set k 0
+    foreach n $nets {
+        set wd [expr {[dict exists $opt $n] ? [dict get $opt $n] : 0.3}]
+        if {$n ne "-"} { track $name $n [expr {$y0 + $k*$TP}] $wd }
+        incr k
+    }
+}
+# stacking rows: the centre of a row of width w with nsd/ng tracks placed above ytop, and
+# its top; (nsd 0: its tracks are in a channel elsewhere)
+proc ota::stack {ytop w dir nsd ng} {
+    variable TP
+    set h [expr {$w/2.0}]
+    set esd [expr {$nsd > 0 ? $h + 0.8 + ($nsd-1)*$TP + 0.3 : $h + 1.0}]
+    set eg  [expr {$h + 1.0 + ($ng-1)*$TP + 0.3}]
+    if {$dir > 0} {set lo $eg; set hi $esd} else {set lo $esd; set hi $eg}
+    set yc [expr {$ytop + 0.4 + $lo}]
+    return [list $yc [expr {$yc + $hi}]]
+}
+# the right half of a row: the left half reversed, A<->B (and C<->D) swapped
+proc ota::mirror {left} { return [lreverse [string map {A b B a C d D c} $left]] }
+proc ota::up {s} { return [string toupper $s] }
+# Folding-source rows: XP1/XP2 (A/B, nP fingers each) with the CMFB share XPS1/XPS2 (C/D, nS
+# each) in two rows, the second the first with A<->B and C<->D.  Each row is its left half,
+# a centre finger if a count is odd, and the left half mirrored with A<->B, C<->D, so every
+# device's centroid is on the axis (half a pitch / n off if its count is odd).
+# Returns {row1 row2 left-half-length centre-length}.
+proc ota::fold {nP nS} {
+    set ab [expr {$nP/2}]; set cd [expr {$nS/2}]; set n [expr {$ab+$cd}]
+    set cpos {}
+    for {set k 0} {$k < $cd} {incr k} { lappend cpos [expr {int(($k+0.5)*$n/double($cd))}] }
+    set left {}; set i 0; set j 0
+    for {set q 0} {$q < $n} {incr q} {
+        if {$q in $cpos} {
+            lappend left [lindex {C D} [expr {$j%2}]]; incr j
+        } else {
+            lappend left [lindex {A B B A} [expr {$i%4}]]; incr i
+        }
+    }
+    set c {}
+    if {$nP % 2} {lappend c A}
+    if {$nS % 2} {lappend c C}
+    set r1 [concat $left $c [up [mirror $left]]]
+    return [list $r1 [up [string map {A b B a C d D c} $r1]] [llength $left] [llength $c]]
+}
+# poly resistor of nx strips (l each, w 0.35) in series, centred at x y: strips joined
+# alternately at top and bottom; returns {x1 y1 x2 y2} of its two end pads
+proc ota::res {l nx x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ota_tmp w 0.35 l $l nx $nx guard 0
+    set d [instance list celldef ota_tmp]
+    delete
+    getcell $d child 0 0 parent [u $x] [u $y]
+    set pt 0.83
+    set yp [expr {$l/2.0 + 1.0}]
+    for {set i 0} {$i < $nx-1} {incr i} {
+        set xa [expr {$x + ($i-($nx-1)/2.0)*$pt}]
+        set s [expr {$i % 2 ? -1 : 1}]
+        r metal1 [expr {$xa-.125}] [expr {$y+$s*($yp-.25)}] [expr {$xa+$pt+.125}] [expr {$y+$s*($yp+.25)}]
+    }
+    set xa [expr {$x - ($nx-1)/2.0*$pt}]
+    set xb [expr {$x + ($nx-1)/2.0*$pt}]
+    set yb [expr {$nx % 2 ? $y+$yp : $y-$yp}]
+    return [list $xa [expr {$y-$yp}] $xb $yb]
+}
+
+# Block of small devices (the CMFB): rows side by side from x, every device's fingers in a
+# row of its kind (dev), each row's tracks joined by met3 to the bus BUS above all rows.
+# devs: {drain gate source nf W L} per device.  Returns the x after the row.  yb: the row's
+# bottom if not the block's; dummies 0: none (a MOS capacitor).
+proc ota::brow {name dev x devs {yb ""} {dummies 1}} {
+    variable BY; variable BROWS
+    if {$yb eq ""} {set yb $BY}
+    set rail [expr {[string match *pfet* $dev] ? "vdd" : "vss"}]
+    set dm [expr {$dummies ? "d" : ""}]
+    set pat [concat t $dm]; set map {}; set sd {}; set g {}; set wm 0; set lm 0; set ln 99; set i 0
+    foreach dv $devs {
+        lassign $dv dn gn sn nf w l
+        set L [lindex {A B C E F G H I J K M N O P Q R S U V W X Y Z} $i]; incr i
+        set wf [expr {$w/double($nf)}]
+        dict set map $L [list $sn $dn $gn 1 $wf $l]
+        for {set k 0} {$k < $nf} {incr k} { lappend pat $L }
+        foreach n [list $sn $dn] { if {$n ni $sd} {lappend sd $n} }
+        if {$gn ni $g} {lappend g $gn}
+        set wm [expr {max($wm,$wf)}]; set lm [expr {max($lm,$l)}]; set ln [expr {min($ln,$l)}]
+    }
+    if {$rail ni $sd} {lappend sd $rail}
+    # room for one met3 link a track, 0.8 apart, over the row (gaps added at its end)
+    set ncol [expr {[llength $sd] + [llength $g]}]
+    set wid [expr {2*1.4 + ($dummies ? 2*max(1.4, $ln+0.9) : 0)}]
+    foreach t [lrange $pat [llength [concat t $dm]] end] { set wid [expr {$wid + max(1.4, [lindex [dict get $map $t] 5]+0.9)}] }
+    while {$wid - 1.4 < 0.8*$ncol + 0.6} { lappend pat .; set wid [expr {$wid + 1.4}] }
+    lappend pat {*}$dm t
+    set wid [expr {$wid - 1.4}]     ;# from the first tap's centre to the last's
+    set yc [expr {$yb + $wm/2.0 + 1.0 + ([llength $g]-1)*0.7 + 0.3}]
+    row $name $dev $wm $ln [list $x 0] 1.4 $yc 1 $pat $map $sd $g $rail
+    if {$rail eq "vdd"} {
+        r nwell [expr {$x-1.0}] [expr {$yc-$wm/2.0-0.6}] [expr {$x+$wid+1.0}] [expr {$yc+$wm/2.0+1.2}]
+    }
+    variable BTOP
+    set BTOP [expr {max($BTOP, $yc + $wm/2.0 + 0.8 + ([llength $sd]-1)*0.7)}]
+    set k 0
+    foreach n $sd { lappend BROWS [list $n [expr {$x+0.5+$k*0.8}] $name]; incr k }
+    foreach n $g  { lappend BROWS [list $n [expr {$x+0.5+$k*0.8}] ${name}g]; incr k }
+    return [expr {$x + $wid + 3.0}]
+}
+# a resistor of the block (nx strips of l in series) between nets a and b, from x
+proc ota::bres {name a b l nx x} {
+    variable BY; variable BROWS; variable BTOP
+    set xc [expr {$x + 0.5 + ($nx-1)*0.83/2}]
+    set yc [expr {$BY + $l/2.0 + 2.3}]
+    lassign [res $l $nx $xc $yc] xa ya xb yb
+    pad $name $a $xa $ya; pad ${name}b $b $xb $yb
+    lappend BROWS [list $a $xa $name] [list $b $xb ${name}b]
+    set BTOP [expr {max($BTOP, $yc + $l/2.0 + 2.2)}]
+    return [expr {$xc + ($nx-1)*0.83/2 + 2.5}]
+}
+# MIM capacitors of the block (cap_mim_m3_1, W = L = 11.03) above the bus y from x: caps
+# {top bottom}, those with the same bottom net stacked in a column, columns 14.6 um apart.  Each
+# bottom plate (met3) goes down by via2 and a met1 drop to the bus; the top plates (met4)
+# of a column are joined down its middle, past the lowest cap, by via3 and met3 to the bus;
+# the columns' top plates are joined on met4 below the caps.
+proc ota::bmims {x y caps} {
+    set cols {}
+    foreach c $caps {
+        lassign $c t b
+        if {![dict exists $cols $b]} { dict set cols $b {} }
+        dict lappend cols $b $t
+    }
+    set xs {}
+    foreach b [dict keys $cols] {
+        set yk [expr {$y + 3.0 + 5.8}]
+        foreach t [dict get $cols $b] {
+            box 0 0 0 0
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ota_tmp w 11.03 l 11.03 bconnect 0
+            set d [instance list celldef ota_tmp]
+            delete
+            getcell $d child 0 0 parent [u $x] [u $yk]
+            # bottom plate: via2 on its right margin (clear of the capm), met1 down to the bus
+            set xd [expr {$x + 5.6}]
+            v2 $xd $yk; v1 $xd $yk
+            set yb [reach BUS $b $xd]
+            v1 $xd $yb
+            r metal1 [expr {$xd-.13}] $yb [expr {$xd+.13}] $yk
+            set top $t
+            set yk [expr {$yk + 12.4}]
+        }
+        set ylast [expr {$yk - 12.4}]
+        r metal4 [expr {$x-2.0}] [expr {$y + 1.2}] [expr {$x-1.0}] [expr {$ylast}]
+        r metal4 [expr {$x-1.7}] [expr {$y + 0.9}] [expr {$x-1.3}] [expr {$y + 1.6}]
+        r via3   [expr {$x-1.66}] [expr {$y + 1.09}] [expr {$x-1.34}] [expr {$y + 1.41}]
+        set yt [reach BUS $top [expr {$x-1.5}]]
+        v2 [expr {$x-1.5}] $yt
+        r metal3 [expr {$x-1.7}] [expr {$yt - 0.19}] [expr {$x-1.3}] [expr {$y + 1.6}]
+        lappend xs $x
+        set x [expr {$x + 14.6}]
+    }
+    if {[llength $xs] > 1} {
+        r metal4 [expr {[lindex $xs 0]-2.0}] [expr {$y + 2.0}] [expr {[lindex $xs end]-1.0}] [expr {$y + 2.6}]
+    }
+}
+# the bus above the block's rows, and the links of the rows' tracks to it
+proc ota::bus {nets} {
+    variable BROWS; variable T; variable TOP; variable BTOP
+    set ytop $BTOP
+    foreach b $BROWS { set ytop [expr {max($ytop, [lindex $T([lindex $b 2],[lindex $b 0]) 0])}] }
+    chan BUS [expr {$ytop + 1.0}] $nets
+    foreach b $BROWS { lassign $b n x row; if {$n in $nets} { link $n $x [list $row BUS] } }
+    set TOP [expr {$ytop + 1.0 + ([llength $nets]-1)*0.7 + 0.3}]
+}
+
+# ================================================================ the cell
+# everything below runs in a proc, so that no global variable of the caller is touched
+proc ::ota_draw {} {
+    # ================================================================ start
+    if {[lsearch [cellname list allcells] ota] < 0} { cellname create ota }
+    load ota
+    drc off
+    box 0 0 0 0
+    set N  sky130_fd_pr__nfet_01v8
+    set NL sky130_fd_pr__nfet_01v8_lvt
+    set PL sky130_fd_pr__pfet_01v8_lvt
+
+    # device counts and finger sizes that the CMFB work may change (cells/ota.spice)
+    set nXP  32          ;# XP1, XP2 fingers (W = 6.5 each, L = 1)
+    set nXPS 6           ;# XPS1, XPS2 fingers (the CMFB share)
+    set wNB  8           ;# XNC, XNP finger width (W/nf), L = 2
+    set wCT  8           ;# XTA*, XTB* finger width, L = 2
+    set wCS  5           ;# XSA*, XSB* finger width (2 fingers each)
+    set lCS  0.5
+    lassign [ota::fold $nXP $nXPS] PF1pat PF2pat nL nC
+    set ntok [expr {[llength $PF1pat] + 5}]
+    set ota::W  [expr {max(92.0, ($ntok-1)*1.9 + 9.0)}]
+    set ota::XC [expr {$ota::W/2.0}]
+    set XC $ota::XC
+    set W  $ota::W
+
+    # interdigitation patterns, outer finger first
+    set L9  {A B B A A B B A A}            ;# 9 + 9, ABBA: the right half is mirror(L9)
+    set X9  {A B A B A B A B A}            ;# odd pairs (nf = 9): two rows, X9 over Y9, cross-coupled
+    set Y9  {B A B A B A B A B}
+
+    # ================================================================ CMFB (one group)
+    # CMFB devices (cells/ota.spice after build/scratch/CMFB_FINAL): the share XPS1/XPS2 are C/D
+    # in the folding-source rows; the sense pairs XSA*/XSB* with the replica XSZ (row CS, near
+    # the outputs), their resistors XRCA/XRCB and tails XTA*/XTB* with XTZ (row CT) in the right
+    # band (ota::cmfb); everything else in a block of small rows at the bottom of the cell
+    # (cmfb_block, on a bus of its own) with the MIM capacitors above its bus (cmfb_mim).
+    # Net cm is the schematic's cms; senp/senm are outp/outm (subckt ota).
+    set cmfb_pf_share {C {vdd fp cm} D {vdd fm cm}}
+    # the block at the bottom of the cell: {drain gate source nf W L} a device, one row a kind
+    set cmfb_block {
+        QP sky130_fd_pr__pfet_01v8_lvt {
+            {ysd cm  vdd 1 6.5 1}   {cm  pbc ysd 1 6.5 0.5}
+            {xsd cmx vdd 1 6.5 1}   {cmx pbc xsd 1 6.5 0.5}
+            {zsd cmz vdd 1 6.5 1}   {cmz pbc zsd 1 6.5 0.5}
+            {i1sd cmz vdd 1 6.5 2}  {ni pbc i1sd 1 6.5 0.5}
+            {i2sd cm  vdd 1 6.5 2}  {nd pbc i2sd 1 6.5 0.5}
+        }
+        QN sky130_fd_pr__nfet_01v8 {
+            {nds nd vss 1 4 4}  {nis nd vss 1 4 4}
+            {sl nbg vss 3 15 1} {sr nbg vss 3 15 1}
+        }
+        QL sky130_fd_pr__nfet_01v8_lvt {
+            {nd ib nds 1 2 0.5} {ni ib nis 1 2 0.5}
+            {fp ni sl 1 5 0.5}  {fm ni sl 1 5 0.5} {fm ni sl 1 5 0.5} {fp ni sl 1 5 0.5}
+            {vdd ib sr 4 20 0.5}
+        }
+    }
+    set cmfb_res {RL sl sr 4.5 2}                ;# XRL: nets, l, strips (9 um as 2 x 4.5)
+    set cmfb_mim {{ni vdd} {ni vss}}             ;# XCIP, XCIN: top plate, bottom plate
+    set cmfb_bus {vdd vss cm cmx cmz pbc ni nd nds nis sl sr ib nbg vcmref fp fm}
+    proc ota::cmfb {wCT wCS lCS} {
+        variable XC; variable W; variable Y
+        set N sky130_fd_pr__nfet_01v8; set NL sky130_fd_pr__nfet_01v8_lvt
+        # sense pairs (2 fingers each): XSA1 P, XSA2 Q, XSB1 R, XSB2 S, gates above, just below
+        # the output tracks of N4b
+        set h [expr {$wCS/2.0}]
+        set ycs [expr {$Y(N4b) - 4.6 - 0.8 - ($h + 1.0 + 1.4 + 0.3)}]
+        set sdcs {vss sa1 sa2 sb1 sb2 cmx cm cmz sz}
+        row CS $NL $wCS $lCS [list [expr {$XC+12.0}] 0] 1.4 $ycs -1 {t d P Q Q P R S S R Z Z Z Z d t} \
+            {P {sa1 cmx outp} Q {sa2 cm vcmref} R {sb1 cmx outm} S {sb2 cm vcmref} Z {sz cmz vcmref}} \
+            $sdcs {outp vcmref outm} vss
+        strap CS vss r
+        # source resistors XRCA (sa1-sa2), XRCB (sb1-sb2): 200 um as 16 strips of 12.5
+        set yr [expr {$ycs - ($h + 0.8 + ([llength $sdcs]-1)*0.7 + 0.3) - 0.3 - 8.35}]
+        lassign [res 12.5 16 [expr {$XC+17.5}] $yr] xa ya xb yb
+        pad RCA sa1 $xa $ya; pad RCA sa2 $xb $yb
+        lassign [res 12.5 16 [expr {$XC+32.5}] $yr] xa ya xb yb
+        pad RCB sb1 $xa $ya; pad RCB sb2 $xb $yb
+        # sense tails XTA1/2, XTB1/2 (ib_cmfb): one finger each
+        set yct [expr {$yr - 8.75 - ($wCT/2.0 + 4.6)}]
+        row CT $N $wCT 2 [list [expr {$XC+11.5}] 0] 2.9 $yct 1 {t d P Q R S Z Z d t} \
+            {P {vss sa1 ib_cmfb} Q {vss sa2 ib_cmfb} R {vss sb1 ib_cmfb} S {vss sb2 ib_cmfb} \
+             Z {vss sz ib_cmfb}} {vss sa1 sa2 sb1 sb2 sz} {ib_cmfb} vss
+        strap CT vss r
+        foreach {net row} {sa1 RCA sa2 RCA sb1 RCB sb2 RCB} {
+            link $net [lindex $ota::T($row,$net) 1] [list CT $row CS]
+        }
+        link ib_cmfb [expr {$XC+10.4}] {CTg IBC}
+        link sz [expr {$XC+36.5}] {CT CS}
+        # outputs down to the sense gates, vcmref pin
+        link outp [expr {$XC+9.6}] {N4b CSg}
+        link outm [expr {$XC+11.2}] {N4b CSg}
+        pin CSg vcmref r
+        # the block's bus: cm and cmx up to the sense pairs and the share gates (PF1, PF2)
+        link cm     [expr {$W-6.0}] {BUS CS PF1g PF2g}
+        link cmx    [expr {$W-5.0}] {BUS CS}
+        link cmz    [expr {$W-4.0}] {BUS CS}
+        link vcmref [expr {$W-3.2}] {BUS CSg}
+    }
+
+    # ================================================================ main rows, bottom up
+    # ota::at gives a row's centre from the top of the rows below (ota::stack)
+    proc ota::at {name w dir nsd ng} {
+        variable Y; variable TOP
+        lassign [stack $TOP $w $dir $nsd $ng] Y($name) TOP
+        return $Y($name)
+    }
+    # the CMFB block first, at the bottom
+    set ota::BY 1.6
+    set ota::BROWS {}
+    set ota::BTOP 0
+    set xb 4.0
+    foreach {name dev devs} $cmfb_block {
+        set xb [ota::brow $name $dev $xb $devs]
+        if {$name eq "QP"} {
+            # after the PMOS row: the resistor, then x 32-35 left free for the pbc link
+            set xb [ota::bres {*}$cmfb_res [expr {$xb - 1.0}]]
+            set xb [expr {max($xb, 35.4)}]
+        }
+    }
+    # the cell is wide enough for the block and the links at its right edge (x > W - 7)
+    if {$xb + 8.0 > $W} { set W [set ota::W [expr {$xb + 8.0}]]; set XC [set ota::XC [expr {$W/2.0}]] }
+    ota::bus $cmfb_bus
+    ota::bmims 11.05 $ota::TOP $cmfb_mim
+    foreach rail {vss vdd} { if {[info exists ota::T(BUS,$rail)]} { ota::strap BUS $rail lr } }
+    set mapS {A {vss ns1 nbg} B {vss ns2 nbg}}
+    set mapT {A {vss s1 nbg} B {vss s2 nbg}}
+    set mapM {A {s1 fm inp} B {s2 fp inn}}
+    set mapC {A {ns1 outp ib} B {ns2 outm ib}}
+    set mapP {A {fp outp pbc 2} B {fm outm pbc 2}}
+    # N0b, N0a: sinks XNS1 (A) / XNS2 (B), cross-coupled in two rows
+    ota::row N0b $N 5 1 [list $XC 6] 1.9 [ota::at N0b 5 1 3 1] 1 [concat t d $Y9 d t] $mapS \
+        {vss ns1 ns2} {nbg} vss
+    ota::strap N0b vss lr
+    ota::row N0a $N 5 1 [list $XC 6] 1.9 [ota::at N0a 5 1 3 1] 1 [concat t d $X9 d t] $mapS \
+        {vss ns1 ns2} {nbg} vss
+    # N1b, N1a: tails XT1 (A) / XT2 (B), cross-coupled; the degeneration resistor XRS between
+    # them on the axis, its ends to s1 and s2 of N1b
+    ota::row N1b $N 5 1 [list $XC 6] 1.9 [ota::at N1b 5 1 3 1] 1 [concat t d $Y9 d t] $mapT \
+        {vss s1 s2} {nbg} vss
+    if {[lsearch [cellname list allcells] ota_xrs] < 0} {
+        cellname create ota_xrs
+        load ota_xrs
+        sky130::sky130_fd_pr__res_high_po_0p35_draw \
+            [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {w 2 l 4 guard 0 wmax 2}]
+        load ota
+    }
+    set yrs [expr {$ota::TOP + 0.4 + 0.95}]
+    getcell ota_xrs 90 child 0 0 parent [ota::u $XC] [ota::u $yrs]
+    ota::stub N1b s1 [expr {$XC-3.8}] $yrs   ;# over the centre of a finger: clear of its strips
+    ota::stub N1b s2 [expr {$XC+3.8}] $yrs
+    set ota::TOP [expr {$yrs + 0.95 + 0.3}]
+    ota::row N1a $N 5 1 [list $XC 6] 1.9 [ota::at N1a 5 1 3 1] 1 [concat t d $X9 d t] $mapT \
+        {vss s1 s2} {nbg} vss
+    # N2, N3: input pair XM1 (A) / XM2 (B), BAAB BAAB under ABBA ABBA
+    ota::row N2 $NL 10 0.5 [list [expr {$XC-0.7}] 5] 1.4 [ota::at N2 10 1 5 2] 1 \
+        {t d B A A B B A A B d t} $mapM {vss s1 s2 fm fp} {inp inn} vss
+    ota::row N3 $NL 10 0.5 [list [expr {$XC-0.7}] 5] 1.4 [ota::at N3 10 1 5 2] 1 \
+        {t d A B B A A B B A d t} $mapM {vss s1 s2 fm fp} {inp inn} vss
+    # N4b, N4a: NMOS cascodes XNC1 (A) / XNC2 (B), cross-coupled, back to back on one ib track;
+    # each row's outputs on its nearest tracks, with vss between outp and outm
+    set oo {outp 0.28 outm 0.28 li 1}
+    ota::row N4b $NL 2 0.5 [list $XC 6] 1.4 [ota::at N4b 2 -1 5 1] -1 [concat t d $Y9 d t] $mapC \
+        {outm vss outp ns1 ns2} {ib} vss $oo
+    set ota::Y(N4a) [expr {$ota::Y(N4b) + 4.0}]
+    ota::row N4a $NL 2 0.5 [list $XC 6] 1.4 $ota::Y(N4a) 1 [concat t d $X9 d t] $mapC \
+        {outp vss outm ns1 ns2} {ib} vss $oo
+
+    # ================================================================ PMOS rows
+    # PC: cascodes XPC1 (A) / XPC2 (B) as two-finger units with the output drain in the middle
+    # (half the drain area and strips on outp/outm), ABBA; its tracks above N4a's, vdd between
+    # outp and outm
+    set ota::Y(PC) [expr {$ota::Y(N4a) + 1.0 + 0.8 + 4*0.7 + 0.7 + 3.25 + 0.8 + 6*0.7}]
+    ota::row PC $PL 6.5 0.5 [list $XC 11] 1.4 $ota::Y(PC) -1 \
+        [concat t d $L9 . [ota::up [ota::mirror $L9]] d t] $mapP {outp - vdd - outm fp fm} {pbc} vdd $oo
+    ota::strap PC vdd l
+    set ota::TOP [expr {$ota::Y(PC) + 3.25 + 1.0 + 0.3}]
+    # ZR, left of PC on free tracks of PC's channel: the bias cascode XPBC (X)
+    ota::chan ZR [expr {$ota::Y(PC) - 3.25 - 0.8 - 3*0.7}] {pbg vdd pbs}
+    ota::row ZR $PL 6.5 0.5 {17.0 0} 1.4 $ota::Y(PC) -1 {t d X d t} {X {pbs pbg pbc}} \
+        {} {pbc} vdd {sdrow ZR li 1}
+    ota::reach ZRg pbc [lindex $ota::T(PCg,pbc) 1]
+    # PF1, PF2: folding sources XP1 (A) / XP2 (B) with the share XPS1 (C) / XPS2 (D);
+    set mapF [dict merge {A {vdd fp pbg} B {vdd fm pbg} X {vdd pbs pbg}} $cmfb_pf_share]
+    # (ota::fold); XPB (X) at the right end of PF1
+    set anc [list [expr {$XC - ($nC == 1 ? 0 : 0.95)}] [expr {2 + $nL - ($nC == 0 ? 1 : 0)}]]
+    ota::row PF1 $PL 6.5 1 $anc 1.9 [ota::at PF1 6.5 -1 4 2] -1 \
+        [concat t d $PF1pat X d t] $mapF {vdd fp fm pbs} {pbg cm} vdd
+    ota::strap PF1 vdd lr
+    ota::row PF2 $PL 6.5 1 $anc 1.9 [ota::at PF2 6.5 1 3 2] 1 \
+        [concat t d $PF2pat d d t] $mapF {vdd fp fm} {pbg cm} vdd
+    ota::strap PF2 vdd lr
+    set H [expr {$ota::TOP + 0.4 + 1.2}]
+    ota::r nwell 2.3 [expr {$ota::Y(PC)-3.25-1.2}] [expr {$W-2.3}] \
+        [expr {$ota::Y(PF2)+3.25+1.2}]
+
+    # ================================================================ bias (left band)
+    # XNC (A, diode) and XNP (B) on ib_cmfb, beside the input pair
+    set ynb [expr {$ota::Y(N2) - 4.6 + $wNB/2.0 + 1.0}]   ;# its gate track 1.4 um above inp's
+    ota::row NB $N $wNB 2 {6.0 0} 2.9 $ynb 1 {t d A B B A d t} \
+        {A {vss ib_cmfb ib_cmfb} B {vss pbc ib_cmfb}} {vss ib_cmfb pbc} {ib_cmfb} vss
+    ota::strap NB vss l
+    # ib_cmfb to the CMFB tails: a line across row N2 over its devices (no met2 there)
+    ota::track IBC ib_cmfb [expr {$ota::Y(N2) + 2.0}]
+    ota::link ib_cmfb 4.5 {NB NBg IBC}
+    # XRNB ib-nbg (25 um as 2 x 12.5), XRPB pbg-pbc (60 um as 4 x 15)
+    set yres [expr {max($ynb + $wNB/2.0 + 0.8 + 1.4 + 0.3 + 9.9, $ota::Y(N2) + 11.6)}]  ;# pads clear of IBC
+    lassign [ota::res 12.5 2 8.0 [expr {$yres - 1.0}]] xa ya xb yb
+    ota::pad RNB ib $xa $ya; ota::pad RNB nbg $xb $yb
+    lassign [ota::res 15 4 16.0 $yres] xa ya xb yb
+    ota::pad RPB pbg $xa $ya; ota::pad RPB pbc $xb $yb
+    # the NMOS bias units beside them: XNB (nbg diode, through XNBC) and its cascode XNBC
+    ota::row BN $N 5 1 {21.0 0} 1.9 [expr {$yres - 5.0}] 1 {t d X d t} {X {vss nbs nbg}} \
+        {vss nbs} {nbg} vss
+    ota::strap BN vss l
+    ota::row BC $NL 2 0.5 {21.0 0} 1.4 [expr {$yres + 5.0}] 1 {t d X d t} {X {nbs nbg ib}} \
+        {vss nbs nbg} {ib} vss
+    ota::strap BC vss l
+    ota::link nbs 30.0 {BN BC}
+    ota::link nbg 30.8 {BNg BC}
+
+    ota::cmfb $wCT $wCS $lCS
+
+    # ================================================================ links (met3)
+    set c $XC
+    ota::link inn  [expr {$c-6.5}] {N2g N3g}
+    ota::link inp  [expr {$c-5.5}] {N2g N3g}
+    ota::link vss  [expr {$c-4.5}] {N0b N0a N1b N1a N2 N3 N4b N4a}
+    ota::link ns1  [expr {$c-3.5}] {N0b N0a N4b N4a}
+    ota::link s1   [expr {$c-1.5}] {N1b N1a N2 N3}
+    ota::link fm   [expr {$c-0.5}] {BUS N2 N3 PC PF1 PF2}
+    ota::link fp   [expr {$c+0.5}] {BUS N2 N3 PC PF1 PF2}
+    ota::link s2   [expr {$c+1.5}] {N1b N1a N2 N3}
+    ota::link ns2  [expr {$c+3.5}] {N0b N0a N4b N4a}
+    ota::link nbg  [expr {$c+4.5}] {BUS N0bg N0ag N1bg N1ag}
+    ota::link outp [expr {$c-7.5}] {N4b N4a PC}
+    ota::link outm [expr {$c+7.5}] {N4b N4a PC}
+    ota::link ib   [lindex $ota::T(RNB,ib) 1] {RNB BCg N4bg}
+    ota::link nbg  [lindex $ota::T(RNB,nbg) 1] {N1ag RNB BC}
+    ota::link pbg  [lindex $ota::T(RPB,pbg) 1] {RPB ZR PF1g PF2g}
+    ota::link pbc  [lindex $ota::T(RPB,pbc) 1] {NB RPB PCg}
+    ota::link pbc  33.6 {BUS NB}
+    ota::link ib   2.8 {BUS N4bg}
+    ota::link pbs  25.5 {ZR PF1}
+
+    # ================================================================ rails, straps, pins
+    ota::r metal1 0 0 $W 1.2
+    ota::r metal1 0 [expr {$H-1.2}] $W $H
+    set yv {}; set yg {}
+    foreach k [array names ota::T *,vdd] { lappend yv [lindex $ota::T($k) 0] }
+    foreach k [array names ota::T *,vss] { lappend yg [lindex $ota::T($k) 0] }
+    foreach {net x} [list vss 0.6 vdd 1.6 vdd [expr {$W-1.6}] vss [expr {$W-0.6}]] {
+        set yr [expr {$net eq "vss" ? 0.6 : $H-0.6}]
+        set ye [expr {$net eq "vss" ? [tcl::mathfunc::max {*}$yg] : [tcl::mathfunc::min {*}$yv]}]
+        ota::v1 $x $yr; ota::v2 $x $yr
+        ota::r metal3 [expr {$x-.3}] [expr {min($yr,$ye)-.3}] [expr {$x+.3}] [expr {max($yr,$ye)+.3}]
+    }
+    ota::pin PC   outp r
+    ota::pin PC   outm r
+    ota::pin N2g  inp l
+    ota::pin N2g  inn l
+    ota::pin N4bg ib  l
+    ota::pin NBg  ib_cmfb l
+    ota::draw_tracks
+    box 0 0 [ota::u $W] [ota::u 1.2];           label vss c metal1; port make
+    box 0 [ota::u [expr {$H-1.2}]] [ota::u $W] [ota::u $H]; label vdd c metal1; port make
+    set ota::PIN(vss) [list $W 0.6]
+    set ota::PIN(vdd) [list $W [expr {$H-0.6}]]
+    set ota::BOX [list 0 0 $W $H]
+}
+ota_draw
+rename ota_draw {}
