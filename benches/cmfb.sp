@@ -1,19 +1,25 @@
 cmfb: phase margin of the transconductor's common-mode loop on three loads
-* bias + ota_loop (the amplifier with its CMFB loop open between cms and cmc) + bpnet, the
-* comparator on cinp/cinm (save held low), inputs through 1 kohm a side at vcm. The loop is
-* broken at the CMFB control node by Tian's double injection (exact under any loading):
-* Vz (cms -> cmc, DC 0, so the loop is closed at DC) and Iz (into cms). Two .ac runs a case:
-*   voltage injection: Tv = -V(cms)/V(cmc);  current injection: Ti = (1 - I(Vz))/I(Vz)
-*   (I(Vz) is the share of Iz that flows into the cmc side); T = (Tv Ti - 1)/(Tv + Ti + 2).
-* Cases (design review R7, R10): inh on and int0 off (Cp only, outputs shorted by the
-* inhibit switch); int0 on (the 1 pF pair on the outputs); int0 on with the outputs held at
-* the full end-of-window differential, Vod = 0.64 V (+-320 mV a side), by a DC Vid found by
-* bisection on operating points (0 to 5 mV; a Vid that cannot reach 0.64 V gives no value).
+* bias + ota_loop (the amplifier with both CMFB paths open at the sense gates senp and senm)
+* + bpnet, the comparator on cinp/cinm (save held low), inputs through 1 kohm a side at vcm.
+* The loop is broken at both sense gates at once, so that the proportional and the integral
+* path are both open, with one common injection: the sense gates take the mean of the
+* outputs through Vz, and T = -V(outc)/V(senc) is the mean return.
+* The output differential reaches the gates through a 1e9 s low-pass, so the gates sit at
+* outp and outm at DC but see common mode alone in AC. A series injection on each gate
+* would close a second loop through the differential mode, whose open-loop gain at low
+* frequency swamps the common-mode return at full swing.
+* The gates' own load (about 30 fF a side) is left off the outputs by the break.
+* Cases: inh on and int0 off (Cp only, outputs shorted by the inhibit switch); int0 on (the
+* 1 pF pair on the outputs); int0 on with the outputs held at the full end-of-window
+* differential, Vod = 0.64 V (+-320 mV a side), by a DC Vid found by bisection on operating
+* points (0 to 5 mV; a Vid that cannot reach 0.64 V gives no value).
 * The deck writes T of each case (cmfb_inh.txt, cmfb_int.txt, cmfb_full.txt); benches/
 * measure.py (the post step) prints pm = 180 + phase of T at its unity-gain crossing for each
 * and pm_deg, the worst. A loop whose gain never falls through 1 has no crossing and the run
 * has no value; a loop with positive feedback at low frequency (Re T < 0) prints -180.
+* The sweep starts at 1 Hz, under the integral path's own DC pole, where T is real.
 .include cells/ota.spice
+.include cells/bpnet.spice
 .csparam vdd_cs = {vdd}
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -30,13 +36,21 @@ Vph_save save 0 DC 0
 Vph_clamp clamp 0 DC {vdd}
 Vph_latch latch 0 DC 0
 xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xota vdd 0 inp inn outp outm vcmref ib_ota ib_cmfb cmc cms ota_loop
-Vz cms cmc DC 0 AC 1
-Iz 0 cms DC 0 AC 0
+xota vdd 0 inp inn outp outm vcmref ib_ota ib_cmfb senp senm ota_loop
 xbp vdd 0 outp outm cinp cinm vcmref int0 int1 inh cmp dump bpnet
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
+
+* loop break at the sense gates
+Bcm outc 0 V = (v(outp) + v(outm)) / 2
+Bdm outd 0 V = v(outp) - v(outm)
+Rdm outd outdf 1e9
+Cdm outdf 0 1
+Vz outc senc DC 0 AC 1
+Bsp senp 0 V = v(senc) + v(outdf) / 2
+Bsm senm 0 V = v(senc) - v(outdf) / 2
+
 .control
-save v(cms) v(cmc) i(vz) v(outp) v(outm)
+save v(outp) v(outm) v(outc) v(senc)
 set wr_singlescale
 set wr_vecnames
 * values that live across analyses are made here, in the const plot, before any analysis
@@ -47,36 +61,25 @@ let ok_full = 0
 let mid = 0
 let vod_mid = 0
 let vod_hi = 0
-* ---- case 1: inh on, int0 off: Cp only ----
-ac dec 20 10k 10g
-set pv = $curplot
-let tv = -v(cms) / v(cmc)
-alter @vz[acmag] = 0
-alter @iz[acmag] = 1
-ac dec 20 10k 10g
-let ti = (1 - i(vz)) / i(vz)
-let tl = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+
+* CASE 1: INH ON, INT0 OFF, CP ONLY
+ac dec 20 1 10g
+let tl = -v(outc) / v(senc)
 let t_re = real(tl)
 let t_im = imag(tl)
 wrdata cmfb_inh.txt t_re t_im
-* ---- case 2: int0 on, inh off: the 1 pF pair ----
+
+* CASE 2: INT0 ON, INH OFF, THE 1 PF PAIR
 alter @vph_inh[dc] = 0
 alter @vph_dump[dc] = 0
 alter @vph_int0[dc] = $&vdd_cs
-alter @vz[acmag] = 1
-alter @iz[acmag] = 0
-ac dec 20 10k 10g
-set pv = $curplot
-let tv = -v(cms) / v(cmc)
-alter @vz[acmag] = 0
-alter @iz[acmag] = 1
-ac dec 20 10k 10g
-let ti = (1 - i(vz)) / i(vz)
-let tl = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+ac dec 20 1 10g
+let tl = -v(outc) / v(senc)
 let t_re = real(tl)
 let t_im = imag(tl)
 wrdata cmfb_int.txt t_re t_im
-* ---- case 3: int0 on, outputs held at Vod = 0.64 V ----
+
+* CASE 3: INT0 ON, OUTPUTS HELD AT VOD = 0.64 V
 alter @vsq_p[dc] = $&hi
 op
 let vod_hi = v(outp) - v(outm)
@@ -101,16 +104,8 @@ if ok_full = 1
   op
   let vod_mv = (v(outp) - v(outm)) * 1e3
   echo "vod_full_mv = $&vod_mv"
-  alter @vz[acmag] = 1
-  alter @iz[acmag] = 0
-  ac dec 20 10k 10g
-  set pv = $curplot
-  let tv = -v(cms) / v(cmc)
-  alter @vz[acmag] = 0
-  alter @iz[acmag] = 1
-  ac dec 20 10k 10g
-  let ti = (1 - i(vz)) / i(vz)
-  let tl = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+  ac dec 20 1 10g
+  let tl = -v(outc) / v(senc)
   let t_re = real(tl)
   let t_im = imag(tl)
   wrdata cmfb_full.txt t_re t_im

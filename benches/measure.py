@@ -386,8 +386,8 @@ def run(bench):
     vdd = float(_env("SIGNOFF_VDD"))
     if bench == "decode":
         cols = read_columns(os.path.join(folder, "decode_meas.txt"),
-                            ["v(bit_out)", "v(bit_valid)", "v(xdut.xcore.xbp.inh_g)",
-                             "v(xdut.xcore.xbp.int0_g)", "v(xdut.xcore.xbp.int1_g)", "i(vdd)"])
+                            ["v(bit_out)", "v(bit_valid)", "v(xcore.xbp.inh_g)",
+                             "v(xcore.xbp.int0_g)", "v(xcore.xbp.int1_g)", "i(vdd)"])
         p = read_params(os.path.join("build", "stim", "decode_bits.inc"), ["t0", "nbits", "sent_word"])
         word, n = int(p["sent_word"]), int(p["nbits"])
         sent = [(word >> k) & 1 for k in range(n)]
@@ -414,8 +414,8 @@ def run(bench):
                              "v(xcore.xbp.int0_g)"])
         figures = ramp_figures(cols, vdd)
     elif bench == "pulse":
-        names = [f"v(x{c}.xcore.xbp.c0{s})" for c in ("p150", "n150", "p10", "n10") for s in "pm"]
-        cols = read_columns(os.path.join(folder, "pulse_meas.txt"), names + ["v(xp150.xcore.xbp.int0_g)"])
+        names = [f"v(xcore_{c}.xbp.c0{s})" for c in ("p150", "n150", "p10", "n10") for s in "pm"]
+        cols = read_columns(os.path.join(folder, "pulse_meas.txt"), names + ["v(xcore_p150.xbp.int0_g)"])
         t = cols[0]
         t_close = crossing(t, cols[9], vdd / 2, "fall")
         reads = [value_at(t, cols[1 + 2 * k], t_close) - value_at(t, cols[2 + 2 * k], t_close)

@@ -6,8 +6,9 @@ offset_case_s1: the offset search sees an asymmetry between the windows
 * about 12 mV before the decision flips: vos_mv must read that, not the V0d - V1d at the flip
 * (about 0 here), which would hide any asymmetry between the windows.
 .include cells/bpi_core.spice
-.include cells/sawgrass.spice
-xdut vdd 0 iref inp inn int0 int1 inh cmp dump save clamp latch dec decb sawgrass
+xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
+xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cmp dump bpi_core
+xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .param vcom=5.3m
 .include $ROOT/build/stim/bit_case_s1.inc
 .include $ROOT/build/stim/offset_case_s1_sq.inc

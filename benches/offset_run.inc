@@ -1,5 +1,5 @@
 * Shared body of the offset benches (offset.sp, offset_sch.sp): sources, load and the search.
-* The deck before it defines xdut (capacitor tops at xdut.xcore.xbp.c0p ... c1m) and includes
+* The deck before it defines xbias, xcore and xcmp (capacitor tops at xcore.xbp.c0p ... c1m) and includes
 * the phases of one bit and the squarer sources (build/stim/bit.inc, offset_sq.inc).
 * One run is one mismatch sample: alterparam/reset keep it. First the sample's own
 * zero-input reading z = (V0d - V1d) with no input in either window; then a bisection on a
@@ -19,7 +19,7 @@ Iref vdd iref 10u
 adec [dec] [dec_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .control
-save v(dec) v(xdut.xcore.xbp.c0p) v(xdut.xcore.xbp.c0m) v(xdut.xcore.xbp.c1p) v(xdut.xcore.xbp.c1m)
+save v(dec) v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.c1p) v(xcore.xbp.c1m)
 * the bit starts at 20 ns; V0d is held after int0 opens (40 ns), V1d after int1 (140 ns),
 * dec is read at 180 ns (as the phase generator captures it)
 let n_bisect = 10
@@ -51,10 +51,10 @@ while const.k lt const.n_bisect
   alterparam vid = $&const.vid_now
   reset
   tran 0.2n 202n
-  meas tran r0p find v(xdut.xcore.xbp.c0p) at=64n
-  meas tran r0m find v(xdut.xcore.xbp.c0m) at=64n
-  meas tran r1p find v(xdut.xcore.xbp.c1p) at=164n
-  meas tran r1m find v(xdut.xcore.xbp.c1m) at=164n
+  meas tran r0p find v(xcore.xbp.c0p) at=64n
+  meas tran r0m find v(xcore.xbp.c0m) at=64n
+  meas tran r1p find v(xcore.xbp.c1p) at=164n
+  meas tran r1m find v(xcore.xbp.c1m) at=164n
   meas tran rdec find v(dec) at=200n
   let diff = (r0p - r0m) - (r1p - r1m)
   let d = rdec gt vdd_cs / 2

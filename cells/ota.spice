@@ -1,18 +1,19 @@
 * ota: source-degenerated folded-cascode transconductor with continuous-time CMFB.
 * Current flows out of outp when inp > inn (the inp device's drain is on outm's fold node).
-* ota_loop holds the amplifier with the CMFB loop open: cms is the CMFB sense output (the
-* gate of the diode that collects the vcmref-side sense currents), cmc the control node (the
-* gates of the CMFB share of the folding sources). ota joins them; the cmfb bench breaks them.
+* ota_loop holds the amplifier with the CMFB loop open at the sense gates senp and senm, where
+* both its paths (proportional and integral) pass. ota joins senp to outp and senm to outm;
+* the cmfb bench drives them.
 *
 * Currents (tt, every one a mirror of ib = 10 uA or ib_cmfb = 5 uA, so they hold at
 * every corner): input tails 2 x 90 uA, output branches 2 x 90 uA, folding sources
-* 2 x (150 fixed + 30 CMFB share), PMOS bias stack 5 uA, CMFB sense 4 x 2.5 uA.
-* From vdd: 360 + 5 + 10 = 375 uA designed, 377 uA simulated at tt (ib and ib_cmfb are
-* counted in bias).
+* 2 x (160 fixed + 30 CMFB share), PMOS bias stack 5 uA, CMFB sense 4 x 2.5 uA, sense
+* replica 5 uA, integrator copies 2 x 2.5 uA, steering pair 2 x 30 uA (20 uA of it from the
+* fold nodes, 40 uA from vdd). From vdd: 380 + 5 + 10 + 5 + 5 + 40 = 445 uA designed,
+* 447 uA simulated at tt (ib and ib_cmfb are counted in bias).
 *
 * Gm_ota = i_out per side / Vid = 1/(2/gm + Rs), Rs between the split tails' sources.
 
-.subckt ota_loop vdd vss inp inn outp outm vcmref ib ib_cmfb cmc cms
+.subckt ota_loop vdd vss inp inn outp outm vcmref ib ib_cmfb senp senm
 
 * ---------------- NMOS bias: ib (10 uA) into a low-voltage cascoded diode -------------
 * main unit: gm/ID=14 at L=1 (nfet_01v8 tt 27C table, 1.94 uA/um): W=5 for 10 uA;
@@ -28,19 +29,21 @@ XRNB  ib   nbg  vss sky130_fd_pr__res_high_po W=0.35 L=25
 * ss_125C at that density gives gm/ID ~15.5: gm ~1.45 mS, 2/gm ~1.4 kohm.
 XM1  fm  inp  s1  vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 XM2  fp  inn  s2  vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
-* Rs ~0.85 kohm (W=2 L=4.0 res_high_po; 0.98 kohm at L=4.8, 162 ohm/um + 0.2 kohm heads).
-* Gm = 1/(2/gm + Rs) less ~10% of body effect: ss_hot (Rs x1.19) ~390 uS, so that
-* Gm_eff = Gm C/(C_high + Cp) with Cp ~0.23 pF a side (OTA drains + TGs) is >= 280 uS
-XRS  s1  s2  vss sky130_fd_pr__res_high_po W=2 L=4.0
+* Rs ~0.68 kohm (W=2.5 L=4.0 res_high_po; 0.85 kohm at W=2, 162 ohm/um + 0.2 kohm heads).
+* Gm = 1/(2/gm + Rs) less ~10% of body effect: ss_hot (Rs x1.19) ~420 uS, so that
+* Gm_eff = Gm C/(C_high + Cp) is >= 275 uS with the drawn core's Cp: about 0.23 pF a side of
+* devices plus 0.1 pF of plate wiring and 55 fF of output wiring (extracted). W=2 gave 255 uS.
+XRS  s1  s2  vss sky130_fd_pr__res_high_po W=2.5 L=4.0
 * tails: 9 units of XNB each (90 uA), not cascoded: Vds ~0.2 V with the gate at 0.825 V
 XT1  s1  nbg  vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
 XT2  s2  nbg  vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
 
 * ---------------- PMOS bias stack, 5 uA from ib_cmfb ----------------
-* ib_cmfb diode: 2 units of W=2 L=2 nfet_01v8 (gm/ID~13 at 1.25 uA/um, tt 27C table)
-XNC   ib_cmfb ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* ib_cmfb diode: 2 units of W=8 L=2 nfet_01v8 (0.31 uA/um, weak inversion), wide so that
+* the CMFB sense tails cut to the same density reach saturation at Vds ~0.06 V (ss_cold)
+XNC   ib_cmfb ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * 5 uA into the PMOS stack (2 units)
-XNP   pbc  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XNP   pbc  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * PMOS main unit: gm/ID=10 at L=1 (pfet_01v8_lvt tt 27C table, 0.75 uA/um): W=6.5 for 5 uA
 XPB   pbs  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
 * PMOS cascode unit: gm/ID~12 at L=0.5 (pfet_01v8_lvt tt 27C table, 0.75 uA/um): W=6.5
@@ -48,12 +51,13 @@ XPBC  pbg  pbc  pbs  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as
 * 60.7 kohm: 5 uA x R = 0.30 V is the Vsd of the folding sources
 XRPB  pbg  pbc  vss sky130_fd_pr__res_high_po W=0.35 L=60
 
-* ---------------- folding sources: 150 uA fixed (30 units) + 30 uA CMFB share ----------
-XP1  fp  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=195 L=1 nf=30 ad=56.55 as=56.55 pd=407.40 ps=407.40
-XP2  fm  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=195 L=1 nf=30 ad=56.55 as=56.55 pd=407.40 ps=407.40
+* ---------------- folding sources: 160 uA fixed (32 units) + 30 uA CMFB share ----------
+* 10 uA a side over the 180 uA of the fold node goes back out through the CMFB steering pair
+XP1  fp  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=1 nf=32 ad=60.32 as=60.32 pd=434.56 ps=434.56
+XP2  fm  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=1 nf=32 ad=60.32 as=60.32 pd=434.56 ps=434.56
 * share: 6 units of the 5 uA sense diode XPY, 30 uA a side (1/6 of the folding current)
-XPS1 fp  cmc  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
-XPS2 fm  cmc  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
+XPS1 fp  cms  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
+XPS2 fm  cms  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
 
 * ---------------- output branches, 90 uA a side ----------------
 * PMOS cascodes: 18 units of XPBC (same density, 0.77 uA/um, gm/ID~12 at L=0.5)
@@ -73,18 +77,23 @@ XNS2 ns2 nbg vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd
 * i = Vd/(Rc + 2/gm) ~ Vd/240k, 1.5 uA of 2.5 uA at 350 mV a side (still linear).
 * sense devices: gm/ID~22 at L=0.5 (nfet_01v8_lvt tt 27C table, 0.25 uA/um, weak inversion):
 * W=10, so the source sits high enough for the tail at the lowest output (0.57 V at ss)
-XSA1 cmx outp   sa1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+XSA1 cmx senp   sa1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 XSA2 cms vcmref sa2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 XRCA sa1 sa2 vss sky130_fd_pr__res_high_po W=0.35 L=200
-XSB1 cmx outm   sb1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+XSB1 cmx senm   sb1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 XSB2 cms vcmref sb2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 XRCB sb1 sb2 vss sky130_fd_pr__res_high_po W=0.35 L=200
-* sense tails: 1 unit of XNC each (2.5 uA)
-XTA1 sa1 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA2 sa2 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB1 sb1 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTB2 sb2 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diodes: 5 uA each, pfet_01v8_lvt gm/ID=10 at L=1 (0.75 uA/um): W=6.5 (unit of the share),
+
+* sense tails
+* 1 unit of XNC each (2.5 uA). An output 350 mV under vcmref at ss_cold still pulls its
+* pair's source to ~20 mV, under any tail; the wide unit keeps the loss to that corner.
+XTA1 sa1 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTA2 sa2 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTB1 sb1 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTB2 sb2 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* sense diodes
+* 5 uA each, pfet_01v8_lvt gm/ID=10 at L=1 (0.75 uA/um): W=6.5 (unit of the share),
 * each with a cascode of the output cascode's density on pbc, so that the diode's Vsd equals
 * the share's (the fold node's): without it the share/diode ratio read 3.7 instead of 4 at
 * ss_cold (Vsd 0.82 V against 0.35 V) and the output CM sat 290 mV low.
@@ -92,9 +101,57 @@ XPY  ysd cms vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 
 XPYC cms pbc ysd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
 XPX  xsd cmx vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
 XPXC cmx pbc xsd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+
+* ---------------- CMFB integral path ----------------
+* ni integrates copy(cmz) - copy(cms) and steers a bounded slow share out of fp and fm.
+* At rest cms carries what the replica carries, so both pairs are balanced and the CM error
+* is their offset alone. The integrator reads cms only, as the share does: at full swing
+* both paths then lose the same gain, and the integral corner stays under the crossover.
+
+* sense replica: the vcmref side of both pairs at balance (XSA2 + XSB2, two tails, XPY)
+XSZ  cmz vcmref sz vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.80 as=5.80 pd=42.32 ps=42.32
+XTZ  sz ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XPZ  zsd cmz vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+XPZC cmz pbc zsd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+
+* copies: half of the 5 uA diodes (L=2), cascoded on pbc like the diodes
+XPI1  i1sd cmz vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=2 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+XPI1C ni   pbc i1sd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+XPI2  i2sd cms vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=2 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+XPI2C nd   pbc i2sd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+
+* mirror of the cms copy into ni
+* L=4 for matching; cascodes on ib (as XNBC) hold both drains at ~0.35 V, so ni's own
+* swing (0.74 to 1.35 V over the corners) does not unbalance the copies
+XND  nds nd vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNDC nd  ib nds vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNI  nis nd vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNIC ni  ib nis vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* integrator capacitor
+* 0.5 pF as one MIM unit to vdd and one to vss, so that ni comes up at vdd/2 with the supply,
+* near its operating point, and the integrator has little to unwind at start-up.
+* Integral corner about 1 MHz, under the 1.6 to 6 MHz crossover of the 1 pF cases.
+XCIP ni vdd sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCIN ni vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
+* steering pair
+* ni against ib; XLP and XLM sink the slow share from fp and fm, XLR returns the rest to
+* vdd. Range 0 to 30 uA a side, 10 uA nominal; the fold nodes need 5 (ss_cold) to 25 uA
+* (ff, 1.98 V, 125 C). RL ~9.5 kohm limits gm to ~80 uS, so ni stays within 0.74 to 1.35 V.
+* XLR takes ib (an NMOS Vgs + 0.26 V), not vcmref: on vcmref a step of the reference went
+* straight into the slow share and the CM overshot it by 80% (cm_step, tt). ib also tracks
+* the pair's own Vgs, which keeps XTL1 in saturation at ss_cold.
+XLP fp  ni     sl vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+XLM fm  ni     sl vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+XLR vdd ib     sr vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.80 as=5.80 pd=42.32 ps=42.32
+XRL sl sr vss sky130_fd_pr__res_high_po W=0.35 L=9
+* tails: 3 units of XNB each (30 uA)
+XTL1 sl nbg vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XTL2 sr nbg vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 .ends ota_loop
 
 .subckt ota vdd vss inp inn outp outm vcmref ib ib_cmfb
-* the CMFB loop closed: sense output drives the share gates
-XL vdd vss inp inn outp outm vcmref ib ib_cmfb cm cm ota_loop
+* the CMFB loop closed: the sense gates on the outputs
+XL vdd vss inp inn outp outm vcmref ib ib_cmfb outp outm ota_loop
 .ends ota

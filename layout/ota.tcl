@@ -554,14 +554,14 @@ proc ::ota_draw {} {
         cellname create ota_xrs
         load ota_xrs
         sky130::sky130_fd_pr__res_high_po_0p35_draw \
-            [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {w 2 l 4 guard 0 wmax 2}]
+            [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {w 2.5 l 4 guard 0 wmax 2.5}]
         load ota
     }
-    set yrs [expr {$ota::TOP + 0.4 + 0.95}]
+    set yrs [expr {$ota::TOP + 0.4 + 2.5/2.0 - 0.05}]
     getcell ota_xrs 90 child 0 0 parent [ota::u $XC] [ota::u $yrs]
     ota::stub N1b s1 [expr {$XC-3.8}] $yrs   ;# over the centre of a finger: clear of its strips
     ota::stub N1b s2 [expr {$XC+3.8}] $yrs
-    set ota::TOP [expr {$yrs + 0.95 + 0.3}]
+    set ota::TOP [expr {$yrs + 2.5/2.0 - 0.05 + 0.3}]
     ota::row N1a $N 5 1 [list $XC 6] 1.9 [ota::at N1a 5 1 3 1] 1 [concat t d $X9 d t] $mapT \
         {vss s1 s2} {nbg} vss
     # N2, N3: input pair XM1 (A) / XM2 (B), BAAB BAAB under ABBA ABBA
