@@ -140,11 +140,128 @@ proportional CMFB with a proportional-integral one (doc/cmfb.md) was reviewed in
 proposed form. The findings below are those of the proposal; the fixes are in the loop as
 built.
 
-CMFB_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+     - status
+   * - C1
+     - Start-up missed its row at 6 of 8 corners (1399 ns at tt, over 3100 ns at ff, 1.98 V,
+       125 C, high): the integrator's capacitor held ni at 0 V while the supply rose, the PMOS
+       slow share came fully on, and 1.25 uA copies recharged 3.4 pF.
+     - high
+     - A steering pair with a bounded range (0 to 30 uA a side) takes the slow share; the 0.5 pF
+       integrator is split between vdd and vss, so ni comes up near its operating point.
+     - startup at every corner (extracted core).
+     - STATUS_C1
+   * - C2
+     - Tian's formula on the outp side alone is wrong at full swing (loop gain 1 against 678 at
+       tt; no crossover at ss_hot).
+     - medium
+     - The cmfb bench breaks both sense gates (senp, senm) with one common injection and reads
+       the mean return.
+     - cmfb at every corner, three loads.
+     - STATUS_C2
+   * - C3
+     - At full swing at ss_cold the low side's sense tail collapses (Vds 40 mV) and the
+       integrator moved the CM by +38.9 mV.
+     - medium
+     - Partly fixed: sense tails four times wider, and both paths read cms, so the margin holds
+       (75.6 deg at full swing). An output 350 mV under vcmref at ss_cold is at 0.46 V, under
+       the sense device's Vgs, so the CM still moves there (-68 mV at Vod = 0.64 V, -11 mV at
+       the 0.44 V the ramp reaches); another sense structure would be needed.
+     - ramp and pulse at ss_cold; scratch operating points (doc/cmfb.md).
+     - open, no row missed: STATUS_C3
+   * - C4
+     - XND and XNI not cascoded: a 29 nA copy imbalance, 7.5 mV of CM error at ss_cold, 14.5 mV
+       at ff, 1.98 V, 125 C, high.
+     - medium
+     - Both cascoded on ib (XNDC, XNIC).
+     - the project's row cm_error at every corner; gm at the crossings (doc/crossings.md).
+     - STATUS_C4
+   * - C5
+     - ni ran out of range at 1.98 V and hot (slow share down to 5.9 uA).
+     - low
+     - ni drives the steering pair against ib: 0.74 to 1.35 V over 13 corners and crossings.
+     - scratch operating points (doc/cmfb.md); cm_error.
+     - met
+   * - C6
+     - The PMOS slow share ran in triode at every corner, losing 1.7% of the signal current.
+     - low
+     - Replaced by the NMOS steering pair in saturation.
+     - gm at every corner.
+     - met
+
 
 Layout plan of the core (L1 to L6)
 ----------------------------------
 
 The floorplan and matching plan (doc/layout_plan.md) were reviewed before drawing.
 
-LAYOUT_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+     - status
+   * - L1
+     - outp and outm as an adjacent pair: the coupling counts twice on each side (60 um at
+       minimum spacing is 16 fF a side), and the joins inside the ota were not budgeted.
+     - medium
+     - The output spines run 1.8 um apart in bpnet with vss lines beside them, and 2.8 um apart
+       in the ota with a supply line between; every wire is counted in the extracted Gm.
+     - signoff extract of the core (doc/layout_plan.md, As drawn); gm and gm_core on the
+       extracted core.
+     - STATUS_L1
+   * - L2
+     - The plate nets' wire was not budgeted: a met4 bus over the met3 sheet is 11.6 fF per 60 um,
+       and the two nets of a pair coupled differentially.
+     - medium
+     - The sheet lies only under the units, buses are narrow, a vss line sits beside each bus,
+       and the four nets run over the same span.
+     - signoff extract (plates 100.6 to 101.0 fF, pair coupling under 0.9 fF); gm on the
+       extracted core.
+     - STATUS_L2
+   * - L3
+     - int1's cell mirrored about the line between outp and outm turns a p/m asymmetry into +d
+       in one window and -d in the other (1 fF of one-sided coupling gives 3.2 mV).
+     - medium
+     - As drawn, outp and outm are vertical spines and int1's window is int0's flipped about the
+       inh switch, which keeps each switch on the same output, so p and m are not exchanged; a
+       translated copy crossed both spines with int1's input and was not kept (doc/layout_plan.md).
+     - offset on the extracted core against offset_schematic; offset_window_asymmetry.
+     - STATUS_L3
+   * - L4
+     - cmp's gate lines were not shielded: 1 fF of one-sided coupling into cinp or cinm is
+       1.8 mV referred to one half-frame.
+     - medium
+     - A vss line separates every gate net from the plate, output and cin nets in the switch
+       column.
+     - signoff extract (dump_gb into each plate 0.76 to 0.79 fF, alike); offset extracted.
+     - STATUS_L4
+   * - L5
+     - A single met4 bus per net cannot join the common-centroid array (A's diagonal corners cut
+       D's apart).
+     - medium
+     - Buses enter between unit rows in a staircase, one per column, and join met3 trunks beside
+       the switch column.
+     - lvs of the core (signoff/core.toml).
+     - met: lvs matches
+   * - L6
+     - Unequal plate routes for c0 and c1, phase inputs crossing the outputs in one window only,
+       and nine-finger pairs that cannot be interleaved ABBA.
+     - low
+     - All four trunks over one span; drivers beside their switches; nine-finger pairs in two
+       cross-coupled rows.
+     - signoff extract (plates within 0.4 fF); lvs.
+     - met
+

@@ -94,6 +94,114 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   never crosses, so its measure failed.
 - Fix: the delay is read on the +-10 mV bits.
 
+## Common-mode loop
+
+### Output common mode 108 mV off vcmref with a proportional CMFB
+- Symptom: startup's cm_final_v 0.702 V at ss_cold against vcmref 0.810 V, 1.067 V at ff_cold
+  against 0.990 V (`signoff run signoff/sawgrass.toml`, schematic); 116 to 128 mV high at the
+  hot and high-supply crossings (scratch operating points).
+- Cause: a loop of about 46 uS from output CM to share current against 4 to 7 uA of mirror
+  error in the fold nodes (fixed folding sources, split tails, CMFB sense tails, each moving
+  with its Vds over the corners).
+- Fix: a PI loop (doc/cmfb.md). More proportional gain was tried first in scratch decks: a
+  share of half the folding current (300 uS) held the error within -30 to +10 mV but left
+  25 deg of margin on the Cp-only load, the cms node's pole sitting far under the crossover.
+
+### First PI proposal: start-up 1.4 to over 3 us
+- Symptom: found in review (C1, doc/design_review.rst), 1399 ns at tt against 1000 ns.
+- Cause: the integrator's MOS capacitor to vss held ni at 0 V while the supply rose, so the
+  PMOS slow share came fully on, and quarter-current copies recharged 3.4 pF.
+- Fix: a steering pair with a bounded range and a 0.5 pF integrator split between vdd and
+  vss, so ni comes up near its operating point: 398 to 744 ns over the corners.
+
+### Scratch runs without the kit's ngspice setting
+- Symptom: a false operating point, outputs 200 mV low and ni at 0 V (ss_cold), and an
+  output CM 211 mV low at tt where the startup bench read +22 mV.
+- Cause: the run folder had no .spiceinit with `set ngbehavior=hsa`, which signoff writes
+  for its own runs.
+- Fix: the same .spiceinit in every scratch folder.
+
+### Loop-gain bench: series injection on each sense gate
+- Symptom: negative loop gain at DC at ff_cold, a meaningless phase at ss_cold.
+- Cause: two series injections close a second loop through the open-loop differential mode.
+- Fix: one common injection, with the output differential reaching the gates through a
+  1e9 s low-pass; the sweep starts at 1 Hz, because a PI loop is near -180 deg at 10 kHz.
+
+### Integrator reading cmx against cms
+- Symptom: 47 deg of margin at full swing at ss_cold.
+- Cause: the low output's sense tail collapses there, which raised the integral gain
+  against the share's.
+- Fix: a replica of the balanced vcmref-side current (cmz), so both paths read cms only:
+  75.6 deg.
+
+### cm_step: 80% overshoot
+- Symptom: cm_step read 80% overshoot and 527 ns at tt.
+- Cause: the steering pair's reference side was gated by vcmref, so a step of vcmref went
+  straight into the slow share.
+- Fix: XLR on ib: 13% and 20 ns.
+
+## Layout
+
+### Plate wiring took Gm_eff at ss_hot to 252 uS
+- Symptom: gm_us 252.3 at ss_hot with bpnet extracted and the rest schematic, 277.8 before
+  (`signoff sim` on a scratch configuration).
+- Cause: about 152 fF of wire on each plate net: met4 buses over the met3 vss sheet, vss
+  lines beside them, long met3 trunks. It adds to C on the integration node.
+- Fix: the sheet only under each row of units, shorter trunks (dump driver under its
+  switches), narrow buses: 101 fF a plate, of which about 50 fF are the units' own edges.
+  With the ota drawn as well, gm_core read 255.5 uS at ss_hot, so the degeneration resistor
+  went from W = 2 to 2.5 um: 280.5 uS extracted (`signoff sim signoff/sawgrass.toml gm
+  --corner ss_hot`).
+
+### Output wiring of the ota: 66 fF a side in the first draft
+- Fix: PMOS cascode units with a shared drain, li strips only on the output rows, outputs on
+  the nearest tracks, and a supply line between outp and outm: 34 and 38 fF, of which about
+  10 fF is the cascodes' own drains.
+
+### Generator cells landed off the box
+- Cause: the kit's generator places an instance by the corner of its guard ring's centre
+  line. Fix: the box is set at (x - ring half-width, y - ring half-height).
+
+### Magic met1 area errors on the L = 0.35 um PMOS
+- Cause: the generator's separate gate pads are 0.071 um2 each. Fix: a met1 bar of at least
+  0.4 um joins them.
+
+### met4 spacing at the channels' shield vias
+- Cause: a 0.6 um via pad does not fit a 0.3 um gap. Fix: a 1.8 um bus pitch.
+
+### Plate coupling and imbalance in the first bpnet
+- Symptom: 19.5 fF between c0p and c0m and 10.8 fF across windows; c1p and c1m 4.5 fF apart.
+- Fix: a vss met4 line above each bus, and all four trunks and plate lines over the same span
+  (each bus reaches back west by a fifth of its trunk's offset): within 0.4 fF, pair coupling
+  under 0.9 fF.
+
+### capm.11 and met3.2 after the plate rework
+- Causes: the west strip of the vss sheet stopped at the bottom row, leaving via3 pads as
+  stray met3 beside a dummy's capm; narrowed output spines brought two via pads 0.25 um
+  apart. Fixes: the strip runs to the top dummy row; the pins moved to the axis +-1.4 um.
+
+### Tcl: `wrong # args: should be array`
+- Cause: a proc named bpnet::array hid Tcl's array command in the namespace. Fix: renamed.
+
+### Joining the core: vcmref open in LVS
+- Symptom: `signoff extract signoff/core.toml bpi_core` found the dump switches' vcmref side
+  unmatched.
+- Cause: the join's via2 was painted at the 0.2 um cut size; Magic paints a contact at its
+  full drawn size (0.28 um) and wrote no cut for the smaller one.
+- Fix: via2 painted at 0.28 um.
+
+### Joining the core: `::port make` failed with no message
+- Cause: Magic's commands are reached through its unknown handler, so a namespace-qualified
+  ::port is not Magic's command. Fix: plain `port make`.
+
+### Probes into the extracted core
+- Symptom: "no such vector v(xdut.xcore.xbp.c0p)" in the offset bench on the extracted core.
+- Cause: signoff maps a probe into a listed cell only when that cell is instantiated at the
+  deck's top level; inside the deck's sawgrass subcircuit it was not.
+- Fix: the decks instantiate bias, bpi_core and comparator at their top level (as
+  cells/sawgrass.spice joins them), and benches/measure.py reads a column named v(x.y_n) for
+  v(x.y.n), as an extracted netlist names it.
+
 ## Benches and tools
 
 ### ngspice control: `>` in a `let` is a redirection

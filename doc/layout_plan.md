@@ -1,4 +1,4 @@
-# bpi_core layout plan
+# bpi_core layout
 
 The core is drawn by one Magic batch script, layout/bpi_core.tcl, from the kit's device
 generators (sky130::*), with every wire an explicit path. It holds two subcells, ota and
@@ -99,3 +99,44 @@ doc/design_review.rst.
 Each subcell is first matched alone (`signoff extract` on a scratch configuration), then the
 core by `signoff extract signoff/core.toml bpi_core`, and by `signoff run signoff/core.toml`
 (KLayout and Magic DRC, lvs, pex, gm_core at every corner).
+
+## As drawn
+
+The plan above is what was reviewed. The drawing departs from it where the rules or the
+wire budget asked for it; each departure is listed here with the reason.
+
+- The ota is 94 x 156 um and bpnet 130 x 155 um, 8 um apart; the core is 38,974 um2
+  (`signoff run signoff/core.toml`, figure bpi_core.area_um2). outp and outm cross the gap
+  as straight met2, vcmref on met3, and met1 bars join the supplies.
+- Every ota transistor is drawn finger by finger (nf = 1 generator cells), with met2 tracks
+  horizontal and met3 links vertical. The pairs with nine fingers (tails, sinks, NMOS
+  cascodes) sit in two cross-coupled rows, so their centroids meet on the axis exactly. The
+  CMFB's integral path sits in a block of small rows at the bottom of the ota, its two
+  250 fF MIM units beside it.
+- In bpnet the switch column holds, top down, the inh driver, int0's window (driver and two
+  switches), the inh switch, int1's window, then the cmp and dump switches with their
+  drivers. int1's window is int0's flipped about the inh switch. The flip keeps each
+  switch on the same output (the outp switch is the outer one in both windows), so p and m
+  are not exchanged and the window-symmetry fault L3 does not arise: what differs between
+  the two windows is the devices' vertical orientation only. A translated copy was tried; it
+  passed DRC and LVS but ran int1's input across both output spines with no vss line between
+  them (0.37 fF into outm, in window 1 only), and was not kept.
+- The plate buses enter between unit rows rather than columns, one bus per column in a
+  staircase, so that no met4 bus crosses another, with a vss met4 line above each bus. The
+  four trunks are met3 lines beside the switch column, vss between them; met5 is not used.
+  The met3 vss sheet lies in a band under each row of units only, out of the bus channels.
+- Phase lines run down on met3 at the west side of the column, away from the plates.
+
+Extracted wire capacitance (`signoff extract signoff/core.toml bpi_core`, C only):
+
+| net | wire capacitance | budget |
+|---|---|---|
+| c0p, c0m, c1p, c1m | 100.6 to 101.0 fF each, within 0.4 fF of each other; about 50 fF of it is the MIM units' own met4 edges | 25 fF |
+| outp, outm | 34.2 and 38.4 fF in the ota, 20.8 and 19.3 fF in bpnet | 15 fF |
+| plate to plate | at most 0.9 fF for any pair | |
+
+Both budgets are missed. The cascodes' own drains give about 10 fF of each output's total,
+and the units' edges half of each plate's. Gm was raised to make up for it: the degeneration
+resistor XRS went from W = 2 to W = 2.5 um (same length, so the drawn ends stay put), which
+took gm_eff at ss_hot from 255.5 to 280.5 uS on the extracted core (`signoff sim
+signoff/sawgrass.toml gm --corner ss_hot`) and pulse_linearity at ff_cold from 6.1 to 7.8%.
