@@ -29,7 +29,7 @@ Plan of the demodulator (R1 to R12, S1, S2)
        only at the window's end.
      - decode prints window0_ns and window1_ns from the analog switch edges; ramp times its
        window from the same edges; the logic bench checks every phase edge.
-     - STATUS_R1
+     - met: windows 30.015 / 30.012 ns at tt and 30.017 / 30.015 ns at ss_hot (decode, extracted); logic bench 0 failures
    * - R2
      - Inverted decision: for a '1', Vcin = (V0d - V1d)/2 < 0 and every bit flipped.
      - high
@@ -37,21 +37,21 @@ Plan of the demodulator (R1 to R12, S1, S2)
        cinp).
      - gm prints a signed gm_us (a unit test reads a reversed polarity as negative);
        decode_tt.
-     - STATUS_R2
+     - met: gm_us +280.5 to +486.5 over the corners; decode 16 of 16 at every corner (extracted)
    * - R3
      - bpi_core had no cinp/cinm ports, so the comparator's gates floated and the extracted
        core could not be probed at the redistribution nodes.
      - high
      - cinp and cinm are ports of bpi_core, labelled in its layout's top cell.
      - decode on the top netlist; lvs of the core (signoff/core.toml).
-     - STATUS_R3
+     - met: lvs of the drawn core matches with cinp and cinm labelled (signoff/core.toml); decode 16 of 16 (extracted)
    * - R4
      - The pulse bench's 15 x 10 mV reference multiplied additive errors by 14: 0.6 mV of
        common offset read as a 10% error.
      - medium
      - Each pulse is read as half the difference of a +pulse and a -pulse.
      - pulse; tests/test_measure.py with a common offset in both orders.
-     - STATUS_R4
+     - met: err_pct 3.97 to 7.76 over the corners (extracted)
    * - R5
      - The comparator's input common mode is 0.81 V at ss_cold, below a plain pair's
        headroom.
@@ -59,41 +59,41 @@ Plan of the demodulator (R1 to R12, S1, S2)
      - lvt preamp pair in weak inversion with a low-voltage tail.
      - comparator bench at ss_cold with the real vcmref (row comparator_resolution);
        decode at ss_cold.
-     - STATUS_R5
+     - met: comparator_resolution 1 at ss_cold with its input common mode at 0.810 V from the bias block's vcmref, preamp gain 10.9; decode 16 of 16 at ss_cold
    * - R6
      - A 150 mV pulse takes the low gate to 0.825 V, and the tail may leave saturation at
        ss_cold.
      - medium
      - Each tail budgeted with its gate at 0.825 V at ss_cold.
      - pulse at ss_cold.
-     - STATUS_R6
+     - met: err_pct 5.62 at ss_cold (extracted)
    * - R7
      - The CMFB sense pairs steer fully at full swing, so the loop goes blind late in a
        window at ff_cold.
      - medium
      - Degenerated sense pairs, linear to +-350 mV a side.
      - cmfb prints pm_full_deg with the outputs held at Vod = 0.64 V.
-     - STATUS_R7
+     - met: pm_full_deg 68.7 (tt), 75.6 (ss_cold), 69.2 (ss_hot), 72.8 (ff_cold), with the loop opened at the sense gates (schematic)
    * - R8
      - The Gm budget left out the resistor and capacitor corners: 217 to 243 uS at ss_hot
        from a 330 uS design.
      - high
      - Gm_ota >= 350 uS at ss_hot.
      - gm at every corner on the extracted core; gm_core in signoff/core.toml.
-     - STATUS_R8
+     - met: gm_eff 280.5 uS at ss_hot, the lowest (extracted); gm_core 280.4 uS
    * - R9
      - The OTA current did not cover a 150 mV pulse at ff_cold (75 uA a side of signal).
      - medium
      - Tail and output branch each >= 1.2 x 75 uA.
      - pulse at ff_cold; power at tt.
-     - STATUS_R9
+     - met: err_pct 7.76 at ff_cold (extracted); power 0.945 mW at tt
    * - R10
      - A CMFB margin set on the integrating load collapses on the Cp-only load (70 deg
        became 14 deg).
      - high
      - Loop sized on the Cp-only load at ff_cold.
      - cmfb prints pm_inh_deg (inh on, no pair).
-     - STATUS_R10
+     - met: pm_inh_deg 78.4 at tt, 76.0 at ff_cold, 84.1 at ss_cold and ss_hot (schematic)
    * - R11
      - The offset budget missed the redistribution's 2.28 factor: a 2.0 to 2.25 mV
        comparator gives 15.1 to 16.6 mV.
@@ -101,14 +101,14 @@ Plan of the demodulator (R1 to R12, S1, S2)
      - Comparator sigma <= 1.8 mV at its input; preamp area and gain rules.
      - offset and offset_schematic (30 samples); make offset-200 (200 samples, in
        doc/offset200.md); the comparator's own offset run in doc/failures.md.
-     - STATUS_R11
+     - met: offset 10.26 mV (extracted), offset_schematic 11.02 mV; 200 samples in doc/offset200.md
    * - R12
      - The start-up row's preamp outputs move every bit while the clock runs, so "settled"
        had no meaning.
      - medium
      - The start-up bench holds the phase generator in reset while vdd ramps.
      - startup.
-     - STATUS_R12
+     - met: settle_ns 457.5 to 809.3 over the corners (extracted)
    * - R-minor
      - ramp and pulse must print magnitudes; save must close after cmp.
      - low
@@ -123,7 +123,7 @@ Plan of the demodulator (R1 to R12, S1, S2)
      - vos = (V0d - V1d at the flip) - (the same sample's zero-input reading).
      - the project's row offset_window_asymmetry; offset and offset_schematic; a unit test
        with the case's numbers.
-     - STATUS_S1
+     - met: offset_case_s1 reads 11.92 mV at tt (extracted), within its 9 to 15 mV
    * - S2
      - The model's offset term had the wrong sign: X = +12 mV and V1d - V0d = -5 mV decide
        1, a model with -X/2 decides 0.
@@ -158,7 +158,7 @@ built.
      - A steering pair with a bounded range (0 to 30 uA a side) takes the slow share; the 0.5 pF
        integrator is split between vdd and vss, so ni comes up near its operating point.
      - startup at every corner (extracted core).
-     - STATUS_C1
+     - met: startup 457.5 (ff_cold) to 809.3 ns (ss_cold)
    * - C2
      - Tian's formula on the outp side alone is wrong at full swing (loop gain 1 against 678 at
        tt; no crossover at ss_hot).
@@ -166,7 +166,7 @@ built.
      - The cmfb bench breaks both sense gates (senp, senm) with one common injection and reads
        the mean return.
      - cmfb at every corner, three loads.
-     - STATUS_C2
+     - met: pm_deg 68.7 to 75.6 over the corners
    * - C3
      - At full swing at ss_cold the low side's sense tail collapses (Vds 40 mV) and the
        integrator moved the CM by +38.9 mV.
@@ -176,14 +176,14 @@ built.
        the sense device's Vgs, so the CM still moves there (-68 mV at Vod = 0.64 V, -11 mV at
        the 0.44 V the ramp reaches); another sense structure would be needed.
      - ramp and pulse at ss_cold; scratch operating points (doc/cmfb.md).
-     - open, no row missed: STATUS_C3
+     - open, no row missed: ramp_linearity 2.30% and pulse_linearity 5.62% at ss_cold (extracted)
    * - C4
      - XND and XNI not cascoded: a 29 nA copy imbalance, 7.5 mV of CM error at ss_cold, 14.5 mV
        at ff, 1.98 V, 125 C, high.
      - medium
      - Both cascoded on ib (XNDC, XNIC).
      - the project's row cm_error at every corner; gm at the crossings (doc/crossings.md).
-     - STATUS_C4
+     - met: cm_error 1.18 to 3.10 mV at the corners (extracted), within 3.3 mV at the six crossings (schematic, doc/crossings.md)
    * - C5
      - ni ran out of range at 1.98 V and hot (slow share down to 5.9 uA).
      - low
@@ -221,7 +221,7 @@ The floorplan and matching plan (doc/layout_plan.md) were reviewed before drawin
        in the ota with a supply line between; every wire is counted in the extracted Gm.
      - signoff extract of the core (doc/layout_plan.md, As drawn); gm and gm_core on the
        extracted core.
-     - STATUS_L1
+     - budget missed (about 55 fF a side against 15 fF); gm_eff met at 280.5 uS at ss_hot after the degeneration resistor was widened from 2 to 2.5 um
    * - L2
      - The plate nets' wire was not budgeted: a met4 bus over the met3 sheet is 11.6 fF per 60 um,
        and the two nets of a pair coupled differentially.
@@ -230,7 +230,7 @@ The floorplan and matching plan (doc/layout_plan.md) were reviewed before drawin
        and the four nets run over the same span.
      - signoff extract (plates 100.6 to 101.0 fF, pair coupling under 0.9 fF); gm on the
        extracted core.
-     - STATUS_L2
+     - budget missed (101 fF a net against 25 fF); pair coupling met; gm_eff as L1
    * - L3
      - int1's cell mirrored about the line between outp and outm turns a p/m asymmetry into +d
        in one window and -d in the other (1 fF of one-sided coupling gives 3.2 mV).
@@ -239,7 +239,7 @@ The floorplan and matching plan (doc/layout_plan.md) were reviewed before drawin
        inh switch, which keeps each switch on the same output, so p and m are not exchanged; a
        translated copy crossed both spines with int1's input and was not kept (doc/layout_plan.md).
      - offset on the extracted core against offset_schematic; offset_window_asymmetry.
-     - STATUS_L3
+     - met: offset 10.26 mV extracted against 11.02 mV schematic; offset_window_asymmetry 11.92 mV
    * - L4
      - cmp's gate lines were not shielded: 1 fF of one-sided coupling into cinp or cinm is
        1.8 mV referred to one half-frame.
@@ -247,7 +247,7 @@ The floorplan and matching plan (doc/layout_plan.md) were reviewed before drawin
      - A vss line separates every gate net from the plate, output and cin nets in the switch
        column.
      - signoff extract (dump_gb into each plate 0.76 to 0.79 fF, alike); offset extracted.
-     - STATUS_L4
+     - met: offset 10.26 mV extracted
    * - L5
      - A single met4 bus per net cannot join the common-centroid array (A's diagonal corners cut
        D's apart).

@@ -66,7 +66,7 @@ def cell(value, low, high):
 
 
 def tables(root):
-    out, failed = [], False
+    out, failed, misses = [], False, 0
     for bench, (block, corners, columns) in BENCHES.items():
         out.append(f"### {block} (`{bench}`)\n")
         out.append("| crossing | " + " | ".join(h for _, h, _, _ in columns) + " |")
@@ -78,9 +78,15 @@ def tables(root):
                 value = None if figures is None else figures.get(name)
                 text, missing = cell(value, low, high)
                 failed |= missing
+                misses += "(misses)" in text
                 row.append(text)
             out.append("| " + " | ".join(row) + " |")
         out.append("")
+    if misses:
+        out.append(f"{misses} figures miss their limits (marked above).\n")
+    else:
+        out.append("No figure held to a limit misses it at these crossings, and no block stops working "
+                   "there, so no crossing was added as a row.\n")
     return "\n".join(out), failed
 
 

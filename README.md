@@ -9,9 +9,10 @@ Vcin = (V1d - V0d)/2, and a zero-threshold comparator decides the bit (1 when th
 half-frame 1). The transconductor's offset is integrated equally in both halves and cancels.
 A SystemVerilog phase generator runs it from a 100 MHz clock. There is no trim.
 
-This is a first cut: every block is a hand-written SPICE schematic that works at the four
-corners; nothing is drawn yet, and the behavioural model and the logic's flow are not built
-(see [What is open](#what-is-open)).
+Every block is a hand-written SPICE schematic sized from gm/ID tables. The integrator core
+(bpi_core = ota + bpnet) is drawn by a short Magic script, is DRC- and LVS-clean, and every
+row that touches it runs on its extracted netlist. The behavioural model, the logic's flow and
+the datasheet are not built yet (see [What is open](#what-is-open)).
 
 ```
           squarer output, vcm = 0.9 V, 2 ns sin^2 pulses, 1 kohm a side
@@ -20,118 +21,151 @@ corners; nothing is drawn yet, and the behavioural model and the logic's flow ar
 iref->| bias ->| ota (Gm, CT  |-----------> | bpnet: C0 pair, C1 pair,   |---------->| comparator |--> dec
 10 uA | vcmref |  CMFB)       |  <- inh     | int0/int1/inh/cmp/dump TGs |           | preamp +   |
       +--------+--------------+             +---------------------------+           | latch      |
-            bpi_core = ota + bpnet (the level to be drawn)   ^ phases                +------------+
+            bpi_core = ota + bpnet (drawn)                  ^ phases                +------------+
                                                              |                          ^ save clamp latch
 clk 100 MHz -> phasegen (rtl/phasegen.sv) -------------------+--------------------------+  dec -> bit_out
 ```
 
 ## Results
 
-Every figure below is from the schematic netlists (cells/*.spice with junction areas and
-estimated wire loads) in ngspice 45; the offset rows with their 30 fixed-seed mismatch samples
-at tt. The limit in brackets is the locked row's. Nothing here is extracted: no block is drawn
-yet.
+Figures are from `signoff run signoff/sawgrass.toml` (read from its
+build/signoff/sawgrass/spec/values.csv and each bench's post.log) and `signoff run
+signoff/core.toml`. "extracted" means bpi_core simulated from the netlist that signoff
+extracts from build/layout/bpi_core.gds (capacitance only), with bias and comparator from
+their schematics; "schematic" means every block from cells/*.spice. The limit in brackets is
+the locked row's. signoff's values.csv labels every row of the models configuration
+"schematic"; its run folders (cells.spice) hold the extracted core, and its notes say that
+only bias and comparator were simulated from SPICE.
 
-All figures: `signoff run signoff/sawgrass.toml` (the whole run, schematic netlists), read
-from its build/signoff/sawgrass/spec/values.csv and each bench's post.log.
+| row (locked limit) | netlist | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| decode, decode_tt: symbols right of 16 (16) | extracted | 16 | 16 | 16 | 16 | met |
+| gm_eff: Gm_eff, uS (>= 250) | extracted | 375.3 | 354.3 | 280.5 | 486.5 | met |
+| gm_core: the core alone on bench currents, uS (>= 250) | extracted | 375.1 | 354.7 | 280.4 | 485.9 | met (signoff/core.toml) |
+| ramp_linearity: %, 20 mV over 30 ns (<= 10) | extracted | 1.10 | 2.30 | 1.63 | 1.00 | met |
+| pulse_linearity: %, 150 mV pulse (<= 10) | extracted | 5.70 | 5.62 | 3.97 | 7.76 | met |
+| offset: mV, \|mean\| + 3 sigma of 30 samples (<= 15) | extracted | 10.26 | | | | met (typical only, as locked) |
+| offset_schematic: mV, the same (<= 15) | schematic | 11.02 | | | | met |
+| power: mW at 5 Mbit/s (<= 1.0) | extracted | 0.945 | (0.831) | (0.843) | (1.054) | met (typical only, as locked; others for information) |
+| energy_per_bit (stretch): pJ (<= 120) | extracted | 189.0 | | | | not met; gates nothing |
+| cmfb_stability: worst phase margin, deg (>= 60) | schematic | 68.7 | 75.6 | 69.2 | 72.8 | met |
+| startup: ns (<= 1000) | extracted | 582.5 | 809.3 | 752.5 | 457.5 | met |
+| logic_bench, logic_reset: failed checks, unknown outputs (0) | RTL | 0, 0 | | | | met (no corner) |
+| model_agreement, model_ber_loss | model | | | | | not built yet |
+| flow_setup_slack, flow_hold_slack, flow_route | flow | | | | | not built yet |
 
-| row (locked limit) | tt | ss_cold | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|
-| decode, decode_tt: symbols right of 16 (16) | 16 | 16 | 16 | 16 | met |
-| gm_eff: Gm_eff, uS (>= 250) | 372.4 | 346.9 | 277.8 | 485.9 | met on the schematic; extracted: core not drawn |
-| ramp_linearity: %, 20 mV over 30 ns (<= 10) | 0.95 | 2.12 | 1.27 | 0.96 | met |
-| pulse_linearity: %, 150 mV pulse (<= 10) | 4.69 | 4.50 | 3.24 | 6.57 | met |
-| offset: mV, \|mean\| + 3 sigma of 30 samples (<= 15) | 11.07 | | | | met (typical only, as locked) |
-| offset_schematic: mV, the same (<= 15) | 11.07 | | | | met |
-| power: mW at 5 Mbit/s (<= 1.0) | 0.818 | (0.727) | (0.733) | (0.905) | met (typical only, as locked; others for information) |
-| energy_per_bit (stretch): pJ (<= 120) | 163.7 | | | | not met; gates nothing |
-| cmfb_stability: worst phase margin, deg (>= 60) | 78.2 | 76.0 | 82.4 | 75.4 | met (the inhibited, Cp-only load is the worst at every corner) |
-| startup: ns (<= 1000) | 492.5 | 592.5 | 632.5 | 382.5 | met |
-| logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | | | | met (no corner) |
-| model_agreement, model_ber_loss | | | | | not built yet |
-| flow_setup_slack, flow_hold_slack, flow_route | | | | | not built yet |
+The drawn core passes KLayout's and Magic's DRC and LVS, and its area is 38,974 um2
+(`signoff run signoff/core.toml`, SIGNOFF PASS). The common-mode loop's margin (cmfb) stays on
+the schematic, because the bench opens the loop inside ota; its three loads at tt read 78.4
+(inh, Cp only), 75.2 (int0, the 1 pF pair) and 68.7 deg (int0 at the full 0.64 V
+differential), the last the worst at every corner.
 
 The project's own rows, in the same run:
 
-| row | tt | ss_cold | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|
-| comparator_resolution: +-1 mV decided 0 1 1 0 (1) | 1 | 1 | 1 | 1 | met |
-| offset_window_asymmetry: mV, window 1 3 ns longer (9 to 15) | 11.39 | | | | met |
+| row | netlist | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| cm_error: output CM minus vcmref in the window, mV (-30 to 30) | extracted | 1.55 | 3.10 | 1.18 | 1.67 | met |
+| cm_settle: settling after a 20 mV vcmref step, Cp only, ns (<= 200) | extracted | 22.6 | 130.4 | 26.7 | 19.9 | met |
+| comparator_resolution: +-1 mV decided 0 1 1 0 (1) | schematic | 1 | 1 | 1 | 1 | met |
+| offset_window_asymmetry: mV, window 1 3 ns longer (9 to 15) | extracted | 11.92 | | | | met |
+
+cm_settle's figures are from `signoff sim signoff/sawgrass.toml cm_step --corner
+tt,ss_cold,ss_hot,ff_cold` (extracted), run before the row was added; the same bench gives
+an overshoot of 14.6, 31.7, 13.3 and 15.2%.
 
 Other figures of the same run: windows (inh opening to int opening, analog switch edges)
-30.055 / 30.055 ns at tt, 30.070 / 30.073 ns at ss_hot; comparator preamp gain 10.6 at tt
+30.015 / 30.012 ns at tt, 30.017 / 30.015 ns at ss_hot; comparator preamp gain 10.6 at tt
 (10.0 to 10.9 over the corners), decision delay 1.14 ns at tt (1.74 ns at ss_hot), comparator
-current 24.6 uA at tt. Over 30 mismatch samples at tt the comparator alone has an input-referred
-offset sigma of 1.42 mV (`signoff sim signoff/sawgrass.toml comparator --corner tt --samples 30`,
-schematic).
+current 24.6 uA at tt; output common mode at the end of start-up 0.901 V at tt, 0.810 V at
+ss_cold, 0.991 V at ff_cold, each within 1 mV of vcmref.
 
 ![decode at tt](doc/img/decode_tt.png)
 
 The 16 symbols at tt: squarer input, the two pairs' integrated voltages, the comparator input
 Vcin = (V1d - V0d)/2 and dec (doc/img/decode_tt.png, made by `make demo`, which runs
-scripts/demo.py on `signoff sim signoff/sawgrass.toml decode --corner tt`, schematic).
+scripts/demo.py on `signoff sim signoff/sawgrass.toml decode --corner tt`; the committed plot
+is from the schematic core and the all-ones PRBS7 seed, before the core was drawn).
 
-Benchmarks (8-core machine, one ngspice thread a run): one 16-symbol decode at one corner
-takes 1 min 13 s of wall time at tt (`make demo`, 3.6 us of simulated time), and 1 min 22 s
-with other runs beside it; one offset sample (13 transients of 202 ns) takes 36-43 s; the
-whole `signoff run` takes about 8 minutes (`-j 6` and `-j 7`), and `.ci/run` on a clean clone
-with ../shared beside it 7 min 33 s.
+![the drawn core](doc/img/bpi_core.png)
+
+The drawn core (doc/img/bpi_core.png, made by `make layout` with scripts/layout_png.py from
+build/layout/bpi_core.gds): the ota on the left, symmetric about its vertical axis, bpnet's
+switch column and the 4 x 4 common-centroid MIM array with its dummy ring on the right. The
+layout plan, its review and what was drawn differently are in doc/layout_plan.md.
+
+Corners and mismatch beyond the locked four: doc/crossings.md (each block's shortest bench at
+six crossings of the ranges, `make crossings`) and doc/offset200.md (200 mismatch samples,
+`make offset-200`).
 
 ## Sign-off
 
 The project needs `signoff`, the project's sign-off tool (installed on the machine; `signoff
 help`). `signoff run signoff/sawgrass.toml` judges every locked row at every corner from the
-project's own benches. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
-SIGNOFF OPEN means that everything that failed stands on the pending list
-(`signoff/pending`), which CI prints. The limits are the locked
-`signoff/sawgrass.limits.toml`, an unedited copy of the specification's lock.
+project's own benches; `signoff run signoff/core.toml` judges the drawn core (DRC, LVS,
+extraction and its Gm row). The last line of each is the verdict, and only **SIGNOFF PASS** is
+signed off; SIGNOFF OPEN means that everything that failed stands on the pending list
+(`signoff/pending`), which CI prints. The limits are the locked signoff/sawgrass.limits.toml
+and signoff/core.limits.toml, unedited copies of the specification's lock.
 
 ## Use
 
     make demo     # decodes the 16 symbols at typical; prints sent and decided bits and
                   # plots the integrator and comparator waveforms into build/demo/
-    make test     # what CI runs: stimuli, the phase generator, unit tests, then
-                  # signoff run on every configuration in signoff/
+    make test     # what CI runs: stimuli, the phase generator, the layout, unit tests,
+                  # then signoff run on every configuration in signoff/
 
-Also: `make gmid` (gm/ID tables and plots into build/gmid/, from ngspice sweeps of the kit's
-models), `make stim`, `make rtl`, `make unit`. `.ci/run` installs the Python packages into a
-venv (build/venv) and runs `make test`; it needs ngspice (with XSPICE d_cosim), Icarus Verilog,
-signoff and the SKY130 kit under `$PDK_ROOT`, as on this machine kind.
+Both make the Python venv (build/venv, from requirements.txt) first, so they run on a fresh
+clone. Also: `make layout` (build/layout/bpi_core.gds and doc/img/bpi_core.png), `make
+crossings` and `make offset-200` (runs outside CI, recorded in doc/), `make gmid` (gm/ID tables
+and plots into build/gmid/, from ngspice sweeps of the kit's models), `make stim`, `make rtl`,
+`make unit`. They need ngspice (with XSPICE d_cosim), Icarus Verilog, Magic, KLayout, signoff,
+python3 with venv and the SKY130 kit under `$PDK_ROOT`, as on this machine kind; `.ci/run`
+checks them and runs `make test`.
+
+Benchmarks (8-core machine, one ngspice thread a run): the whole `signoff run
+signoff/sawgrass.toml` took 27 min (its spec check 22 min, most of it the 60 extracted and
+schematic offset samples), `signoff run signoff/core.toml` 37 s, `make layout` 11 s.
 
 ## Files
 
 | path | what |
 |---|---|
 | cells/bias.spice | cascoded mirrors from the bench's 10 uA; ib_ota 10 uA, ib_cmfb 5 uA, ib_cmp 5 uA; vcmref = vdd/2 |
-| cells/ota.spice | folded cascode, lvt input pair with split tails and res_high_po degeneration, CT CMFB (ota_loop opens the loop for the cmfb bench) |
+| cells/ota.spice | folded cascode, lvt input pair with split tails and res_high_po degeneration, PI common-mode loop (doc/cmfb.md); ota_loop opens the loop at the sense gates for the cmfb bench |
 | cells/bpnet.spice | four 1 pF cap_mim_m3_1 pairs of 4 x 250 fF units, 13 lvt transmission gates, the phase drivers |
 | cells/comparator.spice | res_high_po-loaded preamp, isolation switches, clamped latch, held output |
-| cells/bpi_core.spice, cells/sawgrass.spice | the core (ota + bpnet) and the top |
+| cells/bpi_core.spice, cells/sawgrass.spice | the core (ota + bpnet, the drawn level) and the top |
+| layout/ | bpi_core.tcl joins ota.tcl and bpnet.tcl, Magic scripts drawn from the kit's generators |
 | rtl/phasegen.sv | the phase generator (mod-20 counter, dual-edge registered phases) |
 | benches/*.sp | the ngspice benches; benches/phasegen.inc runs the generator through d_cosim |
 | benches/measure.py | the figures, made from the waveforms the decks write (signoff's post step) |
-| stim/gen.py | the stimuli: PRBS7 symbols, sin^2 pulses, clock, reset and phases |
+| stim/gen.py | the stimuli: PRBS7 symbols (seed 0x0B), sin^2 pulses, clock, reset and phases |
 | gmid/ | gm/ID sweeps and plots |
+| scripts/ | the demo plot, the layout PNG, the crossing table and the offset statistics |
 | tests/ | unit tests (pytest), the logic bench (tests/logic), planted faults (tests/faults) |
+| doc/design_review.rst | each finding of the design reviews, its severity, fix and covering run |
+| doc/cmfb.md, doc/layout_plan.md | the common-mode loop and the core's layout |
+| doc/crossings.md, doc/offset200.md | the runs outside CI |
 | doc/failures.md | each design failure met: symptom, cause, fix |
-| doc/review.md | each finding of the design reviews and the test or run that covers it |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the two configurations, the locked limits, the pending list; signoff/crossings/ for `make crossings` |
 
 ## What is open
 
 `signoff/pending` is the one list of what is not met or not built; CI prints it. Now: the
-core's layout and its analog configuration, the behavioural model (model_agreement,
-model_ber_loss), the logic's flow (flow rows), the planted faults in circuits and layout,
-the datasheet, the runs at the crossings of the ranges, and the stretch row energy_per_bit
-(163.7 pJ at tt against 120: the static design draws its bias all the time; a duty-cycled
-mode is the way).
+behavioural model (model_agreement, model_ber_loss, and the planted fault in the bias block
+that must move its Gm), the logic's flow (flow rows), the datasheet, and the stretch row
+energy_per_bit (189.0 pJ at tt against 120: the static design draws its bias all the time and
+the PI common-mode loop added 70 uA; a duty-cycled mode is the way).
 
-Known limits of this first cut, seen and not yet mended:
-- The OTA's output common mode sits 108 mV under vcmref at ss_cold and 77 mV over it at
-  ff_cold, a weak common-mode loop; the rows hold there. Figures: the startup bench's
-  cm_final_v (0.702 V at ss_cold, 1.067 V at ff_cold) against the comparator bench's
-  vcm_in_v, which is vcmref (0.810 V, 0.990 V), both from `signoff run
-  signoff/sawgrass.toml`, schematic.
+Known limits, seen and not yet mended:
+- Wire on the integration nodes is over the layout plan's budget: about 101 fF on each plate
+  net and 55 fF on each output (budgets 25 and 15 fF). The degeneration resistor was widened
+  to recover Gm (gm_eff 280.5 uS at ss_hot extracted), which moved pulse_linearity at ff_cold
+  from 6.1 to 7.8% (doc/layout_plan.md).
+- Power at tt is 0.945 mW against 1.0 mW, a thinner margin than before the PI loop.
+- At the full 0.64 V differential at ss_cold, the low output sits under what the CMFB's sense
+  pair can follow, and the common mode moves by about -68 mV there (-11 mV at the 0.44 V that
+  the ramp bench reaches); the rows hold (doc/cmfb.md, review finding C3).
 - The comparator's input nets keep about 1% of the last bit's Vcin between comparisons: an
   estimate from their capacitance (about 20 fF) against the 2 pF they meet, not measured; the
   held value is visible in `make demo`'s plot.
