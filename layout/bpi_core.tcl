@@ -1,8 +1,3 @@
-# bpi_core: the transconductor and the bi-phase network side by side, joined, every port of
-# cells/bpi_core.spice labelled on metal in the top cell. Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bpi_core.tcl
-# It writes build/layout/bpi_core.gds.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here ota.tcl]
 source [file join $here bpnet.tcl]

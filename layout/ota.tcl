@@ -1,22 +1,3 @@
-# layout/ota.tcl -- draws the cell `ota` (cells/ota.spice) of sawgrass-ppm's bpi_core.
-#
-# Source it in   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-# It creates the cell ota and draws it; it saves nothing and writes no GDS (the caller does).
-#
-# How it is drawn (doc/layout_plan.md):
-#  - every transistor is drawn as fingers of a kit generator (nf=1, or nf=2 units with a
-#    shared drain for the PMOS cascodes; no guard ring), placed in rows; a finger's
-#    source/drain strips go by a vertical met1 stub to horizontal met2 tracks on one side of
-#    the row, its gate (contact on the other side) to tracks on the other;
-#  - met2 is horizontal only (one net a track), met3 vertical only: links between the tracks
-#    of a net in different rows, and the vdd/vss straps at the left and right edges;
-#  - every row has a dummy finger and a tap at each end, and a tap strip along it;
-#  - the CMFB's small devices sit in a block at the bottom (ota::brow, ota::bres, ota::bmims)
-#    whose rows are joined by met3 to a bus of its own, linked to the rest like any row.
-# PMOS rows (one n-well) at the top, NMOS rows below, symmetric about x = XC.
-# It turns drc off (interactive DRC only) and leaves ota as the edit cell.
-# Units: um.  A = the "p" half of a pair, B = the "m" half.
-
 namespace eval ota {
     variable W  92.0        ;# cell width
     variable XC 46.0        ;# symmetry axis
@@ -435,7 +416,7 @@ proc ::ota_draw {} {
     set XC $ota::XC
     set W  $ota::W
 
-    # interdigitation patterns, outer finger first
+    # interdigitation patterns, outer finger first; A is the p half of a pair, B the m half
     set L9  {A B B A A B B A A}            ;# 9 + 9, ABBA: the right half is mirror(L9)
     set X9  {A B A B A B A B A}            ;# odd pairs (nf = 9): two rows, X9 over Y9, cross-coupled
     set Y9  {B A B A B A B A B}

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""doc/crossings.md from the runs of `make crossings`.
-
-Reads the `name = number` lines that each deck and its post step wrote (run.log, post.log)
-under build/crossings/BENCH/spec/BENCH/CORNER/, and writes one table a bench, a row a
-crossing. A figure held to a limit of the specification or of the project's own rows is
-marked when it misses. A run with no figure is written as such, and the script then
-exits 1.
-"""
 import os
 import re
 import sys

@@ -1,6 +1,5 @@
-# PNG of a GDS for the documents, drawn by KLayout's own viewer:
-#   klayout -zz -r scripts/layout_png.py -rd gds=IN.gds -rd png=OUT.png [-rd width=900]
-# Only the layers that show the structure are drawn: diffusion, poly, li, met1 to met5, capm.
+# Run by KLayout with -rd gds=IN.gds -rd png=OUT.png [-rd width=900]; only the layers that
+# show the structure are drawn.
 import klayout.db as db
 import klayout.lay as lay
 

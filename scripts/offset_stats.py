@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Spread of the decision offset over the mismatch samples of one `signoff sim` run.
-
-Reads vos_mv from each sample's post.log under FOLDER (FOLDER/<corner>_sample_<n>/post.log)
-and prints a Markdown table: samples, mean, sigma (n - 1), |mean| + 3 sigma, and the worst
-sample. A sample folder without exactly one readable vos_mv fails the whole summary.
-"""
 import math
 import os
 import re
