@@ -61,7 +61,7 @@ build/layout/bpi_core.gds: $(wildcard layout/*.tcl)
 doc/img/bpi_core.png: build/layout/bpi_core.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd width=900
 
-demo: all
+demo: all layout
 	$(SIGNOFF) sim signoff/sawgrass.toml decode --corner tt
 	$(PYTHON) scripts/demo.py build/signoff/sawgrass.sim.decode/spec/decode/tt build/demo
 

@@ -63,7 +63,7 @@ def plot(head, cols, out):
         ax.set_ylabel(name, fontsize=8)
         ax.grid(True, alpha=0.3)
     axes[-1].set_xlabel("time (ns)")
-    fig.suptitle("decode, tt 27 C 1.8 V, schematic: signoff sim signoff/sawgrass.toml decode --corner tt")
+    fig.suptitle("decode, tt 27 C 1.8 V, core extracted: signoff sim signoff/sawgrass.toml decode --corner tt")
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 

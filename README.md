@@ -83,8 +83,8 @@ ss_cold, 0.991 V at ff_cold, each within 1 mV of vcmref.
 
 The 16 symbols at tt: squarer input, the two pairs' integrated voltages, the comparator input
 Vcin = (V1d - V0d)/2 and dec (doc/img/decode_tt.png, made by `make demo`, which runs
-scripts/demo.py on `signoff sim signoff/sawgrass.toml decode --corner tt`; the committed plot
-is from the schematic core and the all-ones PRBS7 seed, before the core was drawn).
+scripts/demo.py on `signoff sim signoff/sawgrass.toml decode --corner tt`, extracted core, the
+PRBS7 pattern from seed 0x0B).
 
 ![the drawn core](doc/img/bpi_core.png)
 
