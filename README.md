@@ -94,8 +94,9 @@ switch column and the 4 x 4 common-centroid MIM array with its dummy ring on the
 layout plan, its review and what was drawn differently are in doc/layout_plan.md.
 
 Corners and mismatch beyond the locked four: doc/crossings.md (each block's shortest bench at
-six crossings of the ranges, `make crossings`) and doc/offset200.md (200 mismatch samples,
-`make offset-200`).
+six crossings of the ranges, `make crossings`; nothing misses) and doc/offset200.md (`make
+offset-200`: over 200 samples at tt the offset reads |mean| + 3 sigma = 9.53 mV on the
+extracted core and 9.66 mV on the schematic, against 10.26 and 11.02 mV from the rows' 30).
 
 ## Sign-off
 
