@@ -69,9 +69,8 @@ The project's own rows, in the same run:
 | comparator_resolution: +-1 mV decided 0 1 1 0 (1) | schematic | 1 | 1 | 1 | 1 | met |
 | offset_window_asymmetry: mV, window 1 3 ns longer (9 to 15) | extracted | 11.92 | | | | met |
 
-cm_settle's figures are from `signoff sim signoff/sawgrass.toml cm_step --corner
-tt,ss_cold,ss_hot,ff_cold` (extracted), run before the row was added; the same bench gives
-an overshoot of 14.6, 31.7, 13.3 and 15.2%.
+The same bench gives an overshoot of 14.6, 31.7, 13.3 and 15.2% (`signoff sim
+signoff/sawgrass.toml cm_step --corner tt,ss_cold,ss_hot,ff_cold`, extracted).
 
 Other figures of the same run: windows (inh opening to int opening, analog switch edges)
 30.015 / 30.012 ns at tt, 30.017 / 30.015 ns at ss_hot; comparator preamp gain 10.6 at tt
@@ -123,9 +122,12 @@ and plots into build/gmid/, from ngspice sweeps of the kit's models), `make stim
 python3 with venv and the SKY130 kit under `$PDK_ROOT`, as on this machine kind; `.ci/run`
 checks them and runs `make test`.
 
-Benchmarks (8-core machine, one ngspice thread a run): the whole `signoff run
-signoff/sawgrass.toml` took 27 min (its spec check 22 min, most of it the 60 extracted and
-schematic offset samples), `signoff run signoff/core.toml` 37 s, `make layout` 11 s.
+Benchmarks (8-core machine, one ngspice thread a run): `.ci/run` on a clean clone with an
+empty HOME and ../shared beside it took 28 min 18 s, of which `signoff run
+signoff/sawgrass.toml` about 27 min (its spec check 26 min, most of it the 30 extracted and 30
+schematic offset samples: an extracted sample takes about 157 s, a schematic one 52 s),
+`signoff run signoff/core.toml` about 1.5 min and `make layout` 11 s. One 16-symbol decode on
+the extracted core takes about 4.5 min at one corner (`make demo`).
 
 ## Files
 
