@@ -84,7 +84,7 @@ crossings: all
 	$(PYTHON) scripts/crossings.py build/crossings doc/crossings.md
 
 # Offset over 200 fixed-seed samples at tt: the core as configured (extracted once drawn)
-# and its schematic. About 40 s a sample and bench on one core.
+# and its schematic. A sample takes about 157 s extracted and 52 s schematic on one core.
 offset-200: all
 	$(SIGNOFF) sim signoff/sawgrass.toml offset offset_sch --corner tt --samples 200 -j $(JOBS) --out build/offset200
 	@echo "== offset (signoff/sawgrass.toml)"; $(PYTHON) scripts/offset_stats.py build/offset200/spec/offset

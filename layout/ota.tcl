@@ -659,7 +659,6 @@ proc ::ota_draw {} {
     box 0 [ota::u [expr {$H-1.2}]] [ota::u $W] [ota::u $H]; label vdd c metal1; port make
     set ota::PIN(vss) [list $W 0.6]
     set ota::PIN(vdd) [list $W [expr {$H-0.6}]]
-    set ota::BOX [list 0 0 $W $H]
 }
 ota_draw
 rename ota_draw {}

@@ -165,10 +165,12 @@ Known limits, seen and not yet mended:
   net and 55 fF on each output (budgets 25 and 15 fF). The degeneration resistor was widened
   to recover Gm (gm_eff 280.5 uS at ss_hot extracted), which moved pulse_linearity at ff_cold
   from 6.1 to 7.8% (doc/layout_plan.md).
-- Power at tt is 0.945 mW against 1.0 mW, a thinner margin than before the PI loop.
+- Power at tt is 0.945 mW against 1.0 mW (`signoff run signoff/sawgrass.toml`, extracted), a
+  thinner margin than the 0.818 mW before the PI loop.
 - At the full 0.64 V differential at ss_cold, the low output sits under what the CMFB's sense
   pair can follow, and the common mode moves by about -68 mV there (-11 mV at the 0.44 V that
-  the ramp bench reaches); the rows hold (doc/cmfb.md, review finding C3).
+  the ramp bench reaches; scratch operating points on the schematic, doc/cmfb.md); the rows
+  hold (review finding C3).
 - The comparator's input nets keep about 1% of the last bit's Vcin between comparisons: an
   estimate from their capacitance (about 20 fF) against the 2 pF they meet, not measured; the
   held value is visible in `make demo`'s plot.
