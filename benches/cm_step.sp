@@ -28,7 +28,9 @@ xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cmp 
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 save v(outp) v(outm) v(vcmref)
-tran 50p 1.1u
+* steps up to 0.5 ns (the step's 200 ps edge is a breakpoint): at ss_cold the settling time
+* moved by 0.2 ns against 50 ps steps, in an eighth of the time
+tran 50p 1.1u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata cm_step_meas.txt v(outp) v(outm) v(vcmref)

@@ -27,6 +27,8 @@ let n_bisect = 10
 * is in the const plot; later it is written and read as const.NAME (a vector made after a
 * tran lives in that run's plot and is lost at the next)
 let z = 0
+let z0 = 0
+let z1 = 0
 let f_lo = 0
 let f_hi = 0
 let d_lo = 0
@@ -50,7 +52,9 @@ while const.k lt const.n_bisect
   end
   alterparam vid = $&const.vid_now
   reset
-  tran 0.2n 202n
+  * steps up to 1 ns: the input is DC and the phase edges are breakpoints (at tt the offset
+  * moved by under 1 uV against 0.2 ns steps, in 60% of the time)
+  tran 0.2n 202n 0 1n
   meas tran r0p find v(xcore.xbp.c0p) at=64n
   meas tran r0m find v(xcore.xbp.c0m) at=64n
   meas tran r1p find v(xcore.xbp.c1p) at=164n
@@ -60,6 +64,8 @@ while const.k lt const.n_bisect
   let d = rdec gt vdd_cs / 2
   if const.k = -3
     let const.z = diff
+    let const.z0 = r0p - r0m
+    let const.z1 = r1p - r1m
   end
   if const.k = -2
     let const.d_lo = d
@@ -82,6 +88,7 @@ while const.k lt const.n_bisect
 end
 * the readings of this sample; benches/measure.py (the post step) makes vos_mv from them
 echo "offset_zero $&const.z"
+echo "offset_zero_parts $&const.z0 $&const.z1"
 echo "offset_end $&const.lo $&const.f_lo $&const.d_lo"
 echo "offset_end $&const.hi $&const.f_hi $&const.d_hi"
 .endc

@@ -44,7 +44,9 @@ Iref_n10 vdd iref_n10 10u
 save v(xcore_p150.xbp.c0p) v(xcore_p150.xbp.c0m) v(xcore_n150.xbp.c0p) v(xcore_n150.xbp.c0m)
 + v(xcore_p10.xbp.c0p) v(xcore_p10.xbp.c0m) v(xcore_n10.xbp.c0p) v(xcore_n10.xbp.c0m)
 + v(xcore_p150.xbp.int0_g)
-tran 20p 60n
+* steps up to 0.1 ns, twenty across the pulse: at ff_cold err_pct moved by 0.01 % against
+* 20 ps steps, in a third of the time
+tran 20p 60n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 * raw waveforms; benches/measure.py (the post step) prints err_pct, v150_mv, v10_mv
