@@ -1,0 +1,10 @@
+# CONSTRAINTS AGAINST THE BUILT TREE
+set ::clock_tree_built 1
+source $::env(PHASEGEN_SDC)
+estimate_parasitics -placement
+
+# REPAIR
+repair_timing_helper
+source [file join [file dirname [info script]] padding.tcl]
+detailed_placement
+check_placement -verbose
