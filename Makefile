@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 JOBS ?= $(shell nproc)
 
-.PHONY: help all venv gmid stim rtl unit test demo signoff layout crossings offset-200 clean
+.PHONY: help all venv gmid stim rtl unit test demo signoff layout crossings offset-200 datasheet clean
 
 help:
 	@echo "make gmid    gm/ID sizing tables and plots into build/gmid/"
@@ -19,6 +19,7 @@ help:
 	@echo "make layout  the drawn core: build/layout/bpi_core.gds and a PNG of it"
 	@echo "make crossings   each block's shortest bench at the crossings of the ranges (outside CI)"
 	@echo "make offset-200  the offset benches over 200 mismatch samples at tt (outside CI)"
+	@echo "make datasheet   doc/datasheet.md and its plots from the runs in build/signoff/"
 
 all: stim rtl
 
@@ -89,6 +90,10 @@ offset-200: all
 	$(SIGNOFF) sim signoff/sawgrass.toml offset offset_sch --corner tt --samples 200 -j $(JOBS) --out build/offset200
 	@echo "== offset (signoff/sawgrass.toml)"; $(PYTHON) scripts/offset_stats.py build/offset200/spec/offset
 	@echo "== offset_sch (schematic)"; $(PYTHON) scripts/offset_stats.py build/offset200/spec/offset_sch
+
+# The datasheet reads the sign-off runs as they stand and runs no simulation itself.
+datasheet: $(VENV)/.installed
+	$(PYTHON) scripts/datasheet.py --runs build/signoff --out doc
 
 clean:
 	rm -rf build
