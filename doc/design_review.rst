@@ -129,8 +129,9 @@ Plan of the demodulator (R1 to R12, S1, S2)
        1, a model with -X/2 decides 0.
      - medium
      - V_demod = (V1d - V0d)/2 + X/2.
-     - a model unit test at non-zero X.
-     - not built yet: the model is listed in signoff/pending
+     - tests/test_model.py, test_offset_sign: at X = 12 mV, V_demod is zero at V0d - V1d = X,
+       and V1d - V0d = -5 mV decides 1.
+     - met: the model (model/integrator.py) uses + X/2, and the test passes in make unit
 
 Common-mode loop change (C1 to C6)
 ----------------------------------

@@ -241,3 +241,47 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
 ### Icarus 13: `$isunknown` inside a loop
 - Symptom: a 0 was flagged as unknown, and every sample in a variant without the reset hold.
 - Fix: explicit `!== 0 && !== 1` comparisons in tests/logic/tb_reset.sv.
+
+### CI heading past 30 minutes with the model bench
+- Symptom: the model bench adds a decode, a pulse run and an offset search at each corner on
+  the extracted core (about 8 min a corner), on top of a spec check of 21.6 min.
+- Cause: the offset, pulse, cm_step and decode decks capped the step at their print step
+  (0.2 ns, 20 ps, 50 ps, 0.2 ns), although their inputs are DC or smooth between breakpoints.
+- Fix: a larger maximum step (1 ns, 0.1 ns, 0.5 ns, 0.5 ns). At the corner tried, on the
+  extracted core: offset vos 1.1256 against 1.1252 mV in 84 s against 139 s (tt, sample 1);
+  pulse err_pct 7.7705 against 7.7585% in 78 against 228 s (ff_cold); cm_settle 130.2 against
+  130.4 ns in 24 against 183 s (ss_cold); decode the same 16 decisions and power 0.94518
+  against 0.94514 mW in 255 against 300 s (tt). Decks run by ngspice -b on copies of the run
+  folders of the last CI run.
+
+## Model
+
+### Noise estimate dominated by the band above 1 GHz
+- Symptom: the OTA's share of the noise estimate read 1.64 mV at tt (extracted), half again
+  the 1.07 mV of the band below 1 GHz.
+- Cause: above about 500 MHz the core's input-referred density rises (29.6 nV/rtHz at 1 GHz,
+  512 nV/rtHz at 10 GHz) because it is the output noise divided by a gain that rolls off,
+  while the model's window transfer keeps falling only as 1/f.
+- Fix: the estimate integrates the density up to 1 GHz (benches/model_bench.py), where the
+  2 ns pulse's spectrum has ended.
+
+### Planted bias-mirror fault: the transconductor did not run on half its current
+- Symptom: with ib_ota's mirror at one unit (tests/faults/bias_mirror_one_unit.patch) the gm
+  bench read -9.8, -15.3, -7.3 and -5.4 uS (tt, ss_cold, ss_hot, ff_cold) and cm_error 680 to
+  890 mV, where half the current was expected to give about 0.7 of Gm.
+- Cause: the common-mode loop keeps its own 5 uA (ib_cmfb) while every branch it balances
+  halves, so it drives the outputs to the upper rail and the pair has no gain left.
+- Outcome: the fault is caught by gm_eff at every corner; the model's Gm parameter moved from
+  387.3 to -6.4 uS at tt, which the model rejects (Gm must be positive), so the model bench
+  also fails under it (`signoff sim signoff/sawgrass.toml gm --corner tt,ss_cold,ss_hot,ff_cold`
+  and `... model --corner tt` on a patched copy, extracted core).
+
+## Flow
+
+### Met3 spacing left by a power strap at the core's edge
+- Symptom: with CORE_UTILIZATION = 30 the router left 6 met3 spacing violations against the
+  rst_n, cmp and save pins after 16 iterations, and setup slack after global routing was
+  -0.077 ns (rst_n to int0, falling edge).
+- Fix: a fixed 70 x 70 um die with a 60 x 60 um core, and rst_n's path to the outputs made
+  false (the registers hold the reset values when it rises); then SETUP_SLACK_MARGIN from 0.05
+  to 0.20 ns took setup slack from 0.163 to 0.301 ns (flow/README.md).
