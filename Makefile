@@ -69,7 +69,7 @@ demo: all layout
 unit: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: all layout
+signoff: all layout $(VENV)/.installed
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 

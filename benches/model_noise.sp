@@ -1,13 +1,15 @@
 model_noise: noise of the integrator core and the comparator for the model's estimate
 * Run by benches/model_bench.py, which puts the corner's header and netlist in front of it.
 * Phases are DC levels. Three .noise runs, all with the KLU solver off (it breaks .noise):
-*   1. window open (int0 on, inh off): the core's input-referred density at C0, V^2/Hz
+*   1. window open (int0 on, inh off): the core's input-referred density at C0, V/rtHz
 *   2. inhibit on (int0 and inh on): the pair's differential noise, integrated, as sampled
 *      when inh opens at the window's start (the switches' kT/C)
 *   3. a second comparator, with its own bias, during save: preamp output noise integrated
 *      and its low-frequency gain, for the input-referred variance
 * The squarer's 1 kohm stay in front of the core, so their noise is part of the input
 * density, as it is of the transistor runs.
+* The kit's poly resistors make noise here: a res_high_po alone (W=0.35 L=58, 58.7 kohm)
+* reads 31.19 nV/rtHz at 27 C in .noise, its full sqrt(4kTR).
 .option sparse
 .param p_inh=0
 Vdd vdd 0 {vdd}

@@ -11,8 +11,10 @@ A SystemVerilog phase generator runs it from a 100 MHz clock. There is no trim.
 
 Every block is a hand-written SPICE schematic sized from gm/ID tables. The integrator core
 (bpi_core = ota + bpnet) is drawn by a short Magic script, is DRC- and LVS-clean, and every
-row that touches it runs on its extracted netlist. The behavioural model, the logic's flow and
-the datasheet are not built yet (see [What is open](#what-is-open)).
+row that touches it runs on its extracted netlist. A Python behavioural model (model/) takes
+its parameters from block runs at each corner and follows the transistors within 2.2% over the
+16 decode symbols. The phase generator goes through the stock OpenROAD flow (flow/). The
+datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
           squarer output, vcm = 0.9 V, 2 ns sin^2 pulses, 1 kohm a side
@@ -43,16 +45,17 @@ only bias and comparator were simulated from SPICE.
 | gm_eff: Gm_eff, uS (>= 250) | extracted | 375.3 | 354.3 | 280.5 | 486.5 | met |
 | gm_core: the core alone on bench currents, uS (>= 250) | extracted | 375.1 | 354.7 | 280.4 | 485.9 | met (signoff/core.toml) |
 | ramp_linearity: %, 20 mV over 30 ns (<= 10) | extracted | 1.10 | 2.30 | 1.63 | 1.00 | met |
-| pulse_linearity: %, 150 mV pulse (<= 10) | extracted | 5.70 | 5.62 | 3.97 | 7.76 | met |
-| offset: mV, \|mean\| + 3 sigma of 30 samples (<= 15) | extracted | 10.26 | | | | met (typical only, as locked) |
+| pulse_linearity: %, 150 mV pulse (<= 10) | extracted | 5.70 | 5.62 | 3.97 | 7.77 | met |
+| offset: mV, \|mean\| + 3 sigma of 30 samples (<= 15) | extracted | 10.27 | | | | met (typical only, as locked) |
 | offset_schematic: mV, the same (<= 15) | schematic | 11.02 | | | | met |
 | power: mW at 5 Mbit/s (<= 1.0) | extracted | 0.945 | (0.831) | (0.843) | (1.054) | met (typical only, as locked; others for information) |
 | energy_per_bit (stretch): pJ (<= 120) | extracted | 189.0 | | | | not met; gates nothing |
 | cmfb_stability: worst phase margin, deg (>= 60) | schematic | 68.7 | 75.6 | 69.2 | 72.8 | met |
 | startup: ns (<= 1000) | extracted | 582.5 | 809.3 | 752.5 | 457.5 | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (0) | RTL | 0, 0 | | | | met (no corner) |
-| model_agreement, model_ber_loss | model | | | | | not built yet |
-| flow_setup_slack, flow_hold_slack, flow_route | flow | | | | | not built yet |
+| model_agreement: worst V_demod error of 16 symbols, % (<= 10) | model vs extracted | 1.40 | 0.16 | 2.19 | 2.02 | met |
+| model_ber_loss (stretch): Eb/N0 loss at 1e-3, dB (<= 1) | model vs extracted | 0.20 | 0.17 | 0.23 | 0.21 | met |
+| flow_setup_slack, flow_hold_slack: ns (>= 0); flow_route (0) | flow, sky130hd | 0.301, 0.249; 0 | | | | met (slow and fast Liberty in one run) |
 
 The drawn core passes KLayout's and Magic's DRC and LVS, and its area is 38,974 um2
 (`signoff run signoff/core.toml`, SIGNOFF PASS). The common-mode loop's margin (cmfb) stays on
@@ -65,18 +68,34 @@ The project's own rows, in the same run:
 | row | netlist | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | cm_error: output CM minus vcmref in the window, mV (-30 to 30) | extracted | 1.55 | 3.10 | 1.18 | 1.67 | met |
-| cm_settle: settling after a 20 mV vcmref step, Cp only, ns (<= 200) | extracted | 22.6 | 130.4 | 26.7 | 19.9 | met |
+| cm_settle: settling after a 20 mV vcmref step, Cp only, ns (<= 200) | extracted | 22.2 | 130.2 | 26.7 | 19.7 | met |
 | comparator_resolution: +-1 mV decided 0 1 1 0 (1) | schematic | 1 | 1 | 1 | 1 | met |
 | offset_window_asymmetry: mV, window 1 3 ns longer (9 to 15) | extracted | 11.92 | | | | met |
 
-The same bench gives an overshoot of 14.6, 31.7, 13.3 and 15.2% (`signoff sim
-signoff/sawgrass.toml cm_step --corner tt,ss_cold,ss_hot,ff_cold`, extracted).
+The same bench gives an overshoot of 14.7, 31.7, 13.3 and 15.2% (same run, extracted).
 
 Other figures of the same run: windows (inh opening to int opening, analog switch edges)
 30.015 / 30.012 ns at tt, 30.017 / 30.015 ns at ss_hot; comparator preamp gain 10.6 at tt
 (10.0 to 10.9 over the corners), decision delay 1.14 ns at tt (1.74 ns at ss_hot), comparator
 current 24.6 uA at tt; output common mode at the end of start-up 0.901 V at tt, 0.810 V at
 ss_cold, 0.991 V at ff_cold, each within 1 mV of vcmref.
+
+The model bench (`model`, a command bench of signoff/sawgrass.toml, benches/model_bench.py)
+runs at each corner on the extracted core. It fits Gm_eff and the window leakage tau to a
+constant-input window (the gm deck), takes the compression from the pulse deck, the
+zero-input readings and X from the offset search, and the noise estimate from .noise runs of
+the core and the comparator. It then runs the same 16-symbol decode and compares the model's
+V_demod with the transistors' at the end of the windows. Its Gm_eff parameter reads 387.3,
+364.4, 288.7 and 505.2 uS, tau 398 to 527 ns, and the noise estimate of V_demod 0.95 to
+1.17 mV (same run; model/README.md has the equations). The phase generator's routed netlist
+draws 220 uW at 100 MHz on the typical Liberty (flow/README.md), so the IP as a whole takes
+1.165 mW at 5 Mbit/s, 233 pJ a bit.
+
+The planted faults, each applied to a copy by signoff: int1 one clock shorter (caught by
+logic_bench), the inhibit switch's PMOS gate on inh_g in both views of the core (gm_eff),
+ib_ota's mirror at one output unit instead of two (gm_eff at every corner, -5 to -15 uS; the
+model's Gm parameter moves from 387.3 to -6.4 uS at tt, doc/failures.md), and one C0p unit
+left unconnected in the layout (lvs, signoff/core.toml).
 
 ![decode at tt](doc/img/decode_tt.png)
 
@@ -144,12 +163,17 @@ the extracted core takes about 4.5 min at one corner (`make demo`).
 | benches/measure.py | the figures, made from the waveforms the decks write (signoff's post step) |
 | stim/gen.py | the stimuli: PRBS7 symbols (seed 0x0B), sin^2 pulses, clock, reset and phases |
 | gmid/ | gm/ID sweeps and plots |
-| scripts/ | the demo plot, the layout PNG, the crossing table and the offset statistics |
+| scripts/ | the demo plot, the layout PNG, the crossing table, the offset statistics and the datasheet |
 | tests/ | unit tests (pytest), the logic bench (tests/logic), planted faults (tests/faults) |
 | doc/design_review.rst | each finding of the design reviews, its severity, fix and covering run |
 | doc/cmfb.md, doc/layout_plan.md | the common-mode loop and the core's layout |
+| doc/datasheet.md | the datasheet (generated) |
 | doc/crossings.md, doc/offset200.md | the runs outside CI |
 | doc/failures.md | each design failure met: symptom, cause, fix |
+| model/ | the behavioural model (Python): integrator, decision, noise estimate, BER against the ideal energy detector |
+| benches/model_bench.py, benches/model_noise.sp | the model bench: block runs for the parameters, the transistor decode, the comparison |
+| flow/ | the phase generator through the stock OpenROAD flow (flow/run.sh), its constraints and figures |
+| scripts/datasheet.py, doc/datasheet.md.in | the datasheet and its plots, from the sign-off runs (`make datasheet`) |
 | signoff/ | the two configurations, the locked limits, the pending list; signoff/crossings/ for `make crossings` |
 
 ## What is open
