@@ -12,22 +12,24 @@
 *           dec/decb from the decision (~172 ns) until clamp rises in the next bit (145 ns),
 *           which clears it to dec = 0 (a defined state in reset and before each decision).
 *           The logic captures dec at 180 ns.
-* Bias: ib takes the bias block's 5 uA into the diode XMB0; the preamp tail mirrors it x4.
+* Bias: ib takes the bias block's 5 uA into the diode XMB0; the preamp tail mirrors it x4
+* and is switched on only while clamp, save or latch is high (145-185 ns, and in reset).
 *
 * Sizes from the project's gm/ID tables (build/gmid/, W=5, |VDS|=0.6 V) and, for ff -40C,
 * a sweep of the same devices at that corner. Preamp, 10 uA a side at a 0.81 V input
 * common mode (vdd/2 at 1.62 V), pair at 0.5 uA/um, L=2 (nfet_01v8_lvt tables):
 *   gm/ID = 20.0, VGS = 0.58 (ss -40C); 17.3, 0.52 (tt 27C); 14.5, 0.49 (ss 125C); ~20 (ff -40C).
 *   Tail node ~0.20 V at ss_cold, so the tail mirror keeps ~0.07 V over its VDSAT.
-*   Load R = 68 kohm at tt; drop 0.68 V (tt), 0.69 V (ss_cold: outputs at 0.93 V, pair VDS
-*   0.7 V). Gain gm R (with the pair's ro): 10.6 tt, 10.9 ss_cold, 10.0 ss_hot, 10.5 ff_cold,
+*   Load R = 70 kohm at tt; drop 0.66 V (tt), 0.69 V (ss_cold: outputs at 0.93 V, pair VDS
+*   0.7 V). Gain gm R (with the pair's ro): 10.7 tt, 11.1 ss_cold, 10.1 ss_hot, 10.7 ff_cold,
 *   as measured by benches/comparator.sp.
-* Offset (architecture section 4, R11): pair 40 um2 each and loads 99 um2 each (both
+* Offset (architecture section 4, R11): pair 40 um2 each and loads 101 um2 each (both
 *   >= 40 um2), gain >= 10 so that the latch's offset is divided down; every device whose
-*   mismatch matters is its own instance. Offset at the pins: sigma 1.42 mV, mean -0.31 mV
+*   mismatch matters is its own instance. Offset at the pins: sigma 1.38 mV, mean -0.05 mV
 *   (30 samples, tt, benches/comparator.sp). The pair's gate area sets the input
 *   capacitance, ~0.28 pF a side (a 1 pF source keeps 78% of its differential).
-* Current at tt: preamp 20 uA + vcmi divider 3.3 uA + switching ~1.3 uA = 24.6 uA (<= 50).
+* Current at tt: preamp 20 uA for 40 ns of the 200 ns bit (4 uA) + vcmi divider 3.3 uA +
+* switching ~2 uA = 9.2 uA (<= 50).
 
 .subckt comparator vdd vss inp inn ib save clamp latch dec decb
 
@@ -51,24 +53,41 @@ XDL11 enbd en0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.12
 XDL12 enbd en0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDL21 en enbd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDL22 en enbd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* preamp_on = clamp OR save OR latch (145-185 ns, and in reset): the tail runs only around
+* the comparison. save is in the OR so that clamp falling and latch rising at 170 ns leave
+* no gap. Only the turn-on edge is timed (the parallel NMOS), so the series PMOS stay minimum.
+XP01 idle1 clamp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP02 idle2 save idle1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP03 idle latch idle2 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP04 idle clamp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP05 idle save vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP06 idle latch vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP07 preamp_on idle vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP08 preamp_on idle vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- bias: 5 uA diode, x4 tail ----
-* nfet_01v8 gm/ID=14 at L=2 (tt 27C table, 1.0 uA/um; 16.7 ss -40C): W=5 for 5 uA;
-* VDSAT ~0.13 V keeps the tail saturated at its ~0.20 V drain (ss -40C).
-XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* nfet_01v8 gm/ID=14 at L=1 (tt 27C table, 1.9 uA/um; ~15.5 ss -40C): W=2.5 for 5 uA;
+* VDSAT ~0.13 V keeps the tail saturated at its ~0.20 V drain (ss -40C). L=1 rather than 2:
+* the tail's drain swings at each turn-on and kicks ib through its gate-drain capacitance,
+* and ib must recover within the 10 ns before save; a quarter of the gate area recovers
+* in about 1 ns (fT 0.8 against 0.23 GHz). The shorter L gives 2-4% less tail current.
+XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * tail: 4 units of the diode = 20 uA (mirror ratio only sets the gain, so m copies are fine)
-XMT0 tail ib vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT0 tail_mirror ib vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* tail switch in the drain, so that the mirror's gate stays on the diode while it is off;
+* W=4 drops ~5 mV at 20 uA (ss -40C), inside the tail's ~0.07 V over VDSAT
+XMT1 tail preamp_on tail_mirror vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- preamplifier ----
 * pair: nfet_01v8_lvt gm/ID=20 at L=2 (ss -40C table, 0.5 uA/um; 17.3 tt 27C): W=20 for
 * 10 uA; W*L = 40 um2 each for offset (R11). Two instances (separate mismatch draws).
 XM1 om ga tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XM2 op gb tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* loads: 68 kohm = 409 (head) + 471.7*(L+0.247) at W=0.69; area 99 um2 each (>= 40, R11);
-* 10 uA * 68k = 0.68 V drop keeps the pair's VDS >= 0.7 V and the latch input gates
-* >= 0.93 V at ss_cold
-XR1 vdd om vss sky130_fd_pr__res_high_po W=0.69 L=143
-XR2 vdd op vss sky130_fd_pr__res_high_po W=0.69 L=143
+* loads: 70 kohm = 409 (head) + 471.7*(L+0.247) at W=0.69; area 101 um2 each (>= 40, R11);
+* 9.7 uA * 70k = 0.68 V drop keeps the pair's VDS >= 0.7 V and the latch input gates
+* >= 0.93 V at ss_cold (70 rather than 68 kohm: the L=1 tail gives 2-4% less current)
+XR1 vdd om vss sky130_fd_pr__res_high_po W=0.69 L=147
+XR2 vdd op vss sky130_fd_pr__res_high_po W=0.69 L=147
 Cw1 om vss 5f ; estimate: wire load, removed when drawn
 Cw2 op vss 5f ; estimate: wire load, removed when drawn
 
@@ -88,8 +107,12 @@ XSD2 gb save vcmi vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.5
 * vcmi = vdd/2: 2 x 269 kohm (W=0.35, L=270: 325*270.2/0.326 + head), 3.3 uA at 1.8 V
 XRD1 vdd vcmi vss sky130_fd_pr__res_high_po W=0.35 L=270
 XRD2 vcmi vss vss sky130_fd_pr__res_high_po W=0.35 L=270
-* decoupling: nfet gate W=4 L=4, ~0.14 pF, takes the gates' switching charge
-XCD vss vcmi vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* decoupling, split to vss and vdd as vcmref's: ~0.8 pF each (lvt, inverted at 0.81 V at
+* ss -40C). When the tail turns on at 145 ns, the pair's channel charge is drawn from ga/gb
+* and so from vcmi: 0.14 pF let vcmi fall by 190 mV (ss -40C), which left the tail in
+* triode until save; 1.6 pF holds the fall to ~40 mV and the tail saturated from ~150 ns.
+XCDN vss vcmi vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCDP vdd vcmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Cw3 ga vss 3f ; estimate: wire load, removed when drawn
 Cw4 gb vss 3f ; estimate: wire load, removed when drawn
 
