@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.optimize import curve_fit
@@ -208,11 +209,15 @@ def run(root):
     env = environment()
     vdd = float(env["vdd"])
 
-    gm = simulate("gm", "benches/gm.sp", env, root)
-    pulse = simulate("pulse", "benches/pulse.sp", env, root)
-    offset = simulate("offset", "benches/offset.sp", env, root)
-    noise = simulate("noise", "benches/model_noise.sp", env, root)
-    decode = simulate("decode", "benches/decode.sp", env, root)
+    # The decode, the longest run, goes beside the block runs: the model benches are the
+    # last that signoff starts, so they would otherwise end the whole run alone.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        decoding = pool.submit(simulate, "decode", "benches/decode.sp", env, root)
+        gm = simulate("gm", "benches/gm.sp", env, root)
+        pulse = simulate("pulse", "benches/pulse.sp", env, root)
+        offset = simulate("offset", "benches/offset.sp", env, root)
+        noise = simulate("noise", "benches/model_noise.sp", env, root)
+        decode = decoding.result()
 
     symbols, (tw, vid), attenuation = decode_record(decode, vdd, root)
     params = {"corner": env["corner"],

@@ -46,15 +46,15 @@ only bias and comparator were simulated from SPICE.
 | gm_core: the core alone on bench currents, uS (>= 250) | extracted | 375.1 | 354.7 | 280.4 | 485.9 | met (signoff/core.toml) |
 | ramp_linearity: %, 20 mV over 30 ns (<= 10) | extracted | 1.10 | 2.30 | 1.63 | 1.00 | met |
 | pulse_linearity: %, 150 mV pulse (<= 10) | extracted | 5.70 | 5.62 | 3.97 | 7.77 | met |
-| offset: mV, \|mean\| + 3 sigma of 30 samples (<= 15) | extracted | 10.27 | | | | met (typical only, as locked) |
-| offset_schematic: mV, the same (<= 15) | schematic | 11.02 | | | | met |
-| power: mW at 5 Mbit/s (<= 1.0) | extracted | 0.945 | (0.831) | (0.843) | (1.054) | met (typical only, as locked; others for information) |
-| energy_per_bit (stretch): pJ (<= 120) | extracted | 189.0 | | | | not met; gates nothing |
+| offset: mV, \|mean\| + 3 sigma of 30 samples (<= 15) | extracted | 9.68 | | | | met (typical only, as locked) |
+| offset_schematic: mV, the same (<= 15) | schematic | 8.59 | | | | met |
+| power: mW at 5 Mbit/s (<= 1.0) | extracted | 0.918 | (0.807) | (0.818) | (1.023) | met (typical only, as locked; others for information) |
+| energy_per_bit (stretch): pJ (<= 120) | extracted | 183.5 | | | | not met; gates nothing |
 | cmfb_stability: worst phase margin, deg (>= 60) | schematic | 68.7 | 75.6 | 69.2 | 72.8 | met |
 | startup: ns (<= 1000) | extracted | 582.5 | 809.3 | 752.5 | 457.5 | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (0) | RTL | 0, 0 | | | | met (no corner) |
 | model_agreement: worst V_demod error of 16 symbols, % (<= 10) | model vs extracted | 1.40 | 0.16 | 2.19 | 2.02 | met |
-| model_ber_loss (stretch): Eb/N0 loss at 1e-3, dB (<= 1) | model vs extracted | 0.20 | 0.17 | 0.23 | 0.21 | met |
+| model_ber_loss (stretch): Eb/N0 loss at 1e-3, dB (<= 1) | model vs extracted | 0.20 | 0.16 | 0.23 | 0.21 | met |
 | flow_setup_slack, flow_hold_slack: ns (>= 0); flow_route (0) | flow, sky130hd | 0.301, 0.249; 0 | | | | met (slow and fast Liberty in one run) |
 
 The drawn core passes KLayout's and Magic's DRC and LVS, and its area is 38,974 um2
@@ -76,8 +76,8 @@ The same bench gives an overshoot of 14.7, 31.7, 13.3 and 15.2% (same run, extra
 
 Other figures of the same run: windows (inh opening to int opening, analog switch edges)
 30.015 / 30.012 ns at tt, 30.017 / 30.015 ns at ss_hot; comparator preamp gain 10.6 at tt
-(10.0 to 10.9 over the corners), decision delay 1.14 ns at tt (1.74 ns at ss_hot), comparator
-current 24.6 uA at tt; output common mode at the end of start-up 0.901 V at tt, 0.810 V at
+(10.1 to 11.1 over the corners), decision delay 1.14 ns at tt (1.74 ns at ss_hot), comparator
+current 9.2 uA at tt (its preamp tail runs from 145 to 185 ns of each bit); output common mode at the end of start-up 0.901 V at tt, 0.810 V at
 ss_cold, 0.991 V at ff_cold, each within 1 mV of vcmref.
 
 The model bench (`model`, a command bench of signoff/sawgrass.toml, benches/model_bench.py)
@@ -89,7 +89,7 @@ V_demod with the transistors' at the end of the windows. Its Gm_eff parameter re
 364.4, 288.7 and 505.2 uS, tau 398 to 527 ns, and the noise estimate of V_demod 0.95 to
 1.17 mV (same run; model/README.md has the equations). The phase generator's routed netlist
 draws 220 uW at 100 MHz on the typical Liberty (flow/README.md), so the IP as a whole takes
-1.165 mW at 5 Mbit/s, 233 pJ a bit.
+1.138 mW at 5 Mbit/s, 228 pJ a bit.
 
 The planted faults, each applied to a copy by signoff: int1 one clock shorter (caught by
 logic_bench), the inhibit switch's PMOS gate on inh_g in both views of the core (gm_eff),
@@ -114,7 +114,9 @@ layout plan, its review and what was drawn differently are in doc/layout_plan.md
 Corners and mismatch beyond the locked four: doc/crossings.md (each block's shortest bench at
 six crossings of the ranges, `make crossings`; nothing misses) and doc/offset200.md (`make
 offset-200`: over 200 samples at tt the offset reads |mean| + 3 sigma = 9.53 mV on the
-extracted core and 9.66 mV on the schematic, against 10.26 and 11.02 mV from the rows' 30).
+extracted core and 9.66 mV on the schematic, against 10.26 and 11.02 mV from the rows' 30 at
+the time). The 200 samples were run before the comparator's preamp tail was switched and are
+not rerun; `make crossings` was rerun after it (comparator gain 8.5 to 13.8, nothing misses).
 
 ## Sign-off
 
@@ -141,12 +143,15 @@ and plots into build/gmid/, from ngspice sweeps of the kit's models), `make stim
 python3 with venv and the SKY130 kit under `$PDK_ROOT`, as on this machine kind; `.ci/run`
 checks them and runs `make test`.
 
-Benchmarks (8-core machine, one ngspice thread a run): `.ci/run` on a clean clone with an
-empty HOME and ../shared beside it took 28 min 18 s, of which `signoff run
-signoff/sawgrass.toml` about 27 min (its spec check 26 min, most of it the 30 extracted and 30
-schematic offset samples: an extracted sample takes about 157 s, a schematic one 52 s),
-`signoff run signoff/core.toml` about 1.5 min and `make layout` 11 s. One 16-symbol decode on
-the extracted core takes about 4.5 min at one corner (`make demo`).
+Benchmarks (8-core machine, one ngspice thread a run): the last `signoff run` of both
+configurations took 31 min with two other ngspice runs beside it. The spec check of
+signoff/sawgrass.toml took 27.6 min, 188 CPU-minutes: the 30 extracted offset samples about
+2.4 min each, the 30 schematic ones 0.75 min, a decode on the extracted core 6.3 to 6.9 min,
+and each model bench 9.4 to 10.7 min. signoff starts the benches in the order of the locked
+rows, so the model benches started last, at 16.6 min. Since then each runs its decode beside
+its block runs, which should end it about 4 min sooner (estimated from the times above, not
+yet timed in a whole run). `signoff run signoff/core.toml` takes about 1.2 min, the flow about
+4 min on two threads and `make layout` 11 s.
 
 ## Files
 
@@ -178,18 +183,26 @@ the extracted core takes about 4.5 min at one corner (`make demo`).
 
 ## What is open
 
-`signoff/pending` is the one list of what is not met or not built; CI prints it. Now: the
-behavioural model (model_agreement, model_ber_loss, and the planted fault in the bias block
-that must move its Gm), the logic's flow (flow rows), the datasheet, and the stretch row
-energy_per_bit (189.0 pJ at tt against 120: the static design draws its bias all the time and
-the PI common-mode loop added 70 uA; a duty-cycled mode is the way).
+`signoff/pending` is the one list of what is not met or not built; CI prints it. Every row and
+part of the specification is built, and only the stretch row energy_per_bit stands there:
+183.5 pJ at tt against 120 (`signoff run signoff/sawgrass.toml`, extracted core). Two ways
+outside the core were tried, each recorded in doc/failures.md:
+- The comparator's preamp tail runs only from 145 to 185 ns of each bit, while clamp, save or
+  latch is high. That took the comparator from 24.6 to 9.2 uA and the energy from 189.0 to
+  183.5 pJ. The preamp's common mode is within 1 mV by 166 ns at every corner, before the
+  latch fires at 170 ns, and the offset, resolution, decode and start-up rows hold. Kept.
+- A larger vcmref divider: start-up settling grows with its resistance, and the largest
+  divider that keeps 10% margin on the start-up row (13.5 against 15.3 uA) saved 0.65 pJ.
+  Not kept.
+The transconductor's 447 uA alone is about 161 pJ a bit, so the row needs a duty-cycled core,
+which is later work.
 
 Known limits, seen and not yet mended:
 - Wire on the integration nodes is over the layout plan's budget: about 101 fF on each plate
   net and 55 fF on each output (budgets 25 and 15 fF). The degeneration resistor was widened
   to recover Gm (gm_eff 280.5 uS at ss_hot extracted), which moved pulse_linearity at ff_cold
   from 6.1 to 7.8% (doc/layout_plan.md).
-- Power at tt is 0.945 mW against 1.0 mW (`signoff run signoff/sawgrass.toml`, extracted), a
+- Power at tt is 0.918 mW against 1.0 mW (`signoff run signoff/sawgrass.toml`, extracted), a
   thinner margin than the 0.818 mW before the PI loop.
 - At the full 0.64 V differential at ss_cold, the low output sits under what the CMFB's sense
   pair can follow, and the common mode moves by about -68 mV there (-11 mV at the 0.44 V that

@@ -12,12 +12,12 @@ A figure held to a limit is marked where it misses.
 
 | crossing | ib_ota, uA | ib_cmfb, uA | ib_cmp, uA | vcmref - vdd/2, mV |
 |---|---|---|---|---|
-| ff_hot_low (ff, 1.62 V, 125 C, res and cap low) | 10.11 | 5.067 | 5.064 | -0.02735 |
-| ss_cold_high (ss, 1.98 V, -40 C, res and cap high) | 10 | 5.009 | 5.007 | 3.287e-09 |
-| tt_rc_high (tt, 1.8 V, 27 C, res and cap high) | 10.01 | 5.014 | 5.012 | -2.752e-06 |
-| tt_rc_low (tt, 1.8 V, 27 C, res and cap low) | 10.02 | 5.02 | 5.018 | -2.066e-06 |
-| ss_cold_rc_low (ss, 1.62 V, -40 C, res and cap low) | 9.969 | 4.997 | 4.994 | -1.097e-09 |
-| ff_cold_rc_high (ff, 1.98 V, -40 C, res and cap high) | 10.01 | 5.015 | 5.014 | 7.424e-09 |
+| ff_hot_low (ff, 1.62 V, 125 C, res and cap low) | 10.11 | 5.067 | 5.063 | -0.02735 |
+| ss_cold_high (ss, 1.98 V, -40 C, res and cap high) | 10 | 5.009 | 5.007 | 7.722e-09 |
+| tt_rc_high (tt, 1.8 V, 27 C, res and cap high) | 10.01 | 5.014 | 5.011 | -2.761e-06 |
+| tt_rc_low (tt, 1.8 V, 27 C, res and cap low) | 10.02 | 5.02 | 5.017 | -2.06e-06 |
+| ss_cold_rc_low (ss, 1.62 V, -40 C, res and cap low) | 9.969 | 4.997 | 4.993 | 2.51e-09 |
+| ff_cold_rc_high (ff, 1.98 V, -40 C, res and cap high) | 10.01 | 5.015 | 5.014 | 3.733e-09 |
 
 ### ota (`gm`)
 
@@ -45,18 +45,18 @@ A figure held to a limit is marked where it misses.
 
 | crossing | +-1 mV resolved | preamp gain | delay, ns |
 |---|---|---|---|
-| ff_hot_low (ff, 1.62 V, 125 C, res and cap low) | 1 | 8.394 | 1.327 |
-| ss_cold_high (ss, 1.98 V, -40 C, res and cap high) | 1 | 13.04 | 0.9956 |
-| tt_rc_high (tt, 1.8 V, 27 C, res and cap high) | 1 | 11.8 | 1.143 |
-| tt_rc_low (tt, 1.8 V, 27 C, res and cap low) | 1 | 9.164 | 1.146 |
-| ss_cold_rc_low (ss, 1.62 V, -40 C, res and cap low) | 1 | 8.821 | 1.633 |
-| ff_cold_rc_high (ff, 1.98 V, -40 C, res and cap high) | 1 | 13.6 | 0.773 |
+| ff_hot_low (ff, 1.62 V, 125 C, res and cap low) | 1 | 8.463 | 1.326 |
+| ss_cold_high (ss, 1.98 V, -40 C, res and cap high) | 1 | 13.21 | 1.001 |
+| tt_rc_high (tt, 1.8 V, 27 C, res and cap high) | 1 | 11.93 | 1.144 |
+| tt_rc_low (tt, 1.8 V, 27 C, res and cap low) | 1 | 9.254 | 1.146 |
+| ss_cold_rc_low (ss, 1.62 V, -40 C, res and cap low) | 1 | 8.864 | 1.634 |
+| ff_cold_rc_high (ff, 1.98 V, -40 C, res and cap high) | 1 | 13.8 | 0.7721 |
 
 ### whole circuit (`decode`)
 
 | crossing | symbols right of 16 | power, mW |
 |---|---|---|
-| ff_hot_low (ff, 1.62 V, 125 C, res and cap low) | 16 | 0.8579 |
-| ss_cold_high (ss, 1.98 V, -40 C, res and cap high) | 16 | 1.043 |
+| ff_hot_low (ff, 1.62 V, 125 C, res and cap low) | 16 | 0.8328 |
+| ss_cold_high (ss, 1.98 V, -40 C, res and cap high) | 16 | 1.013 |
 
 No figure held to a limit misses it at these crossings, and no block stops working there, so no crossing was added as a row.

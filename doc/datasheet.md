@@ -127,19 +127,19 @@ stretch gate nothing. The netlist column reads as follows:
 
 | parameter | min | typ | max | unit | limit | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
-| Decision offset, \|mean\| + 3 sigma of 30 mismatch samples at tt | — | 10.27 | — | mV | <= 15 | extracted core | sawgrass | met |
-| Decision offset, \|mean\| + 3 sigma of 30 mismatch samples at tt | — | 11.02 | — | mV | <= 15 | schematic | sawgrass | met |
+| Decision offset, \|mean\| + 3 sigma of 30 mismatch samples at tt | — | 9.68 | — | mV | <= 15 | extracted core | sawgrass | met |
+| Decision offset, \|mean\| + 3 sigma of 30 mismatch samples at tt | — | 8.59 | — | mV | <= 15 | schematic | sawgrass | met |
 | Offset search on a bit with window 1 3 ns longer (check of the bench) | — | 11.92 | — | mV | 9 to 15 (project) | extracted core | sawgrass | met |
 
 ### Power at 5 Mbit/s
 
 | parameter | min | typ | max | unit | limit | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
-| Supply power while decoding, iref included (limit at tt) | 0.831 | 0.945 | 1.054 | mW | <= 1 | extracted core | sawgrass | met |
-| Energy per decoded bit (limit at tt) | 166.2 | 189.0 | 210.8 | pJ | <= 120 | extracted core | sawgrass | **not met** (stretch, gates nothing) |
+| Supply power while decoding, iref included (limit at tt) | 0.807 | 0.918 | 1.023 | mW | <= 1 | extracted core | sawgrass | met |
+| Energy per decoded bit (limit at tt) | 161.4 | 183.5 | 204.7 | pJ | <= 120 | extracted core | sawgrass | **not met** (stretch, gates nothing) |
 | Phase generator power, 100 MHz, typical Liberty | — | 0.220 | — | mW | none | flow (sky130hd) | sawgrass | information |
-| Total power of the IP, analog top at tt and phase generator | — | 1.165 | — | mW | none | extracted core and flow | sawgrass | information |
-| Total energy per bit of the IP | — | 233.1 | — | pJ | none | extracted core and flow | sawgrass | information |
+| Total power of the IP, analog top at tt and phase generator | — | 1.138 | — | mW | none | extracted core and flow | sawgrass | information |
+| Total energy per bit of the IP | — | 227.6 | — | pJ | none | extracted core and flow | sawgrass | information |
 
 ### Common-mode loop and start-up
 
@@ -160,7 +160,7 @@ stretch gate nothing. The netlist column reads as follows:
 | parameter | min | typ | max | unit | limit | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
 | Model against transistors, worst V_demod error of 16 symbols | 0.16 | 1.40 | 2.19 | % | <= 10 | model vs extracted core | sawgrass | met |
-| Model Eb/N0 loss against the ideal energy detector at BER 1e-3 | 0.17 | 0.20 | 0.23 | dB | <= 1 | model vs extracted core | sawgrass | met (stretch) |
+| Model Eb/N0 loss against the ideal energy detector at BER 1e-3 | 0.16 | 0.20 | 0.23 | dB | <= 1 | model vs extracted core | sawgrass | met (stretch) |
 
 ### Phase generator
 
@@ -175,8 +175,8 @@ stretch gate nothing. The netlist column reads as follows:
 The power row is the analog top's supply power at tt. It includes the reference current and
 the phase drivers inside the IP. The phase generator's power is the flow's estimate at 100 MHz
 on the typical Liberty, with the switching activity from a simulation of its routed netlist.
-The IP as a whole draws 1.165 mW at 5 Mbit/s, 0.945 mW analog and
-0.220 mW logic, which is 233.1 pJ a bit.
+The IP as a whole draws 1.138 mW at 5 Mbit/s, 0.918 mW analog and
+0.220 mW logic, which is 227.6 pJ a bit.
 
 Other figures of the same run, which gate nothing:
 
@@ -184,9 +184,9 @@ Other figures of the same run, which gate nothing:
 |---|---|---|---|---|---|
 | Window 0, inh opening to int0 opening (switch edges) | 30.008 | 30.014 | 30.017 | ns | extracted core |
 | Window 1, inh opening to int1 opening (switch edges) | 30.003 | 30.012 | 30.015 | ns | extracted core |
-| Comparator preamplifier gain | 10.0 | 10.6 | 10.9 | — | schematic |
-| Comparator decision delay, latch to dec | 0.78 | 1.14 | 1.74 | ns | schematic |
-| Comparator supply current | 23.0 | 24.6 | 25.9 | uA | schematic |
+| Comparator preamplifier gain | 10.1 | 10.7 | 11.1 | — | schematic |
+| Comparator decision delay, latch to dec | 0.77 | 1.14 | 1.74 | ns | schematic |
+| Comparator supply current | 8.1 | 9.2 | 10.5 | uA | schematic |
 | CM overshoot after a 20 mV vcmref step | 13.3 | 14.7 | 31.7 | % | extracted core |
 | Output common mode at the end of start-up | 0.810 | 0.901 | 0.991 | V | extracted core |
 
@@ -198,8 +198,8 @@ flips, and reports V0d - V1d there less the same sample's zero-input reading. Th
 
 | bench | netlist | samples | mean, mV | sigma, mV | \|mean\| + 3 sigma, mV | worst sample, mV |
 |---|---|---|---|---|---|---|
-| offset | extracted core | 30 | -0.43 | 3.28 | 10.27 | -7.52 |
-| offset_sch | schematic | 30 | -1.00 | 3.34 | 11.02 | -7.57 |
+| offset | extracted core | 30 | 0.66 | 3.01 | 9.68 | 6.82 |
+| offset_sch | schematic | 30 | -0.30 | 2.76 | 8.59 | 6.18 |
 
 ![offset histogram](img/offset_hist.png)
 
@@ -225,8 +225,8 @@ model bench ran at tt, ss_cold, ss_hot, ff_cold, each time against the extracted
 
 | corner | core | Gm_eff, uS | tau, ns | compression at 150 mV, % | X, mV | noise sigma of V_demod (estimate), uV | agreement, % | BER loss at 1e-3, dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | extracted | 387.3 | 476 | 5.70 | 0.21 | 1100 | 1.40 | 0.20 |
-| ss_cold | extracted | 364.4 | 527 | 5.62 | 0.21 | 946 | 0.16 | 0.17 |
+| tt | extracted | 387.3 | 476 | 5.70 | 0.21 | 1099 | 1.40 | 0.20 |
+| ss_cold | extracted | 364.4 | 527 | 5.62 | 0.21 | 946 | 0.16 | 0.16 |
 | ss_hot | extracted | 288.7 | 517 | 3.97 | -0.18 | 1052 | 2.19 | 0.23 |
 | ff_cold | extracted | 505.2 | 398 | 7.77 | 0.27 | 1170 | 2.02 | 0.21 |
 

@@ -94,6 +94,32 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   never crosses, so its measure failed.
 - Fix: the delay is read on the +-10 mV bits.
 
+### Comparator: switched preamp tail not settled by the decision
+- Symptom: with the preamp tail switched on only from 145 ns and the L=2 mirror kept, res_ok
+  still read 1, but the gain at 169 ns rose from 10.92 to 11.74 at ss_cold, and the preamp's
+  output common mode was 105 mV under its final value at 160 ns and 29 mV under at 169 ns
+  (`signoff sim signoff/sawgrass.toml comparator --corner tt,ss_cold,ss_hot,ff_cold`,
+  schematic).
+- Cause: two kicks at turn-on (scratch run at ss_cold with probes on ib and vcmi). The pair's
+  channel charge came out of vcmi, which fell from 0.82 to 0.63 V on its 0.14 pF and left the
+  tail in triode until save. The tail's drain swing kicked ib up by 49 mV through the L=2
+  mirror's gate-drain capacitance, and ib was still 2 mV high at 155 ns.
+- Fix: an L=1 tail mirror (ib recovers in about 2 ns), 1.6 pF of vcmi decoupling split to vss
+  and vdd (vcmi falls by about 40 mV, the tail is saturated from about 150 ns), and 70 kohm
+  loads for the shorter mirror's 2-4% lower current. The common mode is then within 1 mV by
+  166 ns at every corner, and the gain is 10.1 to 11.1 (same command).
+
+### Larger vcmref divider: start-up settling grows with its resistance
+- Symptom: with a divider of 2 x L=80 um (11.2 uA), startup read 1029.2 ns at ss_cold and
+  1007.5 ns at ss_hot against 1000 (`signoff sim signoff/sawgrass.toml startup --corner
+  tt,ss_cold,ss_hot,ff_cold`, extracted).
+- Cause: in reset the divider's Thevenin resistance drives about 6 pF (dump's four 1 pF
+  capacitors and the decoupling), and the output common mode follows vcmref, so settling
+  scales with the resistance (887.9 ns at L=66, 948.3 ns at L=72, ss_cold).
+- Fix: none kept; the divider stays at 2 x L=58 (15.3 uA). The largest divider with 10%
+  start-up margin (L=66, 13.5 uA) saved 0.65 pJ at tt (182.85 against 183.50 pJ, `signoff sim
+  signoff/sawgrass.toml decode --corner tt`, extracted, with the switched preamp tail).
+
 ## Common-mode loop
 
 ### Output common mode 108 mV off vcmref with a proportional CMFB
