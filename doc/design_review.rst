@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan and every later change of the architecture were reviewed before they were built
-by reviewers who had no part in them and got only the requirements, the plan and the
-netlists. Their findings, with the failing case each was shown on, are below. Severity:
+The plan and every later change of the architecture were reviewed by reviewers who had no
+part in them and got only the requirements, the plan and the netlists: the plan, the
+common-mode loop and the layout before they were built, the comparator's switched preamp
+tail after it was built. Their findings, with the failing case each was shown on, are below. Severity:
 high means a row of the specification would miss, medium that a margin is eaten or a
 check would fail, low that it costs something. Figures in the status column name their
 run; "schematic" and "extracted" say which netlist of the core made them.
@@ -266,3 +267,64 @@ The floorplan and matching plan (doc/layout_plan.md) were reviewed before drawin
      - signoff extract (plates within 0.4 fF); lvs.
      - met
 
+Comparator's switched preamp tail (P1 to P5)
+--------------------------------------------
+
+For the stretch row energy_per_bit the preamp's tail runs only while clamp, save or latch is
+high (145 to 185 ns), with an L=1 tail mirror, 1.6 pF on vcmi and 70 kohm loads (doc/failures.md).
+The change was reviewed after it was built, against the comparator before it, on the
+comparator alone with the bias block. The reviewer found no case where a row misses: every
+decision of +-10 and +-1 mV was right at nine corners, with the phase edges skewed by up to
+3 ns, after reset and at power-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+     - status
+   * - P1
+     - At ss, -40 C, 1.62 V the preamp's own offset term builds up from 145 ns on a starved
+       tail and settles again after save, so at 169 ns the input-referred offset differs from
+       the settled one by sd 0.21 mV (max 0.43 mV, 12 samples), against 0.04 mV before.
+     - low
+     - None: about 1% on a comparator sigma of 1.4 to 1.6 mV. A 1 to 2 uA trickle tail would
+       remove it.
+     - offset at tt (30 samples, extracted) and comparator_resolution at every corner.
+     - accepted: offset 9.68 mV at tt; the 30-sample offset at ss_cold was not run
+   * - P2
+     - vcmi now recovers with about 215 ns against 30 ns: 10 to 13 mV above vdd/2 at 140 ns and
+       29 to 32 mV below at 155 ns in steady running, and within 20 mV of vdd/2 about 480 ns
+       after the supply reaches 90% (100 ns before).
+     - low
+     - None: it is common mode on the pair's gates, which take the source's common mode from
+       155 ns.
+     - startup at every corner (preamp outputs within 20 mV); decode at every corner.
+     - met: startup 582.5, 809.3, 752.5, 457.5 ns, unchanged; decode 16 of 16
+   * - P3
+     - The L=1 mirror doubles the tail's mismatch: preamp gain at ss, -40 C, 1.62 V is
+       9.82 - 3 x 0.56 = 8.14 over 30 samples (before 8.94), against the plan's 8.
+     - low
+     - None: the latch's offset is divided a little less (about 0.3 mV at the input).
+     - comparator at every corner; make crossings (comparator gain 8.46 to 13.8).
+     - accepted
+   * - P4
+     - The comparator bench searches on its first bit, where vcmi starts at vdd/2 (the offset
+       benches likewise run one bit from their start); in steady running the offset at ss,
+       -40 C differs by sd 0.12 mV (max 0.25 mV), at tt by 0.001 mV.
+     - low
+     - None: the offset rows are stated at tt.
+     - offset and offset_schematic at tt.
+     - accepted
+   * - P5
+     - The saving, 15.4 uA, is 2.8% of the 1.0 mW limit, against P1 to P4 and about 200 um2
+       of decoupling.
+     - low
+     - Kept: energy per bit goes from 189.0 to 183.5 pJ and power from 0.945 to 0.918 mW, and
+       every row holds.
+     - decode (power, energy_per_bit) at tt.
+     - met
