@@ -374,6 +374,23 @@ def log_matches(folder, pattern, count=None):
     return found
 
 
+def offset_readings(folder):
+    """The offset search's zero-input reading and its two readings about the flip."""
+    zero = log_matches(folder, r"^offset_zero ([-+0-9.eE]+)$", 1)
+    ends = log_matches(folder, r"^offset_end ([-+0-9.eE]+) ([-+0-9.eE]+) ([01])$")
+    return float(zero[0]), [(float(a), float(b), int(c)) for a, b, c in ends]
+
+
+def pulse_readings(folder, vdd):
+    """Vod of the four pulse copies (+150, -150, +10, -10 mV) as int0 opens."""
+    names = [f"v(xcore_{c}.xbp.c0{s})" for c in ("p150", "n150", "p10", "n10") for s in "pm"]
+    cols = read_columns(os.path.join(folder, "pulse_meas.txt"), names + ["v(xcore_p150.xbp.int0_g)"])
+    t = cols[0]
+    t_close = crossing(t, cols[9], vdd / 2, "fall")
+    return [value_at(t, cols[1 + 2 * k], t_close) - value_at(t, cols[2 + 2 * k], t_close)
+            for k in range(4)]
+
+
 def _env(name):
     value = os.environ.get(name)
     if not value:
@@ -395,9 +412,7 @@ def run(bench):
         for k, (s, d) in enumerate(zip(sent, decided)):
             print(f"bit {k} sent {s} decided {'-' if d is None else d}")
     elif bench in ("offset", "offset_sch", "offset_case_s1"):
-        zero = log_matches(folder, r"^offset_zero ([-+0-9.eE]+)$", 1)
-        ends = log_matches(folder, r"^offset_end ([-+0-9.eE]+) ([-+0-9.eE]+) ([01])$")
-        figures = offset_figures(float(zero[0]), [(float(a), float(b), int(c)) for a, b, c in ends])
+        figures = offset_figures(*offset_readings(folder))
     elif bench in ("gm", "gm_core"):
         names = ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)", "v(xcore.xbp.inh_g)",
                  "v(outp)", "v(outm)", "v(vcmref)"]
@@ -414,13 +429,7 @@ def run(bench):
                              "v(xcore.xbp.int0_g)"])
         figures = ramp_figures(cols, vdd)
     elif bench == "pulse":
-        names = [f"v(xcore_{c}.xbp.c0{s})" for c in ("p150", "n150", "p10", "n10") for s in "pm"]
-        cols = read_columns(os.path.join(folder, "pulse_meas.txt"), names + ["v(xcore_p150.xbp.int0_g)"])
-        t = cols[0]
-        t_close = crossing(t, cols[9], vdd / 2, "fall")
-        reads = [value_at(t, cols[1 + 2 * k], t_close) - value_at(t, cols[2 + 2 * k], t_close)
-                 for k in range(4)]
-        figures = pulse_figures(*reads)
+        figures = pulse_figures(*pulse_readings(folder, vdd))
     elif bench == "cmfb":
         margins = {}
         for case in ("inh", "int", "full"):

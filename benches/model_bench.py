@@ -126,21 +126,14 @@ def window_fit(folder, vdd):
 
 def pulse_error(folder, vdd):
     """Signed compression of the 150 mV pulse against 15 x the 10 mV one."""
-    names = [f"v(xcore_{c}.xbp.c0{s})" for c in ("p150", "n150", "p10", "n10") for s in "pm"]
-    cols = read_columns(os.path.join(folder, "pulse_meas.txt"), names + ["v(xcore_p150.xbp.int0_g)"])
-    t = cols[0]
-    t_close = crossing(t, cols[9], vdd / 2, "fall")
-    reads = [value_at(t, cols[1 + 2 * k], t_close) - value_at(t, cols[2 + 2 * k], t_close) for k in range(4)]
-    figures = measure.pulse_figures(*reads)
+    figures = measure.pulse_figures(*measure.pulse_readings(folder, vdd))
     return 1 - figures["v150_mv"] / (15 * figures["v10_mv"])
 
 
 def offset_terms(folder):
     """Zero-input V0d and V1d, and X = V0d - V1d at the decision's flip."""
     parts = log_matches(folder, r"^offset_zero_parts ([-+0-9.eE]+) ([-+0-9.eE]+)$", 1)[0]
-    zero = log_matches(folder, r"^offset_zero ([-+0-9.eE]+)$", 1)
-    ends = log_matches(folder, r"^offset_end ([-+0-9.eE]+) ([-+0-9.eE]+) ([01])$")
-    figures = measure.offset_figures(float(zero[0]), [(float(a), float(b), int(c)) for a, b, c in ends])
+    figures = measure.offset_figures(*measure.offset_readings(folder))
     return {"zero0_v": float(parts[0]), "zero1_v": float(parts[1]), "x_v": figures["flip_mv"] / 1e3}
 
 
