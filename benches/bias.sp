@@ -10,8 +10,9 @@ Iref vdd iref 10u
 Vcm sq_cm 0 {vcm}
 Rsq_p sq_cm inp 1k
 Rsq_n sq_cm inn 1k
-Vph_int0 int0 0 0
-Vph_int1 int1 0 0
+Vph_int int 0 0
+Vph_hsel hsel 0 0
+Vph_pwr pwr 0 {vdd}
 Vph_inh inh 0 {vdd}
 Vph_cmp cmp 0 0
 Vph_dump dump 0 {vdd}
@@ -22,7 +23,7 @@ xbias vdd 0 iref vcmref ib_ota_b ib_cmfb_b ib_cmp_b bias
 Vr_ota ib_ota_b ib_ota 0
 Vr_cmfb ib_cmfb_b ib_cmfb 0
 Vr_cmp ib_cmp_b ib_cmp 0
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cmp dump bpi_core
+xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 op

@@ -1,5 +1,5 @@
 cm_step: step response of the transconductor's common-mode loop, outputs on Cp only
-* bias, bpi_core (extracted once drawn) and the comparator, with inh on and int0/int1 off, so
+* bias, bpi_core (extracted once drawn) and the comparator, with inh on and int off, so
 * the outputs carry only their own parasitic capacitance: the least damped of the loop's loads.
 * The core's vcmref comes from a bench source through 1 kohm in place of the bias block's
 * divider, and steps by +20 mV at 100 ns with a 200 ps edge. benches/measure.py prints
@@ -15,8 +15,9 @@ Rsq_p sq_cm inp 1k
 Rsq_n sq_cm inn 1k
 Vref vref 0 PWL(0 {vdd/2} 100n {vdd/2} 100.2n {vdd/2 + 0.02})
 Rref vref vcmref 1k
-Vph_int0 int0 0 0
-Vph_int1 int1 0 0
+Vph_int int 0 0
+Vph_hsel hsel 0 0
+Vph_pwr pwr 0 {vdd}
 Vph_inh inh 0 {vdd}
 Vph_cmp cmp 0 0
 Vph_dump dump 0 0
@@ -24,7 +25,7 @@ Vph_save save 0 0
 Vph_clamp clamp 0 {vdd}
 Vph_latch latch 0 0
 xbias vdd 0 iref vcmref_bias ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cmp dump bpi_core
+xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 save v(outp) v(outm) v(vcmref)

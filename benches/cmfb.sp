@@ -27,8 +27,9 @@ Vcm sq_cm 0 {vcm}
 Vsq_p sq_p sq_cm DC 0
 Rsq_p sq_p inp 1k
 Rsq_n sq_cm inn 1k
-Vph_int0 int0 0 DC 0
-Vph_int1 int1 0 DC 0
+Vph_int int 0 DC 0
+Vph_hsel hsel 0 DC 0
+Vph_pwr pwr 0 DC {vdd}
 Vph_inh inh 0 DC {vdd}
 Vph_cmp cmp 0 DC 0
 Vph_dump dump 0 DC {vdd}
@@ -36,8 +37,8 @@ Vph_save save 0 DC 0
 Vph_clamp clamp 0 DC {vdd}
 Vph_latch latch 0 DC 0
 xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xota vdd 0 inp inn outp outm vcmref ib_ota ib_cmfb senp senm ota_loop
-xbp vdd 0 outp outm cinp cinm vcmref int0 int1 inh cmp dump bpnet
+xota vdd 0 inp inn outp outm vcmref ib_ota ib_cmfb senp senm pwr ota_loop
+xbp vdd 0 outp outm cinp cinm vcmref int hsel inh cmp dump bpnet
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 
 * loop break at the sense gates
@@ -72,7 +73,7 @@ wrdata cmfb_inh.txt t_re t_im
 * CASE 2: INT0 ON, INH OFF, THE 1 PF PAIR
 alter @vph_inh[dc] = 0
 alter @vph_dump[dc] = 0
-alter @vph_int0[dc] = $&vdd_cs
+alter @vph_int[dc] = $&vdd_cs
 ac dec 20 1 10g
 let tl = -v(outc) / v(senc)
 let t_re = real(tl)

@@ -7,8 +7,10 @@ decode: the whole circuit decodes 16 PRBS7 2-PPM symbols at 50 mV differential p
 * The deck writes its waveforms; benches/measure.py (the post step) prints correct (bits
 * whose bit_out, read 185 ns into the bit while bit_valid is high, equals the symbol sent),
 * window0_ns and window1_ns (inh_g falling to int0_g / int1_g falling, the analog switch edges
-* inside bpnet, first bit; design review R1), power_mw (average vdd power over the 16 bits,
-* the 10 uA reference included: it is drawn from vdd) and energy_pj (power / 5 Mbit/s).
+* inside bpnet, first bit; design review R1), window_diff_ns (the largest |window1 - window0| of
+* the 16 bits), residual_mv (the largest |Vcin| 149.5 ns into a bit, just before cmp closes),
+* power_mw (average vdd power over the 16 bits, the 10 uA reference included: it is drawn
+* from vdd) and energy_pj (power / 5 Mbit/s).
 .include cells/bpi_core.spice
 .include benches/phasegen.inc
 .include $ROOT/build/stim/clock.inc
@@ -19,9 +21,9 @@ Vcm sq_cm 0 {vcm}
 Rsq_p sq_p inp 1k
 Rsq_n sq_n inn 1k
 xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cmp dump bpi_core
+xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
-xpg clk rst_n dec int0 int1 inh cmp dump save clamp latch bit_out bit_valid phasegen_cosim
+xpg clk rst_n dec int hsel pwr inh cmp dump save clamp latch bit_out bit_valid phasegen_cosim
 .control
 save v(bit_out) v(bit_valid) i(vdd) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g)
 + v(xcore.xbp.int1_g) v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.c1p)
@@ -32,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 * raw waveforms for benches/measure.py (the figures) and scripts/demo.py (the plot)
 wrdata decode_meas.txt v(bit_out) v(bit_valid) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g)
-+ v(xcore.xbp.int1_g) i(vdd)
++ v(xcore.xbp.int1_g) v(cinp) v(cinm) i(vdd)
 wrdata decode_waves.txt v(inp)-v(inn) v(xcore.xbp.c0p)-v(xcore.xbp.c0m)
 + v(xcore.xbp.c1p)-v(xcore.xbp.c1m) v(cinp)-v(cinm) v(dec) v(bit_out)
 + v(bit_valid)

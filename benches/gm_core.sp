@@ -20,17 +20,18 @@ Vsq_p sq_p sq_cm {vid/2}
 Vsq_n sq_n sq_cm {-vid/2}
 Rsq_p sq_p inp 1k
 Rsq_n sq_n inn 1k
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib ib_cmfb int0 int1 inh cmp dump bpi_core
+xcore vdd 0 inp inn outp outm cinp cinm vcmref ib ib_cmfb int hsel inh pwr cmp dump bpi_core
 Ccinp cinp 0 0.28p
 Ccinm cinm 0 0.28p
 Rcinp cinp vcmref 10meg
 Rcinm cinm vcmref 10meg
 .control
-save v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(outp) v(outm) v(vcmref)
-tran 20p 60n
+save v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g) v(outp) v(outm) v(vcmref)
+tran 20p 120n
 set wr_singlescale
 set wr_vecnames
-wrdata gm_core_meas.txt v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(outp) v(outm) v(vcmref)
+wrdata gm_core_meas.txt v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g)
++ v(outp) v(outm) v(vcmref)
 echo "gm_vid $&vid_cs"
 .endc
 .end

@@ -137,15 +137,20 @@ def fit_slope(t, v, start, stop):
 
 
 def gm_figures(cols, vdd, vid):
-    """cols: time, C0p, C0m, inh gate. Signed Gm_eff = (C/2) dVod/dt / Vid from a fit of
-    Vod over 5 to 25 ns after the window opens (inh gate falling through vdd/2)."""
+    """cols: time, C0p, C0m, inh gate, int0 gate. The window runs from inh's gate falling to
+    int0's gate falling (vdd/2). Signed Gm_eff of the whole window, wake included: the charge
+    on the pair at its end, (C/2) Vod, over Vid and the window's length. gm_slope_us is the
+    same from the slope of Vod fitted over 5 to 25 ns after the window opens."""
     if vid == 0:
         raise MeasureError("Vid is zero")
-    t, c0p, c0m, inh = cols
+    t, c0p, c0m, inh, int0 = cols
     t_open = crossing(t, inh, vdd / 2, "fall")
+    t_close = crossing(t, int0, vdd / 2, "fall", after=t_open)
     vod = [a - b for a, b in zip(c0p, c0m)]
     slope, _ = fit_slope(t, vod, t_open + 5e-9, t_open + 25e-9)
-    return {"gm_us": C_DRAWN / 2 * slope / vid * 1e6}
+    window = t_close - t_open
+    return {"gm_us": C_DRAWN / 2 * value_at(t, vod, t_close) / (vid * window) * 1e6,
+            "gm_slope_us": C_DRAWN / 2 * slope / vid * 1e6, "window_ns": window * 1e9}
 
 
 def cm_error(cols, vdd):
@@ -297,12 +302,15 @@ def bisection_flip(steps, vdd, lo, hi):
 def decode_figures(cols, sent, t0, vdd):
     """Figures of the 16-symbol decode.
 
-    cols: time, bit_out, bit_valid, inh_g, int0_g, int1_g, i(vdd) (into the source's +).
-    A bit counts as correct when, 185 ns into it (bit_out is registered at 180 ns),
-    bit_valid is high and bit_out equals the symbol sent. The windows of the first bit
-    run from inh_g falling to int0_g (int1_g) falling, through vdd/2.
+    cols: time, bit_out, bit_valid, inh_g, int0_g, int1_g, cinp, cinm, i(vdd) (into the
+    source's +). A bit counts as correct when, 185 ns into it (bit_out is registered at 180 ns),
+    bit_valid is high and bit_out equals the symbol sent. Each bit's windows run from inh_g
+    falling to int0_g (int1_g) falling, through vdd/2; window0_ns and window1_ns are the first
+    bit's, window_diff_ns the largest |window1 - window0| of any bit. residual_mv is the largest
+    |V(cinp) - V(cinm)| just before cmp closes (149.5 ns into each bit after the first), what the
+    comparator's inputs keep of the bit before.
     """
-    t, out, valid, inh, int0, int1, ivdd = cols
+    t, out, valid, inh, int0, int1, cinp, cinm, ivdd = cols
     half = vdd / 2
     decided = []
     for k in range(len(sent)):
@@ -310,15 +318,25 @@ def decode_figures(cols, sent, t0, vdd):
         ok_valid = value_at(t, valid, when) > half
         decided.append(int(value_at(t, out, when) > half) if ok_valid else None)
     correct = sum(1 for s, d in zip(sent, decided) if d == s)
-    open0 = crossing(t, inh, half, "fall", after=t0)
-    close0 = crossing(t, int0, half, "fall", after=open0)
-    open1 = crossing(t, inh, half, "fall", after=t0 + BIT / 2)
-    close1 = crossing(t, int1, half, "fall", after=open1)
+    windows = []
+    for k in range(len(sent)):
+        start = t0 + k * BIT
+        open0 = crossing(t, inh, half, "fall", after=start)
+        close0 = crossing(t, int0, half, "fall", after=open0)
+        open1 = crossing(t, inh, half, "fall", after=start + BIT / 2)
+        close1 = crossing(t, int1, half, "fall", after=open1)
+        if not close0 < start + BIT / 2 < open1 < close1 < start + BIT:
+            raise MeasureError(f"bit {k}: the windows are not one in each half-frame")
+        windows.append((close0 - open0, close1 - open1))
+    residual = max(abs(value_at(t, cinp, t0 + k * BIT + 149.5e-9) - value_at(t, cinm, t0 + k * BIT + 149.5e-9))
+                   for k in range(1, len(sent)))
     power = -average(t, ivdd, t0, t0 + len(sent) * BIT) * vdd
     return {
         "correct": correct,
-        "window0_ns": (close0 - open0) * 1e9,
-        "window1_ns": (close1 - open1) * 1e9,
+        "window0_ns": windows[0][0] * 1e9,
+        "window1_ns": windows[0][1] * 1e9,
+        "window_diff_ns": max(abs(b - a) for a, b in windows) * 1e9,
+        "residual_mv": residual * 1e3,
         "power_mw": power * 1e3,
         "energy_pj": power * BIT * 1e12,
     }, decided
@@ -404,7 +422,8 @@ def run(bench):
     if bench == "decode":
         cols = read_columns(os.path.join(folder, "decode_meas.txt"),
                             ["v(bit_out)", "v(bit_valid)", "v(xcore.xbp.inh_g)",
-                             "v(xcore.xbp.int0_g)", "v(xcore.xbp.int1_g)", "i(vdd)"])
+                             "v(xcore.xbp.int0_g)", "v(xcore.xbp.int1_g)", "v(cinp)", "v(cinm)",
+                             "i(vdd)"])
         p = read_params(os.path.join("build", "stim", "decode_bits.inc"), ["t0", "nbits", "sent_word"])
         word, n = int(p["sent_word"]), int(p["nbits"])
         sent = [(word >> k) & 1 for k in range(n)]
@@ -414,11 +433,11 @@ def run(bench):
     elif bench in ("offset", "offset_sch", "offset_case_s1"):
         figures = offset_figures(*offset_readings(folder))
     elif bench in ("gm", "gm_core"):
-        names = ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)", "v(xcore.xbp.inh_g)",
+        names = ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)", "v(xcore.xbp.inh_g)", "v(xcore.xbp.int0_g)",
                  "v(outp)", "v(outm)", "v(vcmref)"]
-        t, c0p, c0m, inh, outp, outm, vcmref = read_columns(os.path.join(folder, f"{bench}_meas.txt"), names)
+        t, c0p, c0m, inh, int0, outp, outm, vcmref = read_columns(os.path.join(folder, f"{bench}_meas.txt"), names)
         vid = log_matches(folder, r"^gm_vid ([-+0-9.eE]+)$", 1)
-        figures = gm_figures([t, c0p, c0m, inh], vdd, float(vid[0]))
+        figures = gm_figures([t, c0p, c0m, inh, int0], vdd, float(vid[0]))
         figures.update(cm_error([t, outp, outm, vcmref, inh], vdd))
     elif bench == "cm_step":
         cols = read_columns(os.path.join(folder, "cm_step_meas.txt"), ["v(outp)", "v(outm)", "v(vcmref)"])

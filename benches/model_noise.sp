@@ -25,10 +25,11 @@ Rsq_n sq_n inn 1k
 
 * CORE, WITH ITS COMPARATOR AS LOAD
 xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cmp dump bpi_core
+xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
-Vint0 int0 0 {vdd}
-Vint1 int1 0 0
+Vint int 0 {vdd}
+Vhsel hsel 0 0
+Vpwr pwr 0 {vdd}
 Vinh inh 0 {p_inh*vdd}
 Vcmp cmp 0 0
 Vdump dump 0 0

@@ -20,7 +20,7 @@ adec [dec] [dec_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .control
 save v(dec) v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.c1p) v(xcore.xbp.c1m)
-* the bit starts at 20 ns; V0d is held after int0 opens (40 ns), V1d after int1 (140 ns),
+* the bit starts at 80 ns; V0d is held after int opens (120 ns), V1d after it opens again (220 ns),
 * dec is read at 180 ns (as the phase generator captures it)
 let n_bisect = 10
 * every vector that lives across simulations is made here, before the first tran, so that it
@@ -54,12 +54,12 @@ while const.k lt const.n_bisect
   reset
   * steps up to 1 ns: the input is DC and the phase edges are breakpoints (at tt the offset
   * moved by under 1 uV against 0.2 ns steps, in 60% of the time)
-  tran 0.2n 202n 0 1n
-  meas tran r0p find v(xcore.xbp.c0p) at=64n
-  meas tran r0m find v(xcore.xbp.c0m) at=64n
-  meas tran r1p find v(xcore.xbp.c1p) at=164n
-  meas tran r1m find v(xcore.xbp.c1m) at=164n
-  meas tran rdec find v(dec) at=200n
+  tran 0.2n 262n 0 1n
+  meas tran r0p find v(xcore.xbp.c0p) at=124n
+  meas tran r0m find v(xcore.xbp.c0m) at=124n
+  meas tran r1p find v(xcore.xbp.c1p) at=224n
+  meas tran r1m find v(xcore.xbp.c1m) at=224n
+  meas tran rdec find v(dec) at=260n
   let diff = (r0p - r0m) - (r1p - r1m)
   let d = rdec gt vdd_cs / 2
   if const.k = -3

@@ -17,11 +17,11 @@ Vsq_n sq_n sq_cm {-vid/2}
 Rsq_p sq_p inp 1k
 Rsq_n sq_n inn 1k
 xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cmp dump bpi_core
+xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 save v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g)
-tran 20p 60n
+tran 20p 120n
 set wr_singlescale
 set wr_vecnames
 * raw waveforms; benches/measure.py (the post step) prints err_pct, window_ns, vod_end_mv

@@ -14,12 +14,13 @@ Rsq_n sq_cm inn 1k
 Vph_inh inh 0 PWL(0 0 1u {vdd})
 Vph_dump dump 0 PWL(0 0 1u {vdd})
 Vph_clamp clamp 0 PWL(0 0 1u {vdd})
-Vph_int0 int0 0 0
-Vph_int1 int1 0 0
+Vph_int int 0 0
+Vph_hsel hsel 0 0
+Vph_pwr pwr 0 {vdd}
 Vph_cmp cmp 0 0
 Vph_save save 0 0
 Vph_latch latch 0 0
-xdut vdd 0 iref inp inn int0 int1 inh cmp dump save clamp latch dec decb sawgrass
+xdut vdd 0 iref inp inn int hsel inh pwr cmp dump save clamp latch dec decb sawgrass
 adec [dec] [dec_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .control

@@ -13,17 +13,17 @@ Vom mid outm 5m
 Vref vcmref_s 0 {vdd/2}
 Rref vcmref_s vcmref 30k
 .include $ROOT/build/stim/bit.inc
-xbp vdd 0 outp outm cinp cinm vcmref int0 int1 inh cmp dump bpnet
+xbp vdd 0 outp outm cinp cinm vcmref int hsel inh cmp dump bpnet
 Ccinp cinp 0 0.28p
 Ccinm cinm 0 0.28p
 .control
-* at t = 0 the bit's phases are at their reset levels: inh and dump on, int0/int1/cmp off,
+* at t = 0 the bit's phases are at their reset levels: inh, dump and pwr on, int/hsel/cmp off,
 * so only the inhibit switch joins outp and outm
 op
 let ron_kohm = 10e-3 / abs(i(vop)) / 1e3
 echo "ron_kohm = $&ron_kohm"
 save v(xbp.inh_g) v(xbp.int0_g) v(xbp.int1_g)
-tran 20p 170n
+tran 20p 230n
 let half = vdd_cs / 2
 meas tran t_open0 when v(xbp.inh_g)=half fall=1
 meas tran t_close0 when v(xbp.int0_g)=half fall=1

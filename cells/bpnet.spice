@@ -1,8 +1,10 @@
 * bpnet: bi-phase switched-capacitor network of sawgrass-ppm (SKY130)
 *
 * Four integration capacitors of 1 pF as drawn (C0p C0m C1p C1m), 13 transmission gates and the
-* drivers that make each phase's complement. Phases arrive full swing, active high.
-*   int0 : outp -> c0p, outm -> c0m            int1 : outp -> c1p, outm -> c1m
+* drivers that make each phase's complement. Phases arrive full swing, active high. One int phase
+* opens and closes both windows; hsel (steady while int is low) picks the pair:
+*   int0 = int AND NOT hsel : outp -> c0p, outm -> c0m
+*   int1 = int AND hsel     : outp -> c1p, outm -> c1m
 *   inh  : outp <-> outm                       dump : c0p c0m c1p c1m -> vcmref
 *   cmp  : c1p, c0m -> cinp and c1m, c0p -> cinm, so Vcin = (V1d - V0d)/2
 * Driven gate nets: <phase>_g (NMOS gates, in phase) and <phase>_gb (PMOS gates, complement).
@@ -23,12 +25,13 @@
 * 2.0 fF/um2 x (11.03 + 0.15)^2 = 250.0 fF at nominal), so the drawn 4 x 4 common-centroid
 * array matches the schematic unit for unit. Top plate (first pin) = signal, bottom = vss.
 *
-* Drivers: each phase has the same two-inverter driver: in -> gb (PMOS gates) -> g (NMOS gates).
-* The NMOS edge trails the PMOS edge by one small inverter (tens of ps), the same in every phase;
-* int0 and int1 have identical drivers and identical loads, so both windows are equally long.
+* Drivers: each phase has a two-stage driver: in -> gb (PMOS gates) -> g (NMOS gates). The NMOS
+* edge trails the PMOS edge by one small inverter (tens of ps), the same in every phase. int0 and
+* int1 come from one int net through identical gates and identical loads, so both windows are
+* equally long.
 * Standard-Vt logic devices (low leakage), L = 0.15.
 
-.subckt bpnet vdd vss outp outm cinp cinm vcmref int0 int1 inh cmp dump
+.subckt bpnet vdd vss outp outm cinp cinm vcmref int hsel inh cmp dump
 
 * ---- integration capacitors: 4 x 250 fF units per side ----------------------------------------
 XC0p1 c0p vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 ; unit 250 fF (1 pF = 4 units)
@@ -94,18 +97,30 @@ XP_d1p c1p dump_gb vcmref vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.
 XN_d1m c1m dump_g vcmref vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 XP_d1m c1m dump_gb vcmref vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
-* ---- drivers: in -> gb (first inverter, drives the PMOS gates) -> g (second, NMOS gates) ------
+* ---- drivers: in -> gb (first gate, drives the PMOS gates) -> g (second, NMOS gates) ----------
 * Loads, gate area x 8.5 fF/um2 plus overlap: unit TG PMOS gate about 26 fF, NMOS about 7 fF.
-* First inverter Wn=1/Wp=2 (about 3 kohm): 2 unit PMOS gates (52 fF) in about 0.2 ns;
-* second Wn=0.5/Wp=1: NMOS gates only. cmp (4 unit TGs) and dump (4 double TGs) use 2x and 4x.
-* int0 and int1: identical drivers, identical loads.
-XNa_i0 int0_gb int0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1st inverter
-XPa_i0 int0_gb int0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* First gate as strong as a Wn=1/Wp=2 inverter (about 3 kohm): 2 unit PMOS gates (52 fF) in
+* about 0.2 ns; second Wn=0.5/Wp=1: NMOS gates only. cmp (4 unit TGs) and dump (4 double TGs)
+* use 2x and 4x.
+* Both windows close on the one int net through two identical NAND2 gates. int sits on the
+* NMOS next to the output and on its own PMOS in each, so an int edge sees the same path in both.
+* hsel only changes while int is low, so the select side's extra inverter is never timed.
+XNa_hs hselb hsel vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; select only: 1 um keeps its
+XPa_hs hselb hsel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input via clear of its output
+
+* int0 = int AND NOT hsel: series NMOS at twice the inverter's width
+XNa_i0 int0_gb int int0_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NAND2
+XNs_i0 int0_s hselb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPa_i0 int0_gb int vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPs_i0 int0_gb hselb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb_i0 int0_g int0_gb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 2nd inverter
 XPb_i0 int0_g int0_gb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XNa_i1 int1_gb int1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as int0
-XPa_i1 int1_gb int1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* int1 = int AND hsel: as int0
+XNa_i1 int1_gb int int1_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNs_i1 int1_s hsel vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPa_i1 int1_gb int vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPs_i1 int1_gb hsel vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb_i1 int1_g int1_gb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPb_i1 int1_g int1_gb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -13,7 +13,7 @@
 *
 * Gm_ota = i_out per side / Vid = 1/(2/gm + Rs), Rs between the split tails' sources.
 
-.subckt ota_loop vdd vss inp inn outp outm vcmref ib ib_cmfb senp senm
+.subckt ota_loop vdd vss inp inn outp outm vcmref ib ib_cmfb senp senm pwr
 
 * ---------------- NMOS bias: ib (10 uA) into a low-voltage cascoded diode -------------
 * main unit: gm/ID=14 at L=1 (nfet_01v8 tt 27C table, 1.94 uA/um): W=5 for 10 uA;
@@ -151,7 +151,7 @@ XTL1 sl nbg vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.
 XTL2 sr nbg vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 .ends ota_loop
 
-.subckt ota vdd vss inp inn outp outm vcmref ib ib_cmfb
+.subckt ota vdd vss inp inn outp outm vcmref ib ib_cmfb pwr
 * the CMFB loop closed: the sense gates on the outputs
-XL vdd vss inp inn outp outm vcmref ib ib_cmfb outp outm ota_loop
+XL vdd vss inp inn outp outm vcmref ib ib_cmfb outp outm pwr ota_loop
 .ends ota

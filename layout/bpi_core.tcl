@@ -56,7 +56,7 @@ proc core::draw {} {
     lassign [bbox ota] ox1 oy1 ox2 oy2
     lassign [bbox bpnet] bx1 by1 bx2 by2
     foreach name {outp outm vcmref inp inn ib ib_cmfb vdd vss} { set O($name) [pin ota $name] }
-    foreach name {outp outm vcmref cinp cinm int0 int1 inh cmp dump vdd vss} { set B($name) [pin bpnet $name] }
+    foreach name {outp outm vcmref cinp cinm int hsel inh cmp dump vdd vss} { set B($name) [pin bpnet $name] }
 
     # ---------------------------------------------------------------- placement
     # bpnet sits GAP to the right, raised so that its outp meets the ota's outp
@@ -108,7 +108,7 @@ proc core::draw {} {
         lassign $O($name) x y
         label_port $name metal2 $x $y -1.0 0
     }
-    foreach name {int0 int1 inh cmp dump} {
+    foreach name {int hsel inh cmp dump} {
         lassign $B($name) x y
         label_port $name metal2 $x $y 0 1.0
     }

@@ -5,7 +5,8 @@ namespace eval bpnet {
 
     # west lane, met3
     array set track {
-        vss 0.8  vdd 2.0  int1 3.2  cmp 4.4  dump 5.6  int0 6.8  inh 8.0
+        int0_s -1.6  int1_s -1.6  hselb -0.4
+        vss 0.8  vdd 2.0  int 3.2  cmp 4.4  dump 5.6  hsel 6.8  inh 8.0
         shield_w1 9.2  vcmref 10.4  shield_w2 11.6  cinp 12.8  cinm 14.0  shield_w3 15.2
         int0_g 16.4  int1_g 16.4  cmp_g 16.4  dump_g 16.4  shield_w4 17.3
         outp 18.8  outm 20.9  shield_w5 22.4
@@ -34,7 +35,7 @@ namespace eval bpnet {
     variable xmid 26.25
     variable nwell {26.8 31.2}
     variable pitch 6.6
-    variable top 155.0
+    variable top 174.5
 }
 
 # PRIMITIVES
@@ -319,6 +320,62 @@ proc bpnet::inverter {name y s wn wp nf input output} {
     feed $input $yin $xmid
 }
 
+# One NMOS and one PMOS on a common gate, each terminal on its own net. An NMOS source on vss
+# and a PMOS source on vdd are tied to the ring. A drain or source on another net is fed
+# from 0.45 um off the row's centre line, clear of the drain feed.
+proc bpnet::pair {name y s wn wp input ndrain nsource pdrain} {
+    variable xn
+    variable xp
+    variable xmid
+    variable track
+    rails $y $s
+    set n [mos N_$name nfet_01v8 $xn $y $s $wn 0.15 1]
+    set p [mos P_$name pfet_01v8 $xp $y $s $wp 0.15 1]
+    tie $p $xp $y 1
+
+    set xnd [expr {$xn + 0.22}]
+    set xns [expr {$xn - 0.22}]
+    set xpd [expr {$xp - 0.22}]
+    set yoff [expr {$y + $s * 0.45}]
+    via via1 $xpd $y
+    if {$ndrain eq $pdrain} {
+        via via1 $xnd $y
+        feed $pdrain $y [list $xnd $xpd]
+    } else {
+        feed $pdrain $y $xpd
+        via via1 $xnd $yoff
+        feed $ndrain $yoff $xnd
+    }
+    if {$nsource eq "vss"} {
+        tie $n $xn $y 0
+    } else {
+        via via1 $xns $yoff
+        feed $nsource $yoff $xns
+    }
+
+    gates $n $xn $y $s west
+    gates $p $xp $y $s east
+    set yn [expr {$y + $s * [dict get $n pady]}]
+    set yp [expr {$y + $s * [dict get $p pady]}]
+    hwire metal1 $yn $xn $xmid 0.23
+    vwire metal1 $xmid [expr {min($yn, $yp) - 0.115}] [expr {max($yn, $yp) + 0.115}] 0.23
+    hwire metal1 $yp $xmid [expr {$xp + 0.2}] 0.23
+    set yin [expr {$track($input) < $xmid ? $yn : $yp}]
+    via via1 $xmid $yin
+    feed $input $yin $xmid
+}
+
+# Window select: int AND the select input, a NAND2 and an inverter in three rows from y down.
+# Both windows' selects are this one drawing at two heights, never flipped, so that int's
+# closing edge meets the same gate in both.
+proc bpnet::selector {index y select} {
+    variable pitch
+    set phase int$index
+    pair ${phase}_a $y 1 2 2 int ${phase}_gb ${phase}_s ${phase}_gb
+    pair ${phase}_s [expr {$y - $pitch}] 1 2 2 $select ${phase}_s vss ${phase}_gb
+    inverter ${phase}_b [expr {$y - 2 * $pitch}] 1 0.5 1 1 ${phase}_gb ${phase}_g
+}
+
 # phase driver
 proc bpnet::driver {phase y s wn wp nf} {
     variable pitch
@@ -327,11 +384,10 @@ proc bpnet::driver {phase y s wn wp nf} {
         ${phase}_gb ${phase}_g
 }
 
-# One integration window, drawn above the axis for int0 and mirrored below it for int1.
+# One window's switches, drawn above the axis for int0 and mirrored below it for int1.
 proc bpnet::window {index axis s plus minus} {
     variable pitch
     set phase int$index
-    driver $phase [expr {$axis + $s * 4 * $pitch}] $s 1 2 1
     tg i${index}p [expr {$axis + $s * 2 * $pitch}] $s 2 outp $plus ${phase}_g ${phase}_gb
     tg i${index}m [expr {$axis + $s * $pitch}] $s 2 outm $minus ${phase}_g ${phase}_gb
 }
@@ -346,12 +402,20 @@ proc bpnet::column {} {
     variable nwell
 
     driver inh [expr {$top - 4.8}] 1 1 2 1
+    selector 0 [expr {$axis + 5 * $pitch}] hselb
     window 0 $axis 1 c0p c0m
     tg ih $axis 1 2 outp outm inh_g inh_gb
     window 1 $axis -1 c1p c1m
+    selector 1 [expr {$axis - 3 * $pitch}] hsel
+    inverter hsel [expr {$axis - 6 * $pitch}] 1 1 2 1 hsel hselb
 
-    driver cmp [expr {$axis - 5 * $pitch}] 1 2 4 1
-    set y [expr {$axis - 6 * $pitch}]
+    # The selects' gate nets run over equal spans: int0's, whose select sits next to its
+    # switches, reach on past it.
+    reach int0_g [expr {$axis + 5 * $pitch}] none
+    reach int1_gb [expr {$axis - 5 * $pitch}] none
+
+    driver cmp [expr {$axis - 7 * $pitch}] 1 2 4 1
+    set y [expr {$axis - 8 * $pitch}]
     foreach {name west east} {c1p cinp c1p  c0m cinp c0m  c1m cinm c1m  c0p cinm c0p} {
         set y [expr {$y - $pitch}]
         tg c_$name $y 1 2 $west $east cmp_g cmp_gb
@@ -454,7 +518,7 @@ proc bpnet::pins {} {
         reach $shield 0.8 via12
         reach $shield [expr {$axis + 14.0}] none
     }
-    foreach phase {int0 int1 inh cmp dump} {
+    foreach phase {int hsel inh cmp dump} {
         reach $phase [expr {$top - 0.3}]
     }
     foreach cin {cinp cinm} {
@@ -476,7 +540,7 @@ proc bpnet::pins {} {
     foreach pin {cinp cinm} {
         lappend pins $pin metal2 $track($pin) 0.3
     }
-    foreach pin {int0 int1 inh cmp dump} {
+    foreach pin {int hsel inh cmp dump} {
         lappend pins $pin metal2 $track($pin) [expr {$top - 0.3}]
     }
     foreach {pin layer x y} $pins {
@@ -492,7 +556,7 @@ proc bpnet::pins {} {
 
 load bpnet
 array unset bpnet::spine
-set bpnet::axis [expr {$bpnet::top - 4.8 - 6 * $bpnet::pitch}]
+set bpnet::axis [expr {$bpnet::top - 4.8 - 7 * $bpnet::pitch}]
 bpnet::column
 bpnet::capacitors
 bpnet::pins

@@ -57,31 +57,51 @@ def test_fit_slope_known_line():
 
 # ---- gm ------------------------------------------------------------------------------------
 
-def gm_cols(gm, vid, t_open=25 * NS):
-    # each plate moves by i/C with i = gm vid: dVod/dt = 2 gm vid / C
-    t = grid(60 * NS)
+def gm_cols(gm, vid, t_open=85 * NS, t_close=115 * NS, wake=0.0):
+    # each plate moves by i/C with i = gm vid: dVod/dt = 2 gm vid / C; with a wake, the rate
+    # rises linearly from zero over the first `wake` seconds of the window
+    t = grid(120 * NS)
     rate = gm * vid / 1e-12
-    c0p = [0.9 + rate * max(0.0, a - t_open - 0.1 * NS) for a in t]
-    c0m = [0.9 - rate * max(0.0, a - t_open - 0.1 * NS) for a in t]
-    return [t, c0p, c0m, gate(t, t_open)]
+
+    def charge(a):
+        x = min(max(0.0, a - t_open - 0.1 * NS), t_close - t_open)
+        if wake and x < wake:
+            return rate * x * x / (2 * wake)
+        return rate * (x - wake / 2)
+    c0p = [0.9 + charge(a) for a in t]
+    c0m = [0.9 - charge(a) for a in t]
+    return [t, c0p, c0m, gate(t, t_open), gate(t, t_close)]
 
 
 def test_gm_known_answer_and_sign():
-    assert m.gm_figures(gm_cols(300e-6, 0.01), 1.8, 0.01)["gm_us"] == pytest.approx(300, rel=1e-3)
+    f = m.gm_figures(gm_cols(300e-6, 0.01), 1.8, 0.01)
+    assert f["gm_us"] == pytest.approx(300, rel=2e-3)
+    assert f["gm_slope_us"] == pytest.approx(300, rel=1e-3)
+    assert f["window_ns"] == pytest.approx(30, abs=1e-3)
     # a polarity slip (current into outp for inp > inn) reads negative
-    assert m.gm_figures(gm_cols(-300e-6, 0.01), 1.8, 0.01)["gm_us"] == pytest.approx(-300, rel=1e-3)
+    assert m.gm_figures(gm_cols(-300e-6, 0.01), 1.8, 0.01)["gm_us"] == pytest.approx(-300, rel=2e-3)
+
+
+def test_gm_counts_the_wake():
+    # a wake ramping over the first 6 ns of 30 loses 3 ns of charge: 10% of the window's Gm,
+    # which the mid-window slope does not see
+    f = m.gm_figures(gm_cols(300e-6, 0.01, wake=6 * NS), 1.8, 0.01)
+    assert f["gm_us"] == pytest.approx(270, rel=5e-3)
+    assert f["gm_slope_us"] == pytest.approx(300, rel=1e-3)
 
 
 def test_gm_no_window_fails():
-    t, c0p, c0m, _ = gm_cols(300e-6, 0.01)
+    t, c0p, c0m, inh, int0 = gm_cols(300e-6, 0.01)
     with pytest.raises(m.MeasureError):
-        m.gm_figures([t, c0p, c0m, [1.8] * len(t)], 1.8, 0.01)
+        m.gm_figures([t, c0p, c0m, [1.8] * len(t), int0], 1.8, 0.01)
+    with pytest.raises(m.MeasureError):
+        m.gm_figures([t, c0p, c0m, inh, [1.8] * len(t)], 1.8, 0.01)
     with pytest.raises(m.MeasureError):
         m.gm_figures(gm_cols(300e-6, 0.01), 1.8, 0.0)
 
 
 def test_cm_error_known_answer_both_signs():
-    t, _, _, inh = gm_cols(300e-6, 0.01)
+    t, _, _, inh, _ = gm_cols(300e-6, 0.01, t_open=25 * NS, t_close=55 * NS)
     ref = [0.9] * len(t)
     high = m.cm_error([t, [0.915 + 0.001 * k / len(t) for k in range(len(t))], [0.915] * len(t), ref, inh], 1.8)
     assert high["cm_err_mv"] == pytest.approx(15.25, abs=0.1)
@@ -90,7 +110,7 @@ def test_cm_error_known_answer_both_signs():
 
 
 def test_cm_error_no_window_fails():
-    t, _, _, _ = gm_cols(300e-6, 0.01)
+    t = gm_cols(300e-6, 0.01)[0]
     flat = [0.9] * len(t)
     with pytest.raises(m.MeasureError):
         m.cm_error([t, flat, flat, flat, [1.8] * len(t)], 1.8)
@@ -216,10 +236,13 @@ def test_offset_without_flip_fails():
 
 # ---- decode ---------------------------------------------------------------------------------
 
-def decode_cols(decided, valid=None, ivdd=-1e-3, t0=400 * NS):
+def decode_cols(decided, valid=None, ivdd=-1e-3, t0=400 * NS, late1=None, vcin=None):
+    """late1: {bit: ns} by which int1 closes late in that bit; vcin: {bit: V} held on
+    cinp - cinm before that bit's comparison."""
     n = len(decided)
-    t = grid(t0 + n * 200 * NS + 20 * NS, 0.5 * NS)
-    out, val, inh, i0, i1 = [], [], [], [], []
+    late1, vcin = late1 or {}, vcin or {}
+    t = grid(t0 + n * 200 * NS + 20 * NS)
+    out, val, inh, i0, i1, cp, cm = [], [], [], [], [], [], []
     for a in t:
         k = int((a - t0) // (200 * NS)) if a >= t0 else -1
         x = (a - t0) - k * 200 * NS
@@ -228,23 +251,50 @@ def decode_cols(decided, valid=None, ivdd=-1e-3, t0=400 * NS):
         val.append(1.8 if inside and (valid is None or valid[k]) else 0.0)
         inh.append(0.0 if k >= 0 and (10 * NS <= x < 45 * NS or 110 * NS <= x < 145 * NS) else 1.8)
         i0.append(1.8 if k >= 0 and 5 * NS <= x < 40 * NS else 0.0)
-        i1.append(1.8 if k >= 0 and 105 * NS <= x < 140.5 * NS else 0.0)
-    return [t, out, val, inh, i0, i1, [ivdd] * len(t)]
+        i1.append(1.8 if k >= 0 and 105 * NS <= x < (140 + late1.get(k, 0)) * NS else 0.0)
+        held = vcin.get(k, 0.0) if x < 150 * NS else 0.0
+        cp.append(0.9 + held / 2)
+        cm.append(0.9 - held / 2)
+    return [t, out, val, inh, i0, i1, cp, cm, [ivdd] * len(t)]
 
 
 def test_decode_counts_and_windows():
     sent = [1, 0, 1, 1]
-    f, decided = m.decode_figures(decode_cols([1, 0, 0, 1]), sent, 400 * NS, 1.8)
+    f, decided = m.decode_figures(decode_cols([1, 0, 0, 1], late1={0: 0.5}), sent, 400 * NS, 1.8)
     assert decided == [1, 0, 0, 1] and f["correct"] == 3
-    assert f["window0_ns"] == pytest.approx(30, abs=0.6)
-    assert f["window1_ns"] == pytest.approx(30.5, abs=0.6)     # int1 drawn 0.5 ns longer
+    assert f["window0_ns"] == pytest.approx(30, abs=0.01)
+    assert f["window1_ns"] == pytest.approx(30.5, abs=0.01)     # int1 drawn 0.5 ns longer
+    assert f["window_diff_ns"] == pytest.approx(0.5, abs=0.01)
     assert f["power_mw"] == pytest.approx(1.8)
     assert f["energy_pj"] == pytest.approx(360)
+
+
+def test_decode_window_difference_worst_of_the_bits_and_sign():
+    # a later bit with window 1 short counts as much as one with it long
+    f, _ = m.decode_figures(decode_cols([0, 0, 0], late1={1: 0.1, 2: -0.3}), [0, 0, 0], 400 * NS, 1.8)
+    assert f["window_diff_ns"] == pytest.approx(0.3, abs=0.01)
+    g, _ = m.decode_figures(decode_cols([0, 0, 0], late1={1: -0.3, 2: 0.1}), [0, 0, 0], 400 * NS, 1.8)
+    assert g["window_diff_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_decode_residual_is_the_largest_held_vcin_after_the_first_bit():
+    cols = decode_cols([0, 0, 0], vcin={0: 0.050, 1: -0.004, 2: 0.001})
+    f, _ = m.decode_figures(cols, [0, 0, 0], 400 * NS, 1.8)
+    assert f["residual_mv"] == pytest.approx(4.0, abs=1e-6)      # bit 0 comes from reset
+    cols = decode_cols([0, 0, 0], vcin={1: 0.001, 2: -0.002})
+    assert m.decode_figures(cols, [0, 0, 0], 400 * NS, 1.8)[0]["residual_mv"] == pytest.approx(2.0, abs=1e-6)
 
 
 def test_decode_needs_bit_valid():
     f, decided = m.decode_figures(decode_cols([1, 0], valid=[1, 0]), [1, 0], 400 * NS, 1.8)
     assert f["correct"] == 1 and decided == [1, None]
+
+
+def test_decode_missing_window_fails():
+    cols = decode_cols([0, 0])
+    cols[5] = [0.0] * len(cols[0])                               # int1 never switches
+    with pytest.raises(m.MeasureError):
+        m.decode_figures(cols, [0, 0], 400 * NS, 1.8)
 
 
 # ---- startup --------------------------------------------------------------------------------

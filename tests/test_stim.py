@@ -92,8 +92,29 @@ def test_written_files_signs_and_levels(tmp_path):
 def test_window_phase_order():
     w = gen.WIN
     # make-before-break at the start, break-before-make at the end (R1)
-    assert w["dump_off"] < w["int0_on"] < w["inh_off"] < w["int0_off"] < w["inh_on"]
-    assert w["int0_off"] - w["inh_off"] == pytest.approx(30e-9)
+    assert w["dump_off"] < w["int_on"] < w["inh_off"] < w["int_off"] < w["inh_on"]
+    assert w["int_off"] - w["inh_off"] == pytest.approx(30e-9)
+    # asleep before the window, awake WAKE before it opens, asleep again when it closes
+    assert w["pwr_off"] < w["pwr_on"] == pytest.approx(w["inh_off"] - 10e-9)
+    assert w["pwr_on"] - w["pwr_off"] >= 60e-9
+
+
+def test_bit_phases_one_window_path():
+    b = gen.BIT_EDGES
+    integ, hsel, inh, pwr = b["int"][1], b["hsel"][1], b["inh"][1], b["pwr"][1]
+    assert integ == [5, 40, 105, 140]
+    # hsel changes only while int is low
+    for t in hsel:
+        assert not any(on <= t <= off for on, off in zip(integ[::2], integ[1::2]))
+    # each window: inh opens 5 ns after int closes the pair on, and int opens before inh closes
+    assert [inh[0] - integ[0], inh[2] - integ[2]] == [5, 5]
+    assert inh[1] > integ[1] and inh[3] > integ[3]
+    # both windows wake 10 ns before they open after 60 ns asleep
+    assert pwr == [-60, 0, 40, 100, 140]
+    assert [inh[0] - pwr[1], inh[2] - pwr[3]] == [10, 10]
+    assert [pwr[1] - pwr[0], pwr[3] - pwr[2]] == [60, 60]
+    # cmp stays on through dump, so cinp/cinm return to vcmref every bit
+    assert b["cmp"][1][1] >= b["dump"][1][1]
 
 
 def test_bits_to_word_order():
@@ -114,7 +135,8 @@ def test_level_sources_signs_and_order():
 def test_case_s1_window_one_is_3ns_longer():
     case = gen.BIT_EDGES_CASE_S1
     base = gen.BIT_EDGES
-    w0 = base["int0"][1][1] - base["inh"][1][0]                 # 40 - 10
-    w1 = case["int1"][1][1] - case["inh"][1][2]                 # 143 - 110
+    w0 = base["int"][1][1] - base["inh"][1][0]                  # 40 - 10
+    w1 = case["int"][1][3] - case["inh"][1][2]                  # 143 - 110
     assert (w0, w1) == (30, 33)
-    assert case["inh"][1][3] > case["int1"][1][1]               # break-before-make kept
+    assert case["inh"][1][3] > case["int"][1][3]                # break-before-make kept
+    assert case["pwr"][1][-1] == case["int"][1][3]              # awake until the window ends
