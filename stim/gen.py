@@ -168,6 +168,23 @@ def level_sources(levels):
     return text
 
 
+def clock_source(t_end, period=10e-9):
+    """100 MHz clock with EDGE long edges, as PWL points up to t_end.
+
+    Each edge has a point just past vdd/2, a breakpoint for the simulator. The logic's input
+    bridge sees a crossing at the first time step past it, so without the point a phase edge
+    moved by up to one step (10 ps seen) from one bit to the next. The points are written out
+    because ngspice's repeating PWL (r=0) put a one-point spike of vdd at 600 ns.
+    """
+    past = 0.01 * EDGE
+    one = [(0, "0"), (EDGE / 2 + past, "0.505*vdd"), (EDGE, "vdd"), (period / 2, "vdd"),
+           (period / 2 + EDGE / 2 + past, "0.495*vdd"), (period / 2 + EDGE, "0")]
+    pts = [(k * period + t, v) for k in range(int(math.ceil(t_end / period))) for t, v in one]
+    pts.append((math.ceil(t_end / period) * period, "0"))
+    body = " ".join(f"{t * 1e9:.4f}n {{{v}}}" for t, v in pts)
+    return f"Vclk_s clk_s 0 PWL({body})\n"
+
+
 def write_all(out):
     os.makedirs(out, exist_ok=True)
     bits = prbs7(NBITS, DECODE_SEED)
@@ -181,8 +198,7 @@ def write_all(out):
          f"* sent_word: bit k (value 2^k) is symbol k, sent in time order {''.join(map(str, bits))}\n",
          f".csparam sent_word = {bits_to_word(bits)}\n"])
     files["clock.inc"] = header + (
-        f"Vclk_s clk_s 0 PULSE(0 {{vdd}} 0 {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
-        f"{(5e-9 - EDGE) * 1e9:g}n 10n)\nRclk clk_s clk 50\n"
+        clock_source(t_end + 20e-9) + "Rclk clk_s clk 50\n"
         + step_source("Vrst_s", "rst_s", [T_RST], False) + "Rrst rst_s rst_n 50\n")
     files["window.inc"] = header + (
         step_source("Vph_pwr", "pwr", [WIN["pwr_off"], WIN["pwr_on"], WIN["int_off"]], True)

@@ -140,3 +140,17 @@ def test_case_s1_window_one_is_3ns_longer():
     assert (w0, w1) == (30, 33)
     assert case["inh"][1][3] > case["int"][1][3]                # break-before-make kept
     assert case["pwr"][1][-1] == case["int"][1][3]              # awake until the window ends
+
+
+def test_clock_points_past_each_crossing_and_period():
+    line = gen.clock_source(40e-9)
+    body = re.search(r"PWL\((.*)\)", line).group(1).split()
+    pts = [(float(t[:-1]) * 1e-9, v) for t, v in zip(body[::2], body[1::2])]
+    times = [t for t, _ in pts]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    rising = [t for t, v in pts if v == "{0.505*vdd}"]
+    falling = [t for t, v in pts if v == "{0.495*vdd}"]
+    # one point 1 ps past mid-edge on every edge, 10 ns apart, falling 5 ns after rising
+    assert rising == pytest.approx([0.102e-9 + k * 10e-9 for k in range(4)], abs=1e-15)
+    assert falling == pytest.approx([5.102e-9 + k * 10e-9 for k in range(4)], abs=1e-15)
+    assert times[-1] >= 40e-9 and "r=" not in line
