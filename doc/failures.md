@@ -260,6 +260,19 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   stepping ran for 7.8 min.
 - Fix: a 16-step bisection on operating points: 6 s for the whole bench.
 
+### Window lengths moved by 10 ps from bit to bit
+- Symptom: with one int path, window_diff_ns read 0.019 at tt on the schematic, where both
+  select gates are identical; inh's and int's gate edges sat 371 or 381 ps after their clock
+  edge, by bit, in 10 ps steps (`signoff sim signoff/sawgrass.toml decode --corner tt
+  --schematic`).
+- Cause: the logic's input bridge sees the clock cross vdd/2 at the first time step past the
+  crossing, so every phase edge moved by up to one step (10 to 25 ps there).
+- Fix: the clock is a PWL with a point 1 ps past mid-edge on every edge, a breakpoint, so
+  each edge is seen at the same place: window_diff_ns 0.00012 at tt on the schematic (same
+  command). A repeating PWL (`r=0`) was tried first; it put a one-point spike of vdd on the
+  clock at 600 ns, the generator counted it, bit 0 lasted 19 clocks and one of 16 symbols
+  was decided right. The points are now written out for the whole run.
+
 ### Logic bench: 2836 failures on its first run
 - Cause: the bench's output vector was declared [N-1:0], reversed against the reference's
   index order. Fix: [0:N-1].
