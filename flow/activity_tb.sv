@@ -8,13 +8,13 @@ module activity_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic dec = 1'b0;
-    logic int0, int1, inh, cmp, dump, save, clamp, latch, bit_out, bit_valid;
+    logic integ, hsel, pwr, inh, cmp, dump, save, clamp, latch, bit_out, bit_valid;
     logic [6:0] prbs = 7'h0B;
 
     phasegen dut (
         .clk(clk), .rst_n(rst_n), .dec(dec),
-        .int0(int0), .int1(int1), .inh(inh), .cmp(cmp), .dump(dump), .save(save),
-        .clamp(clamp), .latch(latch), .bit_out(bit_out), .bit_valid(bit_valid)
+        .integ(integ), .hsel(hsel), .pwr(pwr), .inh(inh), .cmp(cmp), .dump(dump),
+        .save(save), .clamp(clamp), .latch(latch), .bit_out(bit_out), .bit_valid(bit_valid)
     );
 
     always #5 clk = ~clk;

@@ -28,7 +28,7 @@ set_input_delay -clock clk -max 4.0 [get_ports dec]
 set_input_delay -clock clk -min 1.0 [get_ports dec]
 
 # OUTPUTS
-set phases [get_ports {int0 int1 inh cmp dump save clamp latch}]
+set phases [get_ports {integ hsel pwr inh cmp dump save clamp latch}]
 set decision [get_ports {bit_out bit_valid}]
 
 # A phase changes on both clock edges, so it is held to both: each edge must reach the analog

@@ -1,27 +1,28 @@
 `timescale 1ns/1ps
-// phasegen: phase generator of sawgrass-ppm.
+// Phase generator of sawgrass-ppm: the phases of each 200 ns bit from a 100 MHz clock.
 //
-// A bit is 200 ns = 20 clocks of 10 ns (100 MHz). A mod-20 counter runs on the rising edge;
-// each phase is decoded from the counter and registered on BOTH clock edges, so every phase edge
-// sits on a clock edge (rising at 10k ns, falling at 10k + 5 ns within the bit).
+// A bit is 20 clocks of 10 ns. A mod-20 counter runs on the rising edge, and time in the bit
+// is counted in half clocks h = 0..39 (2 x count at a rising edge, 2 x count + 1 at a falling
+// edge). Every phase is one dual-edge output stage (pg_dedge), a rising-edge and a
+// falling-edge flop whose XOR is the phase, so a phase changes on either clock edge from one
+// flop toggling and never glitches.
 //
 // Phase table (ns within the bit, on = [on, off)):
-//   int0  5-40              inh   0-10, 45-110, 145-200 (off 10-45 and 110-145)
-//   int1  105-140           clamp 145-170
-//   latch 145-150, 170-185  cmp   150-180
-//   save  155-180           dump  185-200
+//   integ 5-40, 105-140           inh   0-10, 45-110, 145-200
+//   hsel  100-200                 clamp 145-170
+//   pwr   0-40, 100-140 (WAKE 2)  latch 145-150, 170-185
+//   cmp   150-200                 save  155-180
+//   dump  185-200
 //   bit_out = dec registered at 180, bit_valid high for one clock (180-190).
-// A window (inh opening to int opening) is 10-40 and 110-140. int0/int1 close before inh
-// opens (make-before-break at a window's start) and open before inh closes (break-before-make
-// at its end).
+// A window (inh opening to integ closing) is 10-40 and 110-140. integ rises before inh falls
+// at a window's start and falls before inh rises at its end (break before make), and hsel
+// changes only while integ is low. Both windows come from the same integ stage.
 //
-// Time in the bit is counted in half clocks h = 0..39 (h = 2 x count at a rising edge,
-// 2 x count + 1 at a falling edge). Every phase is one dual-edge output stage (pg_dedge): a
-// rising-edge and a falling-edge flop whose XOR is the phase, so the phase changes on either
-// edge from one flop toggling (no glitch), and int0 and int1 have identical logic paths: the
-// same window compare and the same output stage, with only their constants different.
+// pwr rises WAKE half clocks before each window opens and falls with integ. For WAKE > 2 the
+// wake of window 0 starts in the previous bit. After reset there is no previous bit, but pwr
+// is high in reset and stays high into bit 0.
 //
-// Reset (rst_n = 0): inh = dump = clamp = 1, every other output 0. The flops reset
+// Reset (rst_n = 0): inh = dump = clamp = pwr = 1, every other output 0. The flops reset
 // asynchronously (counter to 19), and each output is also forced to its reset value by the
 // level of rst_n, so the outputs are defined for as long as rst_n = 0 even before any edge
 // (a simulator that starts rst_n at 0 gives no falling edge to an asynchronous reset).
@@ -32,8 +33,9 @@ module phasegen (
     input  logic clk,
     input  logic rst_n,
     input  logic dec,
-    output logic int0,
-    output logic int1,
+    output logic integ,
+    output logic hsel,
+    output logic pwr,
     output logic inh,
     output logic cmp,
     output logic dump,
@@ -44,9 +46,11 @@ module phasegen (
     output logic bit_valid
 );
 
-    logic bit_q, valid_q;   // registered decision and its one-clock strobe
-
+    localparam int WAKE = 2;               // transconductor wake time, half clocks (1..4)
     localparam logic [4:0] LAST = 5'd19;   // counter runs 0..19
+    localparam int NPH = 9;
+
+    logic bit_q, valid_q;   // registered decision and its one-clock strobe
 
     logic [4:0] cnt;        // clock count within the bit, changes on the rising edge
     logic [4:0] cnt_next;
@@ -68,36 +72,38 @@ module phasegen (
         end
     end
 
-    // h in [on, off): one window of the phase table, in half clocks
-    function automatic logic win(input logic [5:0] h, input logic [5:0] on, input logic [5:0] off);
+    // h in [on, off), in half clocks
+    function automatic logic win(input int h, input int on, input int off);
         win = (h >= on) && (h < off);
     endfunction
 
     // Phase values for the half clock that starts at h (the table above, times / 5 ns)
-    function automatic logic [7:0] phases(input logic [5:0] h);
-        logic p_int0, p_int1, p_inh, p_cmp, p_dump, p_save, p_clamp, p_latch;
-        p_int0  = win(h, 6'd1, 6'd8);                                   //   5 -  40
-        p_int1  = win(h, 6'd21, 6'd28);                                 // 105 - 140
-        p_inh   = win(h, 6'd0, 6'd2) | win(h, 6'd9, 6'd22) | win(h, 6'd29, 6'd40);
-                                                                        // 0-10, 45-110, 145-200
-        p_clamp = win(h, 6'd29, 6'd34);                                 // 145 - 170
-        p_latch = win(h, 6'd29, 6'd30) | win(h, 6'd34, 6'd37);          // 145-150, 170-185
-        p_cmp   = win(h, 6'd30, 6'd36);                                 // 150 - 180
-        p_save  = win(h, 6'd31, 6'd36);                                 // 155 - 180
-        p_dump  = win(h, 6'd37, 6'd40);                                 // 185 - 200
-        phases  = {p_int0, p_int1, p_inh, p_cmp, p_dump, p_save, p_clamp, p_latch};
+    function automatic logic [NPH-1:0] phases(input logic [5:0] h);
+        logic p_integ, p_hsel, p_pwr, p_inh, p_cmp, p_dump, p_save, p_clamp, p_latch;
+        p_integ = win(h, 1, 8) | win(h, 21, 28);                         // 5-40, 105-140
+        p_hsel  = win(h, 20, 40);                                        // 100-200
+        p_pwr   = win(h, 2 - WAKE, 8) | win(h, 42 - WAKE, 40)
+                | win(h, 22 - WAKE, 28);                                 // 0-40, 100-140
+        p_inh   = win(h, 0, 2) | win(h, 9, 22) | win(h, 29, 40);         // 0-10, 45-110, 145-200
+        p_clamp = win(h, 29, 34);                                        // 145-170
+        p_latch = win(h, 29, 30) | win(h, 34, 37);                       // 145-150, 170-185
+        p_cmp   = win(h, 30, 40);                                        // 150-200
+        p_save  = win(h, 31, 36);                                        // 155-180
+        p_dump  = win(h, 37, 40);                                        // 185-200
+        phases  = {p_integ, p_hsel, p_pwr, p_inh, p_cmp, p_dump, p_save, p_clamp, p_latch};
     endfunction
 
-    logic [7:0] d_rise, d_fall, q;
-    // reset values, same order as phases(): inh, dump and clamp high
-    localparam logic [7:0] PH_RESET = 8'b0010_1010;
+    // reset values, in the order of phases(): pwr, inh, dump and clamp high
+    localparam logic [NPH-1:0] PH_RESET = 9'b0_0_1_1_0_1_0_1_0;
+
+    logic [NPH-1:0] d_rise, d_fall, q;
 
     assign d_rise = phases(h_rise);
     assign d_fall = phases(h_fall);
 
     genvar i;
     generate
-        for (i = 0; i < 8; i = i + 1) begin : g_ph
+        for (i = 0; i < NPH; i = i + 1) begin : g_ph
             pg_dedge #(.RST(PH_RESET[i])) u_ph (
                 .clk(clk), .rst_n(rst_n), .run(run),
                 .d_rise(d_rise[i]), .d_fall(d_fall[i]), .q(q[i])
@@ -105,8 +111,8 @@ module phasegen (
         end
     endgenerate
 
-    // outputs: the registered phases, forced to their reset values while rst_n = 0
-    assign {int0, int1, inh, cmp, dump, save, clamp, latch} = rst_n ? q : PH_RESET;
+    // outputs, forced to their reset values while rst_n = 0
+    assign {integ, hsel, pwr, inh, cmp, dump, save, clamp, latch} = rst_n ? q : PH_RESET;
     assign bit_out   = rst_n & bit_q;
     assign bit_valid = rst_n & valid_q;
 

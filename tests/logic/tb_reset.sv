@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 // Reset test of rtl/phasegen.sv: no output may be unknown (X or Z) during or after reset, and
-// during reset every output sits at its reset value (inh = dump = clamp = 1, every other 0).
+// during reset every output sits at its reset value (inh = dump = clamp = pwr = 1, every other
+// 0).
 //
 // Cases, each sampled every 2.5 ns:
 //   1. rst_n = 0 from time 0 by its declaration (no edge reaches an asynchronous reset) with
@@ -18,17 +19,19 @@ module tb_reset;
     logic rst_n = 1'b0;
     logic dec = 1'b0;
     logic clk_run = 1'b0;
-    wire  int0, int1, inh, cmp, dump, save, clamp, latch, bit_out, bit_valid;
+    wire  integ, hsel, pwr, inh, cmp, dump, save, clamp, latch, bit_out, bit_valid;
 
-    phasegen dut (.clk(clk), .rst_n(rst_n), .dec(dec), .int0(int0), .int1(int1), .inh(inh),
-                  .cmp(cmp), .dump(dump), .save(save), .clamp(clamp), .latch(latch),
-                  .bit_out(bit_out), .bit_valid(bit_valid));
+    phasegen dut (.clk(clk), .rst_n(rst_n), .dec(dec), .integ(integ), .hsel(hsel), .pwr(pwr),
+                  .inh(inh), .cmp(cmp), .dump(dump), .save(save), .clamp(clamp),
+                  .latch(latch), .bit_out(bit_out), .bit_valid(bit_valid));
 
-    wire [0:9] outs = {int0, int1, inh, cmp, dump, save, clamp, latch, bit_out, bit_valid};
-    // reset values, typed from the specification of the reset state
-    localparam logic [0:9] RESET_VALUES = 10'b0010101000;
-    string names [10] = '{"int0", "int1", "inh", "cmp", "dump", "save", "clamp", "latch",
-                          "bit_out", "bit_valid"};
+    localparam int NOUT = 11;
+    wire [0:NOUT-1] outs = {integ, hsel, pwr, inh, cmp, dump, save, clamp, latch, bit_out,
+                            bit_valid};
+    // reset values, typed from the interface's reset state
+    localparam logic [0:NOUT-1] RESET_VALUES = 11'b001_1010_1000;
+    string names [NOUT] = '{"integ", "hsel", "pwr", "inh", "cmp", "dump", "save", "clamp",
+                            "latch", "bit_out", "bit_valid"};
 
     int unknown = 0, wrong = 0, samples = 0;
     bit in_reset_state = 1;   // 1 in reset and after release until the first rising edge
@@ -44,7 +47,7 @@ module tb_reset;
 
     task automatic sample();
         samples++;
-        for (int i = 0; i < 10; i++) begin
+        for (int i = 0; i < NOUT; i++) begin
             if (outs[i] !== 1'b0 && outs[i] !== 1'b1) begin
                 unknown++;
                 if (unknown <= 20) $display("UNKNOWN t=%0.1f %s = %b", $realtime, names[i], outs[i]);

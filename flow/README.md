@@ -29,7 +29,7 @@ step sees both. The derate is set in flow/constraint.sdc on cell and net delays,
 | clk | 10 ns, uncertainty 0.20 ns setup and 0.05 ns hold, driven by clkbuf_4 |
 | rst_n | input delay 0.5 to 2.0 ns after the rising edge, driven by inv_2 |
 | dec | input delay 1.0 to 4.0 ns after the rising edge, driven by inv_2 |
-| int0, int1, inh, cmp, dump, save, clamp, latch | output delay 0 to 2.0 ns against both clock edges, 25 fF |
+| integ, hsel, pwr, inh, cmp, dump, save, clamp, latch | output delay 0 to 2.0 ns against both clock edges, 25 fF |
 | bit_out, bit_valid | output delay 0 to 2.0 ns against the rising edge, 10 fF |
 
 A phase changes on either clock edge, so it is held to both edges, which leaves each phase
