@@ -36,7 +36,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # conb_1 next to some cells breaks the npc.2 rule, so it is padded before every legalisation.
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
-export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
 
 # FINAL REPORT

@@ -3,14 +3,36 @@
 The phase generator (rtl/phasegen.sv) is taken from RTL to a routed sky130hd layout by the
 stock OpenROAD-flow-scripts installed at `$FLOW_HOME`, with the platform's own configuration.
 `bash flow/run.sh`, run from the project's root, synthesises the SystemVerilog with Yosys'
-read_slang, then floorplans, places, builds the clock tree, routes and finishes the design, all
-under build/flow/. It then simulates the final netlist in Icarus and reads its power at typical
-with OpenSTA. The figures are printed as `name = value` lines by flow/figures.py, and the run
-fails when the flow fails or any figure is missing. The `flow` bench of
+read_slang, then floorplans, places, builds the clock network, routes and finishes the design,
+all under build/flow/. It then simulates the final netlist in Icarus and reads its power at
+typical with OpenSTA. The figures are printed as `name = value` lines by flow/figures.py, and
+the run fails when the flow fails or any figure is missing. The `flow` bench of
 signoff/sawgrass.toml runs the same script.
 
-The flow uses two threads (NUM_CORES = 2) and takes about 3 minutes on this machine, of which
-routing is about 90 s.
+The flow uses two threads (NUM_CORES = 2) and takes about 4 minutes on this machine, of which
+`make finish` is about 210 s.
+
+## Clock network
+
+Only one register, the counter's odd bit, runs on every clock. Every other register sits
+behind one of three clock gates, which are the platform's latch-based sky130_fd_sc_hd__dlclkp
+cells:
+
+| gate | cell | registers | clocks of the 20 in a bit that it passes |
+|---|---|---|---|
+| count | dlclkp_1 | the rest of the counter (pair, hsel) | the 10 that follow an odd clock |
+| window | dlclkp_1 | integ, pwr, inh | 0, 1, 4, 10, 11, 14 |
+| decision | dlclkp_2 | cmp, dump, save, clamp, latch, bit_valid, bit_out | 0, 14, 15, 17, 18, 19 |
+
+A gate passes a clock when a phase of its group changes at the rising edge or the falling edge
+of that clock. A phase with edges on both clock edges keeps its falling-edge register on the
+same gated clock as its rising-edge one. The gates' enables are decoded from the counter a
+clock ahead, and the gates take them while the clock is low, so a gated clock never glitches.
+
+No clock buffers are inserted. flow/pre_cts.tcl hands the clock port's net and the three gated
+nets to the tree builder as nets to skip, because the port reaches one register and the three
+gates, and each gate reaches at most 11 pins, all within the 60 um core. The nets are timed as
+routed, with propagated clocks.
 
 ## Corners and constraints
 
@@ -38,57 +60,87 @@ forces the outputs to their reset values, which the registers already hold when 
 
 ## Figures
 
-The figures below were printed by `bash flow/run.sh`, and `signoff sim signoff/sawgrass.toml
-flow` printed the same values.
+The figures below were printed by `bash flow/run.sh` (run 7 of the table under Closing).
 
 | figure | value | locked limit |
 |---|---|---|
-| setup_slack_ns | 0.3008 | at least 0 |
-| hold_slack_ns | 0.2489 | at least 0 |
+| setup_slack_ns | 0.3686 | at least 0 |
+| hold_slack_ns | 0.1619 | at least 0 |
 | route_violations | 0 | at most 0 |
-| power_uw | 220.26 | |
-| cell_count | 162 | |
+| power_uw | 102.49 | |
+| cell_count | 111 | |
 | core_area_um2 | 3415.78 | |
 
 Both slacks are the worst over the two corners and over the path groups. Setup includes the
-recovery checks of the asynchronous resets, and hold includes removal. The slack of each path
-group at each corner, in ns, is given below.
+recovery checks of the asynchronous resets and the gates' enable checks, and hold includes
+removal. The slack of each path group at each corner, in ns, is given below.
 
 | corner | setup, clk | recovery | hold, clk | removal |
 |---|---|---|---|---|
-| slow | 0.3008 | 1.5454 | 0.9337 | 0.6050 |
-| fast | 1.9726 | 2.3416 | 0.2489 | 0.5670 |
+| slow | 0.3686 | 1.5158 | 0.6262 | 0.5465 |
+| fast | 1.9760 | 2.3095 | 0.1619 | 0.5625 |
 
-The worst setup path runs from a rising-edge phase register to the clamp output at the slow
-corner, and the worst hold path is a falling-edge phase register's loop back to its own input
-at the fast corner. route_violations is
-the count after the last iteration of detailed routing in the flow's 5_2_route.log. cell_count
-counts the placed cells that have signal pins (fill, tap and decap cells aside), and
-core_area_um2 is the core row area.
+The worst setup path runs from a register of the decision group to the dump output at the slow
+corner, and the worst hold path from the odd register, on the ungated clock, to bit_valid's
+register behind the decision gate at the fast corner. route_violations is the count
+after the last iteration of detailed routing in the flow's 5_2_route.log. cell_count counts the
+placed cells that have signal pins (fill, tap and decap cells aside), and core_area_um2 is the
+core row area.
+
+## Power
 
 The power is OpenSTA's report_power on the final netlist with the typical Liberty, the SDC and
 the flow's SPEF. Its switching activity comes from a VCD of the final netlist in Icarus on the
 kit's functional cell models (flow/activity_tb.sv), 64 bits with dec from a PRBS7, so every pin
-of the netlist is annotated from the simulation. The registers take 52% of the total, most of it
-internal power, and the clock tree 26%.
+of the netlist is annotated from the simulation.
+
+In run 7, registers take 49.7 uW, combinational cells 33.5 uW and the clock network (the three
+gates and the register clock pins) 19.3 uW. By instance, the counter takes about a third: the
+odd register 10.5 uW, the count gate 7.0 uW, pair 12.3 uW and hsel 2.7 uW. The window and
+decision gates take 5.2 and 7.0 uW, and each phase register 1.4 to 1.8 uW.
+
+The generator was brought from 248.72 to 102.49 uW by these changes, each measured by a whole
+run of `bash flow/run.sh` (the table under Closing):
+
+| run | change | power_uw | saved |
+|---|---|---|---|
+| 4 | the present phase table on nine dual-edge stages, every register on the clock (26 registers) | 248.72 | |
+| 5 | phases with rising edges only on one register (hsel, pwr, cmp, bit_valid); the counter split into odd and a pair and hsel count on a gated clock; four clock gates, the falling-edge registers on a gate of their own; the stock tree builder | 343.01 | -94.29 |
+| 6 | no clock buffers (flow/pre_cts.tcl); the decode read from constant tables of the counter state | 111.82 | 231.19 on run 5, 136.90 on run 4 |
+| 7 | the falling-edge registers on their group's gate (three gates instead of four); every stage register reset to 0; dlclkp_2 for the decision gate | 102.49 | 9.33 |
+| 8 | pair counted in a Gray code | 105.31 | -2.82, not kept |
+
+In run 5 the tree builder buffered the clock port's net and each small gated net with
+two levels of clkbuf_8, and balanced the gates against the odd register with three delay
+buffers: 21 clkbuf_8 cells that took 146.8 uW by instance. The clock insertion left a setup
+slack of -0.3977 ns. Its decode of the counter through an adder took another 14.5 uW in half
+adders. Run 6 dropped both together. In run 7 the registers with a set input, on the output
+paths of pwr, inh, dump and clamp, became registers with a reset input, since each phase is
+now stored relative to its reset value. With their shorter clock-to-output delay and the
+stronger decision gate, the slow corner's setup slack rose from 0.1521 to 0.3686 ns. The Gray code of run 8 changed the counter's synthesis and cost 2.8 uW, within the
+scatter that a small change of the logic gives.
 
 ## Closing
 
 The flow follows the traps listed by `signoff help closing` for sky130hd. Both Liberty corners
-are given with a HOLD_SLACK_MARGIN of 0.10 ns. Timing repair after the clock tree runs from
+are given with a HOLD_SLACK_MARGIN of 0.10 ns. Timing repair after the clock network runs from
 flow/post_cts.tcl (SKIP_CTS_REPAIR_TIMING = 1), which sets ::clock_tree_built, reads the SDC
 again from PHASEGEN_SDC, repairs and legalises. conb_1 is padded by one site on each side
-before every legalisation (flow/padding.tcl). The clock tree is built with the flow's default
-arguments, since ODB-0445 did not occur. The flow's per-stage timing reports run as usual
+before every legalisation (flow/padding.tcl). The flow's per-stage timing reports run as usual
 (SKIP_REPORT_METRICS left at 0), since no input delay refers to a pin that an input gates.
 
-The runs that led to the present settings:
+The runs that led to the present settings (runs 1 to 3 on the earlier int0 and int1 table):
 
 | run | change | result |
 |---|---|---|
 | 1 | CORE_UTILIZATION = 30, rst_n to the outputs timed | 6 met3 spacing violations between VSS and the rst_n, cmp and save pins, still there at the 16th routing iteration, so the run was stopped. Setup slack after global routing was -0.077 ns at slow, from rst_n to int0 against the falling edge. |
 | 2 | DIE_AREA 0 0 70 70 and CORE_AREA 5 5 65 65, rst_n to the outputs false | route_violations 0, setup_slack_ns 0.1633, hold_slack_ns 0.2486 |
-| 3 | SETUP_SLACK_MARGIN from 0.05 to 0.20 ns | route_violations 0, setup_slack_ns 0.3008, hold_slack_ns 0.2489 |
+| 3 | SETUP_SLACK_MARGIN from 0.05 to 0.20 ns | route_violations 0, setup_slack_ns 0.3008, hold_slack_ns 0.2489, power_uw 220.26 |
+| 4 | the present phase table | route_violations 0, setup_slack_ns 0.2511, hold_slack_ns 0.2516, power_uw 248.72, 201 cells |
+| 5 | clock gates, stock tree builder | route_violations 0, setup_slack_ns -0.3977, hold_slack_ns 0.2499, power_uw 343.01, 236 cells |
+| 6 | no clock buffers, table decode | route_violations 0, setup_slack_ns 0.1521, hold_slack_ns 0.1294, power_uw 111.82, 122 cells |
+| 7 | three gates, stages reset to 0 | route_violations 0, setup_slack_ns 0.3686, hold_slack_ns 0.1619, power_uw 102.49, 111 cells (run twice, with the same figures) |
+| 8 | Gray code for pair | route_violations 0, setup_slack_ns 0.3669, hold_slack_ns 0.2176, power_uw 105.31, 114 cells; not kept |
 
 In run 1 the core's right edge fell on a met4 strap of the platform's grid, whose met3 via pads
 sat beside the met3 pins. The fixed core keeps every strap away from its edges.
@@ -107,7 +159,8 @@ GDS in build/flow/ has had no DRC beyond detailed routing's own checks.
 | flow/run.sh | the whole run and its figures |
 | flow/config.mk | the design's ORFS configuration |
 | flow/constraint.sdc | clock, derate, port delays and loads |
-| flow/post_cts.tcl | timing repair after the clock tree |
+| flow/pre_cts.tcl | conb_1 padding and the clock nets left unbuffered, before the clock network stage |
+| flow/post_cts.tcl | timing repair after the clock network |
 | flow/padding.tcl | conb_1 padding, read before each legalisation |
 | flow/final_report.tcl | slack at each corner, cells and core area, into 6_phasegen.rpt |
 | flow/activity_tb.sv | the activity bench for the power figure |
