@@ -11,9 +11,12 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-export CORNERS = slow fast
+# The flow reads each corner's Liberty from <CORNER>_LIB_FILES, so a third name needs nothing
+# more than its list.
+export CORNERS = slow fast slow_cold
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_COLD_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 # FLOORPLAN
 # The core is sized so that no met4 strap of the platform's grid (offset 13.57, pitch 27.14)

@@ -3,7 +3,7 @@ import math
 import re
 import sys
 
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "fast", "slow_cold")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RULE = re.compile(r"^=+$")
@@ -82,14 +82,18 @@ def group_slacks(body, title):
     return slacks
 
 
-def worst_slack(found, check, corners=CORNERS):
-    """Worst slack of every path group over the corners, for 'setup' or 'hold'."""
-    worst = None
+def corner_slacks(found, check, corners=CORNERS):
+    """Worst slack over the path groups at each corner, for 'setup' or 'hold'."""
+    worst = {}
     for corner in corners:
         title = f"{corner} {check}"
-        for value in group_slacks(section(found, title), title).values():
-            worst = value if worst is None else min(worst, value)
+        worst[corner] = min(group_slacks(section(found, title), title).values())
     return worst
+
+
+def worst_slack(found, check, corners=CORNERS):
+    """Worst slack of every path group over the corners, for 'setup' or 'hold'."""
+    return min(corner_slacks(found, check, corners).values())
 
 
 # DESIGN
@@ -161,18 +165,23 @@ def power(report):
 # FIGURES
 def figures(timing_text, route_text, power_text):
     found = sections(timing_text)
-    setup = worst_slack(found, "setup")
-    hold = worst_slack(found, "hold")
+    setup = corner_slacks(found, "setup")
+    hold = corner_slacks(found, "hold")
     cells, area = design(found)
     total, from_vcd, unannotated = power(power_text)
+    remarks = [f"# power_uw: activity of {from_vcd} pins from the VCD of the flow's netlist in "
+               f"Icarus, {unannotated} pins unannotated"]
+    for check, slacks in (("setup", setup), ("hold", hold)):
+        remarks.append(f"# {check} slack by corner, ns: "
+                       + ", ".join(f"{corner} {value:.4f}" for corner, value in slacks.items()))
     return {
-        "setup_slack_ns": f"{setup:.4f}",
-        "hold_slack_ns": f"{hold:.4f}",
+        "setup_slack_ns": f"{min(setup.values()):.4f}",
+        "hold_slack_ns": f"{min(hold.values()):.4f}",
         "route_violations": str(route_violations(route_text)),
         "power_uw": f"{total:.2f}",
         "cell_count": str(cells),
         "core_area_um2": f"{area:.2f}",
-    }, (from_vcd, unannotated)
+    }, remarks
 
 
 def read(path):
@@ -190,13 +199,12 @@ def main(argv=None):
     parser.add_argument("--power", required=True, help="OpenSTA's power report")
     args = parser.parse_args(argv)
     try:
-        values, (from_vcd, unannotated) = figures(
-            read(args.timing), read(args.route), read(args.power))
+        values, remarks = figures(read(args.timing), read(args.route), read(args.power))
     except FigureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"# power_uw: activity of {from_vcd} pins from the VCD of the flow's netlist in "
-          f"Icarus, {unannotated} pins unannotated")
+    for line in remarks:
+        print(line)
     for name, value in values.items():
         print(f"{name} = {value}")
     return 0

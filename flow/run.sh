@@ -70,6 +70,7 @@ if ! PHASEGEN_TYPICAL_LIB="$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" \
 fi
 
 # FIGURES
-echo "# flow: make finish in $flow_time s, sky130hd, CORNERS = slow fast; make lvs not run"
+corners=$(sed -n 's/^export CORNERS = //p' "$root/flow/config.mk")
+echo "# flow: make finish in $flow_time s, sky130hd, CORNERS = $corners; make lvs not run"
 python3 "$root/flow/figures.py" --timing "$reports/6_phasegen.rpt" \
     --route "$logs/5_2_route.log" --power "$reports/6_power.rpt" || exit 1

@@ -164,7 +164,7 @@ module phasegen (
     assign d_fall = D_FALL[state*NPH +: NPH];
 
     pg_clock_gate u_gate_window (.clk(clk), .enable(OPEN_WINDOW[state]), .gated(clk_window));
-    pg_clock_gate #(.DRIVE(2)) u_gate_decision (.clk(clk), .enable(OPEN_DECISION[state]),
+    pg_clock_gate #(.DRIVE(4)) u_gate_decision (.clk(clk), .enable(OPEN_DECISION[state]),
                                                 .gated(clk_decision));
 
     for (genvar i = 0; i < NPH; i++) begin : g_phase
@@ -205,14 +205,16 @@ endmodule
 // Clock gate: the platform's latch-based cell in synthesis, its behaviour in simulation.
 // enable is taken while clk is low and passes or blocks the next high half period.
 module pg_clock_gate #(
-    parameter int DRIVE = 1   // cell size, 1 or 2
+    parameter int DRIVE = 1   // cell size, 1, 2 or 4
 ) (
     input  logic clk,
     input  logic enable,
     output logic gated
 );
 `ifdef SYNTHESIS
-    if (DRIVE == 2) begin : g_cell
+    if (DRIVE == 4) begin : g_cell
+        sky130_fd_sc_hd__dlclkp_4 u_cell (.CLK(clk), .GATE(enable), .GCLK(gated));
+    end else if (DRIVE == 2) begin : g_cell
         sky130_fd_sc_hd__dlclkp_2 u_cell (.CLK(clk), .GATE(enable), .GCLK(gated));
     end else begin : g_cell
         sky130_fd_sc_hd__dlclkp_1 u_cell (.CLK(clk), .GATE(enable), .GCLK(gated));

@@ -1,4 +1,5 @@
 """Known answers, worst-of picks in both orders and bad inputs for flow/figures.py."""
+import itertools
 import os
 import sys
 
@@ -41,11 +42,23 @@ def test_figures_of_a_clean_run(capsys):
     }
 
 
-def test_power_remark_is_a_comment(capsys):
+def test_remarks_are_comments(capsys):
     status, _, remarks, _ = run(capsys)
     assert status == 0
-    assert remarks == ["# power_uw: activity of 529 pins from the VCD of the flow's netlist "
-                       "in Icarus, 0 pins unannotated"]
+    assert remarks == [
+        "# power_uw: activity of 529 pins from the VCD of the flow's netlist in Icarus, "
+        "0 pins unannotated",
+        "# setup slack by corner, ns: slow 0.1633, fast 1.8849, slow_cold 0.2100",
+        "# hold slack by corner, ns: slow 0.6019, fast 0.2486, slow_cold 0.3100",
+    ]
+
+
+def test_figures_with_the_worst_at_the_cold_corner(capsys):
+    status, values, _, _ = run(capsys, timing="timing_cold_worst.rpt")
+    assert status == 0
+    assert values["setup_slack_ns"] == "0.1190"
+    assert values["hold_slack_ns"] == "0.2100"
+    assert values["cell_count"] == "111"
 
 
 # WORST OF CORNERS AND GROUPS
@@ -61,12 +74,32 @@ def test_worst_setup_at_fast_and_hold_at_slow():
     assert f.worst_slack(found, "hold") == pytest.approx(0.0420)
 
 
-def test_worst_pick_does_not_depend_on_corner_order():
-    for name in ("timing_slow_setup.rpt", "timing_fast_setup.rpt"):
+def test_worst_setup_and_hold_at_slow_cold():
+    found = f.sections(text("timing_cold_worst.rpt"))
+    assert f.worst_slack(found, "setup") == pytest.approx(0.1190)
+    assert f.worst_slack(found, "hold") == pytest.approx(0.2100)
+    assert f.corner_slacks(found, "hold") == {
+        "slow": pytest.approx(0.6050),
+        "fast": pytest.approx(0.2489),
+        "slow_cold": pytest.approx(0.2100),
+    }
+
+
+def test_every_corner_is_read():
+    assert set(f.CORNERS) == {"slow", "fast", "slow_cold"}
+
+
+@pytest.mark.parametrize("corners", list(itertools.permutations(f.CORNERS)))
+def test_worst_pick_does_not_depend_on_corner_order(corners):
+    expected = {
+        "timing_slow_setup.rpt": (0.1633, 0.2486),
+        "timing_fast_setup.rpt": (-0.0310, 0.0420),
+        "timing_cold_worst.rpt": (0.1190, 0.2100),
+    }
+    for name, (setup, hold) in expected.items():
         found = f.sections(text(name))
-        for check in ("setup", "hold"):
-            assert (f.worst_slack(found, check, ("slow", "fast"))
-                    == f.worst_slack(found, check, ("fast", "slow")))
+        assert f.worst_slack(found, "setup", corners) == pytest.approx(setup)
+        assert f.worst_slack(found, "hold", corners) == pytest.approx(hold)
 
 
 def test_group_slacks_are_read_per_group():
@@ -94,6 +127,7 @@ def test_power_total_in_microwatts():
 # BAD INPUT
 @pytest.mark.parametrize("name", [
     "timing_no_fast_hold.rpt",
+    "timing_no_cold_hold.rpt",
     "timing_garbled.rpt",
     "timing_empty_section.rpt",
     "timing_no_core_area.rpt",
@@ -139,6 +173,8 @@ def test_missing_file_fails(capsys, tmp_path):
 def test_each_bad_input_names_its_fault():
     with pytest.raises(f.FigureError, match="'fast hold' missing"):
         f.worst_slack(f.sections(text("timing_no_fast_hold.rpt")), "hold")
+    with pytest.raises(f.FigureError, match="'slow_cold hold' missing"):
+        f.worst_slack(f.sections(text("timing_no_cold_hold.rpt")), "hold")
     with pytest.raises(f.FigureError, match="unreadable row"):
         f.worst_slack(f.sections(text("timing_garbled.rpt")), "setup")
     with pytest.raises(f.FigureError, match="no 'Group Slack' table"):
