@@ -60,6 +60,33 @@ if ! timeout 120 vvp -n "$activity/phasegen.vvp" +vcd="$activity/phasegen.vcd" \
 fi
 grep -q '^activity bits = ' "$activity/run.log" || fail "the activity bench did not finish"
 
+# FUNCTION
+# The final netlist runs the logic benches of the RTL, with 10 ps register delays, and must
+# pass them, or the figures would describe another design.
+check="$work/function"
+mkdir -p "$check"
+wake=$(sed -nE 's/^    localparam int WAKE = ([1-4]);.*/\1/p' "$root/rtl/phasegen.sv")
+[ -n "$wake" ] || fail "no WAKE in rtl/phasegen.sv"
+netlist_figure() {   # bench, figure, iverilog options
+    local name=$1 fig=$2 line; shift 2
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -DNETLIST "$@" -o "$check/$name.vvp" \
+        "$root/tests/logic/$name.sv" "$results/6_final.v" \
+        "$cells/verilog/primitives.v" "$cells/verilog/sky130_fd_sc_hd.v" \
+        > "$check/$name.compile.log" 2>&1 || { cat "$check/$name.compile.log" >&2; return 1; }
+    timeout 120 vvp -n "$check/$name.vvp" > "$check/$name.log" 2>&1 || { cat "$check/$name.log" >&2; return 1; }
+    line=$(grep -E "^$fig = [0-9]+$" "$check/$name.log" | tail -n 1)
+    [ -n "$line" ] || { cat "$check/$name.log" >&2; return 1; }
+    echo "${line##* = }"
+}
+failures=$(netlist_figure tb_phasegen failures -P "tb_phasegen.WAKE=$wake") \
+    || fail "the logic bench did not run on the final netlist"
+unknown=$(netlist_figure tb_reset unknown_outputs) || fail "the reset test did not run on the final netlist"
+reset_errors=$(netlist_figure tb_reset reset_value_errors) || fail "the reset test did not run on the final netlist"
+if [ "$failures" -ne 0 ] || [ "$unknown" -ne 0 ] || [ "$reset_errors" -ne 0 ]; then
+    grep -hE '^(FAIL|UNKNOWN|RESET VALUE)' "$check"/*.log | head -n 10 >&2
+    fail "the final netlist fails the logic benches ($failures failures, $unknown unknown outputs, $reset_errors reset value errors)"
+fi
+
 # POWER
 if ! PHASEGEN_TYPICAL_LIB="$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" \
         PHASEGEN_RESULTS="$results" PHASEGEN_SDC="$root/flow/constraint.sdc" \
@@ -72,5 +99,6 @@ fi
 # FIGURES
 corners=$(sed -n 's/^export CORNERS = //p' "$root/flow/config.mk")
 echo "# flow: make finish in $flow_time s, sky130hd, CORNERS = $corners; make lvs not run"
+echo "# final netlist in the logic benches: $failures failures, $unknown unknown outputs, $reset_errors reset value errors"
 python3 "$root/flow/figures.py" --timing "$reports/6_phasegen.rpt" \
     --route "$logs/5_2_route.log" --power "$reports/6_power.rpt" || exit 1

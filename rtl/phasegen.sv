@@ -70,8 +70,8 @@ module phasegen (
         return c;
     endfunction
 
-    // The window phases repeat in each half-frame and change in other clocks than the
-    // decision phases, so each group has its own clock gate.
+    // The window phases repeat in each half-frame and share only clock 0 with the decision
+    // phases, so each group has its own clock gate, which passes 6 of the 20 clocks.
     localparam logic [NPH-1:0] FALLING = falling_phases();
     localparam logic [NPH-1:0] WINDOW = 9'b1_1_1_0_0_0_0_0_0;   // integ pwr inh
     localparam logic [19:0] BUSY_WINDOW = busy_clocks(WINDOW);

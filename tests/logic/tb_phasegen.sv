@@ -9,7 +9,8 @@
 //   bit_out = dec at 180 ns, held until the next 180 ns
 //   reset: inh = dump = clamp = pwr = 1, rest 0
 // Bit 0 starts at the first rising clock edge after rst_n rises. WAKE (half clocks) is this
-// bench's parameter and must equal the RTL's.
+// bench's parameter and must equal the RTL's, which is checked unless NETLIST is defined (a
+// gate-level netlist has no WAKE).
 //
 // Checks, at the middle of every half clock (t = 2.5 + 5k ns):
 //   - each output against the reference (reset values in reset and until bit 0 starts);
@@ -75,10 +76,12 @@ module tb_phasegen;
         ref_on[9][0] = 180; ref_off[9][0] = 190;                       // bit_valid
         for (int p = 0; p < NPH; p++) ref_rst[p] = 0;
         ref_rst[2] = 1; ref_rst[3] = 1; ref_rst[5] = 1; ref_rst[7] = 1;   // pwr inh dump clamp
+`ifndef NETLIST
         if (dut.WAKE != WAKE) begin
             $display("error: the RTL's WAKE is %0d, the bench's %0d", dut.WAKE, WAKE);
             $finish;
         end
+`endif
     end
 
     function automatic bit ref_val(int p, bit running, real tb);

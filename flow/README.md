@@ -4,13 +4,16 @@ The phase generator (rtl/phasegen.sv) is taken from RTL to a routed sky130hd lay
 stock OpenROAD-flow-scripts installed at `$FLOW_HOME`, with the platform's own configuration.
 `bash flow/run.sh`, run from the project's root, synthesises the SystemVerilog with Yosys'
 read_slang, then floorplans, places, builds the clock network, routes and finishes the design,
-all under build/flow/. It then simulates the final netlist in Icarus and reads its power at
-typical with OpenSTA. The figures are printed as `name = value` lines by flow/figures.py, and
-the run fails when the flow fails or any figure is missing. The `flow` bench of
+all under build/flow/. It then runs the final netlist in Icarus on the kit's functional cell
+models through the logic benches of the RTL (tests/logic/tb_phasegen.sv at the RTL's WAKE and
+tb_reset.sv), and fails unless they find no failure, no unknown output and no reset value
+error. Last, it simulates the final netlist for its activity and reads its power at typical
+with OpenSTA. The figures are printed as `name = value` lines by flow/figures.py, and the run
+fails when the flow fails or any figure is missing. The `flow` bench of
 signoff/sawgrass.toml runs the same script.
 
 The flow uses two threads (NUM_CORES = 2) and takes about 4 minutes on this machine, of which
-`make finish` is about 210 s.
+`make finish` takes 200 to 240 s.
 
 ## Clock network
 
