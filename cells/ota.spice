@@ -12,8 +12,61 @@
 * 447 uA simulated at tt (ib and ib_cmfb are counted in bias).
 *
 * Gm_ota = i_out per side / Vid = 1/(2/gm + Rs), Rs between the split tails' sources.
+*
+* pwr low puts the amplifier to sleep (doc/sleep.md): switches in the drains of the tails, the
+* sinks, the steering tails and the folding sources cut 420 uA, and the PMOS bias stack, the
+* CMFB sense pairs, the replica and the integrator copies stay on (24 uA). Every cut device has
+* its gate on a held net (nbh, ibh, pbh, pch, csh), joined to its diode by a transmission gate
+* that opens before the cut, so the charge the net gives up at the cut comes back at wake.
+* fp, fm, ns1 and ns2 are switched off on every side and keep their levels; the outputs rest
+* at vcmref.
 
 .subckt ota_loop vdd vss inp inn outp outm vcmref ib ib_cmfb senp senm pwr
+
+* ---------------- sleep driver ----------------
+* sleep and awake work the hold gates first; then psw (one stage) and nsw (two stages) cross
+* together, so the PMOS and NMOS halves of each branch stop and restart at the same time.
+* park closes one stage after nsw: about five stages after pwr falls, after bpnet's own
+* two-stage driver has opened int.
+XDN1 sleep pwr   vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDP1 sleep pwr   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN2 awake sleep vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP2 awake sleep vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* psw: the six PMOS switch gates, about 0.27 pF
+XDN3 psw   awake vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP3 psw   awake vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XDN4 nswb  awake vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDP4 nswb  awake vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nsw: the eight NMOS switch gates, about 0.12 pF
+XDN5 nsw   nswb  vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDP5 nsw   nswb  vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDN6 park  nsw   vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDP6 park  nsw   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------- parked outputs ----------------
+* lvt, 1.5 kohm at vcmref (ss -40 C): settles the outputs on Cp within the first ns of sleep
+XKP outp park vcmref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKM outm park vcmref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------- held gate nets ----------------
+* lvt transmission gates, the smallest the kit allows: they carry no DC current, and off they
+* leak about 10 pA at ss 125 C, 0.6 fC over a half-frame.
+XHBN nbg awake nbh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHBP nbg sleep nbh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHIN ib  awake ibh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHIP ib  sleep ibh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHGN pbg awake pbh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHGP pbg sleep pbh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHCN pbc awake pch vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHCP pbc sleep pch vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* csh is inside the common-mode loop: 2 um each side puts its pole (0.45 pF of share gates)
+* above 100 MHz, clear of the 22 MHz crossover on Cp
+XHSN cms awake csh vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHSP cms sleep csh vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode gates: a cut cascode's floating source lifts its held gate through Cgs unless the
+* net is much larger than that Cgs (ibh rose 0.53 V without), so about 0.4 pF of MOS each
+XCDI vss ibh vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCDC vdd pch vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---------------- NMOS bias: ib (10 uA) into a low-voltage cascoded diode -------------
 * main unit: gm/ID=14 at L=1 (nfet_01v8 tt 27C table, 1.94 uA/um): W=5 for 10 uA;
@@ -27,16 +80,24 @@ XRNB  ib   nbg  vss sky130_fd_pr__res_high_po W=0.35 L=25
 * ---------------- input pair, split tails, degeneration ----------------
 * gm/ID~17 at L=0.5 (nfet_01v8_lvt tt 27C table, 1.1 uA/um at 90 uA): W=80 (8 x 10 um);
 * ss_125C at that density gives gm/ID ~15.5: gm ~1.45 mS, 2/gm ~1.4 kohm.
-XM1  fm  inp  s1  vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
-XM2  fp  inn  s2  vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+XM1  dm1 inp  s1  vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+XM2  dm2 inn  s2  vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+* drain switches: asleep, the pair's sources rise as the tails stop, and without these they
+* would take that charge from fp and fm (fp fell by 0.2 V more in a scratch run). Vsd = fp,
+* about 1.3 V: lvt W=10 drops a few mV, and the pair keeps over 0.8 V of Vds.
+XSM1 fm  psw dm1 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XSM2 fp  psw dm2 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * Rs ~0.68 kohm (W=2.5 L=4.0 res_high_po; 0.85 kohm at W=2, 162 ohm/um + 0.2 kohm heads).
 * Gm = 1/(2/gm + Rs) less ~10% of body effect: ss_hot (Rs x1.19) ~420 uS, so that
 * Gm_eff = Gm C/(C_high + Cp) is >= 275 uS with the drawn core's Cp: about 0.23 pF a side of
 * devices plus 0.1 pF of plate wiring and 55 fF of output wiring (extracted). W=2 gave 255 uS.
 XRS  s1  s2  vss sky130_fd_pr__res_high_po W=2.5 L=4.0
 * tails: 9 units of XNB each (90 uA), not cascoded: Vds ~0.2 V with the gate at 0.825 V
-XT1  s1  nbg  vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
-XT2  s2  nbg  vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+XT1  t1  nbh  vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+XT2  t2  nbh  vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+* tail switches: lvt with Vgs ~1.4 V at ss_cold, W=10 (~60 ohm) takes ~5 mV of the tail's Vds
+XST1 s1  nsw  t1   vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XST2 s2  nsw  t2   vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * ---------------- PMOS bias stack, 5 uA from ib_cmfb ----------------
 * ib_cmfb diode: 2 units of W=8 L=2 nfet_01v8 (0.31 uA/um, weak inversion), wide so that
@@ -53,22 +114,42 @@ XRPB  pbg  pbc  vss sky130_fd_pr__res_high_po W=0.35 L=60
 
 * ---------------- folding sources: 160 uA fixed (32 units) + 30 uA CMFB share ----------
 * 10 uA a side over the 180 uA of the fold node goes back out through the CMFB steering pair
-XP1  fp  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=1 nf=32 ad=60.32 as=60.32 pd=434.56 ps=434.56
-XP2  fm  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=1 nf=32 ad=60.32 as=60.32 pd=434.56 ps=434.56
+XP1  q1  pbh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=1 nf=32 ad=60.32 as=60.32 pd=434.56 ps=434.56
+XP2  q2  pbh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=1 nf=32 ad=60.32 as=60.32 pd=434.56 ps=434.56
 * share: 6 units of the 5 uA sense diode XPY, 30 uA a side (1/6 of the folding current)
-XPS1 fp  cms  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
-XPS2 fm  cms  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
+XPS1 q1  csh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
+XPS2 q2  csh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
+* fold switches, 190 uA: standard threshold, because off an lvt switch of this width leaked
+* enough at ss 125 C to lift the floating fp by 0.12 V in a half-frame. Vsg = vdd, W=32:
+* the drop comes out of the folding sources' 0.30 V of Vsd.
+XSF1 fp  psw  q1   vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XSF2 fm  psw  q2   vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
 * ---------------- output branches, 90 uA a side ----------------
 * PMOS cascodes: 18 units of XPBC (same density, 0.77 uA/um, gm/ID~12 at L=0.5)
-XPC1 outp pbc fp  vdd sky130_fd_pr__pfet_01v8_lvt W=117 L=0.5 nf=18 ad=33.93 as=33.93 pd=244.44 ps=244.44
-XPC2 outm pbc fm  vdd sky130_fd_pr__pfet_01v8_lvt W=117 L=0.5 nf=18 ad=33.93 as=33.93 pd=244.44 ps=244.44
+XPC1 oc1 pch fp  vdd sky130_fd_pr__pfet_01v8_lvt W=117 L=0.5 nf=18 ad=33.93 as=33.93 pd=244.44 ps=244.44
+XPC2 oc2 pch fm  vdd sky130_fd_pr__pfet_01v8_lvt W=117 L=0.5 nf=18 ad=33.93 as=33.93 pd=244.44 ps=244.44
 * NMOS cascodes: 9 units of XNBC (5 uA/um, gm/ID~12 at L=0.5)
-XNC1 outp ib  ns1 vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
-XNC2 outm ib  ns2 vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
+XNC1 on1 ibh ns1 vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
+XNC2 on2 ibh ns2 vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
+* output switches: asleep they keep fp and ns1 off the parked output, which they would
+* otherwise follow by several hundred mV. Each conducts best where its cascode is short of
+* headroom (PMOS with the output high, NMOS with it low); the cascodes keep their currents.
+XSO1 outp psw oc1 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XSO2 outm psw oc2 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XSN1 outp nsw on1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSN2 outm nsw on2 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * NMOS sinks: 9 units of XNB (90 uA)
-XNS1 ns1 nbg vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
-XNS2 ns2 nbg vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+XNS1 k1  nbh vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+XNS2 k2  nbh vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
+* sink switches, as the tail switches
+XSK1 ns1 nsw k1   vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XSK2 ns2 nsw k2   vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* wake balance: asleep q1 rises to vdd and k1 falls to 0 V. At wake q1 returns its charge into
+* fp, k1 draws its own from ns1, and what one exceeds the other by lands on Cp of the output.
+* These capacitors bring k1's charge up to q1's.
+XCK1 vss k1  vss vss sky130_fd_pr__nfet_01v8 W=4 L=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCK2 vss k2  vss vss sky130_fd_pr__nfet_01v8 W=4 L=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------- CMFB: degenerated differential-difference sense pairs ----------------
 * pair A compares outp with vcmref, pair B outm with vcmref; out-side drains to cmx,
@@ -144,11 +225,14 @@ XCIN ni vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 * the pair's own Vgs, which keeps XTL1 in saturation at ss_cold.
 XLP fp  ni     sl vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 XLM fm  ni     sl vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
-XLR vdd ib     sr vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.80 as=5.80 pd=42.32 ps=42.32
+XLR vdd ibh    sr vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.80 as=5.80 pd=42.32 ps=42.32
 XRL sl sr vss sky130_fd_pr__res_high_po W=0.35 L=9
 * tails: 3 units of XNB each (30 uA)
-XTL1 sl nbg vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XTL2 sr nbg vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XTL1 l1 nbh vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XTL2 l2 nbh vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* steering switches, 30 uA: W=4
+XSL1 sl nsw l1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSL2 sr nsw l2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ota_loop
 
 .subckt ota vdd vss inp inn outp outm vcmref ib ib_cmfb pwr
