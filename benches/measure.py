@@ -469,6 +469,10 @@ def run(bench):
         cols = read_columns(os.path.join(folder, "startup_meas.txt"),
                             ["v(vdd)", "v(xdut.outp)", "v(xdut.outm)", "v(xdut.xcmp.op)", "v(xdut.xcmp.om)"])
         figures = startup_figures(cols, vdd)
+    elif bench == "wake":
+        cols = read_columns(os.path.join(folder, "wake_meas.txt"),
+                            ["v(pwr)", "v(xcore.xbp.inh_g)", "v(outp)", "v(outm)", "v(vcmref)", "i(vdd)"])
+        figures = wake_figures(cols, vdd)
     else:
         raise MeasureError(f"no bench {bench}")
     for name, value in figures.items():
@@ -487,6 +491,70 @@ def main(argv):
         print(f"measure: {err}", file=sys.stderr)
         return 1
     return 0
+
+
+
+# ---- wake ------------------------------------------------------------------------------
+
+WAKE_CM_BAND = 3e-3      # common mode, V about its settled value
+WAKE_VD_BAND = 0.02      # differential, share of its settled value
+WAKE_SETTLED = 5e-9      # settled values: mean from this long before the window opens ...
+WAKE_GAP = 1e-9          # ... until this long before it
+
+
+def last_exit(t, v, final, band, start, stop):
+    """Time after which v stays within band of final, searched over [start, stop]; start if it
+    never leaves. The exit is interpolated between the last sample outside and the next."""
+    last = None
+    for k, a in enumerate(t):
+        if start <= a <= stop and abs(v[k] - final) > band:
+            last = k
+    if last is None:
+        return start
+    if last + 1 >= len(t) or t[last + 1] > stop:
+        raise MeasureError("not settled before the window opens")
+    over = abs(v[last] - final) - band
+    under = abs(v[last + 1] - final) - band
+    return t[last] + (t[last + 1] - t[last]) * over / (over - under)
+
+
+def wake_figures(cols, vdd):
+    """cols: time, pwr, inh gate, outp, outm, vcmref, i(vdd) (into the source's +).
+
+    wake_ns runs from pwr rising through vdd/2 until the output common mode stays within
+    WAKE_CM_BAND of its settled value and Vd = outp - outm (the differential current across
+    the inhibit switch) within WAKE_VD_BAND of its own, the later of the two. Settled values
+    are means over the span that ends WAKE_GAP before inh's gate falls through vdd/2; a
+    signal that moves by more than half its band across that span has not settled."""
+    t, pwr, inh, outp, outm, vcmref, idd = cols
+    t_sleep = crossing(t, pwr, vdd / 2, "fall")
+    t_wake = crossing(t, pwr, vdd / 2, "rise", after=t_sleep)
+    t_open = crossing(t, inh, vdd / 2, "fall", after=t_wake)
+    span = (t_open - WAKE_SETTLED, t_open - WAKE_GAP)
+    if span[0] - t_wake < 20e-9:
+        raise MeasureError("the window opens less than 25 ns after pwr rises")
+    if t_wake - t_sleep < 20e-9:
+        raise MeasureError("the ota sleeps less than 20 ns")
+    cm = [(a + b) / 2 - c for a, b, c in zip(outp, outm, vcmref)]
+    vd = [a - b for a, b in zip(outp, outm)]
+    cm_final = average(t, cm, *span)
+    vd_final = average(t, vd, *span)
+    if abs(vd_final) < 0.2e-3:
+        raise MeasureError(f"Vd settles at {vd_final * 1e3:.3f} mV: no differential current")
+    for name, v, band in (("common mode", cm, WAKE_CM_BAND), ("Vd", vd, WAKE_VD_BAND * abs(vd_final))):
+        if abs(value_at(t, v, span[1]) - value_at(t, v, span[0])) > band / 2:
+            raise MeasureError(f"the {name} still moves when the window opens")
+    t_cm = last_exit(t, cm, cm_final, WAKE_CM_BAND, t_wake, span[1])
+    t_vd = last_exit(t, vd, vd_final, WAKE_VD_BAND * abs(vd_final), t_wake, span[1])
+    if max(t_cm, t_vd) > span[0]:
+        raise MeasureError("not settled before the span of the settled values")
+    woken = [x for a, x in zip(t, cm) if t_wake <= a <= span[0]]
+    peak = max(woken, key=abs)
+    return {"wake_ns": (max(t_cm, t_vd) - t_wake) * 1e9,
+            "cm_settle_ns": (t_cm - t_wake) * 1e9, "vd_settle_ns": (t_vd - t_wake) * 1e9,
+            "cm_peak_mv": peak * 1e3, "cm_rest_mv": cm_final * 1e3, "vd_mv": vd_final * 1e3,
+            "idd_sleep_ua": -average(t, idd, t_sleep + 10e-9, t_wake - WAKE_GAP) * 1e6,
+            "idd_awake_ua": -average(t, idd, *span) * 1e6}
 
 
 if __name__ == "__main__":
