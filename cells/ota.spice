@@ -18,8 +18,7 @@
 * CMFB sense pairs, the replica and the integrator copies stay on (24 uA). Every cut device has
 * its gate on a held net (nbh, ibh, pbh, pch, csh), joined to its diode by a transmission gate
 * that opens before the cut, so the charge the net gives up at the cut comes back at wake.
-* fp, fm, ns1 and ns2 are switched off on every side and keep their levels; the outputs rest
-* at vcmref.
+* The outputs rest at vcmref, and the copies are switched from ni to vcmref, so ni holds.
 
 .subckt ota_loop vdd vss inp inn outp outm vcmref ib ib_cmfb senp senm pwr
 
@@ -32,19 +31,19 @@ XDN1 sleep pwr   vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0
 XDP1 sleep pwr   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDN2 awake sleep vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP2 awake sleep vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* psw: the six PMOS switch gates, about 0.27 pF
+* psw: the PMOS switch gates, about 0.18 pF
 XDN3 psw   awake vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDP3 psw   awake vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XDN4 nswb  awake vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDP4 nswb  awake vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* nsw: the eight NMOS switch gates, about 0.12 pF
+* nsw: the NMOS switch gates, about 0.09 pF
 XDN5 nsw   nswb  vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XDP5 nsw   nswb  vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDN6 park  nsw   vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDP6 park  nsw   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------- parked outputs ----------------
-* lvt, 1.5 kohm at vcmref (ss -40 C): settles the outputs on Cp within the first ns of sleep
+* lvt W=2: the outputs on Cp are within 2 mV of vcmref 15 ns into the sleep (ss_hot)
 XKP outp park vcmref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKM outm park vcmref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -59,14 +58,9 @@ XHGN pbg awake pbh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as
 XHGP pbg sleep pbh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHCN pbc awake pch vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHCP pbc sleep pch vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* csh is inside the common-mode loop: 2 um each side puts its pole (0.45 pF of share gates)
-* above 100 MHz, clear of the 22 MHz crossover on Cp
+* csh is inside the common-mode loop, so its gate is wider: 0.45 pF of share gates behind it
 XHSN cms awake csh vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHSP cms sleep csh vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cascode gates: a cut cascode's floating source lifts its held gate through Cgs unless the
-* net is much larger than that Cgs (ibh rose 0.53 V without), so about 0.4 pF of MOS each
-XCDI vss ibh vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCDC vdd pch vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---------------- NMOS bias: ib (10 uA) into a low-voltage cascoded diode -------------
 * main unit: gm/ID=14 at L=1 (nfet_01v8 tt 27C table, 1.94 uA/um): W=5 for 10 uA;
@@ -82,9 +76,9 @@ XRNB  ib   nbg  vss sky130_fd_pr__res_high_po W=0.35 L=25
 * ss_125C at that density gives gm/ID ~15.5: gm ~1.45 mS, 2/gm ~1.4 kohm.
 XM1  dm1 inp  s1  vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 XM2  dm2 inn  s2  vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
-* drain switches: asleep, the pair's sources rise as the tails stop, and without these they
-* would take that charge from fp and fm (fp fell by 0.2 V more in a scratch run). Vsd = fp,
-* about 1.3 V: lvt W=10 drops a few mV, and the pair keeps over 0.8 V of Vds.
+* drain switches: asleep, the pair's sources rise as the tails stop, and these keep that
+* charge from being taken out of fp and fm. Vsd = fp, about 1.3 V: lvt W=10 drops a few mV,
+* and the pair keeps over 0.8 V of Vds.
 XSM1 fm  psw dm1 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XSM2 fp  psw dm2 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * Rs ~0.68 kohm (W=2.5 L=4.0 res_high_po; 0.85 kohm at W=2, 162 ohm/um + 0.2 kohm heads).
@@ -120,36 +114,24 @@ XP2  q2  pbh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=1 nf=32 ad=60.32 as=6
 XPS1 q1  csh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
 XPS2 q2  csh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
 * fold switches, 190 uA: standard threshold, because off an lvt switch of this width leaked
-* enough at ss 125 C to lift the floating fp by 0.12 V in a half-frame. Vsg = vdd, W=32:
-* the drop comes out of the folding sources' 0.30 V of Vsd.
+* enough at ss 125 C to lift the floating fp by 0.12 V in a half-frame. W=32 with Vsg = vdd
+* takes 42 mV of the folding sources' 0.40 V of Vsd (ss_hot).
 XSF1 fp  psw  q1   vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XSF2 fm  psw  q2   vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
 * ---------------- output branches, 90 uA a side ----------------
 * PMOS cascodes: 18 units of XPBC (same density, 0.77 uA/um, gm/ID~12 at L=0.5)
-XPC1 oc1 pch fp  vdd sky130_fd_pr__pfet_01v8_lvt W=117 L=0.5 nf=18 ad=33.93 as=33.93 pd=244.44 ps=244.44
-XPC2 oc2 pch fm  vdd sky130_fd_pr__pfet_01v8_lvt W=117 L=0.5 nf=18 ad=33.93 as=33.93 pd=244.44 ps=244.44
+XPC1 outp pch fp  vdd sky130_fd_pr__pfet_01v8_lvt W=117 L=0.5 nf=18 ad=33.93 as=33.93 pd=244.44 ps=244.44
+XPC2 outm pch fm  vdd sky130_fd_pr__pfet_01v8_lvt W=117 L=0.5 nf=18 ad=33.93 as=33.93 pd=244.44 ps=244.44
 * NMOS cascodes: 9 units of XNBC (5 uA/um, gm/ID~12 at L=0.5)
-XNC1 on1 ibh ns1 vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
-XNC2 on2 ibh ns2 vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
-* output switches: asleep they keep fp and ns1 off the parked output, which they would
-* otherwise follow by several hundred mV. Each conducts best where its cascode is short of
-* headroom (PMOS with the output high, NMOS with it low); the cascodes keep their currents.
-XSO1 outp psw oc1 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XSO2 outm psw oc2 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XSN1 outp nsw on1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XSN2 outm nsw on2 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XNC1 outp ibh ns1 vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
+XNC2 outm ibh ns2 vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
 * NMOS sinks: 9 units of XNB (90 uA)
 XNS1 k1  nbh vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
 XNS2 k2  nbh vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
 * sink switches, as the tail switches
 XSK1 ns1 nsw k1   vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XSK2 ns2 nsw k2   vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* wake balance: asleep q1 rises to vdd and k1 falls to 0 V. At wake q1 returns its charge into
-* fp, k1 draws its own from ns1, and what one exceeds the other by lands on Cp of the output.
-* These capacitors bring k1's charge up to q1's.
-XCK1 vss k1  vss vss sky130_fd_pr__nfet_01v8 W=4 L=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCK2 vss k2  vss vss sky130_fd_pr__nfet_01v8 W=4 L=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------- CMFB: degenerated differential-difference sense pairs ----------------
 * pair A compares outp with vcmref, pair B outm with vcmref; out-side drains to cmx,
@@ -161,9 +143,14 @@ XCK2 vss k2  vss vss sky130_fd_pr__nfet_01v8 W=4 L=3 nf=1 ad=1.16 as=1.16 pd=8.5
 XSA1 cmx senp   sa1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 XSA2 cms vcmref sa2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 XRCA sa1 sa2 vss sky130_fd_pr__res_high_po W=0.35 L=200
+* 40 fF across each Rc: a zero at 20 MHz, near the 22 MHz crossover on Cp. The held gate nets
+* took the soft bias nodes that the loop's margin leaned on (78 to 38 deg with inh on at tt);
+* with this lead it reads 70 to 82 deg at the four corners.
+XCLA sa1 sa2 sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 XSB1 cmx senm   sb1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 XSB2 cms vcmref sb2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 XRCB sb1 sb2 vss sky130_fd_pr__res_high_po W=0.35 L=200
+XCLB sb1 sb2 sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 
 * sense tails
 * 1 unit of XNC each (2.5 uA). An output 350 mV under vcmref at ss_cold still pulls its
@@ -197,7 +184,7 @@ XPZC cmz pbc zsd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.8
 
 * copies: half of the 5 uA diodes (L=2), cascoded on pbc like the diodes
 XPI1  i1sd cmz vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=2 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
-XPI1C ni   pbc i1sd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+XPI1C i1d  pbc i1sd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
 XPI2  i2sd cms vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=2 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
 XPI2C nd   pbc i2sd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
 
@@ -207,7 +194,15 @@ XPI2C nd   pbc i2sd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=
 XND  nds nd vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNDC nd  ib nds vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI  nis nd vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNIC ni  ib nis vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNIC i2d ib nis vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold of ni: asleep the copies run on into vcmref, so they keep their state, and ni keeps its
+* charge. 1 mV on ni moves the output common mode by about 6 mV, so the switches on ni are
+* the smallest lvt devices, NMOS and PMOS, whose charges partly cancel.
+XIH1 i1d psw   ni     vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIH2 i1d awake vcmref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIH3 ni  nsw   i2d    vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIH4 i2d park  vcmref vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * integrator capacitor
 * 0.5 pF as one MIM unit to vdd and one to vss, so that ni comes up at vdd/2 with the supply,
