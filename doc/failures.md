@@ -324,3 +324,53 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
 - Fix: a fixed 70 x 70 um die with a 60 x 60 um core, and rst_n's path to the outputs made
   false (the registers hold the reset values when it rises); then SETUP_SLACK_MARGIN from 0.05
   to 0.20 ns took setup slack from 0.163 to 0.301 ns (flow/README.md).
+
+## Sleeping transconductor
+
+### Drain switches with the gates left on their diodes
+- Symptom: at wake nbg rose 48 mV and pbc 105 mV, and the output common mode was 758 mV under
+  vcmref 5 ns later (scratch run A in doc/sleep.md, tt, schematic).
+- Cause: a source cut by a drain switch goes from saturation to Vds = 0, so its channel charge
+  changes. On a shared gate net that charge is a kick, which the diode recovers in 8 to 60 ns.
+- Fix: the cut devices' gates on held nets, joined to their diodes by transmission gates that
+  open before the cut.
+
+### Held cascode gates lifted by their floating sources
+- Symptom: ibh rose 0.53 V while asleep, and fp fell 0.47 V (scratch runs, tt and ss_hot).
+- Cause: with the sinks cut, a cascode's source floats toward the parked output and carries
+  its held gate along through Cgs.
+- Fix tried: MOS decoupling on ibh and pch and switches between the cascodes and the outputs.
+  Both came out again (next two entries), and ibh still rises 0.42 V while asleep (ss_hot).
+
+### First cut: common-mode loop margin 38 deg at tt, 18 deg at ss_cold
+- Symptom: cmfb pm_inh 38.4, 18.4 and 42.6 deg at tt, ss_cold and ff_cold, no figure at
+  ss_hot, and cm_step overshoot 42% at tt (`signoff sim signoff/sawgrass.toml cmfb --corner
+  tt,ss_cold,ss_hot,ff_cold --schematic`).
+- Cause: with inh on, the loop's margin leaned on soft bias nodes. In the ota before sleep,
+  0.4 pF on ib alone took pm_inh from 78.4 to 52.1 deg, and decoupling the NMOS cascode gates
+  alone to 41.5 deg (same command, tt). The first cut decoupled ibh and pch, and its output
+  switches cost most of the rest at ss_cold (74.5 deg without them).
+- Fix: no decoupling on the held cascode nets, no output switches, and 40 fF across each sense
+  resistor: pm_deg 77.4, 70.7, 75.6 and 82.2 deg (same command).
+
+### First cut: output switches took the top of the swing at ss_hot
+- Symptom: the cmfb bench at ss_hot printed "5 mV of Vid does not hold the outputs at 0.64 V".
+- Cause: the PMOS switch between the cascode and outp has Vsg of about the output level, so at
+  the top of the swing its drop pushes the PMOS cascode out of saturation.
+- Fix: taken out (previous entry).
+
+### Capacitors on the sink drains
+- Symptom: with the output switches gone, the wake's dip read -103 mV at ss_cold with them and
+  -65 mV without, and wake_ns about the same (`signoff sim signoff/sawgrass.toml wake --corner
+  ss_cold,ss_hot --schematic`).
+- Cause: they balanced the fold drain's charge against an fp held by the output switches.
+  Without them fp sits 0.39 V low at wake, and the balance goes the other way.
+- Fix: taken out.
+
+### Wake over 10 ns at ss_cold, ss_hot and ff_cold
+- Symptom: wake_ns 7.76, 23.87, 13.78 and 10.68 ns at tt, ss_cold, ss_hot and ff_cold
+  (`signoff sim signoff/sawgrass.toml wake --corner tt,ss_cold,ss_hot,ff_cold --schematic`).
+- Cause: fp and ns1 drift toward the parked outputs while asleep, so the branches restart out
+  of balance and the common mode dips 64 to 90 mV on Cp alone. ni comes back about 2 mV high,
+  about 12 mV of common mode, which the integral path takes tens of ns to remove.
+- Status: open (doc/sleep.md).

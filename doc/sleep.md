@@ -1,93 +1,145 @@
 # Sleeping transconductor
 
-The ota draws 447 uA for the whole bit, although its outputs are used only from 5 to 40 and
+The ota drew 447 uA for the whole bit, although its outputs are used only from 5 to 40 and
 105 to 140 ns. With the phase pwr (high 0-40 and 100-140 ns, and throughout reset) it cuts
-every main branch while pwr is low and wakes 10 ns before each window opens. The bias stack,
-the CMFB sense pairs, their replica and the integrator copies stay on (24 uA).
+every main branch while pwr is low and wakes 10 ns before each window opens. The PMOS bias
+stack, the CMFB sense pairs, their replica and the integrator copies stay on, 24.6 uA at tt.
+Over a bit the ota averages 198.5 uA at tt instead of 447 uA.
 
-## Plan
+## Design
 
 A current source whose gate keeps its bias can only stop by losing its drain voltage, and
 its channel charge then changes. On a shared gate net that charge is a kick which the diode
-recovers slowly (about 8 ns on nbg, 60 ns on pbg and pbc). A scratch cut with drain switches
-alone kicked nbg by +48 mV and pbc by +105 mV at wake, and the output common mode fell to
--758 mV (scratch run A below). We therefore keep three rules:
+recovers slowly (about 8 ns on nbg and 60 ns on pbg and pbc, estimated). Drain switches with
+the gates left on their diodes kicked nbg by +48 mV and pbc by +105 mV at wake, and the output
+common mode fell to -758 mV (scratch run A below). So:
 
-- Every cut device has its gate on a held net, a copy of its bias net joined to the diode
-  by a small lvt transmission gate that opens before the cut and closes at wake. The charge
-  a held net takes while asleep comes back when its devices resume, so each wake ends where
-  the last window ended, and both windows see the same wake.
+- Every cut device has its gate on a held net, a copy of its bias net joined to the diode by a
+  small lvt transmission gate that opens before the cut and closes at wake. The charge a held
+  net takes while asleep comes back when its devices resume, so each wake ends where the last
+  window ended, and both windows see the same wake.
 - Each switch sits in the drain of its source, so the source's own Vgs never moves. A
-  source-side switch also moves the held gate by Cgs (pbh -188 mV in a scratch run).
-- The nodes between the sources and the outputs (fp, fm, ns1, ns2) are isolated on every
-  side, so they keep their operating voltage while asleep and need no charge at wake.
+  source-side switch also moves the held gate through Cgs (pbh -188 mV in a scratch run).
+- The outputs are parked at vcmref through two lvt switches, and inh still shorts them.
+- ni is held: asleep, both integrator copies run on into vcmref instead of ni, so they keep
+  their state and ni keeps its charge. The steering pair's channel charge (ni rises 15 to
+  20 mV while asleep) returns at wake.
 
-| switch | where | type | cut |
+| switch | where | device | cut |
 |---|---|---|---|
-| input tails | drain of XT1, XT2 | nfet_01v8_lvt | 2 x 90 uA |
-| output sinks | drain of XNS1, XNS2 | nfet_01v8_lvt | 2 x 90 uA |
-| steering tails | drain of XTL1, XTL2 | nfet_01v8_lvt | 2 x 30 uA (XLR's 40 uA from vdd with them) |
-| folding sources | joined drains of XP1 and XPS1 (XP2, XPS2) to fp (fm) | pfet_01v8 | 2 x 190 uA |
-| input pair | drain of XM1, XM2 to the fold node | pfet_01v8_lvt | none; keeps fp from feeding the rising tail node |
-| output cascodes | between each cascode drain and its output | one pfet_01v8_lvt and one nfet_01v8_lvt a side | none; isolates fp and ns1 from the parked output |
-| park | outp and outm to vcmref | nfet_01v8_lvt | on while asleep |
+| XST1, XST2 | drain of the input tails | nfet_01v8_lvt W=10 | 2 x 90 uA |
+| XSK1, XSK2 | drain of the output sinks | nfet_01v8_lvt W=10 | 2 x 90 uA |
+| XSL1, XSL2 | drain of the steering tails | nfet_01v8_lvt W=4 | 2 x 30 uA (XLR's 40 uA from vdd with them) |
+| XSF1, XSF2 | joined drains of the fixed folding sources and the share, to fp, fm | pfet_01v8 W=32 | 2 x 190 uA |
+| XSM1, XSM2 | drain of the input pair, to fm, fp | pfet_01v8_lvt W=10 | none; the rising tail node does not draw on the fold nodes |
+| XKP, XKM | outp, outm to vcmref | nfet_01v8_lvt W=2 | on while asleep |
+| XIH1 to XIH4 | copy outputs to ni or to vcmref | smallest lvt | none; hold ni |
 
 Held nets: nbh (tails, sinks, steering tails), ibh (NMOS cascodes and XLR), pbh (XP1, XP2),
-pch (PMOS cascodes) and csh (the proportional share). pch and ibh carry a MOS decoupling
-capacitor, because otherwise the cascode's floating source lifts its held gate through Cgs
-(ibh rose by 0.53 V in a scratch run). csh is inside the common-mode loop, so its gate is
-wider than the others, to keep its pole above 100 MHz.
+pch (PMOS cascodes) and csh (the proportional share, behind a wider gate because it is inside
+the common-mode loop).
 
-ni is not switched. The parked outputs sit at vcmref, so both sense pairs are balanced, cms
-carries what the replica carries, and the copies put no net charge on ni. Cutting the copies
-would change their state and kick cmz and cms, and a switch on ni injects and leaks onto a
-node where 1 mV moves the output common mode by about 0.85 mV. The steering pair's channel
-charge (ni rises 15 to 20 mV while asleep) returns at wake.
+The held nets took away the soft bias nodes that the common-mode loop's margin leaned on, so
+a 40 fF MIM capacitor across each sense pair's degeneration resistor puts a zero at 20 MHz,
+near the 22 MHz crossover on Cp. The loop's worst margin reads 70.7 to 82.2 deg over the
+four corners.
 
-A small driver makes the phases in the ota. pwr goes through two inverters to the hold
-gates, then splits: one inverter to the PMOS switches and two to the NMOS switches, sized so
-that both edges cross together, since any skew puts the output branch's full current onto
-Cp alone (about 0.3 pF) for the skew. The park follows one inverter after the NMOS switches,
-so at sleep it closes about five inverter delays after pwr falls, after bpnet's own two-stage
-driver has opened int.
+A small driver makes the phases in the ota. pwr goes through two inverters (sleep, awake) to
+the hold gates, then splits: one inverter to the PMOS switches (psw) and two to the NMOS
+switches (nsw), so that both edges cross together. park follows one inverter after nsw. When
+pwr and int fall together it closes 184 ps (ff_cold) and 311 ps (ss_hot) after bpnet's int0_g
+crosses vdd/2, and the pair's charge at that moment matched an ota that never sleeps within
+0.03 mV (scratch run, ss_hot).
 
-## Wake and its budget
+## Wake
 
-The fold drain node q1 rises to vdd while asleep and returns about 55 fC into fp at wake,
-while the sink drain node k1 falls to 0 V and draws about a fifth of that. A capacitor on k1
-and k2 balances the two, and a standard-threshold fold switch keeps fp from leaking up while
-asleep. In scratch run E4 the output common mode then rises 34 mV (tt) and 68 mV (ss_hot) in
-the first 2 ns, is within 3 mV of vcmref when the window opens 10 ns after pwr, and drifts
-to -5 mV (tt) and -11 mV (ss_hot) 25 ns into the window as the loop recovers. Window 1 (after
-a wake) integrates 0.2% (tt) and 0.6% (ss_hot) more than an ota that never sleeps.
+At pwr rising the held nets reconnect, the switches close, the park opens and the branches
+restart. The output common mode first dips (-64 to -90 mV) for the 5 ns the outputs see only
+Cp, snaps back when int joins the dumped pair, and then settles with the loop's integral path.
+The differential current settles in 6.5 to 13 ns.
 
-wake_ns is measured by benches/wake.sp: the time from pwr crossing vdd/2 until the output
-common mode stays within 3 mV of its settled value and the differential current, read as the
-voltage across the inhibit switch, stays within 2% of its settled value. The window opens
-40 ns after pwr, so the whole wake is seen, and the settled values are the means over the
-last 4 ns before it opens.
+wake_ns comes from benches/wake.sp: the time from pwr crossing vdd/2 until the output common
+mode stays within 3 mV of its settled value and the differential current, read as the voltage
+across the inhibit switch, within 2% of its own. The window opens 40 ns after pwr, so the
+whole wake is seen, and the settled values are the means over the last 4 ns before it opens.
+The common mode must also move by less than half its band over those 4 ns.
 
-Currents at tt: 447 uA (plus about 6 uA of driver switching) for 80 ns of the bit and
-24 uA for 120 ns, about 199 uA on average, or 72 pJ a bit. With bias, comparator and drivers
-(about 22 pJ today) the analog top comes to about 94 pJ, against the 120 pJ row and the
-90 pJ aim. A 5 ns wake would take about 8 pJ off.
+| corner | wake_ns | common mode, ns | differential, ns | dip, mV | settled CM, mV after vcmref |
+|---|---|---|---|---|---|
+| tt | 7.76 | 5.67 | 7.76 | -88.9 | -0.66 |
+| ss_cold | 23.87 | 23.87 | 12.96 | -64.6 | -9.59 |
+| ss_hot | 13.78 | 13.78 | 10.20 | -63.9 | -7.69 |
+| ff_cold | 10.68 | 10.68 | 6.48 | -90.0 | +5.69 |
 
-## Risks
+Run: `signoff sim signoff/sawgrass.toml wake --corner tt,ss_cold,ss_hot,ff_cold --schematic`.
+The slow part at ss_cold and ss_hot is the common mode drifting 5 to 7 mV past its rest before
+the sleep (-4.3 and -2.5 mV) as the integral path recovers: ni comes back about 2 mV high, and
+1 mV on ni moves the common mode by about 6 mV. The differential current needs 13 ns at
+ss_cold. With the present circuit a wake of 3 half clocks (15 ns) covers the differential
+current at every corner, but the common mode at ss_cold needs more than the longest setting
+(4 half clocks, 20 ns).
 
-- ss_cold: the wake from parked outputs is the slowest there (the CMFB's proportional path
-  is slowest at ss_cold, cm_settle 130 ns). The surge must be small because the loop cannot
-  remove it within 10 ns.
-- ss_hot: the held nets leak through their transmission gates (about 10 pA each, 0.6 fC over
-  a half-frame). On csh 1 mV is about 3% of the share current.
-- The k1 capacitor balances a charge that depends on corner. Its size comes from the first
-  runs at the four corners.
-- Equal wakes: the held charge makes every wake alike, but the first window after reset has
-  no wake (pwr is high in reset), so the first bit sees the wake's gain difference times the
-  integrated ota offset.
-- Injection of the park and cut switches lands while inh is on, so it is common mode, and the
-  park closes only after int has opened. Its margin is the driver's delay against bpnet's.
-- Every added junction on outp (cascode switches, park, about 8 fF) lowers Gm_eff by about
-  0.6%, against 12% of margin at ss_hot.
+## Figures
+
+Every figure below is from the schematic netlist (`--schematic`), with a pwr source in the
+decks ahead of their rework: in gm, ramp and pulse pwr is low from 2 to 15 ns and high from
+15 to 55 ns (inh opens at 25 ns), in cm_step, cmfb and startup it is high.
+
+| figure | corner | sleeping ota | ota before, same decks |
+|---|---|---|---|
+| gm_us (slope over 5-25 ns) | tt | 409.0 | 416.9 |
+| gm_us | ss_hot | 301.3 | 309.3 |
+| gm_us | ss_cold | 384.4 | 390.8 |
+| cm_err_mv | tt, ss_hot, ss_cold | -1.26, -5.58, -4.80 | 0.90, -0.95, 0.13 |
+| ramp err_pct | tt | 1.30 | 1.07 |
+| pulse err_pct | tt | 5.76 | 6.09 |
+| cm_settle_ns, overshoot % | tt | 12.7, 13.5 | 19.7, 13.4 |
+| cmfb pm_deg (inh, int, full) | tt | 77.4, 85.4, 82.0 | 78.4, 75.2, 68.7 |
+| cmfb pm_deg | ss_cold | 70.7, 87.9, 87.5 | |
+| cmfb pm_deg | ss_hot | 75.6, 87.0, 82.5 | |
+| cmfb pm_deg | ff_cold | 82.7, 83.7, 82.2 | |
+| startup settle_ns | tt | 261.9 | |
+| decode correct, power_mw, energy_pj | tt | 16, 0.468, 93.6 | 183.5 pJ (extracted) |
+
+Runs: `signoff sim signoff/sawgrass.toml BENCH --corner CORNER --schematic`. In decode, pwr
+is a source in the deck, high in reset and through window 0 of the first bit, then high from
+0 to 40 ns of every half-frame, its edges at the generator's int edges. The gm loss (2%) is
+static: it reads the same with pwr held high (408.9 uS at tt, 301.0 uS at ss_hot), and about
+1% of it goes away without XSM1 and XSM2 (412.8 uS at tt). Read as the whole window's charge
+(end-of-window Vod x C/2 over Vid and 30.06 ns, by hand from the same runs) Gm_eff is 418.2
+against 426.2 uS at tt and 310.0 against 318.1 uS at ss_hot.
+
+The ota's own supply current, on a separate source over the third of three bits at tt
+(scratch deck, bias, ota, bpnet and comparator, the bit's phases with pwr): 198.5 uA on
+average, 450 uA awake and 24.6 uA asleep, 71.4 pJ a bit. Bias, bpnet and comparator draw
+64.3 uA (23.1 pJ), so the analog top comes to 94.6 pJ, close to the 93.6 pJ of the decode
+run. That meets the 120 pJ row. The 90 pJ aim needs about 5 pJ more: a 5 ns wake would take
+about 8 pJ off, and so would 55 uA less in the awake ota.
+
+## Departures from the plan
+
+The first cut followed the plan and failed in three ways (doc/failures.md). Switches between
+the output cascodes and the outputs, meant to keep fp and ns1 off the parked outputs, cost the
+top of the swing and most of the loop's margin at ss_cold. MOS decoupling on pch and ibh took
+the loop's margin at tt from 78 to 38 deg. Both are gone, and the sense leads restore the
+margin. The capacitors on k1 and k2 that balanced the fold drain's charge at wake only made
+the dip larger once the output switches were gone, so they are gone too. ni is held by
+switching the copies, as asked, rather than by leaving them on ni.
+
+## Risks and open points
+
+- The wake at ss_cold (23.9 ns) and ss_hot (13.8 ns) misses the 10 ns aim, set by the common
+  mode. The dip comes from fp and ns1 drifting toward the parked outputs while asleep
+  (fp -0.39 V at ss_hot) and ibh rising 0.42 V through the cascodes' Cgs.
+- ss_hot: the held nets leak through their transmission gates (about 10 pA each at 0.1 V,
+  0.6 fC over a half-frame).
+- The first window after reset has no wake (pwr is high in reset), so the first bit sees the
+  wake's gain difference times the integrated ota offset. The wake's own gain difference is
+  0.1% at ss_hot (scratch run).
+- The park's margin against bpnet's int driver is 184 ps at ff_cold. The window path is being
+  changed to one int phase through NAND gates, which adds a stage there.
+- The driver switches about 0.3 pF of gates twice a bit, about 2 pJ at tt (estimated, and
+  inside the measured ota current).
 
 ## Scratch runs
 
@@ -100,5 +152,7 @@ windows 15-45 and 115-145 ns. Common mode of the sleeping copy, mV after vcmref:
 | A | drain switches, gates on the diodes | tt | +259 | -290 | -186 |
 | C | held nets, fp and ns1 not isolated | tt | +116 | -3 | -14 |
 | C | the same | ss_hot | +277 | +15 | -21 |
-| E4 | held nets, isolated nodes, k1 capacitor | tt | +34 | -3 | -5 |
+| E4 | held nets, output switches, k1 capacitor (the plan) | tt | +34 | -3 | -5 |
 | E4 | the same | ss_hot | +68 | +1 | -11 |
+| J | as built | ss_hot | -47 | -16 | -12 |
+| J | as built | ss_cold | +14 | -8 | -12.5 |
