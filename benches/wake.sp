@@ -1,7 +1,7 @@
 wake: the transconductor waking from its parked state, inh held on 40 ns after pwr rises
 * bias + bpi_core, the comparator on cinp/cinm (save held low). A constant Vid = 10 mV reaches
 * inp/inn through the squarer's 1 kohm a side. The run starts awake and settled (pwr high), the
-* ota sleeps from 10 to 70 ns (a half-frame's 60 ns), int0 joins the dumped C0 pair 5 ns after
+* ota sleeps from 10 to 70 ns (a half-frame's 60 ns), int (hsel low) joins the dumped C0 pair 5 ns after
 * pwr rises, as in the bit, and inh holds outp to outm until 110 ns, so the whole wake is seen
 * before the window opens. While inh is on, Vd = V(outp) - V(outm) is the differential current
 * times the inhibit switch's resistance. benches/measure.py prints wake_ns: from pwr rising
@@ -21,16 +21,16 @@ Rsq_n sq_n inn 1k
 * phases
 Vph_pwr pwr 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 70n 0 70.2n {vdd})
 Vph_dump dump 0 PWL(0 {vdd} 50n {vdd} 50.2n 0)
-Vph_int0 int0 0 PWL(0 0 75n 0 75.2n {vdd})
+Vph_int int 0 PWL(0 0 75n 0 75.2n {vdd})
 Vph_inh inh 0 PWL(0 {vdd} 110n {vdd} 110.2n 0)
-Vph_int1 int1 0 0
+Vph_hsel hsel 0 0
 Vph_cmp cmp 0 0
 Vph_save save 0 0
 Vph_clamp clamp 0 {vdd}
 Vph_latch latch 0 0
 
 xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh pwr cmp dump bpi_core
+xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 save v(pwr) v(xcore.xbp.inh_g) v(outp) v(outm) v(vcmref) i(vdd)
