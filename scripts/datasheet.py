@@ -32,6 +32,7 @@ NETLIST = {
     "pulse": "extracted core",
     "offset": "extracted core",
     "cm_step": "extracted core",
+    "wake": "extracted core",
     "startup": "extracted core",
     "offset_case_s1": "extracted core",
     "offset_sch": "schematic",
@@ -53,6 +54,7 @@ GROUPS = [
         ("sawgrass", ("ramp_linearity",), "Ramp error, 20 mV constant input over the 30 ns window", 2),
         ("sawgrass", ("pulse_linearity",), "Pulse compression, one 2 ns pulse of 150 mV peak", 2),
         ("sawgrass", ("cm_error",), "Output common mode minus vcmref in the window", 2),
+        ("sawgrass", ("window_match",), "Window 1 against window 0, largest difference of 16 bits", 4),
     ]),
     ("Offset, untrimmed", [
         ("sawgrass", ("offset",), OFFSET, 2),
@@ -80,9 +82,10 @@ GROUPS = [
     ("Phase generator", [
         ("sawgrass", ("logic_bench",), "Self-checking bench against the reference model: failed checks", 0),
         ("sawgrass", ("logic_reset",), "Outputs unknown after reset", 0),
-        ("sawgrass", ("flow_setup_slack",), "Setup slack, worst of slow and fast Liberty, 5% derate", 3),
-        ("sawgrass", ("flow_hold_slack",), "Hold slack, worst of slow and fast Liberty, 5% derate", 3),
+        ("sawgrass", ("flow_setup_slack",), "Setup slack, worst of three Liberty corners, 5% derate", 3),
+        ("sawgrass", ("flow_hold_slack",), "Hold slack, worst of three Liberty corners, 5% derate", 3),
         ("sawgrass", ("flow_route",), "Violations after detailed routing", 0),
+        ("sawgrass", ("phasegen_power",), "Generator power at 100 MHz, typical Liberty, routed netlist", 1),
     ]),
 ]
 
@@ -92,8 +95,13 @@ SPREAD_FROM_BENCH = {"power": "power_mw", "energy_per_bit": "energy_pj"}
 
 # Other figures of the same run: (bench, figure, parameter, unit, digits)
 OTHERS = [
-    ("decode", "window0_ns", "Window 0, inh opening to int0 opening (switch edges)", "ns", 3),
-    ("decode", "window1_ns", "Window 1, inh opening to int1 opening (switch edges)", "ns", 3),
+    ("decode", "window0_ns", "Window 0 of the first bit, inh opening to int0 opening (switch edges)", "ns", 3),
+    ("decode", "window1_ns", "Window 1 of the first bit, inh opening to int1 opening (switch edges)", "ns", 3),
+    ("decode", "residual_mv", "Vcin left from the bit before, just before cmp closes, largest of 15 bits", "mV", 3),
+    ("gm", "gm_slope_us", "Gm_eff from the mid-window slope (5 to 25 ns), wake left out", "uS", 1),
+    ("wake", "wake_ns", "Wake, pwr rising to output CM within 3 mV and current within 2%", "ns", 2),
+    ("wake", "idd_sleep_ua", "Analog top's supply current while the transconductor sleeps", "uA", 1),
+    ("wake", "idd_awake_ua", "Analog top's supply current while it is awake", "uA", 1),
     ("comparator", "gain", "Comparator preamplifier gain", "", 1),
     ("comparator", "delay_ns", "Comparator decision delay, latch to dec", "ns", 2),
     ("comparator", "idd_ua", "Comparator supply current", "uA", 1),
