@@ -324,6 +324,33 @@ def decode_figures(cols, sent, t0, vdd):
     }, decided
 
 
+def offset_search(steps):
+    """The zero-input reading and the two readings about the flip, from the search's bits.
+
+    steps: (vid, V0d - V1d, decision) of each bit in run order, the first with no input. Each
+    bit's vid must move the way the decision before it asks (up after a 1, which says that
+    window 0 needs more), so the search followed the decisions read here. Sorted by vid the
+    decisions must change exactly once; the bits on either side of the change bracket the flip.
+    """
+    if len(steps) < 2:
+        raise MeasureError(f"the search left {len(steps)} bits, at least two are needed")
+    if abs(steps[0][0]) > 1e-9:
+        raise MeasureError(f"the first bit has {steps[0][0] * 1e3:g} mV of input, not none")
+    for k, (before, after) in enumerate(zip(steps, steps[1:]), start=1):
+        if (after[0] > before[0]) != (before[2] == 1):
+            raise MeasureError(f"bit {k} of the search moved against the decision before it")
+    order = sorted(steps)
+    if any(a[0] == b[0] for a, b in zip(order, order[1:])):
+        raise MeasureError("the search tried one input twice")
+    changes = [k for k in range(len(order) - 1) if order[k][2] != order[k + 1][2]]
+    if not changes:
+        raise MeasureError(f"no flip: every bit decided {order[0][2]} from {order[0][0] * 1e3:g} "
+                           f"to {order[-1][0] * 1e3:g} mV")
+    if len(changes) > 1:
+        raise MeasureError("the decisions are not monotonic in vid")
+    return steps[0][1], order[changes[0]:changes[0] + 2]
+
+
 def offset_figures(zero, bracket):
     """Decision offset from the deck's search (all in volts of V0d - V1d).
 
@@ -339,7 +366,7 @@ def offset_figures(zero, bracket):
         raise MeasureError("no flip: both ends of the search decided alike")
     flip = (fa + fb) / 2
     return {"vos_mv": (flip - zero) * 1e3, "zero_mv": zero * 1e3, "flip_mv": flip * 1e3,
-            "vid_flip_mv": (va + vb) / 2 * 1e3}
+            "vid_flip_mv": (va + vb) / 2 * 1e3, "bracket_mv": abs(fa - fb) * 1e3}
 
 
 def settle_time(t, signals, t_from, band):
@@ -375,10 +402,18 @@ def log_matches(folder, pattern, count=None):
 
 
 def offset_readings(folder):
-    """The offset search's zero-input reading and its two readings about the flip."""
-    zero = log_matches(folder, r"^offset_zero ([-+0-9.eE]+)$", 1)
-    ends = log_matches(folder, r"^offset_end ([-+0-9.eE]+) ([-+0-9.eE]+) ([01])$")
-    return float(zero[0]), [(float(a), float(b), int(c)) for a, b, c in ends]
+    """The offset search's zero-input reading and its two readings about the flip, from the
+    deck's `offset_step vid V0d-V1d decision` lines."""
+    steps = []
+    for line in log_matches(folder, r"^offset_step\b(.*)$"):
+        fields = line.split()
+        try:
+            if len(fields) != 3 or fields[2] not in ("0", "1"):
+                raise ValueError
+            steps.append((float(fields[0]), float(fields[1]), int(fields[2])))
+        except ValueError:
+            raise MeasureError(f"run.log: garbled line 'offset_step{line}'") from None
+    return offset_search(steps)
 
 
 def pulse_readings(folder, vdd):

@@ -10,7 +10,7 @@ xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
 xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .param vcom=5.3m
-.include $ROOT/build/stim/bit_case_s1.inc
-.include $ROOT/build/stim/offset_case_s1_sq.inc
+.include $ROOT/build/stim/offset_bits_case_s1.inc
+.include $ROOT/build/stim/offset_search_case_s1_sq.inc
 .include benches/offset_run.inc
 .end

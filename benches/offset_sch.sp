@@ -11,7 +11,7 @@ xbp vdd vss outp outm cinp cinm vcmref int0 int1 inh cmp dump bpnet
 xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
 xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int0 int1 inh cmp dump core_sch
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
-.include $ROOT/build/stim/bit.inc
-.include $ROOT/build/stim/offset_sq.inc
+.include $ROOT/build/stim/offset_bits.inc
+.include $ROOT/build/stim/offset_search_sq.inc
 .include benches/offset_run.inc
 .end

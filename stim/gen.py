@@ -18,6 +18,10 @@ Files written into the output folder (see README.txt written beside them):
   offset_sq.inc     the offset bench's DC Vid over window 0 of that bit
   bit_case_s1.inc, offset_case_s1_sq.inc   the same with window 1 3 ns longer and a
                     common input over both windows (second review, case 1)
+  offset_bits.inc   successive bits of that table for the offset search, its clock and
+                    reset, and the reading times
+  offset_search_sq.inc   the search's Vid (node sar_vid) over window 0 of each of those bits
+  offset_bits_case_s1.inc, offset_search_case_s1_sq.inc   the same for case 1
   pulse_<s><mV>.inc one pulse in that window, s = p (inp high) or n (inn high)
 """
 import argparse
@@ -65,6 +69,26 @@ OFFSET_STEP = (1e-9, 50e-9)        # the DC Vid of the offset bench: on over win
 # the deck) standing for an integrated transconductor offset.
 BIT_EDGES_CASE_S1 = dict(BIT_EDGES, int1=(0, [105, 143]), inh=(1, [10, 45, 110, 148]))
 CASE_S1_COMMON = (1e-9, 150e-9)   # on with the offset step, off at 150 ns of the bit
+
+# Offset search in one run: successive bits of the phase table, a lead-in bit and a bit with no
+# input, then window 0's Vid of each later bit set by the bench's successive approximation
+# (benches/offset_sar.sv) from the decision before it. The first bit after the operating point
+# is not yet periodic, so its readings are not used: the comparator's inputs start it at their
+# operating point, and float and droop in every later one. 6 steps, the zero-input bit the
+# first, over +-1.25 mV end on a step of 39 uV of Vid, 0.9 mV of V0d at tt. A sample's flip is
+# then known to +-0.45 mV, which moves |mean| + 3 sigma of 30 samples of about 3 mV sigma by
+# under 0.1 mV. The range is about 29 mV of V0d at tt and 22 mV at ss_hot.
+SEARCH_LEAD = 1
+SEARCH_STEPS = 6
+SEARCH_RANGE = 1.25e-3             # the DAC spans +-this Vid
+SEARCH_READ = (44e-9, 144e-9)      # V0d and V1d read in the bit, 4 ns after each window closes
+SEARCH_VID_AT = 25e-9              # the DAC's Vid read in the bit, inside window 0
+DECISION_AT = 180e-9               # dec read, as the logic captures it
+# The search steps later than that, while nothing switches: d_cosim cannot go back in time, and
+# an analog step rejected across its input edge (the phase edges at 180 ns) makes Icarus report
+# a time reversal. dec holds from the latch's decision until clamp.
+SEARCH_STEP_AT = 192.5e-9
+SEARCH_RESET = (5e-9, 10e-9)       # the search's reset pulse, before the first bit
 
 
 def prbs7(nbits, seed=0x7F):
@@ -159,6 +183,73 @@ def level_sources(levels):
     return text
 
 
+def repeated_edges(edges, nbits):
+    """Phase toggles (absolute times, s) of nbits successive bits from TB, each bit as the
+    table gives it. A phase that ends a bit away from its level before the bit (a reset level
+    held into bit 0) goes back to it at the next bit's start; a toggle that lands on another
+    at the same time cancels it."""
+    out = {}
+    for name, (start, times) in edges.items():
+        toggles = []
+        for k in range(nbits):
+            t0 = TB + k * BIT
+            if k and len(times) % 2:
+                toggles.append(t0)
+            for t in times:
+                at = t0 + t * 1e-9
+                if toggles and abs(toggles[-1] - at) < EDGE / 2:
+                    toggles.pop()
+                else:
+                    toggles.append(at)
+        if any(b - a < 2 * EDGE for a, b in zip(toggles, toggles[1:])):
+            raise ValueError(f"phase {name}: toggles closer than two edges")
+        out[name] = (start, toggles)
+    return out
+
+
+def gate_source(name, node, spans, nbits):
+    """PWL of 0 and 1 V, high over each (on, off) span (s in the bit) of nbits bits from TB."""
+    pts = ["0 0"]
+    for k in range(nbits):
+        for on, off in spans:
+            for t, a, b in ((on, 0, 1), (off, 1, 0)):
+                at = TB + k * BIT + t
+                pts += [f"{at * 1e9:.4f}n {a}", f"{(at + EDGE) * 1e9:.4f}n {b}"]
+    return f"{name} {node} 0 PWL({' '.join(pts)})\n"
+
+
+def search_bits(edges, lead=SEARCH_LEAD, steps=SEARCH_STEPS):
+    """Phases of the offset search's bits, the search's clock and reset, and the deck's
+    reading times."""
+    nbits = lead + steps
+    text = "".join(step_source(f"Vph_{name}", name, times, start)
+                   for name, (start, times) in repeated_edges(edges, nbits).items())
+    strobes = []
+    for k in range(lead, nbits - 1):
+        at = TB + k * BIT + SEARCH_STEP_AT
+        strobes += [at, at + 5e-9]
+    text += step_source("Vsar_clk", "sar_clk", strobes, False)
+    text += step_source("Vsar_rst", "sar_rst_n", list(SEARCH_RESET), True)
+    t_end = TB + (nbits - 1) * BIT + DECISION_AT + 2e-9
+    params = [("search_first", lead), ("search_bits", nbits), ("search_t0", TB), ("search_bit", BIT),
+              ("search_read0", SEARCH_READ[0]), ("search_read1", SEARCH_READ[1]),
+              ("search_vid_at", SEARCH_VID_AT), ("search_decide", DECISION_AT), ("search_end", t_end)]
+    text += "".join(f".csparam {name} = {value:.6g}\n" for name, value in params)
+    return text + f".param search_range = {SEARCH_RANGE:.6g}\n"
+
+
+def search_squarer(common=None, nbits=SEARCH_LEAD + SEARCH_STEPS):
+    """Both squarer sides from the search's DAC (node sar_vid) over window 0 of each bit, and
+    with `common` (a .param) also a common input over CASE_S1_COMMON."""
+    text = gate_source("Vsar_gate", "sar_gate", [OFFSET_STEP], nbits)
+    expr = "v(sar_vid)*v(sar_gate)"
+    if common:
+        text += gate_source("Vsar_common", "sar_common", [CASE_S1_COMMON], nbits)
+        expr = f"({expr} + {{{common}}}*v(sar_common))"
+    return text + (f"Bsar_p sq_p sq_cm V = {expr}/2\n"
+                   f"Bsar_n sq_n sq_cm V = -{expr}/2\n")
+
+
 def write_all(out):
     os.makedirs(out, exist_ok=True)
     bits = prbs7(NBITS, DECODE_SEED)
@@ -188,6 +279,10 @@ def write_all(out):
     c_off = TB + CASE_S1_COMMON[1]
     files["offset_case_s1_sq.inc"] = header + level_sources(
         [(on, "(vid+vcom)/2"), (off, "vcom/2"), (c_off, "0")])
+    files["offset_bits.inc"] = header + search_bits(BIT_EDGES)
+    files["offset_bits_case_s1.inc"] = header + search_bits(BIT_EDGES_CASE_S1)
+    files["offset_search_sq.inc"] = header + search_squarer()
+    files["offset_search_case_s1_sq.inc"] = header + search_squarer("vcom")
     for mv in (150, 10):
         for sign in ("p", "n"):
             peak = mv if sign == "p" else -mv
@@ -205,7 +300,13 @@ def write_all(out):
         "bit_case_s1.inc, offset_case_s1_sq.inc: as bit.inc and offset_sq.inc, with window 1 3 ns "
         "longer (int1 opens at 143 ns, inh closes at 148 ns) and a common DC input {vcom} over "
         "both windows.\n"
-        "pulse_<p|n><mV>.inc: one pulse centred at 29 ns on nodes sq<p|n><mV>_p and _n about sq_cm.\n")
+        "pulse_<p|n><mV>.inc: one pulse centred at 29 ns on nodes sq<p|n><mV>_p and _n about sq_cm.\n"
+        f"offset_bits.inc: {SEARCH_LEAD + SEARCH_STEPS} successive bits of the same table from {TB * 1e9:g} ns, the offset "
+        f"search's clock sar_clk ({SEARCH_STEP_AT * 1e9:g} ns into each bit) and reset sar_rst_n, its reading "
+        "times (.csparam) and DAC range (.param search_range).\n"
+        "offset_search_sq.inc: sq_p/sq_n = +-v(sar_vid)/2 over window 0 of each of those bits.\n"
+        "offset_bits_case_s1.inc, offset_search_case_s1_sq.inc: the same for the case of bit_case_s1.inc, "
+        "with {vcom} over both windows of each bit.\n")
     for name, text in files.items():
         with open(os.path.join(out, name), "w") as f:
             f.write(text)

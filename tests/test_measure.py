@@ -214,6 +214,73 @@ def test_offset_without_flip_fails():
         m.offset_figures(0.0, [(0.01, 0.1, 1)])
 
 
+def search(flip_v, zero_v, gain=23.0, span=1.25e-3, steps=7):
+    """The bits of a successive approximation on a circuit with V0d - V1d = gain vid + zero_v
+    that decides 1 below flip_v: (vid, V0d - V1d, decision), the zero-input bit first."""
+    out, code, trial = [], 1 << 9, 1 << 9
+    for _ in range(steps):
+        vid = span * (code / 512 - 1)
+        diff = gain * vid + zero_v
+        decision = int(diff < flip_v)
+        out.append((vid, diff, decision))
+        code = (code if decision else code & ~trial) | (trial >> 1)
+        trial >>= 1
+    return out
+
+
+def test_offset_search_known_answer():
+    # window 1 longer: -12 mV with no input, flip at +10.1 mV, so the signal adds 22.1 mV; the
+    # last step is 19.5 uV of vid, 0.45 mV of V0d - V1d here
+    steps = search(0.0101, -0.012)
+    zero, bracket = m.offset_search(steps)
+    assert zero == pytest.approx(-0.012)
+    assert [v for v, _, _ in bracket] == pytest.approx([0.95703125e-3, 0.9765625e-3])
+    f = m.offset_figures(zero, bracket)
+    assert f["vos_mv"] == pytest.approx(22.1, abs=0.23)
+    assert f["bracket_mv"] == pytest.approx(0.449, abs=0.001)
+
+
+def test_offset_search_negative_flip_and_sign():
+    f = m.offset_figures(*m.offset_search(search(-0.004, 0.002)))
+    assert f["vos_mv"] == pytest.approx(-6.0, abs=0.23)
+    assert f["vid_flip_mv"] < 0
+
+
+def test_offset_search_bad_runs_fail():
+    steps = search(0.0101, -0.012)
+    with pytest.raises(m.MeasureError, match="of input, not none"):
+        m.offset_search(steps[1:])
+    with pytest.raises(m.MeasureError, match="no flip"):
+        m.offset_search(search(0.05, 0.0))
+    with pytest.raises(m.MeasureError, match="at least two"):
+        m.offset_search(steps[:1])
+    with pytest.raises(m.MeasureError, match="against the decision"):
+        m.offset_search([steps[0], steps[2], steps[1]] + steps[3:])
+    flipped = [(v, f, 1 - d) if k == 3 else (v, f, d) for k, (v, f, d) in enumerate(steps)]
+    with pytest.raises(m.MeasureError):
+        m.offset_search(flipped)
+    with pytest.raises(m.MeasureError, match="not monotonic"):
+        m.offset_search([(0.0, -0.012, 1), (0.625e-3, 0.002, 0), (0.3125e-3, -0.005, 1), (0.7e-3, 0.004, 1)])
+    with pytest.raises(m.MeasureError, match="twice"):
+        m.offset_search([(0.0, -0.012, 1), (0.625e-3, 0.002, 0), (0.0, -0.012, 1)])
+
+
+def test_offset_readings_from_the_log(tmp_path):
+    lines = [f"offset_step {v:.6g} {f:.6g} {d}" for v, f, d in search(0.0101, -0.012)]
+    (tmp_path / "run.log").write_text("offset_zero_parts 0.1 0.112\n" + "\n".join(lines) + "\n")
+    zero, bracket = m.offset_readings(str(tmp_path))
+    assert zero == pytest.approx(-0.012) and len(bracket) == 2
+    (tmp_path / "run.log").write_text("\n".join(lines[:3] + ["offset_step 0.001 abc 1"] + lines[3:]) + "\n")
+    with pytest.raises(m.MeasureError, match="garbled"):
+        m.offset_readings(str(tmp_path))
+    (tmp_path / "run.log").write_text("\n".join(lines[:3] + ["offset_step 0.001 0.01 2"]) + "\n")
+    with pytest.raises(m.MeasureError, match="garbled"):
+        m.offset_readings(str(tmp_path))
+    (tmp_path / "run.log").write_text("offset_zero_parts 0.1 0.112\n")
+    with pytest.raises(m.MeasureError):
+        m.offset_readings(str(tmp_path))
+
+
 # ---- decode ---------------------------------------------------------------------------------
 
 def decode_cols(decided, valid=None, ivdd=-1e-3, t0=400 * NS):
