@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -30,6 +31,7 @@ WINDOW = 30e-9
 HALF_FRAME = 100e-9
 HOLD_READ = 4e-9          # a pair is read this long after its int switch opens, as in the offset search
 TAU_MAX = 1.0             # a fit that finds no leakage in the window leaves tau here
+LIMITS = "signoff/sawgrass.limits.toml"
 ERROR_LINE = re.compile(r"(?im)^\s*error\b|timestep too small|simulation interrupted|"
                         r"run simulation\(s\) aborted|fatal error")
 
@@ -68,9 +70,12 @@ def probes_for(netlist):
     return "flat" if re.search(r"(?m)\bxbp_\w+", core.group(0)) else "nested"
 
 
-def write_deck(source, folder, header, netlist, style, root):
+def write_deck(source, folder, header, netlist, style, root, klu=True):
     lines = inline(source, root)
-    deck = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
+    # KLU gave the same gm, pulse and decode readings at tt (to 1e-9) in 20 to 35% less time;
+    # the noise deck keeps Sparse, since KLU breaks .noise
+    solver = [".option klu"] if klu else []
+    deck = [lines[0]] + solver + [f".include {header}", f".include {netlist}"] + lines[1:]
     text = "\n".join(deck) + "\n"
     if style == "flat":
         text = re.sub(r"\b(xcore\w*)\.(xbp|xota)\.", r"\1.\2_", text)
@@ -81,9 +86,9 @@ def write_deck(source, folder, header, netlist, style, root):
     return path
 
 
-def simulate(name, source, env, root):
+def simulate(name, source, env, root, klu=True):
     folder = os.path.join(env["dir"], name)
-    deck = write_deck(source, folder, env["header"], env["netlist"], env["style"], root)
+    deck = write_deck(source, folder, env["header"], env["netlist"], env["style"], root, klu)
     with open(os.path.join(folder, "run.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -128,6 +133,21 @@ def pulse_error(folder, vdd):
     """Signed compression of the 150 mV pulse against 15 x the 10 mV one."""
     figures = measure.pulse_figures(*measure.pulse_readings(folder, vdd))
     return 1 - figures["v150_mv"] / (15 * figures["v10_mv"])
+
+
+def offset_limit_mv(path):
+    """The limit of the offset row (its max) in the locked limits."""
+    try:
+        with open(path, "rb") as f:
+            rows = tomllib.load(f).get("spec", [])
+    except OSError as err:
+        raise BenchError(f"cannot read {path}: {err.strerror}") from None
+    except tomllib.TOMLDecodeError as err:
+        raise BenchError(f"{path}: {err}") from None
+    found = [row.get("max") for row in rows if row.get("name") == "offset"]
+    if len(found) != 1 or isinstance(found[0], bool) or not isinstance(found[0], (int, float)) or found[0] <= 0:
+        raise BenchError(f"{path}: no row offset with a positive max")
+    return float(found[0])
 
 
 def offset_terms(folder):
@@ -201,6 +221,7 @@ def environment():
 def run(root):
     env = environment()
     vdd = float(env["vdd"])
+    limit = offset_limit_mv(os.path.join(root, LIMITS))
 
     # The decode, the longest run, goes beside the block runs: the model benches are the
     # last that signoff starts, so they would otherwise end the whole run alone.
@@ -209,7 +230,7 @@ def run(root):
         gm = simulate("gm", "benches/gm.sp", env, root)
         pulse = simulate("pulse", "benches/pulse.sp", env, root)
         offset = simulate("offset", "benches/offset.sp", env, root)
-        noise = simulate("noise", "benches/model_noise.sp", env, root)
+        noise = simulate("noise", "benches/model_noise.sp", env, root, klu=False)
         decode = decoding.result()
 
     symbols, (tw, vid), attenuation = decode_record(decode, vdd, root)
@@ -237,12 +258,15 @@ def run(root):
     print(f"redistribution_att = {attenuation:.6g}")
     sys.stdout.flush()
     files = {k: os.path.join(folder, v) for k, v in
-             (("params", "params.json"), ("record", "record.json"), ("wave", "wave.txt"), ("curve", "ber.csv"))}
+             (("params", "params.json"), ("record", "record.json"), ("wave", "wave.txt"), ("curve", "ber.csv"),
+              ("limit", "ber_limit.csv"))}
     if model_cli.main(["agree", "--params", files["params"], "--record", files["record"],
                        "--wave", files["wave"]]) != 0:
         raise BenchError("the model's agreement run failed")
     sys.stdout.flush()
-    if model_cli.main(["ber", "--params", files["params"], "--out", files["curve"]]) != 0:
+    # the same part with its decision offset at the offset row's limit
+    if model_cli.main(["ber", "--params", files["params"], "--out", files["curve"],
+                       "--offset-limit-mv", f"{limit:g}", "--out-limit", files["limit"]]) != 0:
         raise BenchError("the model's BER run failed")
 
 

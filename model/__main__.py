@@ -32,6 +32,15 @@ def run_ber(args):
     print(f"ebn0_ideal_db = {result['ebn0_ideal_db']:.3f}")
     print(f"ebn0_model_db = {result['ebn0_model_db']:.3f}")
     print(f"ber_loss_db = {result['ber_loss_db']:.3f}")
+    if args.offset_limit_mv is None:
+        return
+    part = ber.at_offset(params, args.offset_limit_mv * 1e-3)
+    limit = ber.ber_loss(part, bits=args.bits, seed=args.seed, offsets_db=ber.LIMIT_SWEEP_DB,
+                         circuit_sigma_v=parts["sigma_v"])
+    if args.out_limit:
+        write_curve(args.out_limit, limit)
+    print(f"# offset limit: {args.offset_limit_mv:g} mV, X = {part.x_v * 1e3:.3f} mV")
+    print(f"ber_loss_limit_db = {limit['ber_loss_db']:.3f}")
 
 
 def write_curve(path, result):
@@ -59,9 +68,14 @@ def main(argv=None):
     curve.add_argument("--bits", type=int, default=100_000)
     curve.add_argument("--seed", type=int, default=1)
     curve.add_argument("--out")
+    curve.add_argument("--offset-limit-mv", type=float,
+                       help="also the loss of the same part with its decision offset at this limit")
+    curve.add_argument("--out-limit", help="that part's curve")
     curve.set_defaults(run=run_ber)
 
     args = parser.parse_args(argv)
+    if args.command == "ber" and args.out_limit and args.offset_limit_mv is None:
+        parser.error("--out-limit needs --offset-limit-mv")
     try:
         args.run(args)
     except ModelError as err:

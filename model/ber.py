@@ -4,6 +4,7 @@ The ideal detector compares the energies of the two windows, each P = 2 fMAX T s
 samples, normalised to the noise variance: chi-squared with P degrees of freedom without the
 pulse, non-central with lambda = 2 Eb/N0 with it. Pe = Pr{chi2_P > ncx2_P(lambda)}.
 """
+import dataclasses
 import functools
 import math
 
@@ -20,6 +21,7 @@ PULSE_START_S = 3e-9
 PEAK_V = 0.05
 TARGET_BER = 1e-3
 SWEEP_DB = np.arange(-1.0, 4.01, 0.5)
+LIMIT_SWEEP_DB = np.arange(0.0, 7.01, 0.5)     # a part at the offset limit loses a few dB
 CHUNK_BITS = 10_000
 
 
@@ -127,3 +129,12 @@ def ber_loss(params, bits=100_000, seed=1, offsets_db=SWEEP_DB, circuit_sigma_v=
     return {"dof": dof, "ebn0_ideal_db": ideal_db, "ebn0_model_db": model_db,
             "ber_loss_db": model_db - ideal_db, "ebn0_db": grid, "ber_model": model_ber,
             "ber_ideal": np.array([ideal_error_probability(x, dof) for x in grid])}
+
+
+# A PART AT THE OFFSET LIMIT
+
+def at_offset(params, offset_v):
+    """The same part with its decision offset, X less the zero-input V0d - V1d (the offset
+    row's figure), set to offset_v. The loss is even in the offset's sign, since the two
+    symbols only swap roles."""
+    return dataclasses.replace(params, x_v=params.zero0_v - params.zero1_v + offset_v)

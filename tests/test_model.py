@@ -271,6 +271,40 @@ def test_ber_cli(tmp_path, capsys):
     assert len(rows) == 1 + len(ber.SWEEP_DB)
 
 
+def test_at_offset_sets_the_rows_figure():
+    params = load(SAMPLE)
+    part = ber.at_offset(params, 0.015)
+    assert part.x_v == pytest.approx(params.zero0_v - params.zero1_v + 0.015)
+    # with no input V_demod is half the offset: 7.5 mV, the decision leaning to 1
+    v_demod = integrator.demod_voltage(part.zero0_v, part.zero1_v, part.x_v)
+    assert v_demod == pytest.approx(0.0075)
+    assert ber.at_offset(params, -0.015).x_v == pytest.approx(params.zero0_v - params.zero1_v - 0.015)
+    assert params.x_v == load(SAMPLE).x_v
+
+
+def test_ber_cli_at_the_offset_limit(tmp_path, capsys):
+    out, limit = tmp_path / "curve.csv", tmp_path / "limit.csv"
+    assert main(["ber", "--params", SAMPLE, "--bits", "20000", "--seed", "2", "--out", str(out),
+                 "--offset-limit-mv", "15", "--out-limit", str(limit)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert list(figures) == ["ebn0_ideal_db", "ebn0_model_db", "ber_loss_db", "ber_loss_limit_db"]
+    params = load(SAMPLE)
+    assert f"# offset limit: 15 mV, X = {(params.zero0_v - params.zero1_v + 0.015) * 1e3:.3f} mV" in lines
+    # 7.5 mV of V_demod against about 19 mV costs a few dB, far more than the nominal part
+    assert 1.5 < float(figures["ber_loss_limit_db"]) < 4.0
+    assert float(figures["ber_loss_limit_db"]) > float(figures["ber_loss_db"]) + 1.0
+    rows = limit.read_text().splitlines()
+    assert rows[0] == "ebn0_db,ber_model,ber_ideal"
+    assert len(rows) == 1 + len(ber.LIMIT_SWEEP_DB)
+    assert float(rows[1].split(",")[0]) == pytest.approx(float(figures["ebn0_ideal_db"]), abs=0.001)
+
+
+def test_ber_cli_limit_curve_needs_the_limit(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["ber", "--params", SAMPLE, "--out-limit", str(tmp_path / "limit.csv")])
+
+
 # BAD INPUTS
 
 @pytest.mark.parametrize("path", [("gm_eff_s",), ("tau_s",), ("x_v",), ("corner",), ("noise",),

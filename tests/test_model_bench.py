@@ -100,28 +100,60 @@ def test_pulse_error_missing_column_fails(tmp_path):
 
 # OFFSET TERMS
 
-def test_offset_terms_known_answer_in_both_orders(tmp_path):
-    for ends in (("1e-5 0.004 1", "2e-5 0.006 0"), ("2e-5 0.006 0", "1e-5 0.004 1")):
-        (tmp_path / "run.log").write_text(
-            "offset_zero 0.001\noffset_zero_parts 0.0031 0.0021\n"
-            f"offset_end {ends[0]}\noffset_end {ends[1]}\n")
-        terms = mb.offset_terms(str(tmp_path))
-        assert terms["zero0_v"] == pytest.approx(3.1e-3)
-        assert terms["zero1_v"] == pytest.approx(2.1e-3)
-        assert terms["x_v"] == pytest.approx(5e-3)
+SEARCH_LOG = ("offset_zero_parts 0.0031 0.0021\n"
+              "offset_step 0 0.001 1\n"
+              "offset_step 0.000625 0.0154 0\n"
+              "offset_step 0.0003125 0.0082 0\n"
+              "offset_step 0.00015625 0.0046 0\n"
+              "offset_step 7.8125e-05 0.0028 1\n"
+              "offset_step 0.000117188 0.0037 0\n"
+              "offset_step 9.76563e-05 0.0032 1\n")
+
+
+def test_offset_terms_known_answer(tmp_path):
+    # X is the mean of V0d - V1d on either side of the flip, not the zero-input reading
+    (tmp_path / "run.log").write_text(SEARCH_LOG)
+    terms = mb.offset_terms(str(tmp_path))
+    assert terms["zero0_v"] == pytest.approx(3.1e-3)
+    assert terms["zero1_v"] == pytest.approx(2.1e-3)
+    assert terms["x_v"] == pytest.approx(3.45e-3)
 
 
 def test_offset_terms_without_parts_fail(tmp_path):
-    (tmp_path / "run.log").write_text("offset_zero 0.001\noffset_end 1e-5 0.004 1\noffset_end 2e-5 0.006 0\n")
+    (tmp_path / "run.log").write_text(SEARCH_LOG.split("\n", 1)[1])
     with pytest.raises(MeasureError):
         mb.offset_terms(str(tmp_path))
 
 
 def test_offset_terms_without_a_flip_fail(tmp_path):
     (tmp_path / "run.log").write_text(
-        "offset_zero 0.001\noffset_zero_parts 0.0031 0.0021\noffset_end 1e-5 0.004 1\noffset_end 2e-5 0.006 1\n")
+        "offset_zero_parts 0.0031 0.0021\noffset_step 0 0.001 1\noffset_step 0.000625 0.0154 1\n")
     with pytest.raises(MeasureError):
         mb.offset_terms(str(tmp_path))
+
+
+# OFFSET LIMIT
+
+def test_offset_limit_from_the_row(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "gm_eff"\nmin = 250\n\n[[spec]]\nname = "offset"\nmin = -15\nmax = 15\n')
+    assert mb.offset_limit_mv(str(path)) == 15.0
+
+
+def test_offset_limit_of_the_locked_file():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    assert mb.offset_limit_mv(os.path.join(root, mb.LIMITS)) == 15.0
+
+
+@pytest.mark.parametrize("text", ['[[spec]]\nname = "offset"\nmin = -15\n', '[[spec]]\nname = "offset"\nmax = "15"\n',
+                                  '[[spec]]\nname = "gm_eff"\nmax = 15\n', '[[spec\nname = "offset"\n'])
+def test_offset_limit_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(mb.BenchError):
+        mb.offset_limit_mv(str(path))
+    with pytest.raises(mb.BenchError):
+        mb.offset_limit_mv(str(tmp_path / "none.toml"))
 
 
 # NOISE TERMS
@@ -218,10 +250,19 @@ def test_flat_probes_are_rewritten(tmp_path):
         "title\n.include cells/bpi_core.spice\n.include benches/body.inc\n.include $ROOT/build/x.inc\n")
     deck = mb.write_deck("benches/deck.sp", str(root / "run"), "h.spice", "n.spice", "flat", str(root))
     text = open(deck).read().splitlines()
-    assert text[:3] == ["title", ".include h.spice", ".include n.spice"]
+    assert text[:4] == ["title", ".option klu", ".include h.spice", ".include n.spice"]
     assert "save v(xcore.xbp_c0p) v(xcore_p10.xota_x)" in text
     assert f".include {root}/build/x.inc" in text
     assert not any("cells/" in line for line in text)
+
+
+def test_noise_deck_keeps_sparse(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "deck.sp").write_text("title\n.option sparse\nnoise v(a) Vin dec 20 1k 1G\n")
+    deck = mb.write_deck("benches/deck.sp", str(tmp_path / "run"), "h.spice", "n.spice", "nested",
+                         str(tmp_path), klu=False)
+    text = open(deck).read()
+    assert "klu" not in text and ".option sparse" in text
 
 
 def test_netlist_style(tmp_path):

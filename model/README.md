@@ -94,6 +94,15 @@ with 100,000 bits a point by default. log10(BER) is interpolated between the two
 bracket 1e-3, and ber_loss_db = Eb/N0_model - Eb/N0_ideal. A sweep that does not cross 1e-3, or
 a point next to the crossing with no errors, stops the model with an error.
 
+The same part with its decision offset at a limit gives ber_loss_limit_db. The decision offset
+is what the offset bench reports, X - (zero0_v - zero1_v), so the part gets
+
+    X_limit = zero0_v - zero1_v + limit
+
+and with no input V_demod = limit / 2. Its sweep runs from the ideal point to 7 dB above it.
+The loss is even in the offset's sign, because the two symbols only swap roles, so the positive
+limit stands for both. The model bench passes the limit of the offset row (15 mV).
+
 ## Simplifications
 
 - The pulse is represented by real baseband-like samples rather than a carrier.
@@ -108,12 +117,13 @@ a point next to the crossing with no errors, stops the model with an error.
 |---|---|
 | `python -m model agree --params P.json --record R.json --wave W.txt` | a `#` line per symbol (sent, model and transistor V_demod in mV, error in %), then `agree_pct = ...` |
 | `python -m model ber --params P.json [--bits N] [--seed S] [--out CSV]` | `# noise:` lines with the parts of sigma in uV, then `ebn0_ideal_db`, `ebn0_model_db`, `ber_loss_db`, and with --out the curve (ebn0_db, ber_model, ber_ideal) |
+| `... ber ... --offset-limit-mv L [--out-limit CSV]` | also `# offset limit:` with X_limit, then `ber_loss_limit_db`, and with --out-limit that part's curve |
 
 The waveform file has two whitespace columns, time in s and vid in V, with an optional header
 line of names as ngspice's wrdata writes it. The record is a JSON object whose list `symbols`
 gives for each symbol `sent` (0 or 1), `t_open0`, `t_close0`, `t_open1`, `t_close1` (s) and the
 transistors' `v0d` and `v1d` (V). Both commands exit non-zero on any bad input. A ber run
-takes about 30 s on one core.
+takes about 30 s on one core, and about 40 s more with the offset limit.
 
 The tests are tests/test_model.py (`build/venv/bin/python -m pytest tests/test_model.py`), with
 their inputs in tests/cases/model/. params_sample.json there is a plausible typical-corner
