@@ -534,15 +534,18 @@ def model_runs(run):
             raise DatasheetError(f"{params_path}: netlist {params.get('netlist')!r}")
         (figures, comments), log_path = run.log("model", corner, "command.log")
         entry = {name: figure(figures, name, log_path)
-                 for name in ("agree_pct", "ber_loss_db", "ebn0_ideal_db", "ebn0_model_db", "model_gm_us")}
+                 for name in ("agree_pct", "ber_loss_db", "ber_loss_limit_db", "ebn0_ideal_db", "ebn0_model_db",
+                              "model_gm_us")}
         agree(entry["model_gm_us"], params["gm_eff_s"] * 1e6, f"model Gm in {log_path} and {params_path}")
         for row, name in (("model_agreement", "agree_pct"), ("model_ber_loss", "ber_loss_db")):
             agree(run.by_corner(row)[corner], entry[name], f"{row} at {corner} in values.csv and {log_path}")
-        ber_path = os.path.join(folder, "ber.csv")
         entry.update(params=params, core=MODEL_CORE[params["netlist"]],
-                     noise_uv=noise_total(comments, log_path), ber=read_ber(ber_path))
-        if not any(point[1] > 0 for point in entry["ber"]):
-            raise DatasheetError(f"{ber_path}: no point with errors")
+                     noise_uv=noise_total(comments, log_path))
+        for key, name in (("ber", "ber.csv"), ("ber_limit", "ber_limit.csv")):
+            ber_path = os.path.join(folder, name)
+            entry[key] = read_ber(ber_path)
+            if not any(point[1] > 0 for point in entry[key]):
+                raise DatasheetError(f"{ber_path}: no point with errors")
         found[corner] = entry
     if "tt" not in found:
         raise DatasheetError(f"{os.path.join(run.spec, 'model')}: no run at tt")
@@ -559,9 +562,10 @@ def model_table(models):
         lines.append([corner, entry["core"], f"{params['gm_eff_s'] * 1e6:.1f}",
                       f"{params['tau_s'] * 1e9:.0f}", f"{params['pulse_error_150'] * 100:.2f}",
                       f"{params['x_v'] * 1e3:.2f}", f"{entry['noise_uv']:.0f}", f"{entry['agree_pct']:.2f}",
-                      f"{entry['ber_loss_db']:.2f}"])
+                      f"{entry['ber_loss_db']:.2f}", f"{entry['ber_loss_limit_db']:.2f}"])
     return table(["corner", "core", "Gm_eff, uS", "tau, ns", "compression at 150 mV, %", "X, mV",
-                  "noise sigma of V_demod (estimate), uV", "agreement, %", "BER loss at 1e-3, dB"], lines)
+                  "noise sigma of V_demod (estimate), uV", "agreement, %", "BER loss at 1e-3, dB",
+                  "BER loss at the offset limit, dB"], lines)
 
 
 # PLOTS
@@ -623,17 +627,20 @@ def plot_ber(path, models):
     axes.semilogy([p[0] for p in ideal], [p[2] for p in ideal], "k-", label="ideal energy detector")
     for corner, entry in models.items():
         points = [p for p in entry["ber"] if p[1] > 0]
-        axes.semilogy([p[0] for p in points], [p[1] for p in points], "o-", ms=4,
-                      label=f"model, {corner} ({entry['core']} core)")
+        line, = axes.semilogy([p[0] for p in points], [p[1] for p in points], "o-", ms=4,
+                              label=f"model, {corner} ({entry['core']} core)")
+        points = [p for p in entry["ber_limit"] if p[1] > 0]
+        axes.semilogy([p[0] for p in points], [p[1] for p in points], "s--", ms=3, mfc="none",
+                      color=line.get_color(), label=f"model, {corner}, offset at the limit")
     axes.axhline(1e-3, color="grey", ls=":", lw=1)
-    counted = [p for entry in models.values() for p in entry["ber"] if p[1] > 0]
+    counted = [p for entry in models.values() for key in ("ber", "ber_limit") for p in entry[key] if p[1] > 0]
     axes.set_xlim(min(p[0] for p in ideal) - 0.25, max(p[0] for p in counted) + 0.75)
     axes.set_ylim(max(min(p[1] for p in counted) / 5, 1e-7), 2 * max(p[1] for p in counted + ideal))
     axes.set_xlabel("Eb/N0, dB")
     axes.set_ylabel("BER")
     axes.set_title("Model BER against the ideal energy detector")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     save(fig, path)
 
 
@@ -730,6 +737,8 @@ def build(runs_folder, out, root=ROOT):
         "ebn0_ideal_tt": f"{tt['ebn0_ideal_db']:.2f}",
         "ebn0_model_tt": f"{tt['ebn0_model_db']:.2f}",
         "ber_loss_tt": f"{tt['ber_loss_db']:.2f}",
+        "ber_loss_limit_tt": f"{tt['ber_loss_limit_db']:.2f}",
+        "offset_limit": f"{sawgrass.row('offset')['max']:g}",
         "gm_least": f"{min(gm_eff.values()):.1f}",
         "gm_least_corner": min(gm_eff, key=gm_eff.get),
         "area_text": area_text,
