@@ -14,10 +14,12 @@ Files written into the output folder (see README.txt written beside them):
   decode_bits.inc   .csparam lines: t0, nbits, sent_word (symbol k is bit k)
   clock.inc         clock and reset (released between edges, before T0)
   window.inc        phases of one window for the block benches
-  bit.inc           phases of one whole bit for the offset benches
-  offset_sq.inc     the offset bench's DC Vid over window 0 of that bit
-  bit_case_s1.inc, offset_case_s1_sq.inc   the same with window 1 3 ns longer and a
-                    common input over both windows (second review, case 1)
+  bit.inc           phases of bit 0 from reset, for the switch bench
+  offset_bits.inc   successive bits of the phase table for the offset search, its clock
+                    and reset, and the reading times
+  offset_search_sq.inc   the search's Vid (node sar_vid) over window 0 of each of those bits
+  offset_bits_case_s1.inc, offset_search_case_s1_sq.inc   the same with window 1 3 ns
+                    longer and a common input over both windows (second review, case 1)
   pulse_<s><mV>.inc one pulse in that window, s = p (inp high) or n (inn high)
 """
 import argparse
@@ -51,29 +53,51 @@ WIN = {"pwr_off": 5e-9, "dump_off": 75e-9, "int_on": 80e-9, "inh_off": 85e-9, "i
 WIN["pwr_on"] = WIN["inh_off"] - WAKE
 WIN_PULSE_CENTRE = WIN["inh_off"] + PULSE_AT
 
-# Single-bit benches (offset, offset_sch): one whole bit of the phase table starting at TB, from
-# the reset state (inh = dump = clamp = pwr = 1). The transconductor goes to sleep 60 ns before
-# the bit, as it does after window 1 of the bit before, so that both windows wake alike. Edges in
-# ns within the bit.
+# One bit of the phase table, as in continuous operation: each phase's level at the bit's
+# start (its level at the end of the bit before) and its toggles, in ns within the bit. Bit 0
+# follows reset, where pwr and clamp are high as well: FROM_RESET gives when each of them takes
+# its level of the table, clamp as the generator lowers it at bit 0's start, and pwr 60 ns
+# before the bit, as long as the transconductor sleeps after window 1 of a bit before, so that
+# both windows of bit 0 wake alike. TB is where bit 0 starts in the single-bit benches.
 TB = 80e-9
-BIT_EDGES = {                      # name: (level before the bit, toggle times in ns)
+BIT_EDGES = {                      # name: (level at the bit's start, toggle times in ns)
     "dump": (1, [0, 185]),
     "int": (0, [5, 40, 105, 140]),
     "hsel": (0, [100, 200]),
-    "pwr": (1, [-60, 0, 40, 100, 140]),
+    "pwr": (0, [0, 40, 100, 140]),
     "inh": (1, [10, 45, 110, 145]),
-    "clamp": (1, [170]),
+    "clamp": (0, [145, 170]),
     "latch": (0, [145, 150, 170, 185]),
     "cmp": (0, [150, 200]),
     "save": (0, [155, 180]),
 }
-OFFSET_STEP = (1e-9, 50e-9)        # the DC Vid of the offset bench: on over window 0 only
+FROM_RESET = {"pwr": -60, "clamp": 0}
+OFFSET_STEP = (1e-9, 50e-9)        # the offset search's Vid: on over window 0 only
 # Second review, case 1: window 1 made 3 ns longer (int opens at 143 ns, inh closes at 148 ns,
 # break-before-make kept, the transconductor awake until int opens) and a common DC input over
 # both windows (vcom, a .param of the deck) standing for an integrated transconductor offset.
 BIT_EDGES_CASE_S1 = dict(BIT_EDGES, int=(0, [5, 40, 105, 143]), inh=(1, [10, 45, 110, 148]),
-                         pwr=(1, [-60, 0, 40, 100, 143]))
+                         pwr=(0, [0, 40, 100, 143]))
 CASE_S1_COMMON = (1e-9, 150e-9)   # on with the offset step, off at 150 ns of the bit
+
+# Offset search in one run: successive bits of the phase table, a lead-in bit and a bit with no
+# input, then window 0's Vid of each later bit set by the bench's successive approximation
+# (benches/offset_sar.sv) from the decision before it. The first bit after the operating point
+# is not yet periodic, so its readings are not used. 7 steps, the zero-input bit the first,
+# over +-1.25 mV end on a step of 20 uV of Vid, 0.45 mV of V0d at tt, as fine as the bisection
+# of separate runs that the search replaced. The range is about 29 mV of V0d at tt and 22 mV at
+# ss_hot.
+SEARCH_LEAD = 1
+SEARCH_STEPS = 7
+SEARCH_RANGE = 1.25e-3             # the DAC spans +-this Vid
+SEARCH_READ = (44e-9, 144e-9)      # V0d and V1d read in the bit, 4 ns after each window closes
+SEARCH_VID_AT = 25e-9              # the DAC's Vid read in the bit, inside window 0
+DECISION_AT = 180e-9               # dec read, as the logic captures it
+# The search steps later than that, while nothing switches: d_cosim cannot go back in time, and
+# an analog step rejected across its input edge (the phase edges at 180 ns) makes Icarus report
+# a time reversal. dec holds from the latch's decision until clamp.
+SEARCH_STEP_AT = 192.5e-9
+SEARCH_RESET = (5e-9, 10e-9)       # the search's reset pulse, before the first bit
 
 
 def prbs7(nbits, seed=0x7F):
@@ -146,25 +170,20 @@ def step_source(name, node, t_edges, start_high):
     return f"{name} {node} 0 PWL({' '.join(pts)})\n"
 
 
+def from_reset(name, start, times):
+    """A phase of bit 0 as it leaves reset: (level before the bit, toggles in ns)."""
+    if name in FROM_RESET:
+        return 1 - start, [FROM_RESET[name]] + list(times)
+    return start, list(times)
+
+
 def bit_phases(edges):
-    """Phase sources of one bit starting at TB: {name: (level before, toggle times in ns)}."""
-    return "".join(step_source(f"Vph_{name}", name, [TB + t * 1e-9 for t in times], start)
-                   for name, (start, times) in edges.items())
-
-
-def level_sources(levels):
-    """Both squarer sides (+ on p, - on n) stepping, EDGE long, through [(time, level)]:
-    each level an expression of the deck's .params, "0" for none; zero before the first."""
-    def value(expr, sign):
-        return "0" if expr == "0" else f"{{{sign}{expr}}}"
+    """Phase sources of bit 0, starting at TB from reset: {name: (level at a bit's start,
+    toggle times in ns)}."""
     text = ""
-    for side, sign in (("p", ""), ("n", "-")):
-        pts, prev = ["0 0"], "0"
-        for t, expr in levels:
-            pts.append(f"{t * 1e9:.4f}n {value(prev, sign)}")
-            pts.append(f"{(t + EDGE) * 1e9:.4f}n {value(expr, sign)}")
-            prev = expr
-        text += f"Voff_{side} sq_{side} sq_cm PWL({' '.join(pts)})\n"
+    for name, (start, times) in edges.items():
+        level, toggles = from_reset(name, start, times)
+        text += step_source(f"Vph_{name}", name, [TB + t * 1e-9 for t in toggles], level)
     return text
 
 
@@ -183,6 +202,65 @@ def clock_source(t_end, period=10e-9):
     pts.append((math.ceil(t_end / period) * period, "0"))
     body = " ".join(f"{t * 1e9:.4f}n {{{v}}}" for t, v in pts)
     return f"Vclk_s clk_s 0 PWL({body})\n"
+
+
+def repeated_edges(edges, nbits):
+    """Phase toggles (absolute times, s) of nbits successive bits from TB, bit 0 from reset and
+    every later bit as the table gives it. Every phase ends a bit at its level at the start."""
+    out = {}
+    for name, (start, times) in edges.items():
+        if len(times) % 2:
+            raise ValueError(f"phase {name}: a bit must end at the level it starts at")
+        level, first = from_reset(name, start, times)
+        toggles = [TB + t * 1e-9 for t in first]
+        toggles += [TB + k * BIT + t * 1e-9 for k in range(1, nbits) for t in times]
+        if any(b - a < 2 * EDGE for a, b in zip(toggles, toggles[1:])):
+            raise ValueError(f"phase {name}: toggles closer than two edges")
+        out[name] = (level, toggles)
+    return out
+
+
+def gate_source(name, node, spans, nbits):
+    """PWL of 0 and 1 V, high over each (on, off) span (s in the bit) of nbits bits from TB."""
+    pts = ["0 0"]
+    for k in range(nbits):
+        for on, off in spans:
+            for t, a, b in ((on, 0, 1), (off, 1, 0)):
+                at = TB + k * BIT + t
+                pts += [f"{at * 1e9:.4f}n {a}", f"{(at + EDGE) * 1e9:.4f}n {b}"]
+    return f"{name} {node} 0 PWL({' '.join(pts)})\n"
+
+
+def search_bits(edges, lead=SEARCH_LEAD, steps=SEARCH_STEPS):
+    """Phases of the offset search's bits, the search's clock and reset, and the deck's
+    reading times."""
+    nbits = lead + steps
+    text = "".join(step_source(f"Vph_{name}", name, times, start)
+                   for name, (start, times) in repeated_edges(edges, nbits).items())
+    strobes = []
+    for k in range(lead, nbits - 1):
+        at = TB + k * BIT + SEARCH_STEP_AT
+        strobes += [at, at + 5e-9]
+    text += step_source("Vsar_clk", "sar_clk", strobes, False)
+    text += step_source("Vsar_rst", "sar_rst_n", list(SEARCH_RESET), True)
+    t_end = TB + (nbits - 1) * BIT + DECISION_AT + 2e-9
+    params = [("search_first", lead), ("search_bits", nbits), ("search_t0", TB), ("search_bit", BIT),
+              ("search_read0", SEARCH_READ[0]), ("search_read1", SEARCH_READ[1]),
+              ("search_vid_at", SEARCH_VID_AT), ("search_decide", DECISION_AT), ("search_end", t_end)]
+    text += "".join(f".csparam {name} = {value:.6g}\n" for name, value in params)
+    return text + f".param search_range = {SEARCH_RANGE:.6g}\n"
+
+
+def search_squarer(common=None, nbits=SEARCH_LEAD + SEARCH_STEPS):
+    """Both squarer sides from the search's DAC (node sar_vid) over window 0 of each bit, and
+    with `common` (a .param) also a common input over CASE_S1_COMMON."""
+    text = gate_source("Vsar_gate", "sar_gate", [OFFSET_STEP], nbits)
+    expr = "v(sar_vid)*v(sar_gate)"
+    if common:
+        text += gate_source("Vsar_common", "sar_common", [CASE_S1_COMMON], nbits)
+        expr = f"({expr} + {{{common}}}*v(sar_common))"
+    return text + (f"Bsar_p sq_p sq_cm V = {expr}/2\n"
+                   f"Bsar_n sq_n sq_cm V = -{expr}/2\n")
 
 
 def write_all(out):
@@ -208,12 +286,10 @@ def write_all(out):
         + "Vph_hsel hsel 0 0\nVph_cmp cmp 0 0\n"
         + "Vph_save save 0 0\nVph_clamp clamp 0 {vdd}\nVph_latch latch 0 0\n")
     files["bit.inc"] = header + bit_phases(BIT_EDGES)
-    on, off = (TB + t for t in OFFSET_STEP)
-    files["offset_sq.inc"] = header + level_sources([(on, "vid/2"), (off, "0")])
-    files["bit_case_s1.inc"] = header + bit_phases(BIT_EDGES_CASE_S1)
-    c_off = TB + CASE_S1_COMMON[1]
-    files["offset_case_s1_sq.inc"] = header + level_sources(
-        [(on, "(vid+vcom)/2"), (off, "vcom/2"), (c_off, "0")])
+    files["offset_bits.inc"] = header + search_bits(BIT_EDGES)
+    files["offset_bits_case_s1.inc"] = header + search_bits(BIT_EDGES_CASE_S1)
+    files["offset_search_sq.inc"] = header + search_squarer()
+    files["offset_search_case_s1_sq.inc"] = header + search_squarer("vcom")
     for mv in (150, 10):
         for sign in ("p", "n"):
             peak = mv if sign == "p" else -mv
@@ -227,14 +303,15 @@ def write_all(out):
         f"int on {WIN['int_on'] * 1e9:g} ns, inh off {WIN['inh_off'] * 1e9:g} ns (window opens), int and pwr "
         f"off {WIN['int_off'] * 1e9:g} ns (window closes), inh on {WIN['inh_on'] * 1e9:g} ns; hsel = cmp = "
         "save = latch = 0, clamp = vdd.\n"
-        f"bit: one whole bit of the phase table starting at {TB * 1e9:g} ns from the reset state.\n"
-        "offset_sq.inc: a DC Vid = {vid} (a .param of the deck) on sq_p/sq_n over window 0 of that bit "
-        f"only ({(TB + OFFSET_STEP[0]) * 1e9:g} to {(TB + OFFSET_STEP[1]) * 1e9:g} ns).\n"
-        "bit_case_s1.inc, offset_case_s1_sq.inc: as bit.inc and offset_sq.inc, with window 1 3 ns "
-        "longer (int opens at 143 ns, inh closes at 148 ns) and a common DC input {vcom} over "
-        "both windows.\n"
+        f"bit: bit 0 of the phase table starting at {TB * 1e9:g} ns from the reset state.\n"
         f"pulse_<p|n><mV>.inc: one pulse centred at {WIN_PULSE_CENTRE * 1e9:g} ns on nodes sq<p|n><mV>_p "
-        "and _n about sq_cm.\n")
+        "and _n about sq_cm.\n"
+        f"offset_bits.inc: {SEARCH_LEAD + SEARCH_STEPS} successive bits of the same table from {TB * 1e9:g} ns, the offset "
+        f"search's clock sar_clk ({SEARCH_STEP_AT * 1e9:g} ns into each bit) and reset sar_rst_n, its reading "
+        "times (.csparam) and DAC range (.param search_range).\n"
+        "offset_search_sq.inc: sq_p/sq_n = +-v(sar_vid)/2 over window 0 of each of those bits.\n"
+        "offset_bits_case_s1.inc, offset_search_case_s1_sq.inc: the same with window 1 3 ns longer (int "
+        "opens at 143 ns, inh closes at 148 ns) and a common DC input {vcom} over both windows of each bit.\n")
     for name, text in files.items():
         with open(os.path.join(out, name), "w") as f:
             f.write(text)

@@ -109,10 +109,14 @@ def test_bit_phases_one_window_path():
     # each window: inh opens 5 ns after int closes the pair on, and int opens before inh closes
     assert [inh[0] - integ[0], inh[2] - integ[2]] == [5, 5]
     assert inh[1] > integ[1] and inh[3] > integ[3]
-    # both windows wake 10 ns before they open after 60 ns asleep
-    assert pwr == [-60, 0, 40, 100, 140]
-    assert [inh[0] - pwr[1], inh[2] - pwr[3]] == [10, 10]
-    assert [pwr[1] - pwr[0], pwr[3] - pwr[2]] == [60, 60]
+    # both windows wake 10 ns before they open after 60 ns asleep, bit 0 as well
+    assert pwr == [0, 40, 100, 140] and b["pwr"][0] == 0
+    assert [inh[0] - pwr[0], inh[2] - pwr[2]] == [10, 10]
+    assert [pwr[0] + 200 - pwr[3], pwr[2] - pwr[1]] == [60, 60]
+    assert gen.from_reset("pwr", *b["pwr"]) == (1, [-60, 0, 40, 100, 140])
+    # clamp leaves reset at bit 0's start; every phase ends a bit at its starting level
+    assert gen.from_reset("clamp", *b["clamp"]) == (1, [0, 145, 170])
+    assert all(len(times) % 2 == 0 for _, times in b.values())
     # cmp stays on through dump, so cinp/cinm return to vcmref every bit
     assert b["cmp"][1][1] >= b["dump"][1][1]
 
@@ -123,13 +127,6 @@ def test_bits_to_word_order():
     assert gen.bits_to_word([0, 0, 1]) == 4
     with pytest.raises(ValueError):
         gen.bits_to_word([0, 2])
-
-
-def test_level_sources_signs_and_order():
-    text = gen.level_sources([(10e-9, "vid/2"), (50e-9, "0")])
-    p, n = text.splitlines()
-    assert p == "Voff_p sq_p sq_cm PWL(0 0 10.0000n 0 10.2000n {vid/2} 50.0000n {vid/2} 50.2000n 0)"
-    assert n == "Voff_n sq_n sq_cm PWL(0 0 10.0000n 0 10.2000n {-vid/2} 50.0000n {-vid/2} 50.2000n 0)"
 
 
 def test_case_s1_window_one_is_3ns_longer():
