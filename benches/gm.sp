@@ -25,7 +25,8 @@ xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr c
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 save v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g) v(outp) v(outm) v(vcmref)
-tran 20p 120n
+* steps up to 50 ps: the wake's common-mode transient moved cm_err by 2 mV at 100 ps steps
+tran 20p 120n 0 50p
 set wr_singlescale
 set wr_vecnames
 * raw waveforms and the input; benches/measure.py (the post step) prints gm_us and cm_err_mv

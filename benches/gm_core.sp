@@ -27,7 +27,8 @@ Rcinp cinp vcmref 10meg
 Rcinm cinm vcmref 10meg
 .control
 save v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g) v(outp) v(outm) v(vcmref)
-tran 20p 120n
+* steps up to 50 ps: the wake's common-mode transient moved cm_err by 2 mV at 100 ps steps
+tran 20p 120n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata gm_core_meas.txt v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g)
