@@ -28,9 +28,7 @@ xpg clk rst_n dec int hsel pwr inh cmp dump save clamp latch bit_out bit_valid p
 save v(bit_out) v(bit_valid) i(vdd) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g)
 + v(xcore.xbp.int1_g) v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.c1p)
 + v(xcore.xbp.c1m) v(cinp) v(cinm) v(dec) v(inp) v(inn)
-* steps up to 0.5 ns: at tt the same decisions and power within 0.01 % of 0.2 ns steps. KLU
-* cuts the time spent factoring; the figures agree with the default solver's to 6 digits.
-option klu
+* steps up to 0.5 ns: at tt the same decisions and power within 0.01 % of 0.2 ns steps
 tran 0.2n 3.62u 0 0.5n
 set wr_singlescale
 set wr_vecnames

@@ -70,12 +70,9 @@ def probes_for(netlist):
     return "flat" if re.search(r"(?m)\bxbp_\w+", core.group(0)) else "nested"
 
 
-def write_deck(source, folder, header, netlist, style, root, klu=True):
+def write_deck(source, folder, header, netlist, style, root):
     lines = inline(source, root)
-    # KLU gave the same gm, pulse and decode readings at tt (to 1e-9) in 20 to 35% less time;
-    # the noise deck keeps Sparse, since KLU breaks .noise
-    solver = [".option klu"] if klu else []
-    deck = [lines[0]] + solver + [f".include {header}", f".include {netlist}"] + lines[1:]
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
     text = "\n".join(deck) + "\n"
     if style == "flat":
         text = re.sub(r"\b(xcore\w*)\.(xbp|xota)\.", r"\1.\2_", text)
@@ -86,9 +83,9 @@ def write_deck(source, folder, header, netlist, style, root, klu=True):
     return path
 
 
-def simulate(name, source, env, root, klu=True):
+def simulate(name, source, env, root):
     folder = os.path.join(env["dir"], name)
-    deck = write_deck(source, folder, env["header"], env["netlist"], env["style"], root, klu)
+    deck = write_deck(source, folder, env["header"], env["netlist"], env["style"], root)
     with open(os.path.join(folder, "run.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -230,7 +227,7 @@ def run(root):
         gm = simulate("gm", "benches/gm.sp", env, root)
         pulse = simulate("pulse", "benches/pulse.sp", env, root)
         offset = simulate("offset", "benches/offset.sp", env, root)
-        noise = simulate("noise", "benches/model_noise.sp", env, root, klu=False)
+        noise = simulate("noise", "benches/model_noise.sp", env, root)
         decode = decoding.result()
 
     symbols, (tw, vid), attenuation = decode_record(decode, vdd, root)

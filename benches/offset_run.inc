@@ -37,9 +37,7 @@ save v(dec) v(sar_vid) v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.c1p) v(xcor
 * the search is compiled into the run folder, where the d_cosim model looks for it
 shell iverilog -g2012 -o offset_sar.vvp $ROOT/benches/offset_sar.sv
 * steps up to 2 ns: the input is DC and the phase edges are breakpoints. At tt (extracted core,
-* sample 1) vos_mv moved by 0.016 mV against 1 ns steps, with 7% fewer iterations. KLU halves
-* the time spent factoring, and the readings moved by under 10 uV against the default solver.
-option klu
+* sample 1) vos_mv moved by 0.016 mV against 1 ns steps, with 7% fewer iterations.
 tran 0.2n $&search_end 0 2n
 
 * READINGS

@@ -250,19 +250,10 @@ def test_flat_probes_are_rewritten(tmp_path):
         "title\n.include cells/bpi_core.spice\n.include benches/body.inc\n.include $ROOT/build/x.inc\n")
     deck = mb.write_deck("benches/deck.sp", str(root / "run"), "h.spice", "n.spice", "flat", str(root))
     text = open(deck).read().splitlines()
-    assert text[:4] == ["title", ".option klu", ".include h.spice", ".include n.spice"]
+    assert text[:3] == ["title", ".include h.spice", ".include n.spice"]
     assert "save v(xcore.xbp_c0p) v(xcore_p10.xota_x)" in text
     assert f".include {root}/build/x.inc" in text
     assert not any("cells/" in line for line in text)
-
-
-def test_noise_deck_keeps_sparse(tmp_path):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "deck.sp").write_text("title\n.option sparse\nnoise v(a) Vin dec 20 1k 1G\n")
-    deck = mb.write_deck("benches/deck.sp", str(tmp_path / "run"), "h.spice", "n.spice", "nested",
-                         str(tmp_path), klu=False)
-    text = open(deck).read()
-    assert "klu" not in text and ".option sparse" in text
 
 
 def test_netlist_style(tmp_path):
