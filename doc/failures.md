@@ -273,6 +273,14 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   clock at 600 ns, the generator counted it, bit 0 lasted 19 clocks and one of 16 symbols
   was decided right. The points are now written out for the whole run.
 
+### KLU on the sleeping core: an offset sample 23 times slower
+- Symptom: an offset_sch sample ran 4 minutes without finishing; 400 ns of its transient took
+  135 s with `option klu` and 5.8 s without (tt, schematic, run by hand in the sample's run
+  folder of `signoff sim signoff/sawgrass.toml offset_sch --corner tt --schematic --samples 2`).
+- Cause: not found. On the core before it slept, KLU had given the same readings in 20 to 35%
+  less time, and on the decode deck of the sleeping core it still saved 5% (tt, schematic).
+- Fix: no deck sets KLU; every transient uses ngspice's default solver.
+
 ### Logic bench: 2836 failures on its first run
 - Cause: the bench's output vector was declared [N-1:0], reversed against the reference's
   index order. Fix: [0:N-1].
