@@ -3,7 +3,7 @@ decode: the whole circuit decodes 16 PRBS7 2-PPM symbols at 50 mV differential p
 * (rtl/phasegen.sv through d_cosim); squarer pulses through 1 kohm a side; clock through 50 ohm
 * with 200 ps edges. The blocks sit at the deck's top level, so that probes into the core
 * (xcore.xbp.*) reach its extracted netlist as well as its schematic.
-* The generator is held in reset until 392.5 ns; bit k starts at T0 + 200k ns (T0 = 400 ns).
+* The generator is held in reset until 1192.5 ns; bit k starts at T0 + 200k ns (T0 = 1200 ns).
 * The deck writes its waveforms; benches/measure.py (the post step) prints correct (bits
 * whose bit_out, read 185 ns into the bit while bit_valid is high, equals the symbol sent),
 * window0_ns and window1_ns (inh_g falling to int0_g / int1_g falling, the analog switch edges
@@ -29,7 +29,7 @@ save v(bit_out) v(bit_valid) i(vdd) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g)
 + v(xcore.xbp.int1_g) v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.c1p)
 + v(xcore.xbp.c1m) v(cinp) v(cinm) v(dec) v(inp) v(inn)
 * steps up to 0.5 ns: at tt the same decisions and power within 0.01 % of 0.2 ns steps
-tran 0.2n 3.62u 0 0.5n
+tran 0.2n 4.42u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 * raw waveforms for benches/measure.py (the figures) and scripts/demo.py (the plot)

@@ -13,7 +13,7 @@
 * Reset: rst_n = 0 holds inh = dump = clamp = pwr = 1 and every other output at 0 (from the first
 * 0.2 ns of a run). The first rising clock edge after rst_n rises starts bit 0. A release that
 * crosses vdd/2 together with that clock edge also started bit 0 at it (ngspice 45, Icarus 13),
-* but a release between the two edges before it (for T0 = 400 ns: 391-399 ns) is clear of any
+* but a release between the two edges before it (for T0 = 1200 ns: 1191-1199 ns) is clear of any
 * race.
 *
 * d_cosim port order: one input list and one output list in the module's declaration order

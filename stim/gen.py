@@ -34,8 +34,10 @@ PULSE_AT = 4e-9       # pulse centre after the window opens
 PULSE_LEN = 2e-9      # sin^2 pulse, full length
 STEP = 0.1e-9         # PWL resolution of a pulse
 EDGE = 0.2e-9         # clock, reset and phase edges
-T0 = 400e-9           # decode: first bit starts at this rising clock edge
-T_RST = 392.5e-9      # decode: reset released between the edges at 390 and 395 ns
+# The decode's operating point has every phase at 0, the transconductor asleep, because d_cosim
+# has no outputs yet; its common mode then settles in reset within 1.2 us (-13 mV at 1.19 us, tt).
+T0 = 1200e-9          # decode: first bit starts at this rising clock edge
+T_RST = 1192.5e-9     # decode: reset released between the edges at 1190 and 1195 ns
 NBITS = 16
 # Seed 0x0B is the smallest whose first 16 symbols hold each of 0->0, 0->1, 1->0 and 1->1
 # at least three times, with eight symbols of each kind. The all-ones seed starts with seven

@@ -81,7 +81,7 @@ def test_written_files_signs_and_levels(tmp_path):
     assert min(v for _, v in n) == pytest.approx(-0.025)    # -vd/2 on the n side
     # the first symbol is '0': its pulse peaks 14 ns after T0, not 114 ns
     first_peak = min(t for t, v in p if v == pytest.approx(0.025))
-    assert first_peak == pytest.approx(400e-9 + 14e-9)
+    assert first_peak == pytest.approx(gen.T0 + 14e-9)
     word = int(re.search(r"sent_word = (\d+)", files["decode_bits.inc"]).group(1))
     assert "".join(str((word >> k) & 1) for k in range(16)) == DECODE_FIRST_16
     assert {"pulse_p150.inc", "pulse_n150.inc", "pulse_p10.inc", "pulse_n10.inc"} <= set(files)
