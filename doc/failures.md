@@ -281,6 +281,21 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   less time, and on the decode deck of the sleeping core it still saved 5% (tt, schematic).
 - Fix: no deck sets KLU; every transient uses ngspice's default solver.
 
+### Decode: the common mode 200 mV off for the first ten bits
+- Symptom: with the sleeping transconductor, the outputs' common mode ended window 0 at
+  -207 mV from vcmref in bit 0 and -243 mV in bit 3, and vcmref fell to 0.716 V after dump;
+  it came within 5 mV only by bit 15 (tt, schematic, the decode deck with vcmref, outp and
+  outm saved). The 16 symbols were still decided right.
+- Cause: the phase generator's bridges give 0 on every phase at the operating point, before
+  d_cosim has run, so the operating point has the transconductor asleep and its common-mode
+  integrator floating. From there the loop needs about 1 us awake to settle (+753 mV at
+  100 ns, -221 mV when reset ended at 392 ns), and asleep 60% of each bit it needs about 15
+  bits. Each dump hands the pairs' common-mode error to vcmref.
+- Fix: the decode bench holds reset for 1.2 us (T0 = 1200 ns): -13 mV at the end of reset and
+  -8 mV in bit 0 at tt (same deck). An operating point with pwr at its reset value, as a chip
+  starts, would need the bridges to start at the outputs' reset values; `.ic` on pwr had no
+  effect, because the bridge drives the node.
+
 ### Logic bench: 2836 failures on its first run
 - Cause: the bench's output vector was declared [N-1:0], reversed against the reference's
   index order. Fix: [0:N-1].
