@@ -471,7 +471,8 @@ def run(bench):
         figures = startup_figures(cols, vdd)
     elif bench == "wake":
         cols = read_columns(os.path.join(folder, "wake_meas.txt"),
-                            ["v(pwr)", "v(xcore.xbp.inh_g)", "v(outp)", "v(outm)", "v(vcmref)", "i(vdd)"])
+                            ["v(pwr)", "v(xcore.xbp.inh_g)", "v(outp)", "v(outm)", "v(vcmref)", "i(vdd)",
+                             "v(routp)", "v(routm)", "v(rvcmref)"])
         figures = wake_figures(cols, vdd)
     else:
         raise MeasureError(f"no bench {bench}")
@@ -518,15 +519,35 @@ def last_exit(t, v, final, band, start, stop):
     return t[last] + (t[last + 1] - t[last]) * over / (over - under)
 
 
+def settle_times(t, cm, vd, start, span):
+    """When cm stays within WAKE_CM_BAND of its mean over span and vd within WAKE_VD_BAND of
+    its own, both from start; with the settled values. A signal that moves by more than half
+    its band across span has not settled."""
+    cm_final = average(t, cm, *span)
+    vd_final = average(t, vd, *span)
+    if abs(vd_final) < 0.2e-3:
+        raise MeasureError(f"Vd settles at {vd_final * 1e3:.3f} mV: no differential current")
+    for name, v, band in (("common mode", cm, WAKE_CM_BAND), ("Vd", vd, WAKE_VD_BAND * abs(vd_final))):
+        if abs(value_at(t, v, span[1]) - value_at(t, v, span[0])) > band / 2:
+            raise MeasureError(f"the {name} still moves when the window opens")
+    t_cm = last_exit(t, cm, cm_final, WAKE_CM_BAND, start, span[1])
+    t_vd = last_exit(t, vd, vd_final, WAKE_VD_BAND * abs(vd_final), start, span[1])
+    if max(t_cm, t_vd) > span[0]:
+        raise MeasureError("not settled before the span of the settled values")
+    return t_cm, t_vd, cm_final, vd_final
+
+
 def wake_figures(cols, vdd):
-    """cols: time, pwr, inh gate, outp, outm, vcmref, i(vdd) (into the source's +).
+    """cols: time, pwr, inh gate, outp, outm, vcmref, i(vdd) (into the source's +), and the
+    twin's outp, outm and vcmref (the same circuit with pwr held high).
 
     wake_ns runs from pwr rising through vdd/2 until the output common mode stays within
     WAKE_CM_BAND of its settled value and Vd = outp - outm (the differential current across
     the inhibit switch) within WAKE_VD_BAND of its own, the later of the two. Settled values
-    are means over the span that ends WAKE_GAP before inh's gate falls through vdd/2; a
-    signal that moves by more than half its band across that span has not settled."""
-    t, pwr, inh, outp, outm, vcmref, idd = cols
+    are means over the span that ends WAKE_GAP before inh's gate falls through vdd/2. ref_ns
+    is the twin's time by the same rule from the same edge, and twin_cm_mv and twin_vd_pct what
+    is left over that span of the difference between the two cores."""
+    t, pwr, inh, outp, outm, vcmref, idd, routp, routm, rvcmref = cols
     t_sleep = crossing(t, pwr, vdd / 2, "fall")
     t_wake = crossing(t, pwr, vdd / 2, "rise", after=t_sleep)
     t_open = crossing(t, inh, vdd / 2, "fall", after=t_wake)
@@ -537,25 +558,22 @@ def wake_figures(cols, vdd):
         raise MeasureError("the ota sleeps less than 20 ns")
     cm = [(a + b) / 2 - c for a, b, c in zip(outp, outm, vcmref)]
     vd = [a - b for a, b in zip(outp, outm)]
-    cm_final = average(t, cm, *span)
-    vd_final = average(t, vd, *span)
-    if abs(vd_final) < 0.2e-3:
-        raise MeasureError(f"Vd settles at {vd_final * 1e3:.3f} mV: no differential current")
-    for name, v, band in (("common mode", cm, WAKE_CM_BAND), ("Vd", vd, WAKE_VD_BAND * abs(vd_final))):
-        if abs(value_at(t, v, span[1]) - value_at(t, v, span[0])) > band / 2:
-            raise MeasureError(f"the {name} still moves when the window opens")
-    t_cm = last_exit(t, cm, cm_final, WAKE_CM_BAND, t_wake, span[1])
-    t_vd = last_exit(t, vd, vd_final, WAKE_VD_BAND * abs(vd_final), t_wake, span[1])
-    if max(t_cm, t_vd) > span[0]:
-        raise MeasureError("not settled before the span of the settled values")
+    rcm = [(a + b) / 2 - c for a, b, c in zip(routp, routm, rvcmref)]
+    rvd = [a - b for a, b in zip(routp, routm)]
+    t_cm, t_vd, cm_final, vd_final = settle_times(t, cm, vd, t_wake, span)
+    r_cm, r_vd, _, rvd_final = settle_times(t, rcm, rvd, t_wake, span)
+    dcm = [a - b for a, b in zip(cm, rcm)]
+    dvd = [a - b for a, b in zip(vd, rvd)]
     woken = [x for a, x in zip(t, cm) if t_wake <= a <= span[0]]
     peak = max(woken, key=abs)
     return {"wake_ns": (max(t_cm, t_vd) - t_wake) * 1e9,
             "cm_settle_ns": (t_cm - t_wake) * 1e9, "vd_settle_ns": (t_vd - t_wake) * 1e9,
+            "ref_ns": (max(r_cm, r_vd) - t_wake) * 1e9,
             "cm_peak_mv": peak * 1e3, "cm_rest_mv": cm_final * 1e3, "vd_mv": vd_final * 1e3,
+            "twin_cm_mv": average(t, dcm, *span) * 1e3,
+            "twin_vd_pct": average(t, dvd, *span) / rvd_final * 100,
             "idd_sleep_ua": -average(t, idd, t_sleep + 10e-9, t_wake - WAKE_GAP) * 1e6,
             "idd_awake_ua": -average(t, idd, *span) * 1e6}
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -23,8 +23,8 @@
 .subckt ota_loop vdd vss inp inn outp outm vcmref ib ib_cmfb senp senm pwr
 
 * ---------------- sleep driver ----------------
-* sleep and awake work the hold gates first; then psw (one stage) and nsw (two stages) cross
-* together, so the PMOS and NMOS halves of each branch stop and restart at the same time.
+* psw (one stage after awake) and nsw (two) cross together, so the PMOS and NMOS halves of
+* each branch stop and restart at the same time.
 * park closes one stage after nsw: about five stages after pwr falls, after bpnet's own
 * two-stage driver has opened int.
 XDN1 sleep pwr   vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -41,6 +41,15 @@ XDN5 nsw   nswb  vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0
 XDP5 nsw   nswb  vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDN6 park  nsw   vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDP6 park  nsw   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold and holdb work the hold gates: they open one stage after pwr falls, ahead of the cut,
+* and close only once nsw has risen. Closed any earlier, they let a held net that its devices'
+* drains had pulled away share charge with its diode, and ibh came back 47 mV low (ss_cold).
+XDN7 holdb pwr   hx  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN8 hx    nsw   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP7 holdb pwr   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP8 holdb nsw   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN9 hold  holdb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP9 hold  holdb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------- parked outputs ----------------
 * lvt W=2: the outputs on Cp are within 2 mV of vcmref 15 ns into the sleep (ss_hot)
@@ -50,17 +59,17 @@ XKM outm park vcmref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=
 * ---------------- held gate nets ----------------
 * lvt transmission gates, the smallest the kit allows: they carry no DC current, and off they
 * leak about 10 pA at ss 125 C, 0.6 fC over a half-frame.
-XHBN nbg awake nbh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHBP nbg sleep nbh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHIN ib  awake ibh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHIP ib  sleep ibh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHGN pbg awake pbh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHGP pbg sleep pbh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHCN pbc awake pch vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHCP pbc sleep pch vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHBN nbg hold nbh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHBP nbg holdb nbh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHIN ib hold ibh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHIP ib holdb ibh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHGN pbg hold pbh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHGP pbg holdb pbh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHCN pbc hold pch vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHCP pbc holdb pch vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * csh is inside the common-mode loop, so its gate is wider: 0.45 pF of share gates behind it
-XHSN cms awake csh vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHSP cms sleep csh vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHSN cms hold csh vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHSP cms holdb csh vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------- NMOS bias: ib (10 uA) into a low-voltage cascoded diode -------------
 * main unit: gm/ID=14 at L=1 (nfet_01v8 tt 27C table, 1.94 uA/um): W=5 for 10 uA;

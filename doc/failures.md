@@ -374,3 +374,37 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   of balance and the common mode dips 64 to 90 mV on Cp alone. ni comes back about 2 mV high,
   about 12 mV of common mode, which the integral path takes tens of ns to remove.
 - Status: open (doc/sleep.md).
+
+### Hold gates closed before the switches at wake
+- Symptom: 1 ns after wake ibh was 47 mV and ns1 34 mV under their values before the sleep,
+  and came back over about 8 ns; the common mode stood +10 mV (ss_cold) to -45 mV (ss_hot) off
+  until int joined the pair (scratch runs of the wake deck with internal nodes saved, schematic).
+- Cause: awake closed the hold gates one stage before the switches. ibh was still 0.42 V up
+  with ns1, shared charge with ib through its gate, and came back short by that charge once
+  the sinks pulled ns1 down.
+- Fix: hold and holdb from a NAND of pwr and nsw, so the gates still open ahead of the cut but
+  close only after the switches. wake_ns 23.87 to 16.60 ns at ss_cold, 13.78 to 11.22 at ss_hot,
+  10.68 to 7.90 at ff_cold, 7.76 to 7.81 at tt (`signoff sim signoff/sawgrass.toml wake
+  --corner tt,ss_cold,ss_hot,ff_cold --schematic`).
+
+### Wake: tried and not kept
+- The integrator held for the first 2 to 5 ns of the wake (copies on vcmref until a delayed
+  nsw): wake_ns 16.9 and 17.0 ns at ss_cold and 11.3 at ss_hot, against 16.7 and 11.2 without
+  (scratch, with the NAND above). ni came back within 0.5 mV either way; what moves it is the
+  charge at the cut, not the dip. Not kept.
+- The hold gates closing about 1 ns after nsw (an RC delay ahead of the NAND): 16.2 ns at
+  ss_cold and 11.1 at ss_hot (scratch), within 0.5 ns of the plain NAND. Not kept: a delay
+  element for no gain.
+- ibh left on its diode, with no hold gate: the common mode read +0.47 to +0.56 V 4 ns after
+  wake and still moved when the window opened (scratch, ss_cold and ss_hot). The held net stays.
+
+### Wake bench: a floor that the ota does not set
+- Symptom: with the fix above the slowest part was Vd at ss_cold (16.6 ns), and the common
+  mode's last 3 mV.
+- Cause: int joins the dumped pair 5 ns after pwr, as in the bit, and Vd then comes back with
+  the inhibit switch's resistance on C/2 (about 2.3 ns at ss_cold). An ota with pwr held high
+  reads 17.7 ns at ss_cold and 11.6 ns at ss_hot by the same rule from the same edge (scratch,
+  then the twin below).
+- Fix: the wake deck has a twin of the circuit that never sleeps, and prints its time as
+  ref_ns and what the sleep leaves as twin_cm_mv and twin_vd_pct. wake_ns is under ref_ns at
+  every corner (doc/sleep.md); the 10 ns aim cannot be met at ss_cold and ss_hot in this bench.

@@ -44,17 +44,20 @@ a 40 fF MIM capacitor across each sense pair's degeneration resistor puts a zero
 near the 22 MHz crossover on Cp. The loop's worst margin reads 70.7 to 82.2 deg over the
 four corners.
 
-A small driver makes the phases in the ota. pwr goes through two inverters (sleep, awake) to
-the hold gates, then splits: one inverter to the PMOS switches (psw) and two to the NMOS
-switches (nsw), so that both edges cross together. park follows one inverter after nsw. When
+A small driver makes the phases in the ota. pwr goes through two inverters (sleep, awake),
+then splits: one inverter to the PMOS switches (psw) and two to the NMOS switches (nsw), so
+that both edges cross together. park follows one inverter after nsw. The hold gates take hold
+and holdb from a NAND of pwr and nsw: they open one stage after pwr falls, ahead of the cut,
+and close only once nsw has risen, so that every held net has its devices back before it meets
+its diode again. When
 pwr and int fall together it closes 184 ps (ff_cold) and 311 ps (ss_hot) after bpnet's int0_g
 crosses vdd/2, and the pair's charge at that moment matched an ota that never sleeps within
 0.03 mV (scratch run, ss_hot).
 
 ## Wake
 
-At pwr rising the held nets reconnect, the switches close, the park opens and the branches
-restart. The output common mode first dips (-64 to -90 mV) for the 5 ns the outputs see only
+At pwr rising the switches close, the park opens, the branches restart, and then the held
+nets reconnect. The output common mode first dips (-64 to -90 mV) for the 5 ns the outputs see only
 Cp, snaps back when int joins the dumped pair, and then settles with the loop's integral path.
 The differential current settles in 6.5 to 13 ns.
 
@@ -78,6 +81,38 @@ the sleep (-4.3 and -2.5 mV) as the integral path recovers: ni comes back about 
 ss_cold. With the present circuit a wake of 3 half clocks (15 ns) covers the differential
 current at every corner, but the common mode at ss_cold needs more than the longest setting
 (4 half clocks, 20 ns).
+
+### Hold gates after the switches
+
+In the first cut the hold gates closed a stage before the switches. ibh was then still 0.4 V up
+(ns1 floats up to the parked output while asleep and carries ibh with it), shared charge with
+ib, and came back 47 mV low once ns1 fell. The cascodes and XLR ran short for about 8 ns, which
+the integrator saw as a common-mode error. With the NAND above, the held nets return by their
+own charge first.
+
+The wake deck now carries a twin of the whole circuit whose pwr stays high. ref_ns is the
+twin's time by the same rule from the same edge: int joining the dumped pair 5 ns after pwr and
+the inhibit switch's RC (about 2.3 ns on C/2 at ss_cold) take that long in an ota that never
+sleeps. twin_cm_mv and twin_vd_pct are what the sleep leaves over the last 4 ns before the
+window opens.
+
+| corner | wake_ns | before | ref_ns | common mode, ns | differential, ns | twin_cm_mv | twin_vd_pct | vcmref after the sleep, mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.81 | 7.76 | 8.05 | 5.65 | 7.81 | +2.08 | +2.10 | +6.0 |
+| ss_cold | 16.60 | 23.87 | 17.71 | 14.71 | 16.60 | -1.77 | +0.31 | +3.2 |
+| ss_hot | 11.22 | 13.78 | 11.58 | 5.92 | 11.22 | +2.41 | +2.52 | +7.2 |
+| ff_cold | 7.90 | 10.68 | 13.26 | 7.90 | 6.45 | +2.94 | +1.33 | +4.6 |
+
+Run: `signoff sim signoff/sawgrass.toml wake --corner tt,ss_cold,ss_hot,ff_cold --schematic`;
+the vcmref column is the difference from the twin's vcmref at pwr + 2 ns, read from the same
+runs. wake_ns is under ref_ns at every corner, so the 10 ns aim is met at tt and ff_cold, and at
+ss_cold and ss_hot it is out of the ota's reach in this bench: the slow part is Vd, the same in
+the twin. The wake time of the phase generator stays 10 ns.
+
+What the sleep leaves is 2 to 3 mV of common mode and up to 2.5% of Vd, and both go with
+vcmref: while asleep, fp falls and ns1 rises through the cascodes into the parked outputs, and
+the park passes the difference (about 3 to 7 mV on the reference's 6 pF) into vcmref, which the
+divider returns over about a microsecond.
 
 ## Figures
 
@@ -116,6 +151,25 @@ average, 450 uA awake and 24.6 uA asleep, 71.4 pJ a bit. Bias, bpnet and compara
 run. That meets the 120 pJ row. The 90 pJ aim needs about 5 pJ more: a 5 ns wake would take
 about 8 pJ off, and so would 55 uA less in the awake ota.
 
+### With the hold gates after the switches
+
+The same decks on the ota as it now stands, against the ota of the first cut (both schematic,
+`signoff sim signoff/sawgrass.toml gm ramp pulse cm_step cmfb startup --corner
+tt,ss_cold,ss_hot,ff_cold --schematic`):
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gm_us | 417.94 (418.17) | 396.52 (397.15) | 309.37 (310.07) | 548.42 (548.49) |
+| cm_err_mv | +3.47 (-1.06) | -1.50 (-5.06) | +1.51 (-6.54) | +6.86 (+4.69) |
+| ramp err_pct | 1.25 (1.31) | 2.30 (2.31) | 1.80 (1.81) | 1.25 (1.28) |
+| pulse err_pct | 5.77 (5.77) | 5.44 (5.47) | 3.90 (3.88) | 8.07 (8.06) |
+| cmfb pm_deg | 77.36 (77.36) | 70.68 (70.68) | 75.57 (75.58) | 82.17 (82.17) |
+| cm_step cm_settle_ns | 12.70 (12.70) | 37.20 (37.20) | 18.20 (18.20) | 9.20 (9.20) |
+| startup settle_ns | 245.6 (266.0) | 1722.5 (1727.3) | 507.5 (557.5) | 103.5 (103.5) |
+
+Figures of the first cut in parentheses. Start-up at ss_cold misses its 1000 ns row with either
+ota (Risks below).
+
 ## Departures from the plan
 
 The first cut followed the plan and failed in three ways (doc/failures.md). Switches between
@@ -128,9 +182,11 @@ switching the copies, as asked, rather than by leaving them on ni.
 
 ## Risks and open points
 
-- The wake at ss_cold (23.9 ns) and ss_hot (13.8 ns) misses the 10 ns aim, set by the common
-  mode. The dip comes from fp and ns1 drifting toward the parked outputs while asleep
-  (fp -0.39 V at ss_hot) and ibh rising 0.42 V through the cascodes' Cgs.
+- The wake at ss_cold (16.6 ns) and ss_hot (11.2 ns) misses the 10 ns aim, set by Vd after int
+  joins the pair, which an ota that never sleeps takes as long for (ref_ns 17.7 and 11.6 ns).
+- Each sleep passes 20 to 40 fC into vcmref through the park (3 to 7 mV on its 6 pF). Twice a
+  bit that is about 0.2 to 0.4 uA on average, which would hold vcmref some 6 to 15 mV up on the
+  divider's 30 to 36 kohm (estimated, not run).
 - ss_hot: the held nets leak through their transmission gates (about 10 pA each at 0.1 V,
   0.6 fC over a half-frame).
 - The first window after reset has no wake (pwr is high in reset), so the first bit sees the
