@@ -42,13 +42,16 @@ XDP5 nsw   nswb  vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87
 XDN6 park  nsw   vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDP6 park  nsw   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold and holdb work the hold gates: they open one stage after pwr falls, ahead of the cut,
-* and close only once nsw has risen. Closed any earlier, they let a held net that its devices'
-* drains had pulled away share charge with its diode, and ibh came back 47 mV low (ss_cold).
+* and close only after the switches, once the fold nodes are back (holdb falls through the
+* long XDN8 over about 2 ns, 4 ns at ss_cold). Closed any earlier, they let a held net meet its
+* diode while its devices' drains were still away: ibh came back 47 mV low on the schematic,
+* and on the drawn core pch pulled pbc and pbg down, which left pbh 1 mV low (35 mV of output
+* common mode).
 XDN7 holdb pwr   hx  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN8 hx    nsw   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP7 holdb pwr   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP8 holdb nsw   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN9 hold  holdb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN8 hx    nsw   vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDP7 holdb pwr   vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDP8 holdb nsw   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN9 hold  holdb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDP9 hold  holdb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------- parked outputs ----------------

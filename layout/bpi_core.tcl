@@ -55,7 +55,7 @@ proc core::draw {} {
     # ---------------------------------------------------------------- pins of the two cells
     lassign [bbox ota] ox1 oy1 ox2 oy2
     lassign [bbox bpnet] bx1 by1 bx2 by2
-    foreach name {outp outm vcmref inp inn ib ib_cmfb vdd vss} { set O($name) [pin ota $name] }
+    foreach name {outp outm vcmref inp inn ib ib_cmfb pwr vdd vss} { set O($name) [pin ota $name] }
     foreach name {outp outm vcmref cinp cinm int hsel inh cmp dump vdd vss} { set B($name) [pin bpnet $name] }
 
     # ---------------------------------------------------------------- placement
@@ -65,7 +65,8 @@ proc core::draw {} {
     load bpi_core
     box 0 0 0 0
     getcell ota
-    box [u $xb] [u $yb] [u $xb] [u $yb]
+    # getcell puts the cell's lower left corner at the box, and bpnet's lies west of its origin
+    box [u [expr {$xb + $bx1}]] [u [expr {$yb + $by1}]] [u [expr {$xb + $bx1}]] [u [expr {$yb + $by1}]]
     getcell bpnet
     foreach name [array names B] {
         lassign $B($name) x y
@@ -112,6 +113,10 @@ proc core::draw {} {
         lassign $B($name) x y
         label_port $name metal2 $x $y 0 1.0
     }
+    # pwr on the ota's top edge, up to the core's like the phases above
+    lassign $O(pwr) x y
+    set ytop [expr {max($y, $by2 + $yb)}]
+    label_port pwr metal2 $x $y 0 [expr {$ytop - $y + 1.0}]
     foreach name {cinp cinm} {
         lassign $B($name) x y
         label_port $name metal2 $x $y 0 -1.0

@@ -7,6 +7,7 @@ namespace eval ota {
     variable COLS {}        ;# met3 links drawn (for a collision check)
     variable Y              ;# Y(row) = the row's centre
     variable TOP            ;# the top of the rows stacked so far
+    variable RB 1.8         ;# the right band's shift, for the switch fingers of N0, N1
 }
 
 # ---------------------------------------------------------------- drawing helpers
@@ -115,8 +116,8 @@ proc ota::tap {kind x y h} {
 # A row of devices.  pat: tokens left to right (t tap, d dummy finger, . gap, other letters
 # looked up in map as {left-diff right-diff gate} for one finger, or {source drain gate 2} for a
 # two-finger unit with its drain in the middle; a 5th and 6th element give the token its own
-# w and l, w not over the row's).  Token ia sits at x xa; one-finger tokens take pitch p (or
-# l + 0.9 if more), two-finger units p + l + 0.29.  dir +1: source/drain tracks above the row and gate
+# w and l, w not over the row's, and a 7th its own device).  Token ia sits at x xa; one-finger
+# tokens take pitch p (or l + 0.9 if more), two-finger units p + l + 0.29.  dir +1: source/drain tracks above the row and gate
 # tracks below, -1 the other way; sd, g: the nets of those tracks, nearest the row first (gate
 # tracks are row NAMEg); rail: vss or vdd (dummies and taps).  A tap strip runs along the row
 # on its source/drain side, tied to the taps at the row's ends.  sd "-" leaves a track empty.
@@ -168,16 +169,22 @@ proc ota::row {name dev w l anchor p yc dir pat map sd g rail {opt {}}} {
     foreach f $specs wi $ws {
         lappend xs $x
         if {$f eq "t"} {
-            tap $kind $x $yc $w
+            if {$w < 1.0} {
+                # a small row's tap reaches the tap strip
+                tap $kind $x [expr {$yc + $dir*0.15}] [expr {$w + 0.3}]
+            } else {
+                tap $kind $x $yc $w
+            }
             stub $sr $rail $x [expr {$yc + $dir*($hr - 0.2)}]
         } elseif {$f ne "."} {
-            lassign $f ln rn gn nf wf lf
+            lassign $f ln rn gn nf wf lf dv
+            if {$dv eq ""} {set dv $dev}
             set h  [expr {$wf/2.0}]
             set dx [expr {$lf/2.0 + 0.145}]           ;# one finger: S/D strip from its centre
             set d2 [expr {$lf + 0.29}]                ;# two fingers: outer strips from the centre
             set ys [expr {$yc + $dir*($h - ($li ? 0.4 : 0.2))}]   ;# stub start, in the S/D strip
             set yg [expr {$yc - $dir*($h + 0.25)}]    ;# stub start, on the gate contact
-            fet $dev $wf $lf $x $yc $dir $nf $li
+            fet $dv $wf $lf $x $yc $dir $nf $li
             if {$nf == 2} {
                 set sx [list [expr {$x-$d2}] $ln $x $rn [expr {$x+$d2}] $ln]
                 set gx [list [expr {$x-$dx}] [expr {$x+$dx}]]
@@ -390,6 +397,68 @@ proc ota::bus {nets} {
     set TOP [expr {$ytop + 1.0 + ([llength $nets]-1)*0.7 + 0.3}]
 }
 
+# a 40 fF lead (cap_mim_m3_1, W = L = 4.32) between the columns xt (top plate) and xb (bottom
+# plate) at y, both columns taken down from the net's track in row CT
+proc ota::lead {top bot xt xb y} {
+    variable T
+    set mid [expr {($xt + $xb)/2.0}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ota_tmp w 4.32 l 4.32 bconnect 0
+    set d [instance list celldef ota_tmp]
+    delete
+    # the generator's capm sits 0.73 um left of the cell's centre
+    getcell $d child 0 0 parent [u [expr {$mid + 0.73}]] [u $y]
+    r metal3 [expr {$mid + 3.0}] [expr {$y-.3}] [expr {$xb+.2}] [expr {$y+.3}]
+    r metal4 [expr {$xt-.3}] [expr {$y-.3}] [expr {$mid-1.9}] [expr {$y+.3}]
+    r via3   [expr {$xt-.16}] [expr {$y-.16}] [expr {$xt+.16}] [expr {$y+.16}]
+    foreach net [list $top $bot] x [list $xt $xb] {
+        r metal3 [expr {$x-.2}] [expr {$y-.3}] [expr {$x+.2}] [lindex $T(CT,$net) 0]
+    }
+}
+
+# The sleep driver (cells/ota.spice) in the right band above the bus: NMOS row DN and PMOS row
+# DP on one gate channel, each column one stage (XDN1/XDP1 a, ... the NAND's XDN8 i and XDN7
+# h), and the share's hold gate XHSN/XHSP (k). pwr goes up to the top edge on met3.
+proc ota::driver {} {
+    variable XC; variable W; variable T; variable TOPBUS
+    set N sky130_fd_pr__nfet_01v8; set P sky130_fd_pr__pfet_01v8
+    set NL sky130_fd_pr__nfet_01v8_lvt; set PL sky130_fd_pr__pfet_01v8_lvt
+    set mn [list a {vss sleep pwr 1 0.5 0.15} b {vss awake sleep 1 1 0.15} \
+        c {vss psw awake 1 2 0.15} e {vss nswb awake 1 0.5 0.15} f {vss nsw nswb 1 1.5 0.15} \
+        g {vss park nsw 1 0.5 0.15} i {vss hx nsw 1 0.42 2} h {hx holdb pwr 1 1 0.15} \
+        j {vss hold holdb 1 2 0.15} k [list cm csh hold 1 2 0.15 $NL]]
+    set mp [list a {vdd sleep pwr 1 1 0.15} b {vdd awake sleep 1 2 0.15} \
+        c {vdd psw awake 1 2 0.15} e {vdd nswb awake 1 1 0.15} f {vdd nsw nswb 1 3 0.15} \
+        g {vdd park nsw 1 1 0.15} i {vdd holdb nsw 1 1 2} h {vdd holdb pwr 1 3 0.15} \
+        j {vdd hold holdb 1 2 0.15} k [list cm csh holdb 1 2 0.35 $PL]]
+    set gn  {pwr sleep awake nswb nsw hold holdb}
+    set sdn {vss sleep awake psw nswb nsw park hx holdb hold cm csh}
+    set sdp {vdd sleep awake psw nswb nsw park holdb hold cm csh}
+    set x0 [expr {$XC + 14.5}]
+    set xe [expr {$x0 + 13*1.4 + 2.9}]            ;# the last tap: XDN8's long finger takes 2.9
+    set ydn [expr {$TOPBUS + 1.3 + ([llength $sdn]-1)*0.7 + 0.8 + 1.0}]
+    row DN $N 2 0.15 [list $x0 0] 1.4 $ydn -1 {t d a b c . e f g i h j k d t} $mn $sdn $gn vss
+    set ydp [expr {$ydn + 1.0 + 1.5 + 2.0 + ([llength $gn]-1)*0.7}]
+    row DP $P 3 0.15 [list $x0 0] 1.4 $ydp 1 {t d a b c c e f g i h j k d t} $mp $sdp \
+        [lreverse $gn] vdd
+    r nwell [expr {$x0-0.6}] [expr {$ydp-1.5-0.6}] [expr {$xe+1.0}] [expr {$ydp+1.5+1.2}]
+    strap DN vss r
+    strap DP vdd r
+    set x [expr {$xe + 1.2}]
+    foreach {net rows} {sleep {DN DP DNg} nswb {DN DP DNg} awake {DN DP DNg BUS} \
+                        nsw {DN DP DNg BUS} hold {DN DP DNg BUS} holdb {DN DP DNg BUS}} {
+        link $net $x $rows
+        set x [expr {$x + 0.8}]
+    }
+    # csh beside its diode's line, with a vdd line between it and the phases: on the next
+    # track a phase line coupled 12 fF into csh, and through it into pbg and pbh
+    link cm   [expr {$W-6.0}] {BUS DN DP}
+    link csh  [expr {$W-6.8}] {DN DP PF1g PF2g}
+    link vdd  [expr {$W-7.6}] {BUS DP PS PF1 PF2}
+    link psw  [expr {$W-8.4}] {DN DP BUS PSg}
+    link park [expr {$W-10.0}] {DN DP BUS N4ag}
+}
+
 # ================================================================ the cell
 # everything below runs in a proc, so that no global variable of the caller is touched
 proc ::ota_draw {} {
@@ -400,6 +469,7 @@ proc ::ota_draw {} {
     box 0 0 0 0
     set N  sky130_fd_pr__nfet_01v8
     set NL sky130_fd_pr__nfet_01v8_lvt
+    set P  sky130_fd_pr__pfet_01v8
     set PL sky130_fd_pr__pfet_01v8_lvt
 
     # device counts and finger sizes that the CMFB work may change (cells/ota.spice)
@@ -428,67 +498,77 @@ proc ::ota_draw {} {
     # band (ota::cmfb); everything else in a block of small rows at the bottom of the cell
     # (cmfb_block, on a bus of its own) with the MIM capacitors above its bus (cmfb_mim).
     # Net cm is the schematic's cms; senp/senm are outp/outm (subckt ota).
-    set cmfb_pf_share {C {vdd fp cm} D {vdd fm cm}}
+    set cmfb_pf_share {C {vdd q1 csh} D {vdd q2 csh}}
     # the block at the bottom of the cell: {drain gate source nf W L} a device, one row a kind
     set cmfb_block {
         QP sky130_fd_pr__pfet_01v8_lvt {
             {ysd cm  vdd 1 6.5 1}   {cm  pbc ysd 1 6.5 0.5}
             {xsd cmx vdd 1 6.5 1}   {cmx pbc xsd 1 6.5 0.5}
             {zsd cmz vdd 1 6.5 1}   {cmz pbc zsd 1 6.5 0.5}
-            {i1sd cmz vdd 1 6.5 2}  {ni pbc i1sd 1 6.5 0.5}
+            {i1sd cmz vdd 1 6.5 2}  {i1d pbc i1sd 1 6.5 0.5}
             {i2sd cm  vdd 1 6.5 2}  {nd pbc i2sd 1 6.5 0.5}
+            {i1d psw ni 1 0.42 0.35} {i1d awake vcmref 1 0.42 0.35}
         }
         QN sky130_fd_pr__nfet_01v8 {
             {nds nd vss 1 4 4}  {nis nd vss 1 4 4}
-            {sl nbg vss 3 15 1} {sr nbg vss 3 15 1}
+            {l1 nbh vss 3 15 1} {l2 nbh vss 3 15 1}
         }
         QL sky130_fd_pr__nfet_01v8_lvt {
-            {nd ib nds 1 2 0.5} {ni ib nis 1 2 0.5}
+            {nd ib nds 1 2 0.5} {i2d ib nis 1 2 0.5}
             {fp ni sl 1 5 0.5}  {fm ni sl 1 5 0.5} {fm ni sl 1 5 0.5} {fp ni sl 1 5 0.5}
-            {vdd ib sr 4 20 0.5}
+            {vdd ibh sr 4 20 0.5}
+            {sl nsw l1 1 4 0.15} {sr nsw l2 1 4 0.15}
+            {ni nsw i2d 1 0.42 0.15} {i2d park vcmref 1 0.42 0.15}
         }
     }
     set cmfb_res {RL sl sr 4.5 2}                ;# XRL: nets, l, strips (9 um as 2 x 4.5)
     set cmfb_mim {{ni vdd} {ni vss}}             ;# XCIP, XCIN: top plate, bottom plate
-    set cmfb_bus {vdd vss cm cmx cmz pbc ni nd nds nis sl sr ib nbg vcmref fp fm}
+    set cmfb_bus {vdd vss cm cmx cmz pbc ni nd nds nis sl sr l1 l2 ib ibh nbh vcmref fp fm
+        psw awake nsw park hold holdb}
     proc ota::cmfb {wCT wCS lCS} {
-        variable XC; variable W; variable Y
+        variable XC; variable W; variable Y; variable RB
         set N sky130_fd_pr__nfet_01v8; set NL sky130_fd_pr__nfet_01v8_lvt
         # sense pairs (2 fingers each): XSA1 P, XSA2 Q, XSB1 R, XSB2 S, gates above, just below
         # the output tracks of N4b
         set h [expr {$wCS/2.0}]
         set ycs [expr {$Y(N4b) - 4.6 - 0.8 - ($h + 1.0 + 1.4 + 0.3)}]
         set sdcs {vss sa1 sa2 sb1 sb2 cmx cm cmz sz}
-        row CS $NL $wCS $lCS [list [expr {$XC+12.0}] 0] 1.4 $ycs -1 {t d P Q Q P R S S R Z Z Z Z d t} \
+        row CS $NL $wCS $lCS [list [expr {$XC+$RB+12.0}] 0] 1.4 $ycs -1 {t d P Q Q P R S S R Z Z Z Z d t} \
             {P {sa1 cmx outp} Q {sa2 cm vcmref} R {sb1 cmx outm} S {sb2 cm vcmref} Z {sz cmz vcmref}} \
             $sdcs {outp vcmref outm} vss
         strap CS vss r
         # source resistors XRCA (sa1-sa2), XRCB (sb1-sb2): 200 um as 16 strips of 12.5
         set yr [expr {$ycs - ($h + 0.8 + ([llength $sdcs]-1)*0.7 + 0.3) - 0.3 - 8.35}]
-        lassign [res 12.5 16 [expr {$XC+17.5}] $yr] xa ya xb yb
+        lassign [res 12.5 16 [expr {$XC+$RB+17.5}] $yr] xa ya xb yb
         pad RCA sa1 $xa $ya; pad RCA sa2 $xb $yb
-        lassign [res 12.5 16 [expr {$XC+32.5}] $yr] xa ya xb yb
+        lassign [res 12.5 16 [expr {$XC+$RB+32.5}] $yr] xa ya xb yb
         pad RCB sb1 $xa $ya; pad RCB sb2 $xb $yb
         # sense tails XTA1/2, XTB1/2 (ib_cmfb): one finger each
         set yct [expr {$yr - 8.75 - ($wCT/2.0 + 4.6)}]
-        row CT $N $wCT 2 [list [expr {$XC+11.5}] 0] 2.9 $yct 1 {t d P Q R S Z Z d t} \
+        row CT $N $wCT 2 [list [expr {$XC+$RB+11.5}] 0] 2.9 $yct 1 {t d P Q R S Z Z d t} \
             {P {vss sa1 ib_cmfb} Q {vss sa2 ib_cmfb} R {vss sb1 ib_cmfb} S {vss sb2 ib_cmfb} \
              Z {vss sz ib_cmfb}} {vss sa1 sa2 sb1 sb2 sz} {ib_cmfb} vss
         strap CT vss r
+        # the 40 fF leads across the sense resistors: XCLA under RCA, XCLB under RCB
+        set ycl [expr {$yct - $wCT/2.0 - 1.0 - 0.15 - 3.6}]
         foreach {net row} {sa1 RCA sa2 RCA sb1 RCB sb2 RCB} {
-            link $net [lindex $ota::T($row,$net) 1] [list CT $row CS]
+            set x [lindex $ota::T($row,$net) 1]
+            lappend xcl($row) $x
+            link $net $x [list CT $row CS]
         }
+        lead sa1 sa2 {*}$xcl(RCA) $ycl
+        lead sb1 sb2 {*}$xcl(RCB) $ycl
         link ib_cmfb [expr {$XC+10.4}] {CTg IBC}
-        link sz [expr {$XC+36.5}] {CT CS}
+        link sz [expr {$XC+$RB+36.5}] {CT CS}
         # outputs down to the sense gates, vcmref pin
         link outp [expr {$XC+9.6}] {N4b CSg}
         link outm [expr {$XC+11.2}] {N4b CSg}
         pin CSg vcmref r
-        # the block's bus: cm and cmx up to the sense pairs and the share gates (PF1, PF2)
-        link cm     [expr {$W-6.0}] {BUS CS PF1g PF2g}
+        # the block's bus: cm and cmx up to the sense pairs (cm also to the share's hold gate)
+        link cm     [expr {$W-6.0}] {BUS CS}
         link cmx    [expr {$W-5.0}] {BUS CS}
         link cmz    [expr {$W-4.0}] {BUS CS}
-        link vcmref [expr {$W-3.2}] {BUS CSg}
+        link vcmref [expr {$W-3.2}] {BUS CSg N4a}
     }
 
     # ================================================================ main rows, bottom up
@@ -511,26 +591,35 @@ proc ::ota_draw {} {
             set xb [expr {max($xb, 35.4)}]
         }
     }
-    # the cell is wide enough for the block and the links at its right edge (x > W - 7)
+    # the cell is wide enough for the block and the links at its right edge (x > W - 7), and
+    # for the driver and the right band beside the main rows
     if {$xb + 8.0 > $W} { set W [set ota::W [expr {$xb + 8.0}]]; set XC [set ota::XC [expr {$W/2.0}]] }
+    if {$W < 104.0} { set W [set ota::W 104.0]; set XC [set ota::XC [expr {$W/2.0}]] }
     ota::bus $cmfb_bus
+    set ota::TOPBUS $ota::TOP
     ota::bmims 11.05 $ota::TOP $cmfb_mim
+    set ota::MIMTOP [expr {$ota::TOP + 8.8 + 5.8}]
     foreach rail {vss vdd} { if {[info exists ota::T(BUS,$rail)]} { ota::strap BUS $rail lr } }
-    set mapS {A {vss ns1 nbg} B {vss ns2 nbg}}
-    set mapT {A {vss s1 nbg} B {vss s2 nbg}}
-    set mapM {A {s1 fm inp} B {s2 fp inn}}
-    set mapC {A {ns1 outp ib} B {ns2 outm ib}}
-    set mapP {A {fp outp pbc 2} B {fm outm pbc 2}}
-    # N0b, N0a: sinks XNS1 (A) / XNS2 (B), cross-coupled in two rows
-    ota::row N0b $N 5 1 [list $XC 6] 1.9 [ota::at N0b 5 1 3 1] 1 [concat t d $Y9 d t] $mapS \
-        {vss ns1 ns2} {nbg} vss
-    ota::strap N0b vss lr
-    ota::row N0a $N 5 1 [list $XC 6] 1.9 [ota::at N0a 5 1 3 1] 1 [concat t d $X9 d t] $mapS \
-        {vss ns1 ns2} {nbg} vss
-    # N1b, N1a: tails XT1 (A) / XT2 (B), cross-coupled; the degeneration resistor XRS between
-    # them on the axis, its ends to s1 and s2 of N1b
-    ota::row N1b $N 5 1 [list $XC 6] 1.9 [ota::at N1b 5 1 3 1] 1 [concat t d $Y9 d t] $mapT \
-        {vss s1 s2} {nbg} vss
+    # sinks and tails on the held nbh; their drain switches (lvt, C and D) one finger a row
+    set mapS [list A {vss k1 nbh} B {vss k2 nbh} \
+        C [list k1 ns1 nsw 1 5 0.15 $NL] D [list k2 ns2 nsw 1 5 0.15 $NL]]
+    set mapT [list A {vss t1 nbh} B {vss t2 nbh} \
+        C [list t1 s1 nsw 1 5 0.15 $NL] D [list t2 s2 nsw 1 5 0.15 $NL]]
+    set mapM {A {s1 dm1 inp} B {s2 dm2 inn}}
+    # NMOS cascodes on the held ibh; the park switches XKP (K) and XKM (M) at the ends of N4a
+    set mapC {A {ns1 outp ibh} B {ns2 outm ibh}
+        K {vcmref outp park 1 2 0.15} M {outm vcmref park 1 2 0.15}}
+    set mapP {A {fp outp pch 2} B {fm outm pch 2}}
+    # N0b, N0a: sinks XNS1 (A) / XNS2 (B), cross-coupled in two rows, with XSK1 (C) / XSK2 (D)
+    ota::row N0b $N 5 1 [list $XC 7] 1.9 [ota::at N0b 5 1 5 2] 1 [concat t d C $Y9 D d t] $mapS \
+        {vss k1 k2 ns1 ns2} {nbh nsw} vss
+    ota::strap N0b vss l
+    ota::row N0a $N 5 1 [list $XC 7] 1.9 [ota::at N0a 5 1 5 2] 1 [concat t d D $X9 C d t] $mapS \
+        {vss k1 k2 ns1 ns2} {nbh nsw} vss
+    # N1b, N1a: tails XT1 (A) / XT2 (B), cross-coupled, with XST1 (C) / XST2 (D); the
+    # degeneration resistor XRS between them on the axis, its ends to s1 and s2 of N1b
+    ota::row N1b $N 5 1 [list $XC 7] 1.9 [ota::at N1b 5 1 5 2] 1 [concat t d C $Y9 D d t] $mapT \
+        {vss t1 t2 s1 s2} {nbh nsw} vss
     if {[lsearch [cellname list allcells] ota_xrs] < 0} {
         cellname create ota_xrs
         load ota_xrs
@@ -543,46 +632,63 @@ proc ::ota_draw {} {
     ota::stub N1b s1 [expr {$XC-3.8}] $yrs   ;# over the centre of a finger: clear of its strips
     ota::stub N1b s2 [expr {$XC+3.8}] $yrs
     set ota::TOP [expr {$yrs + 2.5/2.0 - 0.05 + 0.3}]
-    ota::row N1a $N 5 1 [list $XC 6] 1.9 [ota::at N1a 5 1 3 1] 1 [concat t d $X9 d t] $mapT \
-        {vss s1 s2} {nbg} vss
+    # hold and holdb pass under N1a on their way to the hold gates in the left band
+    ota::row N1a $N 5 1 [list $XC 7] 1.9 [ota::at N1a 5 1 5 4] 1 [concat t d D $X9 C d t] $mapT \
+        {vss t1 t2 s1 s2} {nbh nsw hold holdb} vss
     # N2, N3: input pair XM1 (A) / XM2 (B), BAAB BAAB under ABBA ABBA
     ota::row N2 $NL 10 0.5 [list [expr {$XC-0.7}] 5] 1.4 [ota::at N2 10 1 5 2] 1 \
-        {t d B A A B B A A B d t} $mapM {vss s1 s2 fm fp} {inp inn} vss
+        {t d B A A B B A A B d t} $mapM {vss s1 s2 dm1 dm2} {inp inn} vss
     ota::row N3 $NL 10 0.5 [list [expr {$XC-0.7}] 5] 1.4 [ota::at N3 10 1 5 2] 1 \
-        {t d A B B A A B B A d t} $mapM {vss s1 s2 fm fp} {inp inn} vss
-    # N4b, N4a: NMOS cascodes XNC1 (A) / XNC2 (B), cross-coupled, back to back on one ib track;
-    # each row's outputs on its nearest tracks, with vss between outp and outm
+        {t d A B B A A B B A d t} $mapM {vss s1 s2 dm1 dm2} {inp inn} vss
+    # N4b, N4a: NMOS cascodes XNC1 (A) / XNC2 (B), cross-coupled, back to back on one ibh track
+    # with park's beside it; each row's outputs on its nearest tracks, with vss between outp and
+    # outm, and vcmref for the park switches farthest from them
     set oo {outp 0.28 outm 0.28 li 1}
     ota::row N4b $NL 2 0.5 [list $XC 6] 1.4 [ota::at N4b 2 -1 5 1] -1 [concat t d $Y9 d t] $mapC \
-        {outm vss outp ns1 ns2} {ib} vss $oo
-    set ota::Y(N4a) [expr {$ota::Y(N4b) + 4.0}]
-    ota::row N4a $NL 2 0.5 [list $XC 6] 1.4 $ota::Y(N4a) 1 [concat t d $X9 d t] $mapC \
-        {outp vss outm ns1 ns2} {ib} vss $oo
+        {outm vss outp ns1 ns2} {ibh} vss $oo
+    set ota::Y(N4a) [expr {$ota::Y(N4b) + 4.7}]
+    ota::row N4a $NL 2 0.5 [list $XC 7] 1.4 $ota::Y(N4a) 1 [concat t d K $X9 M d t] $mapC \
+        {outp vss outm ns1 ns2 vcmref} {park ibh} vss $oo
 
     # ================================================================ PMOS rows
     # PC: cascodes XPC1 (A) / XPC2 (B) as two-finger units with the output drain in the middle
     # (half the drain area and strips on outp/outm), ABBA; its tracks above N4a's, vdd between
     # outp and outm
-    set ota::Y(PC) [expr {$ota::Y(N4a) + 1.0 + 0.8 + 4*0.7 + 0.7 + 3.25 + 0.8 + 6*0.7}]
+    set ota::Y(PC) [expr {$ota::Y(N4a) + 1.0 + 0.8 + 5*0.7 + 0.7 + 3.25 + 0.8 + 6*0.7}]
     ota::row PC $PL 6.5 0.5 [list $XC 11] 1.4 $ota::Y(PC) -1 \
-        [concat t d $L9 . [ota::up [ota::mirror $L9]] d t] $mapP {outp - vdd - outm fp fm} {pbc} vdd $oo
+        [concat t d $L9 . [ota::up [ota::mirror $L9]] d t] $mapP {outp - vdd - outm fp fm} {pch} vdd $oo
     ota::strap PC vdd l
     set ota::TOP [expr {$ota::Y(PC) + 3.25 + 1.0 + 0.3}]
     # ZR, left of PC on free tracks of PC's channel: the bias cascode XPBC (X)
     ota::chan ZR [expr {$ota::Y(PC) - 3.25 - 0.8 - 3*0.7}] {pbg vdd pbs}
     ota::row ZR $PL 6.5 0.5 {17.0 0} 1.4 $ota::Y(PC) -1 {t d X d t} {X {pbs pbg pbc}} \
         {} {pbc} vdd {sdrow ZR li 1}
-    ota::reach ZRg pbc [lindex $ota::T(PCg,pbc) 1]
-    # PF1, PF2: folding sources XP1 (A) / XP2 (B) with the share XPS1 (C) / XPS2 (D);
-    set mapF [dict merge {A {vdd fp pbg} B {vdd fm pbg} X {vdd pbs pbg}} $cmfb_pf_share]
-    # (ota::fold); XPB (X) at the right end of PF1
+    # PS: the fold switches XSF1 (A) / XSF2 (B) between the folding sources (q1, q2) and the
+    # fold nodes, ABBA, with the input pair's drain switches XSM1 (C) / XSM2 (D, lvt) at the
+    # ends, cross-coupled; all on psw
+    ota::row PS $P 8 0.15 [list [expr {$XC-0.7}] 7] 1.4 [ota::at PS 8 -1 7 1] -1 \
+        {t d C D A B B A A B B A D C d t} \
+        [list A {q1 fp psw} B {q2 fm psw} \
+            C [list dm1 fm psw 1 5 0.35 $PL] D [list fp dm2 psw 1 5 0.35 $PL]] \
+        {vdd fp fm q1 q2 dm1 dm2} {psw} vdd
+    ota::strap PS vdd lr
+    # PF1, PF2: folding sources XP1 (A) / XP2 (B) on pbh with the share XPS1 (C) / XPS2 (D) on csh
+    set mapF [dict merge {A {vdd q1 pbh} B {vdd q2 pbh} X {vdd pbs pbg}} $cmfb_pf_share]
+    # (ota::fold); XPB (X) at the right end of PF1, on pbg
     set anc [list [expr {$XC - ($nC == 1 ? 0 : 0.95)}] [expr {2 + $nL - ($nC == 0 ? 1 : 0)}]]
-    ota::row PF1 $PL 6.5 1 $anc 1.9 [ota::at PF1 6.5 -1 4 2] -1 \
-        [concat t d $PF1pat X d t] $mapF {vdd fp fm pbs} {pbg cm} vdd
+    # their gate channels: csh nearest the fingers, then a vdd line, then pbh and pbg, so that
+    # the held csh, which the folding sources' drains move while asleep, stays off pbh (1 mV
+    # on pbh is about 35 mV of output common mode until the integrator takes it back). XPB's
+    # drain pbs runs the length of PF1 nearest the row, a vdd line away from q1 and q2, which
+    # swing 0.35 V at each sleep: beside q2 it had moved pbg by 40 mV at each edge.
+    ota::row PF1 $PL 6.5 1 $anc 1.9 [ota::at PF1 6.5 -1 4 4] -1 \
+        [concat t d $PF1pat X d t] $mapF {pbs vdd q1 q2} {csh vdd pbh pbg} vdd
     ota::strap PF1 vdd lr
-    ota::row PF2 $PL 6.5 1 $anc 1.9 [ota::at PF2 6.5 1 3 2] 1 \
-        [concat t d $PF2pat d d t] $mapF {vdd fp fm} {pbg cm} vdd
+    ota::strap PF1g vdd lr
+    ota::row PF2 $PL 6.5 1 $anc 1.9 [ota::at PF2 6.5 1 3 3] 1 \
+        [concat t d $PF2pat d d t] $mapF {vdd q1 q2} {csh vdd pbh} vdd
     ota::strap PF2 vdd lr
+    ota::strap PF2g vdd lr
     set H [expr {$ota::TOP + 0.4 + 1.2}]
     ota::r nwell 2.3 [expr {$ota::Y(PC)-3.25-1.2}] [expr {$W-2.3}] \
         [expr {$ota::Y(PF2)+3.25+1.2}]
@@ -612,7 +718,24 @@ proc ::ota_draw {} {
     ota::link nbs 30.0 {BN BC}
     ota::link nbg 30.8 {BNg BC}
 
+    # ================================================================ hold gates (left band)
+    # The transmission gates of the held nets beside their diodes, above the integrator's
+    # capacitors: NMOS (HN, on hold) and PMOS (HP, on holdb) rows facing each other on one
+    # channel, so that each gate's two halves share their tracks.
+    set yhn [expr {$ota::MIMTOP + 2.5}]
+    set hch {vss nbg nbh ib ibh pbg pbh pbc pch vdd}
+    ota::row HN $NL 0.42 0.15 {11.0 0} 1.4 $yhn 1 {t d B I G C d t} \
+        {B {nbg nbh hold} I {ib ibh hold} G {pbg pbh hold} C {pbc pch hold}} $hch {hold} vss
+    set yhp [expr {$yhn + 0.21 + 0.8 + ([llength $hch]-1)*0.7 + 0.8 + 0.21}]
+    ota::row HP $PL 0.42 0.35 {11.0 0} 1.4 $yhp -1 {t d B I G C d t} \
+        {B {nbg nbh holdb} I {ib ibh holdb} G {pbg pbh holdb} C {pbc pch holdb}} {} {holdb} vdd \
+        {sdrow HN}
+    ota::r nwell 9.6 [expr {$yhp-0.21-1.2}] 22.0 [expr {$yhp+0.21+0.6}]
+    ota::strap HN vss l
+    ota::strap HN vdd l
+
     ota::cmfb $wCT $wCS $lCS
+    ota::driver
 
     # ================================================================ links (met3)
     set c $XC
@@ -620,20 +743,40 @@ proc ::ota_draw {} {
     ota::link inp  [expr {$c-5.5}] {N2g N3g}
     ota::link vss  [expr {$c-4.5}] {N0b N0a N1b N1a N2 N3 N4b N4a}
     ota::link ns1  [expr {$c-3.5}] {N0b N0a N4b N4a}
+    ota::link k1   [expr {$c-2.5}] {N0b N0a}
+    ota::link t1   [expr {$c-2.5}] {N1b N1a}
+    ota::link dm1  [expr {$c-2.5}] {N2 N3 PS}
     ota::link s1   [expr {$c-1.5}] {N1b N1a N2 N3}
-    ota::link fm   [expr {$c-0.5}] {BUS N2 N3 PC PF1 PF2}
-    ota::link fp   [expr {$c+0.5}] {BUS N2 N3 PC PF1 PF2}
+    ota::link q1   [expr {$c-1.5}] {PS PF1 PF2}
+    ota::link fm   [expr {$c-0.5}] {BUS PC PS}
+    ota::link fp   [expr {$c+0.5}] {BUS PC PS}
     ota::link s2   [expr {$c+1.5}] {N1b N1a N2 N3}
+    ota::link q2   [expr {$c+1.5}] {PS PF1 PF2}
+    ota::link dm2  [expr {$c+2.5}] {N2 N3 PS}
+    ota::link t2   [expr {$c+2.5}] {N1b N1a}
+    ota::link k2   [expr {$c+2.5}] {N0b N0a}
     ota::link ns2  [expr {$c+3.5}] {N0b N0a N4b N4a}
-    ota::link nbg  [expr {$c+4.5}] {BUS N0bg N0ag N1bg N1ag}
+    ota::link nbh  [expr {$c+4.5}] {BUS N0bg N0ag N1bg N1ag}
+    ota::link nsw  [expr {$c+5.5}] {BUS N0bg N0ag N1bg N1ag}
+    ota::link hold [expr {$c+6.5}] {BUS N1ag}
+    ota::link holdb [expr {$c+7.5}] {BUS N1ag}
     ota::link outp [expr {$c-7.5}] {N4b N4a PC}
     ota::link outm [expr {$c+7.5}] {N4b N4a PC}
-    ota::link ib   [lindex $ota::T(RNB,ib) 1] {RNB BCg N4bg}
-    ota::link nbg  [lindex $ota::T(RNB,nbg) 1] {N1ag RNB BC}
-    ota::link pbg  [lindex $ota::T(RPB,pbg) 1] {RPB ZR PF1g PF2g}
-    ota::link pbc  [lindex $ota::T(RPB,pbc) 1] {NB RPB PCg}
-    ota::link pbc  33.6 {BUS NB}
-    ota::link ib   2.8 {BUS N4bg}
+    # bias and held nets in the left band
+    ota::link ib   [lindex $ota::T(RNB,ib) 1] {HN RNB BCg}
+    ota::link nbg  [lindex $ota::T(RNB,nbg) 1] {HN RNB BC}
+    ota::link pbg  [lindex $ota::T(RPB,pbg) 1] {HN RPB ZR PF1g}
+    ota::link pbc  [lindex $ota::T(RPB,pbc) 1] {HN NB RPB ZRg}
+    # a vss line between ibh, which swings 0.3 V at each wake, and the PMOS bias
+    ota::link vss  34.4 {BUS NB}
+    ota::link pbc  35.2 {BUS NB}
+    ota::link ib   2.8 {BUS BCg}
+    ota::link ibh  33.6 {BUS HN N4bg}
+    ota::link pbh  12.6 {HN PF1g PF2g}
+    ota::link pch  22.6 {HN PCg}
+    ota::link nbh  23.4 {HN N1ag}
+    ota::link hold 10.0 {HNg N1ag}
+    ota::link holdb 24.2 {HPg N1ag}
     ota::link pbs  25.5 {ZR PF1}
 
     # ================================================================ rails, straps, pins
@@ -648,11 +791,22 @@ proc ::ota_draw {} {
         ota::v1 $x $yr; ota::v2 $x $yr
         ota::r metal3 [expr {$x-.3}] [expr {min($yr,$ye)-.3}] [expr {$x+.3}] [expr {max($yr,$ye)+.3}]
     }
+    # pwr from the driver's gate channel up to a pin on the top edge
+    set xp [expr {$W-9.2}]
+    set yp [ota::reach DNg pwr $xp]
+    ota::v2 $xp $yp
+    ota::r metal3 [expr {$xp-.2}] [expr {$yp-.19}] [expr {$xp+.2}] [expr {$H-.2}]
+    ota::v2 $xp [expr {$H-.4}]
+    ota::r metal2 [expr {$xp-.15}] [expr {$H-.6}] [expr {$xp+.15}] $H
+    box [ota::u [expr {$xp-.15}]] [ota::u [expr {$H-.3}]] [ota::u [expr {$xp+.15}]] [ota::u $H]
+    label pwr c metal2
+    port make
+    set ota::PIN(pwr) [list $xp $H]
     ota::pin PC   outp r
     ota::pin PC   outm r
     ota::pin N2g  inp l
     ota::pin N2g  inn l
-    ota::pin N4bg ib  l
+    ota::pin BCg  ib  l
     ota::pin NBg  ib_cmfb l
     ota::draw_tracks
     box 0 0 [ota::u $W] [ota::u 1.2];           label vss c metal1; port make

@@ -228,6 +228,34 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   cells/sawgrass.spice joins them), and benches/measure.py reads a column named v(x.y_n) for
   v(x.y.n), as an extracted netlist names it.
 
+### Sleep devices: the common mode 30 to 40 mV high after each wake, extracted core
+- Symptom: on the first drawing of the sleep devices the gm bench read cm_err_mv 35.3 at tt
+  and 43.0 at ff_cold (row: 30 mV), and the wake bench left the common mode 36 mV (tt) and
+  30 mV (ss_hot) above a twin that never sleeps; the schematic read 3.5 and 6.9 mV (`signoff
+  sim signoff/sawgrass.toml gm wake --corner tt,ss_cold,ss_hot,ff_cold`, extracted).
+- Cause: four held or bias nets took charge at the sleep edges that did not come back, and
+  pbh, the folding sources' gate, turns 1 mV into about 35 mV of common mode until the
+  integrator takes it back (scratch runs of the wake deck with both cores' internal nodes
+  saved, extracted). csh ran between the psw and pwr columns (12 fF to each) and passed its
+  kicks to pbg and pbh in the PF gate channel; XPB's drain pbs ran beside q2 the length of
+  PF1, and q2 swings 0.35 V at each sleep, so pbg moved 40 mV at each edge; ibh, which swings
+  0.3 V, ran beside pbc (6.8 fF); and the hold gates closed 0.7 ns after pwr, while pch was
+  still 30 mV low with the fold nodes, and pulled pbc and pbg down.
+- Fix: csh beside cm with a vdd column on its other side, vdd lines in the PF gate channels
+  between csh and pbh, pbs nearest PF1 with a vdd line between it and q1/q2, a vss column
+  between ibh and pbc, and a long XDN8 in the hold NAND, so that the hold gates close 1.7 to
+  3.8 ns after pwr. Step by step, the common mode after wake against the twin read +26.5,
+  +5.9, +1.1 and -1.8 mV at tt, and +20.6, +5.8, +2.9 and +1.2 mV at ss_hot (`signoff sim
+  signoff/sawgrass.toml wake --corner tt,ss_hot`, extracted).
+
+### Joining the core: bpnet off by its west lane
+- Symptom: `signoff extract signoff/core.toml bpi_core` found vdd, outp, outm, cinp and cinm of
+  bpnet unconnected, and so did the drawing before the sleep devices, while bpnet alone
+  matched.
+- Cause: getcell puts a cell's lower left corner at the box, and bpnet's lies 1.9 um west of
+  its origin since its west lane holds the select gates' lines; every join was 1.9 um short.
+- Fix: bpnet placed by its origin (layout/bpi_core.tcl).
+
 ## Benches and tools
 
 ### ngspice control: `>` in a `let` is a redirection

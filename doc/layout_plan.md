@@ -140,3 +140,48 @@ and the units' edges half of each plate's. Gm was raised to make up for it: the 
 resistor XRS went from W = 2 to W = 2.5 um (same length, so the drawn ends stay put), which
 took gm_eff at ss_hot from 255.5 to 280.5 uS on the extracted core (`signoff sim
 signoff/sawgrass.toml gm --corner ss_hot`) and pulse_linearity at ff_cold from 6.1 to 7.8%.
+
+### Sleep devices
+
+The sleeping transconductor (doc/sleep.md) is drawn in the same script, in the same rows
+where it could be. The ota is now 104 x 194 um, bpnet is placed by its origin (its west
+lane lies left of it), and the core is 47,929 um2 (from 38,974).
+
+- The tail and sink switches (XST1/2, XSK1/2, lvt, L = 0.15) are one finger at each end of
+  the rows N1a/N1b and N0a/N0b, at the rows' finger pitch and cross-coupled (C D ... D C), so
+  each switch's centroid is on the axis. Their drains k1, k2, t1 and t2 have tracks and
+  links of their own, and the held nbh and nsw run as the rows' gate tracks.
+- The fold switches XSF1/XSF2 (ABBA, L = 0.15) share one row PS with the input pair's drain
+  switches XSM1/XSM2 (lvt, L = 0.35) at its ends, cross-coupled, between PC and PF1.
+- The park switches XKP and XKM are the end fingers of N4a, mirror images on outp and outm.
+  vcmref is N4a's farthest track, and park shares the cascodes' gate channel with ibh.
+- The hold gates of nbh, ibh, pbh and pch are one NMOS and one PMOS row in the left band, above
+  the integrator's capacitors and below the bias stack, facing each other on one channel. The
+  share's hold gate (csh) is a column of the driver. The driver itself is an NMOS and a PMOS
+  row in the right band, above the bus, with one column a stage.
+- The integrator's hold switches XIH1 to XIH4 and the steering switches XSL1/XSL2 are fingers
+  of the block's rows QP and QL. The 40 fF leads XCLA and XCLB sit under RCA and RCB, between
+  the columns of their two nets.
+- pwr comes up on met3 from the driver to the top edge, where bpi_core labels it beside the
+  phases of bpnet.
+
+Three couplings in the first drawing moved the common mode after each wake by 20 to 40 mV
+on the extracted core (doc/failures.md): the held csh between two phase columns, pbs beside
+q2 in PF1, and ibh beside pbc in the left band. csh now lies beside cm with a vdd line on
+its other side, pbs runs nearest PF1 with a vdd line between it and q1/q2, a vss line
+separates ibh from pbc, and in the PF gate channels a vdd line keeps csh off pbh and pbg.
+
+Extracted wire capacitance (`signoff extract signoff/core.toml bpi_core`, C only):
+
+| net | ota | core | before the sleep devices (ota, core) |
+|---|---|---|---|
+| outp | 35.9 fF | 57.6 fF | 34.2, 55.0 fF |
+| outm | 40.6 fF | 60.8 fF | 38.4, 57.7 fF |
+| outp to outm | 2.2 fF | 6.2 fF | |
+| park to outp, outm | 0.27, 0.22 fF | | |
+| pwr | 30.4 fF | 30.5 fF | |
+| pbh (held, 1 mV is 35 mV of output common mode) | 125 fF, of which 14 fF to pbg, 12 fF each to q1 and q2, 6.5 fF to csh | | |
+
+The outputs gained 1.7 and 2.2 fF: the park fingers and the longer tracks of N4a, and the
+8 um that the cell grew in width, which the output tracks cross to their pins. At ss_hot that
+is about 0.15% of Gm_eff.

@@ -48,8 +48,11 @@ A small driver makes the phases in the ota. pwr goes through two inverters (slee
 then splits: one inverter to the PMOS switches (psw) and two to the NMOS switches (nsw), so
 that both edges cross together. park follows one inverter after nsw. The hold gates take hold
 and holdb from a NAND of pwr and nsw: they open one stage after pwr falls, ahead of the cut,
-and close only once nsw has risen, so that every held net has its devices back before it meets
-its diode again. When
+and close only once nsw has risen. The NAND's pull-down on nsw is a long device (W = 0.42,
+L = 2), so holdb falls over about 2 ns and the gates close 1.7 ns (ff_cold), 2.8 ns (tt) and
+3.8 ns (ss_cold) after pwr rises (scratch runs of the wake deck with 38 and 35 fF of extracted
+wiring on hold and holdb): by then the fold nodes are back, and every held net meets its diode
+again with its devices where they were. When
 pwr and int fall together it closes 184 ps (ff_cold) and 311 ps (ss_hot) after bpnet's int0_g
 crosses vdd/2, and the pair's charge at that moment matched an ota that never sleeps within
 0.03 mV (scratch run, ss_hot).
@@ -98,16 +101,25 @@ window opens.
 
 | corner | wake_ns | before | ref_ns | common mode, ns | differential, ns | twin_cm_mv | twin_vd_pct | vcmref after the sleep, mV |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7.81 | 7.76 | 8.05 | 5.65 | 7.81 | +2.08 | +2.10 | +6.0 |
-| ss_cold | 16.60 | 23.87 | 17.71 | 14.71 | 16.60 | -1.77 | +0.31 | +3.2 |
-| ss_hot | 11.22 | 13.78 | 11.58 | 5.92 | 11.22 | +2.41 | +2.52 | +7.2 |
-| ff_cold | 7.90 | 10.68 | 13.26 | 7.90 | 6.45 | +2.94 | +1.33 | +4.6 |
+| tt | 7.90 | 7.76 | 8.05 | 6.05 | 7.90 | +1.67 | +1.92 | +5.8 |
+| ss_cold | 16.43 | 23.87 | 17.71 | 14.81 | 16.43 | -2.42 | -0.23 | +3.3 |
+| ss_hot | 11.51 | 13.78 | 11.58 | 6.44 | 11.51 | +1.50 | +2.16 | +7.0 |
+| ff_cold | 8.44 | 10.68 | 13.26 | 8.44 | 6.46 | +2.90 | +1.29 | +4.4 |
 
 Run: `signoff sim signoff/sawgrass.toml wake --corner tt,ss_cold,ss_hot,ff_cold --schematic`;
 the vcmref column is the difference from the twin's vcmref at pwr + 2 ns, read from the same
 runs. wake_ns is under ref_ns at every corner, so the 10 ns aim is met at tt and ff_cold, and at
 ss_cold and ss_hot it is out of the ota's reach in this bench: the slow part is Vd, the same in
 the twin. The wake time of the phase generator stays 10 ns.
+
+On the extracted core (the same command without `--schematic`) the wake reads 7.97, 27.60,
+17.71 and 23.66 ns at tt, ss_cold, ss_hot and ff_cold, against ref_ns 8.32, 21.36, 12.76 and
+6.58 ns; twin_cm_mv -1.81, -0.18, +1.16 and -3.30, twin_vd_pct +0.58, +1.77, +2.26 and -0.35,
+and vcmref +5.1, +3.8, +8.3 and +2.3 mV after the sleep. The common mode rises 41 to 147 mV
+in the 5 ns on Cp before int joins (the schematic dips 70 to 104 mV), and its last 3 mV take
+the integrator 5 to 17 ns more than the twin at ss_cold, ss_hot and ff_cold. Only tt meets the
+10 ns aim there. No row fails with the 10 ns wake: the gm, ramp and pulse benches wake the
+ota 10 ns before their window, and their figures are below.
 
 What the sleep leaves is 2 to 3 mV of common mode and up to 2.5% of Vd, and both go with
 vcmref: while asleep, fp falls and ns1 rises through the cascodes into the parked outputs, and
@@ -159,16 +171,31 @@ tt,ss_cold,ss_hot,ff_cold --schematic`):
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gm_us | 417.94 (418.17) | 396.52 (397.15) | 309.37 (310.07) | 548.42 (548.49) |
-| cm_err_mv | +3.47 (-1.06) | -1.50 (-5.06) | +1.51 (-6.54) | +6.86 (+4.69) |
-| ramp err_pct | 1.25 (1.31) | 2.30 (2.31) | 1.80 (1.81) | 1.25 (1.28) |
-| pulse err_pct | 5.77 (5.77) | 5.44 (5.47) | 3.90 (3.88) | 8.07 (8.06) |
-| cmfb pm_deg | 77.36 (77.36) | 70.68 (70.68) | 75.57 (75.58) | 82.17 (82.17) |
+| gm_us | 417.94 (418.17) | 396.58 (397.15) | 309.38 (310.07) | 548.42 (548.49) |
+| cm_err_mv | +2.64 (-1.06) | -1.99 (-5.06) | -0.08 (-6.54) | +6.45 (+4.69) |
+| ramp err_pct | 1.26 (1.31) | 2.31 (2.31) | 1.79 (1.81) | 1.26 (1.28) |
+| pulse err_pct | 5.77 (5.77) | 5.45 (5.47) | 3.90 (3.88) | 8.09 (8.06) |
+| cmfb pm_deg | 77.40 (77.36) | 70.69 (70.68) | 75.62 (75.58) | 82.17 (82.17) |
 | cm_step cm_settle_ns | 12.70 (12.70) | 37.20 (37.20) | 18.20 (18.20) | 9.20 (9.20) |
-| startup settle_ns | 245.6 (266.0) | 1722.5 (1727.3) | 507.5 (557.5) | 103.5 (103.5) |
+| startup settle_ns | 245.2 (266.0) | 1721.9 (1727.3) | 452.5 (557.5) | 106.0 (103.5) |
 
 Figures of the first cut in parentheses. Start-up at ss_cold misses its 1000 ns row with either
 ota (Risks below).
+
+On the extracted core (`signoff sim signoff/sawgrass.toml gm ramp pulse cm_step --corner
+tt,ss_cold,ss_hot,ff_cold`, layout as drawn in doc/layout_plan.md):
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gm_us | 373.90 | 356.64 | 279.04 | 486.44 |
+| cm_err_mv | -1.36 | +6.67 | +1.28 | -4.11 |
+| ramp err_pct | 1.29 | 2.52 | 1.96 | 1.20 |
+| pulse err_pct | 5.37 | 5.19 | 3.64 | 7.44 |
+| cm_step cm_settle_ns | 17.70 | 30.70 | 23.70 | 13.70 |
+
+Gm_eff keeps 11.6% over its 250 uS row at ss_hot, where the drawing before the sleep devices
+read 280.5 uS. `signoff run signoff/core.toml` passes (KLayout and Magic DRC, lvs, pex) with
+gm_core 373.7, 357.0, 279.0 and 485.9 uS at tt, ss_cold, ss_hot and ff_cold.
 
 ## Departures from the plan
 
@@ -184,6 +211,11 @@ switching the copies, as asked, rather than by leaving them on ni.
 
 - The wake at ss_cold (16.6 ns) and ss_hot (11.2 ns) misses the 10 ns aim, set by Vd after int
   joins the pair, which an ota that never sleeps takes as long for (ref_ns 17.7 and 11.6 ns).
+- Start-up at ss_cold takes 1722 ns against the 1000 ns row, with the first cut as with this
+  ota (1727 ns), where the start-up entry in doc/failures.md records 592.5 ns before the sleep.
+  The output common mode falls to 0.07 V as the supply reaches 1.62 V and comes back over
+  about 1.7 us (`signoff sim signoff/sawgrass.toml startup --corner ss_cold --schematic`). Its
+  cause is not known yet. The deck holds pwr at the final supply from t = 0 while vdd ramps.
 - Each sleep passes 20 to 40 fC into vcmref through the park (3 to 7 mV on its 6 pF). Twice a
   bit that is about 0.2 to 0.4 uA on average, which would hold vcmref some 6 to 15 mV up on the
   divider's 30 to 36 kohm (estimated, not run).
