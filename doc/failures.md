@@ -228,6 +228,34 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   cells/sawgrass.spice joins them), and benches/measure.py reads a column named v(x.y_n) for
   v(x.y.n), as an extracted netlist names it.
 
+### Sleep devices: the common mode 30 to 40 mV high after each wake, extracted core
+- Symptom: on the first drawing of the sleep devices the gm bench read cm_err_mv 35.3 at tt
+  and 43.0 at ff_cold (row: 30 mV), and the wake bench left the common mode 36 mV (tt) and
+  30 mV (ss_hot) above a twin that never sleeps; the schematic read 3.5 and 6.9 mV (`signoff
+  sim signoff/sawgrass.toml gm wake --corner tt,ss_cold,ss_hot,ff_cold`, extracted).
+- Cause: four held or bias nets took charge at the sleep edges that did not come back, and
+  pbh, the folding sources' gate, turns 1 mV into about 35 mV of common mode until the
+  integrator takes it back (scratch runs of the wake deck with both cores' internal nodes
+  saved, extracted). csh ran between the psw and pwr columns (12 fF to each) and passed its
+  kicks to pbg and pbh in the PF gate channel; XPB's drain pbs ran beside q2 the length of
+  PF1, and q2 swings 0.35 V at each sleep, so pbg moved 40 mV at each edge; ibh, which swings
+  0.3 V, ran beside pbc (6.8 fF); and the hold gates closed 0.7 ns after pwr, while pch was
+  still 30 mV low with the fold nodes, and pulled pbc and pbg down.
+- Fix: csh beside cm with a vdd column on its other side, vdd lines in the PF gate channels
+  between csh and pbh, pbs nearest PF1 with a vdd line between it and q1/q2, a vss column
+  between ibh and pbc, and a long XDN8 in the hold NAND, so that the hold gates close 1.7 to
+  3.8 ns after pwr. Step by step, the common mode after wake against the twin read +26.5,
+  +5.9, +1.1 and -1.8 mV at tt, and +20.6, +5.8, +2.9 and +1.2 mV at ss_hot (`signoff sim
+  signoff/sawgrass.toml wake --corner tt,ss_hot`, extracted).
+
+### Joining the core: bpnet off by its west lane
+- Symptom: `signoff extract signoff/core.toml bpi_core` found vdd, outp, outm, cinp and cinm of
+  bpnet unconnected, and so did the drawing before the sleep devices, while bpnet alone
+  matched.
+- Cause: getcell puts a cell's lower left corner at the box, and bpnet's lies 1.9 um west of
+  its origin since its west lane holds the select gates' lines; every join was 1.9 um short.
+- Fix: bpnet placed by its origin (layout/bpi_core.tcl).
+
 ## Benches and tools
 
 ### ngspice control: `>` in a `let` is a redirection
@@ -397,3 +425,37 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   of balance and the common mode dips 64 to 90 mV on Cp alone. ni comes back about 2 mV high,
   about 12 mV of common mode, which the integral path takes tens of ns to remove.
 - Status: open (doc/sleep.md).
+
+### Hold gates closed before the switches at wake
+- Symptom: 1 ns after wake ibh was 47 mV and ns1 34 mV under their values before the sleep,
+  and came back over about 8 ns; the common mode stood +10 mV (ss_cold) to -45 mV (ss_hot) off
+  until int joined the pair (scratch runs of the wake deck with internal nodes saved, schematic).
+- Cause: awake closed the hold gates one stage before the switches. ibh was still 0.42 V up
+  with ns1, shared charge with ib through its gate, and came back short by that charge once
+  the sinks pulled ns1 down.
+- Fix: hold and holdb from a NAND of pwr and nsw, so the gates still open ahead of the cut but
+  close only after the switches. wake_ns 23.87 to 16.60 ns at ss_cold, 13.78 to 11.22 at ss_hot,
+  10.68 to 7.90 at ff_cold, 7.76 to 7.81 at tt (`signoff sim signoff/sawgrass.toml wake
+  --corner tt,ss_cold,ss_hot,ff_cold --schematic`).
+
+### Wake: tried and not kept
+- The integrator held for the first 2 to 5 ns of the wake (copies on vcmref until a delayed
+  nsw): wake_ns 16.9 and 17.0 ns at ss_cold and 11.3 at ss_hot, against 16.7 and 11.2 without
+  (scratch, with the NAND above). ni came back within 0.5 mV either way; what moves it is the
+  charge at the cut, not the dip. Not kept.
+- The hold gates closing about 1 ns after nsw (an RC delay ahead of the NAND): 16.2 ns at
+  ss_cold and 11.1 at ss_hot (scratch), within 0.5 ns of the plain NAND. Not kept: a delay
+  element for no gain.
+- ibh left on its diode, with no hold gate: the common mode read +0.47 to +0.56 V 4 ns after
+  wake and still moved when the window opened (scratch, ss_cold and ss_hot). The held net stays.
+
+### Wake bench: a floor that the ota does not set
+- Symptom: with the fix above the slowest part was Vd at ss_cold (16.6 ns), and the common
+  mode's last 3 mV.
+- Cause: int joins the dumped pair 5 ns after pwr, as in the bit, and Vd then comes back with
+  the inhibit switch's resistance on C/2 (about 2.3 ns at ss_cold). An ota with pwr held high
+  reads 17.7 ns at ss_cold and 11.6 ns at ss_hot by the same rule from the same edge (scratch,
+  then the twin below).
+- Fix: the wake deck has a twin of the circuit that never sleeps, and prints its time as
+  ref_ns and what the sleep leaves as twin_cm_mv and twin_vd_pct. wake_ns is under ref_ns at
+  every corner (doc/sleep.md); the 10 ns aim cannot be met at ss_cold and ss_hot in this bench.
