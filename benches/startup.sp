@@ -1,7 +1,7 @@
 startup: supply ramp with the phase generator held in reset
 * vdd ramps from 0 to {vdd} in 1 us with the 10 uA reference present. The generator is held
 * in reset, so its outputs are idle and still (design review R12): inh, dump and clamp at the
-* rising supply (a CMOS output in the same supply), every other phase at 0. settle_ns is the
+* rising supply (a CMOS output in the same supply), as is pwr, every other phase at 0. settle_ns is the
 * time from the supply reaching 90% until the transconductor's output common mode and both
 * preamplifier outputs stay within 20 mV of their final values (read at 4 us).
 .include cells/bpi_core.spice
@@ -16,7 +16,7 @@ Vph_dump dump 0 PWL(0 0 1u {vdd})
 Vph_clamp clamp 0 PWL(0 0 1u {vdd})
 Vph_int int 0 0
 Vph_hsel hsel 0 0
-Vph_pwr pwr 0 {vdd}
+Vph_pwr pwr 0 PWL(0 0 1u {vdd})
 Vph_cmp cmp 0 0
 Vph_save save 0 0
 Vph_latch latch 0 0

@@ -60,16 +60,18 @@ XKP outp park vcmref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=
 XKM outm park vcmref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------- held gate nets ----------------
-* lvt transmission gates, the smallest the kit allows: they carry no DC current, and off they
-* leak about 10 pA at ss 125 C, 0.6 fC over a half-frame.
-XHBN nbg hold nbh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHBP nbg holdb nbh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHIN ib hold ibh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHIP ib holdb ibh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHGN pbg hold pbh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHGP pbg holdb pbh vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHCN pbc hold pch vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHCP pbc holdb pch vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lvt transmission gates: they carry no DC current, and off they leak about 40 pA at ss 125 C
+* (estimated), 2.4 fC over a half-frame. W=1.68: at the kit's smallest (0.42) the held gates trailed their
+* diodes by up to 0.23 V on a supply ramp, the loop's integrator wound up, and start-up took
+* 1722 ns at ss_cold (757 ns at 1.68).
+XHBN nbg hold nbh vss sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XHBP nbg holdb nbh vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XHIN ib hold ibh vss sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XHIP ib holdb ibh vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XHGN pbg hold pbh vss sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XHGP pbg holdb pbh vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XHCN pbc hold pch vss sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XHCP pbc holdb pch vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * csh is inside the common-mode loop, so its gate is wider: 0.45 pF of share gates behind it
 XHSN cms hold csh vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHSP cms holdb csh vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

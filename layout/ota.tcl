@@ -722,15 +722,15 @@ proc ::ota_draw {} {
     # The transmission gates of the held nets beside their diodes, above the integrator's
     # capacitors: NMOS (HN, on hold) and PMOS (HP, on holdb) rows facing each other on one
     # channel, so that each gate's two halves share their tracks.
-    set yhn [expr {$ota::MIMTOP + 2.5}]
+    set yhn [expr {$ota::MIMTOP + 3.1}]
     set hch {vss nbg nbh ib ibh pbg pbh pbc pch vdd}
-    ota::row HN $NL 0.42 0.15 {11.0 0} 1.4 $yhn 1 {t d B I G C d t} \
+    ota::row HN $NL 1.68 0.15 {11.0 0} 1.4 $yhn 1 {t d B I G C d t} \
         {B {nbg nbh hold} I {ib ibh hold} G {pbg pbh hold} C {pbc pch hold}} $hch {hold} vss
-    set yhp [expr {$yhn + 0.21 + 0.8 + ([llength $hch]-1)*0.7 + 0.8 + 0.21}]
-    ota::row HP $PL 0.42 0.35 {11.0 0} 1.4 $yhp -1 {t d B I G C d t} \
+    set yhp [expr {$yhn + 0.84 + 0.8 + ([llength $hch]-1)*0.7 + 0.8 + 0.84}]
+    ota::row HP $PL 1.68 0.35 {11.0 0} 1.4 $yhp -1 {t d B I G C d t} \
         {B {nbg nbh holdb} I {ib ibh holdb} G {pbg pbh holdb} C {pbc pch holdb}} {} {holdb} vdd \
         {sdrow HN}
-    ota::r nwell 9.6 [expr {$yhp-0.21-1.2}] 22.0 [expr {$yhp+0.21+0.6}]
+    ota::r nwell 9.6 [expr {$yhp-0.84-1.2}] 22.0 [expr {$yhp+0.84+0.6}]
     ota::strap HN vss l
     ota::strap HN vdd l
 

@@ -324,6 +324,21 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   starts, would need the bridges to start at the outputs' reset values; `.ic` on pwr had no
   effect, because the bridge drives the node.
 
+### Start-up at ss_cold: 1722 ns with the sleeping transconductor
+- Symptom: startup settle_ns = 1721.8 at ss_cold (limit 1000; 245 at tt), the output common
+  mode at -740 mV from its final value when the supply reached 1.62 V, then +49 mV past it
+  (`signoff sim signoff/sawgrass.toml startup --corner ss_cold --schematic`).
+- Cause: the held bias nets charge their devices' gates (about 1.7 pF on nbh) through the hold
+  gates, which were the kit's smallest (W=0.42). On the supply ramp nbh trailed nbg by up to
+  0.23 V, the branches ran unbalanced, and the common-mode integrator wound ni up to 1.065 V
+  (final 0.659 V). A faster hold-gate driver changed nothing (1721.6 ns with the NAND's long
+  pull-down at L = 1).
+- Fix: the eight hold gates at W = 1.68: 757 ns at ss_cold on the schematic (same command),
+  845.7 ns on the extracted core. Wider nbh gates alone gave 1557 ns. The cost is a larger
+  kick at wake: wake_ns 25 to 29 ns on the extracted core against 8 to 28 ns before, and
+  cm_err -10.6 mV at ff_cold against -4.1 mV (`signoff sim signoff/sawgrass.toml gm wake
+  startup --corner tt,ss_cold,ss_hot,ff_cold`).
+
 ### Logic bench: 2836 failures on its first run
 - Cause: the bench's output vector was declared [N-1:0], reversed against the reference's
   index order. Fix: [0:N-1].
