@@ -46,7 +46,9 @@ save v(xcore_p150.xbp.c0p) v(xcore_p150.xbp.c0m) v(xcore_n150.xbp.c0p) v(xcore_n
 + v(xcore_p150.xbp.int0_g)
 * steps up to 0.1 ns, twenty across the pulse: at ff_cold err_pct moved by 0.01 % against
 * 20 ps steps, in a third of the time
-tran 20p 120n 0 0.1n
+* steps up to 0.5 ns: the pulses' PWL points are breakpoints every 0.1 ns, and err_pct moved by
+* under 0.004% against 0.1 ns steps (tt and ff_cold, extracted)
+tran 20p 120n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 * raw waveforms; benches/measure.py (the post step) prints err_pct, v150_mv, v10_mv

@@ -3,8 +3,8 @@ Design review
 
 The plan and every later change of the architecture were reviewed by reviewers who had no
 part in them and got only the requirements, the plan and the netlists: the plan, the
-common-mode loop and the layout before they were built, the comparator's switched preamp
-tail after it was built. Their findings, with the failing case each was shown on, are below. Severity:
+common-mode loop, the layout and the sleeping transconductor before they were built, the
+comparator's switched preamp tail and the whole IP after they were built. Their findings, with the failing case each was shown on, are below. Severity:
 high means a row of the specification would miss, medium that a margin is eaten or a
 check would fail, low that it costs something. Figures in the status column name their
 run; "schematic" and "extracted" say which netlist of the core made them.
@@ -328,3 +328,153 @@ decision of +-10 and +-1 mV was right at nine corners, with the phase edges skew
        every row holds.
      - decode (power, energy_per_bit) at tt.
      - met
+
+Review of the built IP (V1 to V5)
+---------------------------------
+
+The signed-off IP was read from its netlists, benches and documents by a reviewer with no
+part in it. V3 belongs to the drawing of the whole IP and stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+     - status
+   * - V1
+     - Windows opened through one path (inh) but closed through two (int0, int1: two flops,
+       pins and wires of the routed generator), and every analog bench saw ideal phases. A
+       routed int1 1 ns after int0 at the squarer's DC pedestal near sensitivity gives about
+       3 mV of offset.
+     - medium
+     - One int phase and a select hsel that changes only while int is low. bpnet makes
+       int0_g = int AND NOT hsel and int1_g = int AND hsel with two NAND2 and inverter gates
+       drawn at two heights as one drawing, never flipped, with their gate nets over equal
+       spans. The decode clock gained a breakpoint past each crossing, because the logic's
+       input bridge moved every phase edge by up to one time step (doc/failures.md).
+     - Project row window_match on the decode bench at every corner (extracted): the largest
+       \|window1 - window0\| of the 16 bits at most 0.02 ns; the logic bench checks that hsel
+       changes only while int is low.
+     - @@V1
+   * - V2
+     - The power row counted the analog top only: with the generator's 220 uW the IP drew
+       1.138 mW at tt against 1.0 mW.
+     - high
+     - The transconductor sleeps between windows (doc/sleep.md), and the generator runs on
+       three clock gates with no clock buffers (flow/README.md).
+     - Project row phasegen_power on the flow bench (at most 120 uW); power and
+       energy_per_bit on decode; README and datasheet state the total with both runs.
+     - @@V2
+   * - V3
+     - The CMFB margin is judged on the schematic alone, and the loop break also takes the
+       sense gates' load off the outputs, so about 55 fF a side of output wiring never enters
+       the margin.
+     - medium
+     - A drawn variant of the core with the sense-gate straps left out.
+     - cmfb_stability on that variant at every corner.
+     - open: not built yet (signoff/pending, review_v3); cmfb still runs on the schematic
+   * - V4
+     - model_ber_loss used the corner's nominal X; a part at the 15 mV offset limit shifts
+       V_demod by X/2 against about 19 mV of signal, and its loss was not reported.
+     - low
+     - The model bench also prints ber_loss_limit_db, with X at the offset row's limit; the
+       datasheet shows it beside the nominal loss, and the BER plot has its curve.
+     - model bench at every corner (no row); tests/test_model.py and tests/test_model_bench.py.
+     - @@V4
+   * - V5
+     - cinp and cinm floated between comparisons and kept about 1.5% of the last Vcin.
+     - low
+     - cmp stays on through dump (150 to 200 ns), so the comparator's inputs return to vcmref
+       with the pairs every bit.
+     - decode prints residual_mv, the largest \|Vcin\| just before cmp closes (bits 1 to 15).
+     - @@V5
+
+Sleeping transconductor (W1 to W8)
+----------------------------------
+
+The plan of the sleeping transconductor (doc/sleep.md) and its first cut were reviewed by a
+reviewer who got only the specification, the plan and the netlists, and who ran about 40
+scratch decks, each with a copy that sleeps and one that never does. The reviewer's ids S1 to
+S8 are entered here as W1 to W8, since S1 and S2 name the second review of the plan. The first
+cut still had switches between the output cascodes and the outputs, which were gone before the
+review was read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+     - status
+   * - W1
+     - The series switches take headroom from the fold nodes and the common-mode integrator
+       had no range left: in the reviewer's ss_cold deck the output common mode sat 609 mV
+       under vcmref in reset, and Gm_eff read 168 to 304 uS.
+     - high
+     - Partly applies. With the project's corner settings the common mode is within 4.4 mV in
+       reset and no node rails, but at ss_cold the steering pair keeps only 2.4 uA a side
+       (49 mV across the fold switch). A wider fold switch is the likely fix and was not tried.
+     - cm_error, startup, gm_eff and decode at every corner (extracted).
+     - @@W1
+   * - W2
+     - The two wakes start from different states: dump pulls vcmref down, and window 0 wakes
+       right after it. One mismatch sample at tt slid over 15 bits to an offset 3.8 mV worse.
+     - high
+     - Applies. After a short reset from the bench's operating point (the transconductor
+       asleep there) vcmref read 0.722 and 0.841 V at the two wakes of bit 3. With the decode
+       bench's reset at 1.2 us and a settled start, the output common mode stays within 10 mV
+       and vcmref within 12 mV of vdd/2 at tt (doc/failures.md). A reference for the park and
+       the loop that dump does not load is left for later.
+     - offset and offset_schematic (30 samples, each searched over eight successive bits of
+       continuous operation); decode at every corner.
+     - @@W2
+   * - W3
+     - The output switches add about 75 fF to each output, not 8 fF: -5.2% of Gm_eff at
+       ss_hot.
+     - medium
+     - The output switches are gone.
+     - gm_eff at every corner (extracted).
+     - @@W3
+   * - W4
+     - pwr and int fall on the same clock edge, and the cut starts only 53 to 95 ps after
+       int0_g falls (as built). A pwr 0.3 ns ahead of int adds 4.4% to the window's output.
+     - medium
+     - None yet. Both edges come from flops of the generator's one window clock gate, and a
+       skew between the two pins moves both windows alike, so it changes the gain and not the
+       offset. An OR of pwr and int ahead of the transconductor would build the order in.
+     - ramp_linearity and gm_eff at every corner, with ideal phases.
+     - accepted; the edge order is not covered by a bench with a skewed generator
+   * - W5
+     - The PMOS and NMOS switch edges do not cross together (83 to 128 ps apart at wake), so
+       the common mode jumps 9 to 52 mV for 2 ns after the wake.
+     - low
+     - None: it is gone by the time the window opens.
+     - wake at every corner; cm_error.
+     - accepted
+   * - W6
+     - The first window after reset has no wake (pwr is high in reset), so bit 0's two windows
+       differ: +3.04 mV against +0.22 mV of V0d - V1d at ss_hot for a 20 mV input.
+     - low
+     - None: the first bit after reset only.
+     - decode at every corner (bit 0 decided right).
+     - accepted
+   * - W7
+     - The plan's energy holds but the 90 pJ aim is missed: 95.9 pJ a bit at tt.
+     - low
+     - None yet; a 5 ns wake or the bias block's 50 uA are the next places to look.
+     - energy_per_bit on decode at tt.
+     - @@W7
+   * - W8
+     - ngspice stopped at ff on bpnet's unit switch NMOS ("Pclm is not positive") in the
+       reviewer's decks.
+     - low
+     - Does not apply with the project's model sections: every ff_cold run completes.
+     - decode and the block benches at ff_cold.
+     - @@W8

@@ -50,10 +50,12 @@ def read_waves(text):
     return head, [list(col) for col in zip(*data)]
 
 
-def plot(head, cols, out):
+def plot(head, cols, out, start=0.0):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    keep = [k for k, x in enumerate(cols[0]) if x >= start]
+    cols = [[col[k] for k in keep] for col in cols]
     t = [x * 1e9 for x in cols[0]]
     names = ["squarer vid (mV)", "V0d (mV)", "V1d (mV)", "Vcin (mV)", "dec (V)"]
     scales = [1e3, 1e3, 1e3, 1e3, 1.0]
@@ -79,7 +81,10 @@ def main(run_dir, out_dir):
         print(f"{name} = {value:g}")
     os.makedirs(out_dir, exist_ok=True)
     out = os.path.join(out_dir, "decode_tt.png")
-    plot(head, cols, out)
+    # the plot starts 20 ns before bit 0; the reset before it holds nothing to see
+    with open(os.path.join("build", "stim", "decode_bits.inc")) as f:
+        t0 = float(re.search(r"(?m)^\.csparam t0 = (\S+)$", f.read()).group(1))
+    plot(head, cols, out, t0 - 20e-9)
     print(f"demo: wrote {out}")
     return 0
 

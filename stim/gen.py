@@ -38,6 +38,9 @@ EDGE = 0.2e-9         # clock, reset and phase edges
 # has no outputs yet; its common mode then settles in reset within 1.2 us (-13 mV at 1.19 us, tt).
 T0 = 1200e-9          # decode: first bit starts at this rising clock edge
 T_RST = 1192.5e-9     # decode: reset released between the edges at 1190 and 1195 ns
+# The generator needs no clock in reset, so the clock starts five periods before the release,
+# which spares the decode about 220 clock edges of time steps.
+CLOCK_ON = 1140e-9
 NBITS = 16
 # Seed 0x0B is the smallest whose first 16 symbols hold each of 0->0, 0->1, 1->0 and 1->1
 # at least three times, with eight symbols of each kind. The all-ones seed starts with seven
@@ -85,12 +88,12 @@ CASE_S1_COMMON = (1e-9, 150e-9)   # on with the offset step, off at 150 ns of th
 # Offset search in one run: successive bits of the phase table, a lead-in bit and a bit with no
 # input, then window 0's Vid of each later bit set by the bench's successive approximation
 # (benches/offset_sar.sv) from the decision before it. The first bit after the operating point
-# is not yet periodic, so its readings are not used. 7 steps, the zero-input bit the first,
-# over +-1.25 mV end on a step of 20 uV of Vid, 0.45 mV of V0d at tt, as fine as the bisection
-# of separate runs that the search replaced. The range is about 29 mV of V0d at tt and 22 mV at
-# ss_hot.
+# is not yet periodic, so its readings are not used. 6 steps, the zero-input bit the first,
+# over +-1.25 mV end on a step of 39 uV of Vid, 0.9 mV of V0d at tt. A sample's flip is then
+# known to +-0.45 mV, which moves |mean| + 3 sigma of 30 samples of about 3 mV sigma by under
+# 0.1 mV. The range is about 29 mV of V0d at tt and 22 mV at ss_hot.
 SEARCH_LEAD = 1
-SEARCH_STEPS = 7
+SEARCH_STEPS = 6
 SEARCH_RANGE = 1.25e-3             # the DAC spans +-this Vid
 SEARCH_READ = (44e-9, 144e-9)      # V0d and V1d read in the bit, 4 ns after each window closes
 SEARCH_VID_AT = 25e-9              # the DAC's Vid read in the bit, inside window 0
@@ -189,8 +192,8 @@ def bit_phases(edges):
     return text
 
 
-def clock_source(t_end, period=10e-9):
-    """100 MHz clock with EDGE long edges, as PWL points up to t_end.
+def clock_source(t_end, start=0.0, period=10e-9):
+    """100 MHz clock with EDGE long edges, as PWL points from `start` up to t_end, low before.
 
     Each edge has a point just past vdd/2, a breakpoint for the simulator. The logic's input
     bridge sees a crossing at the first time step past it, so without the point a phase edge
@@ -200,8 +203,10 @@ def clock_source(t_end, period=10e-9):
     past = 0.01 * EDGE
     one = [(0, "0"), (EDGE / 2 + past, "0.505*vdd"), (EDGE, "vdd"), (period / 2, "vdd"),
            (period / 2 + EDGE / 2 + past, "0.495*vdd"), (period / 2 + EDGE, "0")]
-    pts = [(k * period + t, v) for k in range(int(math.ceil(t_end / period))) for t, v in one]
-    pts.append((math.ceil(t_end / period) * period, "0"))
+    first, last = int(round(start / period)), int(math.ceil(t_end / period))
+    pts = [(0.0, "0")] if first else []
+    pts += [(k * period + t, v) for k in range(first, last) for t, v in one]
+    pts.append((last * period, "0"))
     body = " ".join(f"{t * 1e9:.4f}n {{{v}}}" for t, v in pts)
     return f"Vclk_s clk_s 0 PWL({body})\n"
 
@@ -278,7 +283,7 @@ def write_all(out):
          f"* sent_word: bit k (value 2^k) is symbol k, sent in time order {''.join(map(str, bits))}\n",
          f".csparam sent_word = {bits_to_word(bits)}\n"])
     files["clock.inc"] = header + (
-        clock_source(t_end + 20e-9) + "Rclk clk_s clk 50\n"
+        clock_source(t_end + 20e-9, CLOCK_ON) + "Rclk clk_s clk 50\n"
         + step_source("Vrst_s", "rst_s", [T_RST], False) + "Rrst rst_s rst_n 50\n")
     files["window.inc"] = header + (
         step_source("Vph_pwr", "pwr", [WIN["pwr_off"], WIN["pwr_on"], WIN["int_off"]], True)

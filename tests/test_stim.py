@@ -151,3 +151,13 @@ def test_clock_points_past_each_crossing_and_period():
     assert rising == pytest.approx([0.102e-9 + k * 10e-9 for k in range(4)], abs=1e-15)
     assert falling == pytest.approx([5.102e-9 + k * 10e-9 for k in range(4)], abs=1e-15)
     assert times[-1] >= 40e-9 and "r=" not in line
+
+
+def test_clock_held_low_until_it_starts():
+    line = gen.clock_source(60e-9, start=30e-9)
+    body = re.search(r"PWL\((.*)\)", line).group(1).split()
+    pts = [(float(t[:-1]) * 1e-9, v) for t, v in zip(body[::2], body[1::2])]
+    assert pts[0] == (0.0, "{0}") and pts[1] == (pytest.approx(30e-9), "{0}")
+    rising = [t for t, v in pts if v == "{0.505*vdd}"]
+    assert rising == pytest.approx([30.102e-9, 40.102e-9, 50.102e-9], abs=1e-15)
+    assert gen.CLOCK_ON < gen.T_RST - 2 * 10e-9

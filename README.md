@@ -9,19 +9,23 @@ Vcin = (V1d - V0d)/2, and a zero-threshold comparator decides the bit (1 when th
 half-frame 1). The transconductor's offset is integrated equally in both halves and cancels.
 A SystemVerilog phase generator runs it from a 100 MHz clock. There is no trim.
 
-Every block is a hand-written SPICE schematic sized from gm/ID tables. The integrator core
-(bpi_core = ota + bpnet) is drawn by a short Magic script, is DRC- and LVS-clean, and every
-row that touches it runs on its extracted netlist. A Python behavioural model (model/) takes
-its parameters from block runs at each corner and follows the transistors within 2.2% over the
-16 decode symbols. The phase generator goes through the stock OpenROAD flow (flow/). The
-datasheet is [doc/datasheet.md](doc/datasheet.md).
+Every block is a hand-written SPICE schematic sized from gm/ID tables. The transconductor
+sleeps between windows: a phase pwr cuts its branch currents while their gates stay biased,
+parks its outputs at vcmref and holds its common-mode loop, and wakes it 10 ns before each
+window opens (doc/sleep.md), so it runs 80 of the 200 ns of a bit. Both windows open on inh and
+close on one int pin, through two identical select gates in bpnet (int AND NOT hsel, int AND
+hsel). The integrator core (bpi_core = ota + bpnet) is drawn by a short Magic script, is DRC-
+and LVS-clean, and every row that touches it runs on its extracted netlist. A Python
+behavioural model (model/) takes its parameters from block runs at each corner and follows
+the transistors within 2.4% over the 16 decode symbols. The phase generator goes through the
+stock OpenROAD flow (flow/). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
           squarer output, vcm = 0.9 V, 2 ns sin^2 pulses, 1 kohm a side
                |inp  |inn
       +--------v-----v--------+  outp/outm  +---------------------------+ cinp/cinm +------------+
 iref->| bias ->| ota (Gm, CT  |-----------> | bpnet: C0 pair, C1 pair,   |---------->| comparator |--> dec
-10 uA | vcmref |  CMFB)       |  <- inh     | int0/int1/inh/cmp/dump TGs |           | preamp +   |
+10 uA | vcmref |  CMFB), pwr  |  <- inh     | int/hsel/inh/cmp/dump TGs  |           | preamp +   |
       +--------+--------------+             +---------------------------+           | latch      |
             bpi_core = ota + bpnet (drawn)                  ^ phases                +------------+
                                                              |                          ^ save clamp latch
@@ -30,93 +34,100 @@ clk 100 MHz -> phasegen (rtl/phasegen.sv) -------------------+------------------
 
 ## Results
 
-Figures are from `signoff run signoff/sawgrass.toml` (read from its
-build/signoff/sawgrass/spec/values.csv and each bench's post.log) and `signoff run
-signoff/core.toml`. "extracted" means bpi_core simulated from the netlist that signoff
-extracts from build/layout/bpi_core.gds (capacitance only), with bias and comparator from
-their schematics; "schematic" means every block from cells/*.spice. The limit in brackets is
-the locked row's. signoff's values.csv labels every row of the models configuration
-"schematic"; its run folders (cells.spice) hold the extracted core, and its notes say that
-only bias and comparator were simulated from SPICE.
+Figures are from `signoff run signoff/sawgrass.toml` and `signoff run signoff/core.toml` as
+`.ci/run` ran them on a clean clone of the commit that added the wider hold gates (read from
+build/signoff/sawgrass/spec/values.csv, each bench's post.log and the model and flow benches'
+command.log; doc/datasheet.md is generated from the same runs). "extracted" means bpi_core
+simulated from the netlist that signoff extracts from build/layout/bpi_core.gds (capacitance
+only), with bias and comparator from their schematics; "schematic" means every block from
+cells/*.spice. The limit in brackets is the locked row's. signoff's values.csv labels every row
+of the models configuration "schematic"; its run folders (cells.spice) hold the extracted core.
 
 | row (locked limit) | netlist | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | decode, decode_tt: symbols right of 16 (16) | extracted | 16 | 16 | 16 | 16 | met |
-| gm_eff: Gm_eff, uS (>= 250) | extracted | 375.3 | 354.3 | 280.5 | 486.5 | met |
-| gm_core: the core alone on bench currents, uS (>= 250) | extracted | 375.1 | 354.7 | 280.4 | 485.9 | met (signoff/core.toml) |
-| ramp_linearity: %, 20 mV over 30 ns (<= 10) | extracted | 1.10 | 2.30 | 1.63 | 1.00 | met |
-| pulse_linearity: %, 150 mV pulse (<= 10) | extracted | 5.70 | 5.62 | 3.97 | 7.77 | met |
-| offset: mV, \|mean\| + 3 sigma of 30 samples (<= 15) | extracted | 9.68 | | | | met (typical only, as locked) |
-| offset_schematic: mV, the same (<= 15) | schematic | 8.59 | | | | met |
-| power: mW at 5 Mbit/s (<= 1.0) | extracted | 0.918 | (0.807) | (0.818) | (1.023) | met (typical only, as locked; others for information) |
-| energy_per_bit (stretch): pJ (<= 120) | extracted | 183.5 | | | | not met; gates nothing |
-| cmfb_stability: worst phase margin, deg (>= 60) | schematic | 68.7 | 75.6 | 69.2 | 72.8 | met |
-| startup: ns (<= 1000) | extracted | 582.5 | 809.3 | 752.5 | 457.5 | met |
+| gm_eff: Gm_eff over the whole window, wake included, uS (>= 250) | extracted | 374.3 | 357.2 | 279.4 | 487.5 | met |
+| gm_core: the core alone on bench currents, uS (>= 250) | extracted | 374.2 | 357.6 | 279.4 | 486.9 | met (signoff/core.toml) |
+| ramp_linearity: %, 20 mV over 30 ns (<= 10) | extracted | 1.24 | 2.49 | 2.06 | 1.18 | met |
+| pulse_linearity: %, 150 mV pulse (<= 10) | extracted | 5.37 | 5.21 | 3.63 | 7.42 | met |
+| offset: mV, \|mean\| + 3 sigma of 30 samples (<= 15) | extracted | 11.49 | | | | met (typical only, as locked) |
+| offset_schematic: mV, the same (<= 15) | schematic | 9.37 | | | | met |
+| power: mW at 5 Mbit/s (<= 1.0) | extracted | 0.484 | (0.418) | (0.426) | (0.548) | met (typical only, as locked; others for information) |
+| energy_per_bit (stretch): pJ (<= 120) | extracted | 96.8 | (83.5) | (85.2) | (109.6) | met |
+| cmfb_stability: worst phase margin, deg (>= 60) | schematic | 78.0 | 68.8 | 75.2 | 81.1 | met |
+| startup: ns (<= 1000) | extracted | 587.5 | 845.7 | 752.5 | 467.5 | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (0) | RTL | 0, 0 | | | | met (no corner) |
-| model_agreement: worst V_demod error of 16 symbols, % (<= 10) | model vs extracted | 1.40 | 0.16 | 2.19 | 2.02 | met |
-| model_ber_loss (stretch): Eb/N0 loss at 1e-3, dB (<= 1) | model vs extracted | 0.20 | 0.16 | 0.23 | 0.21 | met |
-| flow_setup_slack, flow_hold_slack: ns (>= 0); flow_route (0) | flow, sky130hd | 0.301, 0.249; 0 | | | | met (slow and fast Liberty in one run) |
+| model_agreement: worst V_demod error of 16 symbols, % (<= 10) | model vs extracted | 1.86 | 0.94 | 2.25 | 2.37 | met |
+| model_ber_loss (stretch): Eb/N0 loss at 1e-3, dB (<= 1) | model vs extracted | 0.20 | 0.17 | 0.25 | 0.20 | met |
+| flow_setup_slack, flow_hold_slack: ns (>= 0); flow_route (0) | flow, sky130hd | 0.259, 0.183; 0 | | | | met (slow, slow cold and fast Liberty in one run) |
 
-The drawn core passes KLayout's and Magic's DRC and LVS, and its area is 38,974 um2
-(`signoff run signoff/core.toml`, SIGNOFF PASS). The common-mode loop's margin (cmfb) stays on
-the schematic, because the bench opens the loop inside ota; its three loads at tt read 78.4
-(inh, Cp only), 75.2 (int0, the 1 pF pair) and 68.7 deg (int0 at the full 0.64 V
-differential), the last the worst at every corner.
+The offset rows give the specification's \|mean\| + 3 sigma, computed from the 30 samples'
+post.log (mean -1.61 mV, sigma 3.29 mV extracted); signoff's values.csv prints mean + 3 sigma,
+8.27 and 7.48 mV. The drawn core passes KLayout's and Magic's DRC and LVS, and its area is
+47,929 um2 (`signoff run signoff/core.toml`, SIGNOFF PASS). The common-mode loop's margin
+(cmfb) stays on the schematic, because the bench opens the loop inside ota (design review V3,
+open).
 
 The project's own rows, in the same run:
 
 | row | netlist | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| cm_error: output CM minus vcmref in the window, mV (-30 to 30) | extracted | 1.55 | 3.10 | 1.18 | 1.67 | met |
-| cm_settle: settling after a 20 mV vcmref step, Cp only, ns (<= 200) | extracted | 22.2 | 130.2 | 26.7 | 19.7 | met |
+| window_match: largest \|window1 - window0\| of 16 bits, ns (<= 0.02) | extracted | 0.0035 | 0.0072 | 0.0044 | 0.0028 | met |
+| cm_error: output CM minus vcmref in the window, mV (-30 to 30) | extracted | -7.72 | 1.16 | -6.16 | -10.62 | met |
+| cm_settle: settling after a 20 mV vcmref step, Cp only, ns (<= 200) | extracted | 24.2 | 144.2 | 32.2 | 12.7 | met |
 | comparator_resolution: +-1 mV decided 0 1 1 0 (1) | schematic | 1 | 1 | 1 | 1 | met |
-| offset_window_asymmetry: mV, window 1 3 ns longer (9 to 15) | extracted | 11.92 | | | | met |
+| offset_window_asymmetry: mV, window 1 3 ns longer (9 to 15) | extracted | 11.27 | | | | met |
+| phasegen_power: generator at 100 MHz, uW (<= 120) | flow, sky130hd | 103.9 | | | | met |
 
-The same bench gives an overshoot of 14.7, 31.7, 13.3 and 15.2% (same run, extracted).
+The IP as a whole draws 0.588 mW at 5 Mbit/s and tt, 117.6 pJ a bit: the analog top's
+0.484 mW (decode bench, extracted core) and the generator's 103.9 uW (flow bench, routed
+netlist on the typical Liberty, activity of 64 PRBS7 bits).
 
-Other figures of the same run: windows (inh opening to int opening, analog switch edges)
-30.015 / 30.012 ns at tt, 30.017 / 30.015 ns at ss_hot; comparator preamp gain 10.6 at tt
-(10.1 to 11.1 over the corners), decision delay 1.14 ns at tt (1.74 ns at ss_hot), comparator
-current 9.2 uA at tt (its preamp tail runs from 145 to 185 ns of each bit); output common mode at the end of start-up 0.901 V at tt, 0.810 V at
-ss_cold, 0.991 V at ff_cold, each within 1 mV of vcmref.
+Other figures of the same run: windows (inh opening to int0/int1 opening, switch edges, first
+bit) 30.035 / 30.031 ns at tt; the comparator's inputs hold 3.5 to 5.4 mV just before cmp
+closes on the extracted core (0.0006 mV on the schematic), which depends on the bit's own
+symbol (0.67 mV in a bit that carries a 1, 4.4 mV in one that carries a 0, tt), so it is the
+plates coupling into the
+floating cinp/cinm rather than the bit before; Gm_eff from the mid-window slope 367.5 uS at tt
+(272.2 at ss_hot), 1.9% under the window's charge. The model bench's Gm_eff parameter reads
+380.4, 359.4, 281.8 and 497.9 uS, tau 363 to 474 ns, the noise estimate of V_demod 0.93 to
+1.15 mV, and ber_loss_limit_db, the loss of a part whose decision offset sits at the 15 mV
+limit, 2.84, 2.93, 5.37 and 1.98 dB at tt, ss_cold, ss_hot and ff_cold (model/README.md).
 
-The model bench (`model`, a command bench of signoff/sawgrass.toml, benches/model_bench.py)
-runs at each corner on the extracted core. It fits Gm_eff and the window leakage tau to a
-constant-input window (the gm deck), takes the compression from the pulse deck, the
-zero-input readings and X from the offset search, and the noise estimate from .noise runs of
-the core and the comparator. It then runs the same 16-symbol decode and compares the model's
-V_demod with the transistors' at the end of the windows. Its Gm_eff parameter reads 387.3,
-364.4, 288.7 and 505.2 uS, tau 398 to 527 ns, and the noise estimate of V_demod 0.95 to
-1.17 mV (same run; model/README.md has the equations). The phase generator's routed netlist
-draws 220 uW at 100 MHz on the typical Liberty (flow/README.md), so the IP as a whole takes
-1.138 mW at 5 Mbit/s, 228 pJ a bit.
+The wake (benches/wake.sp, `signoff sim signoff/sawgrass.toml wake --corner
+tt,ss_cold,ss_hot,ff_cold`, extracted, outside CI since no row reads it) takes 25.0, 28.1, 28.8
+and 29.3 ns to bring the output common mode within 3 mV of its rest, against the 10 ns aim;
+the differential current settles in 7.9, 14.4, 21.5 and 6.4 ns, and a twin that never sleeps
+takes 8.3, 21.3, 12.8 and 6.6 ns by the same rule. What the sleep leaves when the window opens
+is 1.6 to 7.6 mV of common mode and 0.8 to 1.8% of the differential current (doc/sleep.md).
 
-The planted faults, each applied to a copy by signoff: int1 one clock shorter (caught by
-logic_bench), the inhibit switch's PMOS gate on inh_g in both views of the core (gm_eff),
-ib_ota's mirror at one output unit instead of two (gm_eff at every corner, -5 to -15 uS; the
-model's Gm parameter moves from 387.3 to -6.4 uS at tt, doc/failures.md), and one C0p unit
-left unconnected in the layout (lvs, signoff/core.toml).
+The planted faults, each applied to a copy by signoff: int1_short (int's second pulse one
+clock shorter, caught by logic_bench), inh_pmos_gate (the inhibit switch's PMOS gate on inh_g
+in both views of the core, gm_eff), bias_mirror_one_unit (ib_ota's mirror at one output unit,
+gm_eff at every corner; the model's Gm parameter moves with it), park_on_awake (the park
+switches driven from the awake phase in both views, so the outputs are tied to vcmref in every
+window: gm_eff 16 to 53 uS) and layout_c0p_unit (one C0p unit left unconnected, lvs,
+signoff/core.toml).
 
 ![decode at tt](doc/img/decode_tt.png)
 
 The 16 symbols at tt: squarer input, the two pairs' integrated voltages, the comparator input
-Vcin = (V1d - V0d)/2 and dec (doc/img/decode_tt.png, made by `make demo`, which runs
-scripts/demo.py on `signoff sim signoff/sawgrass.toml decode --corner tt`, extracted core, the
+Vcin = (V1d - V0d)/2 and dec, from 20 ns before bit 0 (doc/img/decode_tt.png, made by
+scripts/demo.py, which `make demo` runs on `signoff sim signoff/sawgrass.toml decode --corner
+tt`; this copy is from the decode run folder of the clean-clone run above, extracted core, the
 PRBS7 pattern from seed 0x0B).
 
 ![the drawn core](doc/img/bpi_core.png)
 
 The drawn core (doc/img/bpi_core.png, made by `make layout` with scripts/layout_png.py from
-build/layout/bpi_core.gds): the ota on the left, symmetric about its vertical axis, bpnet's
-switch column and the 4 x 4 common-centroid MIM array with its dummy ring on the right. The
-layout plan, its review and what was drawn differently are in doc/layout_plan.md.
+build/layout/bpi_core.gds): the ota on the left, symmetric about its vertical axis, with the
+sleep switches, hold gates and their driver; bpnet's switch column with the two window select
+gates, and the 4 x 4 common-centroid MIM array with its dummy ring on the right. The layout
+plan, its review and what was drawn differently are in doc/layout_plan.md.
 
-Corners and mismatch beyond the locked four: doc/crossings.md (each block's shortest bench at
-six crossings of the ranges, `make crossings`; nothing misses) and doc/offset200.md (`make
-offset-200`: over 200 samples at tt the offset reads |mean| + 3 sigma = 9.53 mV on the
-extracted core and 9.66 mV on the schematic, against 10.26 and 11.02 mV from the rows' 30 at
-the time). The 200 samples were run before the comparator's preamp tail was switched and are
-not rerun; `make crossings` was rerun after it (comparator gain 8.5 to 13.8, nothing misses).
+Corners and mismatch beyond the locked four: doc/crossings.md (`make crossings`) and
+doc/offset200.md (`make offset-200`) were made before the transconductor slept and before the
+one window path, and are not rerun.
 
 ## Sign-off
 
@@ -158,20 +169,20 @@ yet timed in a whole run). `signoff run signoff/core.toml` takes about 1.2 min, 
 | path | what |
 |---|---|
 | cells/bias.spice | cascoded mirrors from the bench's 10 uA; ib_ota 10 uA, ib_cmfb 5 uA, ib_cmp 5 uA; vcmref = vdd/2 |
-| cells/ota.spice | folded cascode, lvt input pair with split tails and res_high_po degeneration, PI common-mode loop (doc/cmfb.md); ota_loop opens the loop at the sense gates for the cmfb bench |
-| cells/bpnet.spice | four 1 pF cap_mim_m3_1 pairs of 4 x 250 fF units, 13 lvt transmission gates, the phase drivers |
+| cells/ota.spice | folded cascode, lvt input pair with split tails and res_high_po degeneration, PI common-mode loop (doc/cmfb.md), sleep switches, held bias nets and parked outputs (doc/sleep.md); ota_loop opens the loop at the sense gates for the cmfb bench |
+| cells/bpnet.spice | four 1 pF cap_mim_m3_1 pairs of 4 x 250 fF units, 13 lvt transmission gates, the phase drivers and the two window select gates |
 | cells/comparator.spice | res_high_po-loaded preamp, isolation switches, clamped latch, held output |
 | cells/bpi_core.spice, cells/sawgrass.spice | the core (ota + bpnet, the drawn level) and the top |
 | layout/ | bpi_core.tcl joins ota.tcl and bpnet.tcl, Magic scripts drawn from the kit's generators |
-| rtl/phasegen.sv | the phase generator (mod-20 counter, dual-edge registered phases) |
-| benches/*.sp | the ngspice benches; benches/phasegen.inc runs the generator through d_cosim |
+| rtl/phasegen.sv | the phase generator (mod-20 counter, dual-edge registered phases on three clock gates) |
+| benches/*.sp | the ngspice benches; benches/phasegen.inc runs the generator through d_cosim, benches/offset_sar.sv is the offset search's successive approximation (d_cosim), benches/wake.sp times the wake |
 | benches/measure.py | the figures, made from the waveforms the decks write (signoff's post step) |
 | stim/gen.py | the stimuli: PRBS7 symbols (seed 0x0B), sin^2 pulses, clock, reset and phases |
 | gmid/ | gm/ID sweeps and plots |
 | scripts/ | the demo plot, the layout PNG, the crossing table, the offset statistics and the datasheet |
 | tests/ | unit tests (pytest), the logic bench (tests/logic), planted faults (tests/faults) |
 | doc/design_review.rst | each finding of the design reviews, its severity, fix and covering run |
-| doc/cmfb.md, doc/layout_plan.md | the common-mode loop and the core's layout |
+| doc/cmfb.md, doc/sleep.md, doc/layout_plan.md | the common-mode loop, the sleeping transconductor and the core's layout |
 | doc/datasheet.md | the datasheet (generated) |
 | doc/crossings.md, doc/offset200.md | the runs outside CI |
 | doc/failures.md | each design failure met: symptom, cause, fix |
@@ -183,33 +194,28 @@ yet timed in a whole run). `signoff run signoff/core.toml` takes about 1.2 min, 
 
 ## What is open
 
-`signoff/pending` is the one list of what is not met or not built; CI prints it. Every row and
-part of the specification is built, and only the stretch row energy_per_bit stands there:
-183.5 pJ at tt against 120 (`signoff run signoff/sawgrass.toml`, extracted core). Two ways
-outside the core were tried, each recorded in doc/failures.md:
-- The comparator's preamp tail runs only from 145 to 185 ns of each bit, while clamp, save or
-  latch is high. That took the comparator from 24.6 to 9.2 uA and the energy from 189.0 to
-  183.5 pJ. The preamp's common mode is within 1 mV by 166 ns at every corner, before the
-  latch fires at 170 ns, and the offset, resolution, decode and start-up rows hold. Kept.
-- A larger vcmref divider: start-up settling grows with its resistance, and the largest
-  divider that keeps 10% margin on the start-up row (13.5 against 15.3 uA) saved 0.65 pJ.
-  Not kept.
-The transconductor's 447 uA alone is about 161 pJ a bit, so the row needs a duty-cycled core,
-which is later work.
+`signoff/pending` is the one list of what is not met or not built; CI prints it. Every row of
+the specification is met, energy_per_bit included (96.8 pJ at tt). The pending list holds the
+drawing of the comparator, the bias block and the analog top, the drawn variant of the core for
+the common-mode loop's margin (design review V3) and the integrator's views (LEF, a
+real-valued SystemVerilog view, the generator's LEF and GDS, an integration section), none of
+which is built yet.
 
 Known limits, seen and not yet mended:
+- The wake misses its 10 ns aim at every corner on the extracted core (25 to 29 ns for the
+  common mode). The hold gates were widened to bring start-up at ss_cold under 1000 ns, which
+  made the wake's kick larger (doc/failures.md). No row misses with the 10 ns wake.
+- The energy aim of 90 pJ a bit is missed: 96.8 pJ at tt. A shorter wake or a leaner bias
+  block are the next places to look.
+- pwr and int fall on the same clock edge, and the cut begins only 53 to 95 ps after int0_g
+  falls (design review W4): the order is not built into the circuit.
+- After a disturbance the duty-cycled common-mode loop needs about 15 bits to settle, and each
+  dump hands the pairs' common-mode error to vcmref (design review W2); at ss_cold the steering
+  pair keeps only 2.4 uA a side (W1).
+- CI spends more than its 150 CPU-minute budget (see Benchmarks).
 - Wire on the integration nodes is over the layout plan's budget: about 101 fF on each plate
-  net and 55 fF on each output (budgets 25 and 15 fF). The degeneration resistor was widened
-  to recover Gm (gm_eff 280.5 uS at ss_hot extracted), which moved pulse_linearity at ff_cold
-  from 6.1 to 7.8% (doc/layout_plan.md).
-- Power at tt is 0.918 mW against 1.0 mW (`signoff run signoff/sawgrass.toml`, extracted), a
-  thinner margin than the 0.818 mW before the PI loop.
+  net and 55 fF on each output (budgets 25 and 15 fF, doc/layout_plan.md).
 - At the full 0.64 V differential at ss_cold, the low output sits under what the CMFB's sense
-  pair can follow, and the common mode moves by about -68 mV there (-11 mV at the 0.44 V that
-  the ramp bench reaches; scratch operating points on the schematic, doc/cmfb.md); the rows
-  hold (review finding C3).
-- The comparator's input nets keep about 1% of the last bit's Vcin between comparisons: an
-  estimate from their capacitance (about 20 fF) against the 2 pF they meet, not measured; the
-  held value is visible in `make demo`'s plot.
+  pair can follow (review finding C3, doc/cmfb.md); the rows hold.
 - The comparator's latch is precharged to vdd rather than reset to its switching point as
   planned (see doc/failures.md).

@@ -28,9 +28,10 @@ The analog top, sawgrass:
 | vss | supply | ground |
 | iref | input | 10 uA reference current, sourced from vdd into the pin |
 | inp, inn | input | differential squarer output, common mode 0.9 V |
-| int0 | input | phase: transconductor outputs onto pair C0 |
-| int1 | input | phase: transconductor outputs onto pair C1 |
+| int | input | phase: transconductor outputs onto the pair that hsel selects |
+| hsel | input | phase: selects pair C0 (low) or C1 (high); changes only while int is low |
 | inh | input | phase: transconductor outputs shorted together |
+| pwr | input | phase: transconductor awake (high) or asleep with its outputs parked at vcmref |
 | cmp | input | phase: the two pairs joined onto the comparator's inputs |
 | dump | input | phase: every integration capacitor returned to vcmref |
 | save | input | phase: comparator's preamplifier connected to its inputs |
@@ -49,7 +50,7 @@ The phase generator, phasegen:
 | clk | input | 100 MHz clock, both edges used |
 | rst_n | input | reset, active low, asynchronous |
 | dec | input | the analog top's decision |
-| int0, int1, inh, cmp, dump, save, clamp, latch | output | the phases, to the analog top's pins of the same names |
+| integ, hsel, pwr, inh, cmp, dump, save, clamp, latch | output | the phases, to the analog top's pins of the same names (integ drives int) |
 | bit_out | output | the decision, registered at 180 ns into the bit |
 | bit_valid | output | high for one clock when bit_out is new |
 
@@ -60,21 +61,25 @@ registered on both clock edges. The edges at 5, 15, 25 ns and so on are falling 
 
 | phase | on at, ns | off at, ns | what it does |
 |---|---|---|---|
-| int0 | 5 | 40 | transconductor outputs onto pair C0 |
+| pwr | 0, 100 | 40, 140 | transconductor awake from 10 ns before each window opens until it closes |
+| int | 5, 105 | 40, 140 | transconductor outputs onto pair C0 (hsel low) or C1 (hsel high) |
+| hsel | 100 | 200 | selects pair C1 for the second half-frame |
 | inh | 45, 145 | 10, 110 | outp shorted to outm, and its opening starts a window |
-| int1 | 105 | 140 | transconductor outputs onto pair C1 |
 | clamp | 145 | 170 | latch outputs shorted and dec cleared to 0 |
 | latch | 145, 170 | 150, 185 | the latch regenerates from 170 to 185 ns, while clamp is low |
-| cmp | 150 | 180 | C1p and C0m to cinp, C1m and C0p to cinm, so Vcin = (V1d - V0d)/2 |
+| cmp | 150 | 200 | C1p and C0m to cinp, C1m and C0p to cinm, so Vcin = (V1d - V0d)/2; held through dump, so cinp and cinm return to vcmref every bit |
 | save | 155 | 180 | preamplifier on cinp and cinm (when off, its inputs are shorted and isolated) |
 | dump | 185 | 200 | every capacitor's top plate to vcmref |
 | bit_out | 180 | | dec registered, with bit_valid high from 180 to 190 ns |
 
-A window runs from inh opening to int opening, 10 to 40 ns and 110 to 140 ns. int0 and int1
-close half a clock before inh opens, which is harmless because the pair was dumped. They open
-5 ns before inh closes, so a held pair is never shorted through the inhibit switch. int0 and
-int1 come from identical logic and identical drivers, so both windows are equally long. In
-reset, inh, dump and clamp are high and every other phase is low.
+A window runs from inh opening to int opening, 10 to 40 ns and 110 to 140 ns. int closes half a
+clock before inh opens, which is harmless because the pair was dumped. It opens 5 ns before inh
+closes, so a held pair is never shorted through the inhibit switch. Both windows close on the
+one int pin, through two identical select gates inside the IP (int AND NOT hsel, int AND hsel),
+so both are equally long whatever the delay of the wire that brings int. Between windows the
+transconductor sleeps: its branch currents are cut, its outputs are parked at vcmref and its
+common-mode loop keeps its state, and it wakes 10 ns before each window opens. In reset,
+inh, dump, clamp and pwr are high and every other phase is low.
 
 ![decode at tt](img/decode_tt.png)
 
@@ -100,8 +105,8 @@ stretch gate nothing. The netlist column reads as follows:
   their schematics
 - schematic: every block from its schematic
 - RTL: the phase generator in Icarus Verilog
-- flow (sky130hd): the phase generator after the stock OpenROAD flow, timed at its slow and
-  fast Liberty corners
+- flow (sky130hd): the phase generator after the stock OpenROAD flow, timed at its slow
+  (100 C and -40 C) and fast Liberty corners
 - model vs extracted core: the behavioural model against a transistor run of that core at
   the same corner
 
@@ -117,37 +122,38 @@ stretch gate nothing. The netlist column reads as follows:
 | parameter | min | typ | max | unit | limit | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
 | Symbols decoded right of 16 (PRBS7, 50 mV pulse peaks) | 16 | 16 | 16 | — | = 16 | extracted core | sawgrass | met |
-| Effective transconductance Gm_eff | 280.5 | 375.3 | 486.5 | uS | >= 250 | extracted core | sawgrass | met |
-| Gm_eff of the drawn core alone, on bench currents | 280.4 | 375.1 | 485.9 | uS | >= 250 | extracted core | core | met |
-| Ramp error, 20 mV constant input over the 30 ns window | 1.00 | 1.10 | 2.30 | % | <= 10 | extracted core | sawgrass | met |
-| Pulse compression, one 2 ns pulse of 150 mV peak | 3.97 | 5.70 | 7.77 | % | <= 10 | extracted core | sawgrass | met |
-| Output common mode minus vcmref in the window | 1.18 | 1.55 | 3.10 | mV | -30 to 30 (project) | extracted core | sawgrass | met |
+| Effective transconductance Gm_eff | 279.4 | 374.3 | 487.5 | uS | >= 250 | extracted core | sawgrass | met |
+| Gm_eff of the drawn core alone, on bench currents | 279.4 | 374.2 | 486.9 | uS | >= 250 | extracted core | core | met |
+| Ramp error, 20 mV constant input over the 30 ns window | 1.18 | 1.24 | 2.49 | % | <= 10 | extracted core | sawgrass | met |
+| Pulse compression, one 2 ns pulse of 150 mV peak | 3.63 | 5.37 | 7.42 | % | <= 10 | extracted core | sawgrass | met |
+| Output common mode minus vcmref in the window | -10.62 | -7.72 | 1.16 | mV | -30 to 30 (project) | extracted core | sawgrass | met |
+| Window 1 against window 0, largest difference of 16 bits | 0.0028 | 0.0035 | 0.0072 | ns | <= 0.02 (project) | extracted core | sawgrass | met |
 
 ### Offset, untrimmed
 
 | parameter | min | typ | max | unit | limit | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
-| Decision offset, \|mean\| + 3 sigma of 30 mismatch samples at tt | — | 9.68 | — | mV | <= 15 | extracted core | sawgrass | met |
-| Decision offset, \|mean\| + 3 sigma of 30 mismatch samples at tt | — | 8.59 | — | mV | <= 15 | schematic | sawgrass | met |
-| Offset search on a bit with window 1 3 ns longer (check of the bench) | — | 11.92 | — | mV | 9 to 15 (project) | extracted core | sawgrass | met |
+| Decision offset, \|mean\| + 3 sigma of 30 mismatch samples at tt | — | 11.49 | — | mV | <= 15 | extracted core | sawgrass | met |
+| Decision offset, \|mean\| + 3 sigma of 30 mismatch samples at tt | — | 9.37 | — | mV | <= 15 | schematic | sawgrass | met |
+| Offset search on a bit with window 1 3 ns longer (check of the bench) | — | 11.27 | — | mV | 9 to 15 (project) | extracted core | sawgrass | met |
 
 ### Power at 5 Mbit/s
 
 | parameter | min | typ | max | unit | limit | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
-| Supply power while decoding, iref included (limit at tt) | 0.807 | 0.918 | 1.023 | mW | <= 1 | extracted core | sawgrass | met |
-| Energy per decoded bit (limit at tt) | 161.4 | 183.5 | 204.7 | pJ | <= 120 | extracted core | sawgrass | **not met** (stretch, gates nothing) |
-| Phase generator power, 100 MHz, typical Liberty | — | 0.220 | — | mW | none | flow (sky130hd) | sawgrass | information |
-| Total power of the IP, analog top at tt and phase generator | — | 1.138 | — | mW | none | extracted core and flow | sawgrass | information |
-| Total energy per bit of the IP | — | 227.6 | — | pJ | none | extracted core and flow | sawgrass | information |
+| Supply power while decoding, iref included (limit at tt) | 0.418 | 0.484 | 0.548 | mW | <= 1 | extracted core | sawgrass | met |
+| Energy per decoded bit (limit at tt) | 83.5 | 96.8 | 109.6 | pJ | <= 120 | extracted core | sawgrass | met (stretch) |
+| Phase generator power, 100 MHz, typical Liberty | — | 0.104 | — | mW | none | flow (sky130hd) | sawgrass | information |
+| Total power of the IP, analog top at tt and phase generator | — | 0.588 | — | mW | none | extracted core and flow | sawgrass | information |
+| Total energy per bit of the IP | — | 117.6 | — | pJ | none | extracted core and flow | sawgrass | information |
 
 ### Common-mode loop and start-up
 
 | parameter | min | typ | max | unit | limit | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
-| CMFB phase margin, worst of three loads | 68.7 | 68.7 | 75.6 | deg | >= 60 | schematic | sawgrass | met |
-| CM settling to 1 mV after a 20 mV vcmref step, Cp only | 19.7 | 22.2 | 130.2 | ns | <= 200 (project) | extracted core | sawgrass | met |
-| Start-up, supply at 90% to CM and preamplifier within 20 mV | 457.5 | 582.5 | 809.3 | ns | <= 1000 | extracted core | sawgrass | met |
+| CMFB phase margin, worst of three loads | 68.8 | 78.0 | 81.1 | deg | >= 60 | schematic | sawgrass | met |
+| CM settling to 1 mV after a 20 mV vcmref step, Cp only | 12.7 | 24.2 | 144.2 | ns | <= 200 (project) | extracted core | sawgrass | met |
+| Start-up, supply at 90% to CM and preamplifier within 20 mV | 467.5 | 587.5 | 845.7 | ns | <= 1000 | extracted core | sawgrass | met |
 
 ### Comparator
 
@@ -159,8 +165,8 @@ stretch gate nothing. The netlist column reads as follows:
 
 | parameter | min | typ | max | unit | limit | netlist | run | status |
 |---|---|---|---|---|---|---|---|---|
-| Model against transistors, worst V_demod error of 16 symbols | 0.16 | 1.40 | 2.19 | % | <= 10 | model vs extracted core | sawgrass | met |
-| Model Eb/N0 loss against the ideal energy detector at BER 1e-3 | 0.16 | 0.20 | 0.23 | dB | <= 1 | model vs extracted core | sawgrass | met (stretch) |
+| Model against transistors, worst V_demod error of 16 symbols | 0.94 | 1.86 | 2.37 | % | <= 10 | model vs extracted core | sawgrass | met |
+| Model Eb/N0 loss against the ideal energy detector at BER 1e-3 | 0.17 | 0.20 | 0.25 | dB | <= 1 | model vs extracted core | sawgrass | met (stretch) |
 
 ### Phase generator
 
@@ -168,27 +174,30 @@ stretch gate nothing. The netlist column reads as follows:
 |---|---|---|---|---|---|---|---|---|
 | Self-checking bench against the reference model: failed checks | — | 0 | — | — | <= 0 | RTL | sawgrass | met |
 | Outputs unknown after reset | — | 0 | — | — | <= 0 | RTL | sawgrass | met |
-| Setup slack, worst of slow and fast Liberty, 5% derate | — | 0.301 | — | ns | >= 0 | flow (sky130hd) | sawgrass | met |
-| Hold slack, worst of slow and fast Liberty, 5% derate | — | 0.249 | — | ns | >= 0 | flow (sky130hd) | sawgrass | met |
+| Setup slack, worst of three Liberty corners, 5% derate | — | 0.259 | — | ns | >= 0 | flow (sky130hd) | sawgrass | met |
+| Hold slack, worst of three Liberty corners, 5% derate | — | 0.183 | — | ns | >= 0 | flow (sky130hd) | sawgrass | met |
 | Violations after detailed routing | — | 0 | — | — | <= 0 | flow (sky130hd) | sawgrass | met |
+| Generator power at 100 MHz, typical Liberty, routed netlist | — | 103.9 | — | uW | <= 120 (project) | flow (sky130hd) | sawgrass | met |
 
 The power row is the analog top's supply power at tt. It includes the reference current and
 the phase drivers inside the IP. The phase generator's power is the flow's estimate at 100 MHz
 on the typical Liberty, with the switching activity from a simulation of its routed netlist.
-The IP as a whole draws 1.138 mW at 5 Mbit/s, 0.918 mW analog and
-0.220 mW logic, which is 227.6 pJ a bit.
+The IP as a whole draws 0.588 mW at 5 Mbit/s, 0.484 mW analog and
+0.104 mW logic, which is 117.6 pJ a bit.
 
 Other figures of the same run, which gate nothing:
 
 | parameter | min | typ | max | unit | netlist |
 |---|---|---|---|---|---|
-| Window 0, inh opening to int0 opening (switch edges) | 30.008 | 30.014 | 30.017 | ns | extracted core |
-| Window 1, inh opening to int1 opening (switch edges) | 30.003 | 30.012 | 30.015 | ns | extracted core |
+| Window 0 of the first bit, inh opening to int0 opening (switch edges) | 30.029 | 30.035 | 30.043 | ns | extracted core |
+| Window 1 of the first bit, inh opening to int1 opening (switch edges) | 30.026 | 30.031 | 30.040 | ns | extracted core |
+| Vcin just before cmp closes, largest of bits 1 to 15 | 3.474 | 4.423 | 5.366 | mV | extracted core |
+| Gm_eff from the mid-window slope (5 to 25 ns), wake left out | 272.2 | 367.5 | 477.8 | uS | extracted core |
 | Comparator preamplifier gain | 10.1 | 10.7 | 11.1 | — | schematic |
 | Comparator decision delay, latch to dec | 0.77 | 1.14 | 1.74 | ns | schematic |
 | Comparator supply current | 8.1 | 9.2 | 10.5 | uA | schematic |
-| CM overshoot after a 20 mV vcmref step | 13.3 | 14.7 | 31.7 | % | extracted core |
-| Output common mode at the end of start-up | 0.810 | 0.901 | 0.991 | V | extracted core |
+| CM overshoot after a 20 mV vcmref step | 10.9 | 13.8 | 34.7 | % | extracted core |
+| Output common mode at the end of start-up | 0.811 | 0.901 | 0.991 | V | extracted core |
 
 ## Offset
 
@@ -198,8 +207,8 @@ flips, and reports V0d - V1d there less the same sample's zero-input reading. Th
 
 | bench | netlist | samples | mean, mV | sigma, mV | \|mean\| + 3 sigma, mV | worst sample, mV |
 |---|---|---|---|---|---|---|
-| offset | extracted core | 30 | 0.66 | 3.01 | 9.68 | 6.82 |
-| offset_sch | schematic | 30 | -0.30 | 2.76 | 8.59 | 6.18 |
+| offset | extracted core | 30 | -1.61 | 3.29 | 11.49 | -8.58 |
+| offset_sch | schematic | 30 | -0.95 | 2.81 | 9.37 | -6.14 |
 
 ![offset histogram](img/offset_hist.png)
 
@@ -223,20 +232,27 @@ the noise sigma is an estimate from .noise runs, since ngspice has no periodic n
 Agreement is the worst relative error of V_demod over the 16 symbols of the decode bench. The
 model bench ran at tt, ss_cold, ss_hot, ff_cold, each time against the extracted core.
 
-| corner | core | Gm_eff, uS | tau, ns | compression at 150 mV, % | X, mV | noise sigma of V_demod (estimate), uV | agreement, % | BER loss at 1e-3, dB |
-|---|---|---|---|---|---|---|---|---|
-| tt | extracted | 387.3 | 476 | 5.70 | 0.21 | 1099 | 1.40 | 0.20 |
-| ss_cold | extracted | 364.4 | 527 | 5.62 | 0.21 | 946 | 0.16 | 0.16 |
-| ss_hot | extracted | 288.7 | 517 | 3.97 | -0.18 | 1052 | 2.19 | 0.23 |
-| ff_cold | extracted | 505.2 | 398 | 7.77 | 0.27 | 1170 | 2.02 | 0.21 |
+| corner | core | Gm_eff, uS | tau, ns | compression at 150 mV, % | X, mV | noise sigma of V_demod (estimate), uV | agreement, % | BER loss at 1e-3, dB | BER loss at the offset limit, dB |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | extracted | 380.4 | 433 | 5.37 | -0.25 | 1082 | 1.86 | 0.20 | 2.84 |
+| ss_cold | extracted | 359.4 | 474 | 5.21 | -0.26 | 930 | 0.94 | 0.17 | 2.93 |
+| ss_hot | extracted | 281.8 | 434 | 3.63 | -0.20 | 1032 | 2.25 | 0.25 | 5.37 |
+| ff_cold | extracted | 497.9 | 363 | 7.42 | -0.33 | 1152 | 2.37 | 0.20 | 1.98 |
 
 The BER sweep adds Gaussian noise before an ideal squarer and the circuit noise estimate to
 V_demod, and compares the model with the ideal energy detector over the same 30 ns windows. At tt the ideal detector reaches a BER of 1e-3 at
 17.94 dB and the model at 18.14 dB, a loss of 0.20 dB.
 
+The same sweep is run once more for a part whose decision offset sits at the offset row's limit
+of 15 mV, with X set to the zero-input V0d - V1d plus 15 mV. Such a
+part loses 2.84 dB at tt, because X/2 then takes a large share of the V_demod
+that a pulse near sensitivity gives. The loss is the same for either sign of the offset, since
+the two symbols only swap roles.
+
 ![BER of the model](img/ber.png)
 
-BER of the model at each corner against the ideal energy detector, with 1e-3 dotted
+BER of the model at each corner against the ideal energy detector, with 1e-3 dotted, for the
+part as simulated (circles) and with its offset at the limit (squares, dashed)
 (doc/img/ber.png, made by scripts/datasheet.py from the model runs of `signoff run signoff/sawgrass.toml` of 2026-12-21).
 Points with no errors are left out.
 
@@ -248,7 +264,7 @@ Gm_eff from the gm bench (extracted core with the bias block), from the drawn co
 bench currents, and the model's parameter, against the specification's limit
 (doc/img/gm_corners.png, made by scripts/datasheet.py from the gm and model runs of
 `signoff run signoff/sawgrass.toml` of 2026-12-21 and the gm_core run of `signoff run signoff/core.toml` of 2026-12-21). Gm_eff is least at
-ss_hot, 280.5 uS.
+ss_hot, 279.4 uS.
 
 ## Layout
 
@@ -259,7 +275,7 @@ and renders it with KLayout): the transconductor on the left, symmetric about it
 axis, then the capacitor network's switch column and the 4 x 4 common-centroid MIM array with
 its dummy ring.
 
-The drawn core covers 38,974 um2 (`signoff run signoff/core.toml` of 2026-12-21, verdict PASS). The checks of that run: DRC pass (no violation), LVS pass (119 devices and 16 ports match).
+The drawn core covers 47,929 um2 (`signoff run signoff/core.toml` of 2026-12-21, verdict PASS). The checks of that run: DRC pass (no violation), LVS pass (171 devices and 17 ports match).
 
 ## Use
 
@@ -272,7 +288,7 @@ The drawn core covers 38,974 um2 (`signoff run signoff/core.toml` of 2026-12-21,
 - Clock clk at 100 MHz. phasegen uses both edges, and the benches drive it with a 50% duty
   cycle and 200 ps edges.
 - Hold rst_n low while the supply rises. The phases then stand idle, and the analog settles
-  within 809 ns of the supply reaching 90% (the start-up row, limit
+  within 846 ns of the supply reaching 90% (the start-up row, limit
   1000 ns). Release rst_n between two rising clock edges. The first rising edge
   after the release starts bit 0.
 - Align the bit to the received symbols. The IP recovers no timing, so each pulse must fall

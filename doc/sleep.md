@@ -211,16 +211,18 @@ switching the copies, as asked, rather than by leaving them on ni.
 
 - The wake at ss_cold (16.6 ns) and ss_hot (11.2 ns) misses the 10 ns aim, set by Vd after int
   joins the pair, which an ota that never sleeps takes as long for (ref_ns 17.7 and 11.6 ns).
-- Start-up at ss_cold takes 1722 ns against the 1000 ns row, with the first cut as with this
-  ota (1727 ns), where the start-up entry in doc/failures.md records 592.5 ns before the sleep.
-  The output common mode falls to 0.07 V as the supply reaches 1.62 V and comes back over
-  about 1.7 us (`signoff sim signoff/sawgrass.toml startup --corner ss_cold --schematic`). Its
-  cause is not known yet. The deck holds pwr at the final supply from t = 0 while vdd ramps.
+- Start-up at ss_cold took 1722 ns against the 1000 ns row with hold gates of W = 0.42: the
+  held nets trailed their diodes on the supply ramp and the integrator wound up. The hold
+  gates are now W = 1.68, and start-up reads 587.5, 845.7, 752.5 and 467.5 ns at tt, ss_cold,
+  ss_hot and ff_cold on the extracted core (doc/failures.md). The wider gates kick harder at
+  wake: wake_ns reads 25.0, 28.1, 28.8 and 29.3 ns there (ref_ns 8.3, 21.3, 12.8 and 6.6 ns),
+  and cm_err -7.7, +1.2, -6.2 and -10.6 mV (`signoff sim signoff/sawgrass.toml startup gm
+  wake --corner tt,ss_cold,ss_hot,ff_cold`). The tables above were run with W = 0.42.
 - Each sleep passes 20 to 40 fC into vcmref through the park (3 to 7 mV on its 6 pF). Twice a
   bit that is about 0.2 to 0.4 uA on average, which would hold vcmref some 6 to 15 mV up on the
   divider's 30 to 36 kohm (estimated, not run).
-- ss_hot: the held nets leak through their transmission gates (about 10 pA each at 0.1 V,
-  0.6 fC over a half-frame).
+- ss_hot: the held nets leak through their transmission gates (about 40 pA each at 0.1 V for
+  W = 1.68, estimated from about 10 pA at W = 0.42, 2.4 fC over a half-frame).
 - The first window after reset has no wake (pwr is high in reset), so the first bit sees the
   wake's gain difference times the integrated ota offset. The wake's own gain difference is
   0.1% at ss_hot (scratch run).
