@@ -30,7 +30,7 @@ Plan of the demodulator (R1 to R12, S1, S2)
        only at the window's end.
      - decode prints window0_ns and window1_ns from the analog switch edges; ramp times its
        window from the same edges; the logic bench checks every phase edge.
-     - met: windows 30.015 / 30.012 ns at tt and 30.017 / 30.015 ns at ss_hot (decode, extracted); logic bench 0 failures
+     - met: windows 30.035 / 30.031 ns at tt and 30.043 / 30.040 ns at ss_hot (decode, extracted); logic bench 0 failures
    * - R2
      - Inverted decision: for a '1', Vcin = (V0d - V1d)/2 < 0 and every bit flipped.
      - high
@@ -38,7 +38,7 @@ Plan of the demodulator (R1 to R12, S1, S2)
        cinp).
      - gm prints a signed gm_us (a unit test reads a reversed polarity as negative);
        decode_tt.
-     - met: gm_us +280.5 to +486.5 over the corners; decode 16 of 16 at every corner (extracted)
+     - met: gm_us +279.4 to +487.5 over the corners; decode 16 of 16 at every corner (extracted)
    * - R3
      - bpi_core had no cinp/cinm ports, so the comparator's gates floated and the extracted
        core could not be probed at the redistribution nodes.
@@ -52,7 +52,7 @@ Plan of the demodulator (R1 to R12, S1, S2)
      - medium
      - Each pulse is read as half the difference of a +pulse and a -pulse.
      - pulse; tests/test_measure.py with a common offset in both orders.
-     - met: err_pct 3.97 to 7.76 over the corners (extracted)
+     - met: err_pct 3.63 to 7.42 over the corners (extracted)
    * - R5
      - The comparator's input common mode is 0.81 V at ss_cold, below a plain pair's
        headroom.
@@ -67,34 +67,34 @@ Plan of the demodulator (R1 to R12, S1, S2)
      - medium
      - Each tail budgeted with its gate at 0.825 V at ss_cold.
      - pulse at ss_cold.
-     - met: err_pct 5.62 at ss_cold (extracted)
+     - met: err_pct 5.21 at ss_cold (extracted)
    * - R7
      - The CMFB sense pairs steer fully at full swing, so the loop goes blind late in a
        window at ff_cold.
      - medium
      - Degenerated sense pairs, linear to +-350 mV a side.
      - cmfb prints pm_full_deg with the outputs held at Vod = 0.64 V.
-     - met: pm_full_deg 68.7 (tt), 75.6 (ss_cold), 69.2 (ss_hot), 72.8 (ff_cold), with the loop opened at the sense gates (schematic)
+     - met: pm_full_deg 78.0 (tt), 81.7 (ss_cold), 75.2 (ss_hot), 81.1 (ff_cold), with the loop opened at the sense gates (schematic)
    * - R8
      - The Gm budget left out the resistor and capacitor corners: 217 to 243 uS at ss_hot
        from a 330 uS design.
      - high
      - Gm_ota >= 350 uS at ss_hot.
      - gm at every corner on the extracted core; gm_core in signoff/core.toml.
-     - met: gm_eff 280.5 uS at ss_hot, the lowest (extracted); gm_core 280.4 uS
+     - met: gm_eff 279.4 uS at ss_hot, the lowest (extracted); gm_core 279.4 uS
    * - R9
      - The OTA current did not cover a 150 mV pulse at ff_cold (75 uA a side of signal).
      - medium
      - Tail and output branch each >= 1.2 x 75 uA.
      - pulse at ff_cold; power at tt.
-     - met: err_pct 7.76 at ff_cold (extracted); power 0.945 mW at tt
+     - met: err_pct 7.42 at ff_cold (extracted); power 0.484 mW at tt
    * - R10
      - A CMFB margin set on the integrating load collapses on the Cp-only load (70 deg
        became 14 deg).
      - high
      - Loop sized on the Cp-only load at ff_cold.
      - cmfb prints pm_inh_deg (inh on, no pair).
-     - met: pm_inh_deg 78.4 at tt, 76.0 at ff_cold, 84.1 at ss_cold and ss_hot (schematic)
+     - met: pm_inh_deg 84.7 at tt, 87.9 at ff_cold, 68.8 at ss_cold, 83.3 at ss_hot (schematic)
    * - R11
      - The offset budget missed the redistribution's 2.28 factor: a 2.0 to 2.25 mV
        comparator gives 15.1 to 16.6 mV.
@@ -109,7 +109,7 @@ Plan of the demodulator (R1 to R12, S1, S2)
      - medium
      - The start-up bench holds the phase generator in reset while vdd ramps.
      - startup.
-     - met: settle_ns 457.5 to 809.3 over the corners (extracted)
+     - met: settle_ns 467.5 to 845.7 over the corners (extracted)
    * - R-minor
      - ramp and pulse must print magnitudes; save must close after cmp.
      - low
@@ -160,7 +160,7 @@ built.
      - A steering pair with a bounded range (0 to 30 uA a side) takes the slow share; the 0.5 pF
        integrator is split between vdd and vss, so ni comes up near its operating point.
      - startup at every corner (extracted core).
-     - met: startup 457.5 (ff_cold) to 809.3 ns (ss_cold)
+     - met: startup 467.5 (ff_cold) to 845.7 ns (ss_cold)
    * - C2
      - Tian's formula on the outp side alone is wrong at full swing (loop gain 1 against 678 at
        tt; no crossover at ss_hot).
@@ -168,7 +168,7 @@ built.
      - The cmfb bench breaks both sense gates (senp, senm) with one common injection and reads
        the mean return.
      - cmfb at every corner, three loads.
-     - met: pm_deg 68.7 to 75.6 over the corners
+     - met: pm_deg 68.8 to 81.1 over the corners
    * - C3
      - At full swing at ss_cold the low side's sense tail collapses (Vds 40 mV) and the
        integrator moved the CM by +38.9 mV.
@@ -185,7 +185,7 @@ built.
      - medium
      - Both cascoded on ib (XNDC, XNIC).
      - the project's row cm_error at every corner; gm at the crossings (doc/crossings.md).
-     - met: cm_error 1.18 to 3.10 mV at the corners (extracted), within 3.3 mV at the six crossings (schematic, doc/crossings.md)
+     - met: cm_error -10.62 to 1.16 mV at the corners (extracted); the crossings in doc/crossings.md predate the sleeping transconductor
    * - C5
      - ni ran out of range at 1.98 V and hot (slow share down to 5.9 uA).
      - low
@@ -304,7 +304,7 @@ decision of +-10 and +-1 mV was right at nine corners, with the phase edges skew
      - None: it is common mode on the pair's gates, which take the source's common mode from
        155 ns.
      - startup at every corner (preamp outputs within 20 mV); decode at every corner.
-     - met: startup 582.5, 809.3, 752.5, 457.5 ns, unchanged; decode 16 of 16
+     - met: startup 587.5, 845.7, 752.5, 467.5 ns; decode 16 of 16
    * - P3
      - The L=1 mirror doubles the tail's mismatch: preamp gain at ss, -40 C, 1.62 V is
        9.82 - 3 x 0.56 = 8.14 over 30 samples (before 8.94), against the plan's 8.
@@ -359,7 +359,7 @@ part in it. V3 belongs to the drawing of the whole IP and stays open.
      - Project row window_match on the decode bench at every corner (extracted): the largest
        \|window1 - window0\| of the 16 bits at most 0.02 ns; the logic bench checks that hsel
        changes only while int is low.
-     - @@V1
+     - met: window_diff_ns 0.0035, 0.0072, 0.0044, 0.0028 at tt, ss_cold, ss_hot, ff_cold (decode, extracted), 0.00012 at tt on the schematic; logic bench 0 failures
    * - V2
      - The power row counted the analog top only: with the generator's 220 uW the IP drew
        1.138 mW at tt against 1.0 mW.
@@ -368,7 +368,7 @@ part in it. V3 belongs to the drawing of the whole IP and stays open.
        three clock gates with no clock buffers (flow/README.md).
      - Project row phasegen_power on the flow bench (at most 120 uW); power and
        energy_per_bit on decode; README and datasheet state the total with both runs.
-     - @@V2
+     - met: generator 103.9 uW (flow); analog top 0.484 mW at tt (decode, extracted); the IP 0.588 mW, 117.6 pJ a bit
    * - V3
      - The CMFB margin is judged on the schematic alone, and the loop break also takes the
        sense gates' load off the outputs, so about 55 fF a side of output wiring never enters
@@ -384,14 +384,14 @@ part in it. V3 belongs to the drawing of the whole IP and stays open.
      - The model bench also prints ber_loss_limit_db, with X at the offset row's limit; the
        datasheet shows it beside the nominal loss, and the BER plot has its curve.
      - model bench at every corner (no row); tests/test_model.py and tests/test_model_bench.py.
-     - @@V4
+     - met: ber_loss_limit_db 2.84, 2.93, 5.37, 1.98 dB against 0.20, 0.17, 0.25, 0.20 dB nominal at tt, ss_cold, ss_hot, ff_cold (model bench, extracted)
    * - V5
      - cinp and cinm floated between comparisons and kept about 1.5% of the last Vcin.
      - low
      - cmp stays on through dump (150 to 200 ns), so the comparator's inputs return to vcmref
        with the pairs every bit.
      - decode prints residual_mv, the largest \|Vcin\| just before cmp closes (bits 1 to 15).
-     - @@V5
+     - met: residual_mv 4.42, 4.00, 3.47, 5.37 (extracted), 0.0006 on the schematic at tt. It follows the bit's own symbol, not the bit before: the floating cinp and cinm take coupling from the plates; shared into the 2 pF at cmp it is about 0.04 mV (estimated)
 
 Sleeping transconductor (W1 to W8)
 ----------------------------------
@@ -422,7 +422,7 @@ review was read.
        reset and no node rails, but at ss_cold the steering pair keeps only 2.4 uA a side
        (49 mV across the fold switch). A wider fold switch is the likely fix and was not tried.
      - cm_error, startup, gm_eff and decode at every corner (extracted).
-     - @@W1
+     - rows met: cm_error -10.62 to 1.16 mV, startup 845.7 ns at ss_cold, gm_eff 279.4 uS at ss_hot, decode 16 of 16 (extracted); the steering range at ss_cold is open
    * - W2
      - The two wakes start from different states: dump pulls vcmref down, and window 0 wakes
        right after it. One mismatch sample at tt slid over 15 bits to an offset 3.8 mV worse.
@@ -441,7 +441,7 @@ review was read.
      - medium
      - The output switches are gone.
      - gm_eff at every corner (extracted).
-     - @@W3
+     - met: gm_eff 279.4 uS at ss_hot (280.5 before the sleep), extracted
    * - W4
      - pwr and int fall on the same clock edge, and the cut starts only 53 to 95 ps after
        int0_g falls (as built). A pwr 0.3 ns ahead of int adds 4.4% to the window's output.
@@ -470,11 +470,11 @@ review was read.
      - low
      - None yet; a 5 ns wake or the bias block's 50 uA are the next places to look.
      - energy_per_bit on decode at tt.
-     - @@W7
+     - open: energy_per_bit 96.8 pJ at tt (the row's 120 pJ met, the 90 pJ aim not)
    * - W8
      - ngspice stopped at ff on bpnet's unit switch NMOS ("Pclm is not positive") in the
        reviewer's decks.
      - low
      - Does not apply with the project's model sections: every ff_cold run completes.
      - decode and the block benches at ff_cold.
-     - @@W8
+     - does not apply: decode 16 of 16 and every block bench at ff_cold (extracted)

@@ -156,7 +156,9 @@ lane lies left of it), and the core is 47,929 um2 (from 38,974).
 - The park switches XKP and XKM are the end fingers of N4a, mirror images on outp and outm.
   vcmref is N4a's farthest track, and park shares the cascodes' gate channel with ibh.
 - The hold gates of nbh, ibh, pbh and pch are one NMOS and one PMOS row in the left band, above
-  the integrator's capacitors and below the bias stack, facing each other on one channel. The
+  the integrator's capacitors and below the bias stack, facing each other on one channel.
+  Their fingers are 1.68 um wide, widened from 0.42 um for start-up at ss_cold
+  (doc/failures.md); the rows moved 0.6 um up for it and the core kept its size. The
   share's hold gate (csh) is a column of the driver. The driver itself is an NMOS and a PMOS
   row in the right band, above the bus, with one column a stage.
 - The integrator's hold switches XIH1 to XIH4 and the steering switches XSL1/XSL2 are fingers
