@@ -282,12 +282,28 @@ proc bpnet::tg {name y s nf west east gate gateb} {
     feed $gateb $ygateb $xgateb
 }
 
-# inverter
-proc bpnet::inverter {name y s wn wp nf input output} {
+# An NMOS and a PMOS of one row joined on one gate net, fed from its spine
+proc bpnet::gate {n p y s input} {
     variable xn
     variable xp
     variable xmid
     variable track
+    gates $n $xn $y $s west
+    gates $p $xp $y $s east
+    set yn [expr {$y + $s * [dict get $n pady]}]
+    set yp [expr {$y + $s * [dict get $p pady]}]
+    hwire metal1 $yn $xn $xmid 0.23
+    vwire metal1 $xmid [expr {min($yn, $yp) - 0.115}] [expr {max($yn, $yp) + 0.115}] 0.23
+    hwire metal1 $yp $xmid [expr {$xp + 0.2}] 0.23
+    set yin [expr {$track($input) < $xmid ? $yn : $yp}]
+    via via1 $xmid $yin
+    feed $input $yin $xmid
+}
+
+# inverter
+proc bpnet::inverter {name y s wn wp nf input output} {
+    variable xn
+    variable xp
     rails $y $s
     set n [mos N_$name nfet_01v8 $xn $y $s [expr {$wn / $nf}] 0.15 $nf]
     set p [mos P_$name pfet_01v8 $xp $y $s [expr {$wp / $nf}] 0.15 $nf]
@@ -308,16 +324,7 @@ proc bpnet::inverter {name y s wn wp nf input output} {
     }
     feed $output $y $drains
 
-    gates $n $xn $y $s west
-    gates $p $xp $y $s east
-    set yn [expr {$y + $s * [dict get $n pady]}]
-    set yp [expr {$y + $s * [dict get $p pady]}]
-    hwire metal1 $yn $xn $xmid 0.23
-    vwire metal1 $xmid [expr {min($yn, $yp) - 0.115}] [expr {max($yn, $yp) + 0.115}] 0.23
-    hwire metal1 $yp $xmid [expr {$xp + 0.2}] 0.23
-    set yin [expr {$track($input) < $xmid ? $yn : $yp}]
-    via via1 $xmid $yin
-    feed $input $yin $xmid
+    gate $n $p $y $s $input
 }
 
 # One NMOS and one PMOS on a common gate, each terminal on its own net. An NMOS source on vss
@@ -326,8 +333,6 @@ proc bpnet::inverter {name y s wn wp nf input output} {
 proc bpnet::pair {name y s wn wp input ndrain nsource pdrain} {
     variable xn
     variable xp
-    variable xmid
-    variable track
     rails $y $s
     set n [mos N_$name nfet_01v8 $xn $y $s $wn 0.15 1]
     set p [mos P_$name pfet_01v8 $xp $y $s $wp 0.15 1]
@@ -353,16 +358,7 @@ proc bpnet::pair {name y s wn wp input ndrain nsource pdrain} {
         feed $nsource $yoff $xns
     }
 
-    gates $n $xn $y $s west
-    gates $p $xp $y $s east
-    set yn [expr {$y + $s * [dict get $n pady]}]
-    set yp [expr {$y + $s * [dict get $p pady]}]
-    hwire metal1 $yn $xn $xmid 0.23
-    vwire metal1 $xmid [expr {min($yn, $yp) - 0.115}] [expr {max($yn, $yp) + 0.115}] 0.23
-    hwire metal1 $yp $xmid [expr {$xp + 0.2}] 0.23
-    set yin [expr {$track($input) < $xmid ? $yn : $yp}]
-    via via1 $xmid $yin
-    feed $input $yin $xmid
+    gate $n $p $y $s $input
 }
 
 # Window select: int AND the select input, a NAND2 and an inverter in three rows from y down.
