@@ -85,7 +85,8 @@ crossings: all
 	$(PYTHON) scripts/crossings.py build/crossings doc/crossings.md
 
 # Offset over 200 fixed-seed samples at tt: the core as configured (extracted once drawn)
-# and its schematic. A sample takes about 157 s extracted and 52 s schematic on one core.
+# and its schematic. A sample took about 1.8 min extracted and 0.45 min schematic (wall time
+# in the clean-clone CI run of commit 14053e5, with the machine full).
 offset-200: all
 	$(SIGNOFF) sim signoff/sawgrass.toml offset offset_sch --corner tt --samples 200 -j $(JOBS) --out build/offset200
 	@echo "== offset (signoff/sawgrass.toml)"; $(PYTHON) scripts/offset_stats.py build/offset200/spec/offset

@@ -102,7 +102,7 @@ Plan of the demodulator (R1 to R12, S1, S2)
      - Comparator sigma <= 1.8 mV at its input; preamp area and gain rules.
      - offset and offset_schematic (30 samples); make offset-200 (200 samples, in
        doc/offset200.md); the comparator's own offset run in doc/failures.md.
-     - met: offset 10.26 mV (extracted), offset_schematic 11.02 mV; 200 samples in doc/offset200.md
+     - met: offset 11.49 mV (extracted), offset_schematic 9.37 mV, \|mean\| + 3 sigma of 30 samples (clean-clone run of commit 14053e5, 7-step search); the 200 samples in doc/offset200.md predate the sleeping core
    * - R12
      - The start-up row's preamp outputs move every bit while the clock runs, so "settled"
        had no meaning.
@@ -124,7 +124,7 @@ Plan of the demodulator (R1 to R12, S1, S2)
      - vos = (V0d - V1d at the flip) - (the same sample's zero-input reading).
      - the project's row offset_window_asymmetry; offset and offset_schematic; a unit test
        with the case's numbers.
-     - met: offset_case_s1 reads 11.92 mV at tt (extracted), within its 9 to 15 mV
+     - met: offset_case_s1 reads 11.27 mV at tt (extracted, same run), within its 9 to 15 mV
    * - S2
      - The model's offset term had the wrong sign: X = +12 mV and V1d - V0d = -5 mV decide
        1, a model with -X/2 decides 0.
@@ -241,7 +241,7 @@ The floorplan and matching plan (doc/layout_plan.md) were reviewed before drawin
        inh switch, which keeps each switch on the same output, so p and m are not exchanged; a
        translated copy crossed both spines with int1's input and was not kept (doc/layout_plan.md).
      - offset on the extracted core against offset_schematic; offset_window_asymmetry.
-     - met: offset 10.26 mV extracted against 11.02 mV schematic; offset_window_asymmetry 11.92 mV
+     - met: offset 11.49 mV extracted against 9.37 mV schematic; offset_window_asymmetry 11.27 mV (same run)
    * - L4
      - cmp's gate lines were not shielded: 1 fF of one-sided coupling into cinp or cinm is
        1.8 mV referred to one half-frame.
@@ -249,7 +249,7 @@ The floorplan and matching plan (doc/layout_plan.md) were reviewed before drawin
      - A vss line separates every gate net from the plate, output and cin nets in the switch
        column.
      - signoff extract (dump_gb into each plate 0.76 to 0.79 fF, alike); offset extracted.
-     - met: offset 10.26 mV extracted
+     - met: offset 11.49 mV extracted (same run)
    * - L5
      - A single met4 bus per net cannot join the common-centroid array (A's diagonal corners cut
        D's apart).
@@ -295,7 +295,7 @@ decision of +-10 and +-1 mV was right at nine corners, with the phase edges skew
      - None: about 1% on a comparator sigma of 1.4 to 1.6 mV. A 1 to 2 uA trickle tail would
        remove it.
      - offset at tt (30 samples, extracted) and comparator_resolution at every corner.
-     - accepted: offset 9.68 mV at tt; the 30-sample offset at ss_cold was not run
+     - accepted: offset 11.49 mV at tt (same run); the 30-sample offset at ss_cold was not run
    * - P2
      - vcmi now recovers with about 215 ns against 30 ns: 10 to 13 mV above vdd/2 at 140 ns and
        29 to 32 mV below at 155 ns in steady running, and within 20 mV of vdd/2 about 480 ns
@@ -434,7 +434,7 @@ review was read.
        the loop that dump does not load is left for later.
      - offset and offset_schematic (30 samples, each searched over eight successive bits of
        continuous operation); decode at every corner.
-     - @@W2
+     - met: offset 11.49 mV and offset_schematic 9.37 mV at tt (clean-clone run of commit 14053e5); the vcmref path is open
    * - W3
      - The output switches add about 75 fF to each output, not 8 fF: -5.2% of Gm_eff at
        ss_hot.

@@ -154,15 +154,27 @@ and plots into build/gmid/, from ngspice sweeps of the kit's models), `make stim
 python3 with venv and the SKY130 kit under `$PDK_ROOT`, as on this machine kind; `.ci/run`
 checks them and runs `make test`.
 
-Benchmarks (8-core machine, one ngspice thread a run): the last `signoff run` of both
-configurations took 31 min with two other ngspice runs beside it. The spec check of
-signoff/sawgrass.toml took 27.6 min, 188 CPU-minutes: the 30 extracted offset samples about
-2.4 min each, the 30 schematic ones 0.75 min, a decode on the extracted core 6.3 to 6.9 min,
-and each model bench 9.4 to 10.7 min. signoff starts the benches in the order of the locked
-rows, so the model benches started last, at 16.6 min. Since then each runs its decode beside
-its block runs, which should end it about 4 min sooner (estimated from the times above, not
-yet timed in a whole run). `signoff run signoff/core.toml` takes about 1.2 min, the flow about
-4 min on two threads and `make layout` 11 s.
+Benchmarks (8-core machine, one ngspice thread a run): `.ci/run` on a clean clone of commit
+14053e5 with an empty HOME and ../shared beside it took 26 min 27 s and 180.8 CPU-minutes (user
+10722.6 s + sys 123.7 s, /usr/bin/time -v), over the 150 CPU-minute budget. Each bench's share,
+estimated from the run folders' times (run.sp written to run.log last written, summed over the
+runs; wall time under a full machine, so it overstates CPU where runs overlap):
+
+| bench | runs | minutes |
+|---|---|---|
+| model (gm, pulse, offset, noise and decode decks at each corner) | 20 | 60.7 |
+| offset (30 extracted samples) | 30 | 55.4 |
+| decode | 4 | 24.0 |
+| offset_sch (30 schematic samples) | 30 | 13.5 |
+| pulse | 4 | 8.5 |
+| comparator, offset_case_s1, cm_step, gm, ramp, startup, cmfb | 25 | 14.7 |
+
+The flow takes about 4 minutes on two threads, `signoff run signoff/core.toml` about 1 minute
+and `make layout` 11 s. After that run the decode clock was held off for the first 1.14 us of
+reset (a decode at tt, extracted: 288 s against 328 s of user time), the pulse deck's steps
+were lengthened to 0.5 ns (tt and ff_cold: 80 s a corner against about 2 minutes), and the
+offset search went from 7 steps to 6. A clean-clone run with those changes was started and had
+not finished when this was written; the budget stays on the pending list.
 
 ## Files
 
