@@ -173,8 +173,10 @@ The flow takes about 4 minutes on two threads, `signoff run signoff/core.toml` a
 and `make layout` 11 s. After that run the decode clock was held off for the first 1.14 us of
 reset (a decode at tt, extracted: 288 s against 328 s of user time), the pulse deck's steps
 were lengthened to 0.5 ns (tt and ff_cold: 80 s a corner against about 2 minutes), and the
-offset search went from 7 steps to 6. A clean-clone run with those changes was started and had
-not finished when this was written; the budget stays on the pending list.
+offset search went from 7 steps to 6. A clean-clone run with those changes (commit 23c4f38)
+ended SIGNOFF PASS on both configurations in 29 min 29 s, but took 193.1 CPU-minutes (user
+11445.2 s + sys 140.6 s) on a machine that other work shared at its start, so the cuts did not
+show, and the budget stays on the pending list.
 
 ## Files
 
