@@ -450,7 +450,8 @@ review was read.
        skew between the two pins moves both windows alike, so it changes the gain and not the
        offset. An OR of pwr and int ahead of the transconductor would build the order in.
      - ramp_linearity and gm_eff at every corner, with ideal phases.
-     - accepted; the edge order is not covered by a bench with a skewed generator
+     - accepted; an int arriving nanoseconds after pwr was seen to discharge the pair before
+       its window closed, so the datasheet (Use) asks for int and pwr as a matched pair
    * - W5
      - The PMOS and NMOS switch edges do not cross together (83 to 128 ps apart at wake), so
        the common mode jumps 9 to 52 mV for 2 ns after the wake.

@@ -296,7 +296,9 @@ The drawn core covers 47,929 um2 (`signoff run signoff/core.toml` of 2026-12-21,
   4 ns after its window opens.
 - Read bit_out while bit_valid is high, from 180 to 190 ns into the bit. It is the decision of
   the same bit and holds until 180 ns of the next.
-- Connect each phase output of phasegen to the analog pin of the same name and route int0 and
-  int1 alike, since the offset cancels only with equal windows. dec goes back to phasegen. dec
+- Connect each phase output of phasegen to the analog pin of the same name. Route int and pwr
+  as a matched pair. Both fall at 40 and 140 ns and the circuit does not order them, so an int
+  that reaches the analog top nanoseconds after pwr lets the park discharge the pair before its
+  window closes. dec goes back to phasegen. dec
   and decb each suit one logic input, and the comparator was characterised with about 2 fF on
   each.

@@ -66,7 +66,8 @@ slower one for the output paths (setup slack 0.2590 against 0.4061 ns in run 10)
 | bit_out, bit_valid | output delay 0 to 2.0 ns against the rising edge, 10 fF |
 
 A phase changes on either clock edge, so it is held to both edges, which leaves each phase
-edge 3 ns from the edge that launched it. The path from rst_n to the outputs is false. It only
+edge 3 ns from the edge that launched it. The output delay budgets each phase alone. int and
+pwr must reach the analog top together (datasheet, Use). The path from rst_n to the outputs is false. It only
 forces the outputs to their reset values, which the registers already hold when rst_n rises.
 
 ## Figures
