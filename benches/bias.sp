@@ -19,11 +19,11 @@ Vph_dump dump 0 {vdd}
 Vph_save save 0 0
 Vph_clamp clamp 0 {vdd}
 Vph_latch latch 0 0
-xbias vdd 0 iref vcmref ib_ota_b ib_cmfb_b ib_cmp_b bias
+xbias vdd 0 iref vcmref vdmp ib_ota_b ib_cmfb_b ib_cmp_b bias
 Vr_ota ib_ota_b ib_ota 0
 Vr_cmfb ib_cmfb_b ib_cmfb 0
 Vr_cmp ib_cmp_b ib_cmp 0
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
+xcore vdd 0 inp inn outp outm cinp cinm vcmref vdmp ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 op

@@ -24,8 +24,8 @@ Vph_dump dump 0 0
 Vph_save save 0 0
 Vph_clamp clamp 0 {vdd}
 Vph_latch latch 0 0
-xbias vdd 0 iref vcmref_bias ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
+xbias vdd 0 iref vcmref_bias vdmp ib_ota ib_cmfb ib_cmp bias
+xcore vdd 0 inp inn outp outm cinp cinm vcmref vdmp ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 save v(outp) v(outm) v(vcmref)

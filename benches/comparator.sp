@@ -43,7 +43,7 @@ vddb vddb 0 {vdd}
 * (its res_high_po divider). Its other outputs go into NMOS diodes like the OTA's own
 * (10 uA into ib_ota, 5 uA into ib_cmfb). It is on vddb, so its current is not the comparator's.
 iref vddb iref 10u
-xbias vddb 0 iref vcmref ibo ibc ib bias
+xbias vddb 0 iref vcmref vdmp ibo ibc ib bias
 xdo ibo ibo 0 0 sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -20,8 +20,8 @@ Iref vdd iref 10u
 Vcm sq_cm 0 {vcm}
 Rsq_p sq_p inp 1k
 Rsq_n sq_n inn 1k
-xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
+xbias vdd 0 iref vcmref vdmp ib_ota ib_cmfb ib_cmp bias
+xcore vdd 0 inp inn outp outm cinp cinm vcmref vdmp ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 xpg clk rst_n dec int hsel pwr inh cmp dump save clamp latch bit_out bit_valid phasegen_cosim
 .control

@@ -20,8 +20,8 @@ Vsq_p sq_p sq_cm {vid/2}
 Vsq_n sq_n sq_cm {-vid/2}
 Rsq_p sq_p inp 1k
 Rsq_n sq_n inn 1k
-xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
+xbias vdd 0 iref vcmref vdmp ib_ota ib_cmfb ib_cmp bias
+xcore vdd 0 inp inn outp outm cinp cinm vcmref vdmp ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .control
 save v(xcore.xbp.c0p) v(xcore.xbp.c0m) v(xcore.xbp.inh_g) v(xcore.xbp.int0_g) v(outp) v(outm) v(vcmref)

@@ -24,8 +24,8 @@ Rsq_p sq_p inp 1k
 Rsq_n sq_n inn 1k
 
 * CORE, WITH ITS COMPARATOR AS LOAD
-xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
+xbias vdd 0 iref vcmref vdmp ib_ota ib_cmfb ib_cmp bias
+xcore vdd 0 inp inn outp outm cinp cinm vcmref vdmp ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 Vint int 0 {vdd}
 Vhsel hsel 0 0
@@ -42,7 +42,7 @@ Rcinm cinm vcmref 1G
 
 * SECOND COMPARATOR DURING SAVE
 Iref2 vdd iref2 10u
-xbias2 vdd 0 iref2 vcmref2 ib_ota2 ib_cmfb2 ib_cmp2 bias
+xbias2 vdd 0 iref2 vcmref2 vdmp2 ib_ota2 ib_cmfb2 ib_cmp2 bias
 Rload_ota2 ib_ota2 0 10k
 Rload_cmfb2 ib_cmfb2 0 10k
 Vin2 vin2 0 dc 0 ac 1

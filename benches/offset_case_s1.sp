@@ -6,8 +6,8 @@ offset_case_s1: the offset search sees an asymmetry between the windows
 * about 12 mV before the decision flips: vos_mv must read that, not the V0d - V1d at the flip
 * (about 0 here), which would hide any asymmetry between the windows.
 .include cells/bpi_core.spice
-xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
+xbias vdd 0 iref vcmref vdmp ib_ota ib_cmfb ib_cmp bias
+xcore vdd 0 inp inn outp outm cinp cinm vcmref vdmp ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 .param vcom=5.3m
 .include $ROOT/build/stim/offset_bits_case_s1.inc

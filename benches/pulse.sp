@@ -18,26 +18,26 @@ Vcm sq_cm 0 {vcm}
 * one copy of bias + bpi_core + comparator for each pulse, at the deck's top level
 Rsq_p_p150 sqp150_p inp_p150 1k
 Rsq_n_p150 sqp150_n inn_p150 1k
-xbias_p150 vdd 0 iref_p150 vcmref_p150 ib_ota_p150 ib_cmfb_p150 ib_cmp_p150 bias
-xcore_p150 vdd 0 inp_p150 inn_p150 outp_p150 outm_p150 cinp_p150 cinm_p150 vcmref_p150 ib_ota_p150 ib_cmfb_p150 int hsel inh pwr cmp dump bpi_core
+xbias_p150 vdd 0 iref_p150 vcmref_p150 vdmp_p150 ib_ota_p150 ib_cmfb_p150 ib_cmp_p150 bias
+xcore_p150 vdd 0 inp_p150 inn_p150 outp_p150 outm_p150 cinp_p150 cinm_p150 vcmref_p150 vdmp_p150 ib_ota_p150 ib_cmfb_p150 int hsel inh pwr cmp dump bpi_core
 xcmp_p150 vdd 0 cinp_p150 cinm_p150 ib_cmp_p150 save clamp latch dec_p150 decb_p150 comparator
 Iref_p150 vdd iref_p150 10u
 Rsq_p_n150 sqn150_p inp_n150 1k
 Rsq_n_n150 sqn150_n inn_n150 1k
-xbias_n150 vdd 0 iref_n150 vcmref_n150 ib_ota_n150 ib_cmfb_n150 ib_cmp_n150 bias
-xcore_n150 vdd 0 inp_n150 inn_n150 outp_n150 outm_n150 cinp_n150 cinm_n150 vcmref_n150 ib_ota_n150 ib_cmfb_n150 int hsel inh pwr cmp dump bpi_core
+xbias_n150 vdd 0 iref_n150 vcmref_n150 vdmp_n150 ib_ota_n150 ib_cmfb_n150 ib_cmp_n150 bias
+xcore_n150 vdd 0 inp_n150 inn_n150 outp_n150 outm_n150 cinp_n150 cinm_n150 vcmref_n150 vdmp_n150 ib_ota_n150 ib_cmfb_n150 int hsel inh pwr cmp dump bpi_core
 xcmp_n150 vdd 0 cinp_n150 cinm_n150 ib_cmp_n150 save clamp latch dec_n150 decb_n150 comparator
 Iref_n150 vdd iref_n150 10u
 Rsq_p_p10 sqp10_p inp_p10 1k
 Rsq_n_p10 sqp10_n inn_p10 1k
-xbias_p10 vdd 0 iref_p10 vcmref_p10 ib_ota_p10 ib_cmfb_p10 ib_cmp_p10 bias
-xcore_p10 vdd 0 inp_p10 inn_p10 outp_p10 outm_p10 cinp_p10 cinm_p10 vcmref_p10 ib_ota_p10 ib_cmfb_p10 int hsel inh pwr cmp dump bpi_core
+xbias_p10 vdd 0 iref_p10 vcmref_p10 vdmp_p10 ib_ota_p10 ib_cmfb_p10 ib_cmp_p10 bias
+xcore_p10 vdd 0 inp_p10 inn_p10 outp_p10 outm_p10 cinp_p10 cinm_p10 vcmref_p10 vdmp_p10 ib_ota_p10 ib_cmfb_p10 int hsel inh pwr cmp dump bpi_core
 xcmp_p10 vdd 0 cinp_p10 cinm_p10 ib_cmp_p10 save clamp latch dec_p10 decb_p10 comparator
 Iref_p10 vdd iref_p10 10u
 Rsq_p_n10 sqn10_p inp_n10 1k
 Rsq_n_n10 sqn10_n inn_n10 1k
-xbias_n10 vdd 0 iref_n10 vcmref_n10 ib_ota_n10 ib_cmfb_n10 ib_cmp_n10 bias
-xcore_n10 vdd 0 inp_n10 inn_n10 outp_n10 outm_n10 cinp_n10 cinm_n10 vcmref_n10 ib_ota_n10 ib_cmfb_n10 int hsel inh pwr cmp dump bpi_core
+xbias_n10 vdd 0 iref_n10 vcmref_n10 vdmp_n10 ib_ota_n10 ib_cmfb_n10 ib_cmp_n10 bias
+xcore_n10 vdd 0 inp_n10 inn_n10 outp_n10 outm_n10 cinp_n10 cinm_n10 vcmref_n10 vdmp_n10 ib_ota_n10 ib_cmfb_n10 int hsel inh pwr cmp dump bpi_core
 xcmp_n10 vdd 0 cinp_n10 cinm_n10 ib_cmp_n10 save clamp latch dec_n10 decb_n10 comparator
 Iref_n10 vdd iref_n10 10u
 .control

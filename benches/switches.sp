@@ -1,4 +1,4 @@
-switches: on-resistance of bpnet's unit switch at vcmref and the two windows' lengths
+switches: on-resistance of bpnet's unit switch at mid-rail and the two windows' lengths
 * bpnet alone, fed by bench phases of one bit (build/stim/bit.inc, 200 ps edges), with outp
 * and outm held 10 mV apart about vdd/2. First the operating point at the bit's start, where
 * only inh joins the outputs: the unit transmission gate's resistance at mid-rail, its worst
@@ -10,10 +10,10 @@ Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
 Vop outp mid 5m
 Vom mid outm 5m
-Vref vcmref_s 0 {vdd/2}
-Rref vcmref_s vcmref 30k
+Vref vdmp_s 0 {vdd/2}
+Rref vdmp_s vdmp 30k
 .include $ROOT/build/stim/bit.inc
-xbp vdd 0 outp outm cinp cinm vcmref int hsel inh cmp dump bpnet
+xbp vdd 0 outp outm cinp cinm vdmp int hsel inh cmp dump bpnet
 Ccinp cinp 0 0.28p
 Ccinm cinm 0 0.28p
 .control

@@ -37,13 +37,13 @@ Vph_save save 0 0
 Vph_clamp clamp 0 {vdd}
 Vph_latch latch 0 0
 
-xbias vdd 0 iref vcmref ib_ota ib_cmfb ib_cmp bias
-xcore vdd 0 inp inn outp outm cinp cinm vcmref ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
+xbias vdd 0 iref vcmref vdmp ib_ota ib_cmfb ib_cmp bias
+xcore vdd 0 inp inn outp outm cinp cinm vcmref vdmp ib_ota ib_cmfb int hsel inh pwr cmp dump bpi_core
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 
 * the twin, on a supply of its own and awake throughout
-xrbias rvdd 0 riref rvcmref rib_ota rib_cmfb rib_cmp bias
-xrcore rvdd 0 rinp rinn routp routm rcinp rcinm rvcmref rib_ota rib_cmfb int hsel inh rvdd cmp dump bpi_core
+xrbias rvdd 0 riref rvcmref rvdmp rib_ota rib_cmfb rib_cmp bias
+xrcore rvdd 0 rinp rinn routp routm rcinp rcinm rvcmref rvdmp rib_ota rib_cmfb int hsel inh rvdd cmp dump bpi_core
 xrcmp rvdd 0 rcinp rcinm rib_cmp save clamp latch rdec rdecb comparator
 .control
 save v(pwr) v(xcore.xbp.inh_g) v(outp) v(outm) v(vcmref) i(vdd) v(routp) v(routm) v(rvcmref)

@@ -1,4 +1,5 @@
-* bias: cascoded current mirrors from the bench's 10 uA reference, and vcmref = vdd/2.
+* bias: cascoded current mirrors from the bench's 10 uA reference, and two vdd/2 references:
+* vcmref for the transconductor's common-mode loop and vdmp for the dump and the park.
 * iref: the bench's 10 uA flows in and is sunk by a low-voltage cascoded NMOS diode.
 * ib_ota (10 uA), ib_cmfb (5 uA), ib_cmp (5 uA): cascoded PMOS outputs that SOURCE
 * current into each block's own NMOS diode (0.5-0.8 V). Every current is a mirror
@@ -6,9 +7,9 @@
 * Cascode gates come from a res_high_po drop inside each diode stack (no extra branch):
 * the main device then sits at Vds ~ I*R ~ 0.26 V (0.22-0.30 V over the res corners),
 * above its Vdsat (<= 0.15 V at gm/ID >= 14) at every corner.
-* Supply current at tt: iref 10 + PMOS diode branch 5 + outputs 20 + divider 15 = 50 uA
-* (over the 40 uA plan by the divider, which start-up needs; power stays inside its limit).
-.subckt bias vdd vss iref vcmref ib_ota ib_cmfb ib_cmp
+* Supply current at tt: iref 10 + PMOS diode branch 5 + outputs 20 + dividers 15 + 4.5 = 55 uA
+* (over the 40 uA plan by the dividers; power stays inside its limit).
+.subckt bias vdd vss iref vcmref vdmp ib_ota ib_cmfb ib_cmp
 
 * --- NMOS input stack: iref -> R -> cascode -> main device ---
 * gm/ID=15 at L=2 (nfet_01v8 tt 27C table, id/W=0.91 uA/um): W=11 for 10 uA, drawn as two
@@ -45,21 +46,33 @@ XMPO2C ib_cmfb pcg po2 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.90 a
 XMPO3  po3 pbg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
 XMPO3C ib_cmp pcg po3 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
 
-* --- vcmref = vdd/2: two equal res_high_po of ~60 kohm (W=0.35 L=58): 15 uA at 1.8 V ---
+* --- vdmp = vdd/2: two equal res_high_po of ~60 kohm (W=0.35 L=58): 15 uA at 1.8 V ---
 * The Thevenin 30 kohm sets start-up: in reset dump hangs the four 1 pF integration
-* capacitors on vcmref, so it drives about 6 pF; 30k x 6 pF = 180 ns settles within 20 mV in
+* capacitors on vdmp, so it drives about 6 pF; 30k x 6 pF = 180 ns settles within 20 mV in
 * under 1 us after the supply reaches 90%. A 400 kohm divider (2.3 uA) took 2.6 us.
-XRD1 vdd vcmref vss sky130_fd_pr__res_high_po W=0.35 L=58
-XRD2 vcmref vss vss sky130_fd_pr__res_high_po W=0.35 L=58
+* vdmp takes each dump's and each park's charge, so the loop's vcmref has a divider of its
+* own: on one shared node, a common-mode error at the window's end came back as a step of
+* vcmref at the next wake, and over bits it walked the reference away.
+XRD1 vdd vdmp vss sky130_fd_pr__res_high_po W=0.35 L=58
+XRD2 vdmp vss vss sky130_fd_pr__res_high_po W=0.35 L=58
 * MOS decoupling, split equally to vss and vdd so that a supply step or ramp divides by 2:
 * nfet_01v8_lvt 2 x 100 um2 (~0.8 pF each, inverted at 0.81 V even at ss_cold)
-XCN1 vss vcmref vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=10 nf=2 ad=5.80 as=5.80 pd=41.16 ps=41.16
+XCN1 vss vdmp vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=10 nf=2 ad=5.80 as=5.80 pd=41.16 ps=41.16
 * pfet_01v8_lvt 2 x 100 um2 (~0.8 pF each, Vsg = vdd/2 > |Vth|)
-XCP1 vdd vcmref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=10 nf=2 ad=5.80 as=5.80 pd=41.16 ps=41.16
+XCP1 vdd vdmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=10 nf=2 ad=5.80 as=5.80 pd=41.16 ps=41.16
+
+* --- vcmref = vdd/2: two res_high_po of ~200 kohm (W=0.35 L=200): 4.5 uA at 1.8 V ---
+* It drives gates and the integrator's capacitor alone, so 100 kohm Thevenin and about
+* 0.8 pF of split decoupling follow a supply ramp within 80 ns.
+XRR1 vdd vcmref vss sky130_fd_pr__res_high_po W=0.35 L=200
+XRR2 vcmref vss vss sky130_fd_pr__res_high_po W=0.35 L=200
+XCRN vss vcmref vss vss sky130_fd_pr__nfet_01v8_lvt W=10 L=10 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
+XCRP vdd vcmref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1 ad=2.90 as=2.90 pd=20.58 ps=20.58
 * --- estimated wire loads (plain capacitors; they go when the block is drawn) ---
-* vcmref runs to the OTA's CMFB, bpnet's dump switches and the comparator side, about 200 um;
+* vcmref runs to the OTA's CMFB, vdmp to bpnet's dump switches and the park, about 200 um each;
 * each current output runs about 100 um to its block
 Cw_vcmref vcmref vss 20f ; estimate: wire load, removed when drawn
+Cw_vdmp vdmp vss 20f ; estimate: wire load, removed when drawn
 Cw_ib_ota ib_ota vss 10f ; estimate: wire load, removed when drawn
 Cw_ib_cmfb ib_cmfb vss 10f ; estimate: wire load, removed when drawn
 Cw_ib_cmp ib_cmp vss 10f ; estimate: wire load, removed when drawn

@@ -5,7 +5,7 @@
 * opens and closes both windows; hsel (steady while int is low) picks the pair:
 *   int0 = int AND NOT hsel : outp -> c0p, outm -> c0m
 *   int1 = int AND hsel     : outp -> c1p, outm -> c1m
-*   inh  : outp <-> outm                       dump : c0p c0m c1p c1m -> vcmref
+*   inh  : outp <-> outm                       dump : c0p c0m c1p c1m -> vdmp
 *   cmp  : c1p, c0m -> cinp and c1m, c0p -> cinm, so Vcin = (V1d - V0d)/2
 * Driven gate nets: <phase>_g (NMOS gates, in phase) and <phase>_gb (PMOS gates, complement).
 *
@@ -31,7 +31,7 @@
 * equally long.
 * Standard-Vt logic devices (low leakage), L = 0.15.
 
-.subckt bpnet vdd vss outp outm cinp cinm vcmref int hsel inh cmp dump
+.subckt bpnet vdd vss outp outm cinp cinm vdmp int hsel inh cmp dump
 
 * ---- integration capacitors: 4 x 250 fF units per side ----------------------------------------
 XC0p1 c0p vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 ; unit 250 fF (1 pF = 4 units)
@@ -84,18 +84,18 @@ XP_c1m c1m cmp_gb cinm vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=2.32 a
 XN_c0p c0p cmp_g cinm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XP_c0p c0p cmp_gb cinm vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* ---- dump: every top plate -> vcmref (double unit TG) -----------------------------------------
+* ---- dump: every top plate -> vdmp (double unit TG) -----------------------------------------
 * 15 ns (185-200) to clear up to 0.3 V: with twice the unit TG, tau = 1.45 kohm x 1 pF = 1.5 ns
 * worst (ss -40 C), 10 tau. Its injection is common to all four plates, and the pair's
 * differential is cleared again through inh before each window.
-XN_d0p c0p dump_g vcmref vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; 2 x unit TG
-XP_d0p c0p dump_gb vcmref vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XN_d0m c0m dump_g vcmref vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XP_d0m c0m dump_gb vcmref vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XN_d1p c1p dump_g vcmref vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XP_d1p c1p dump_gb vcmref vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XN_d1m c1m dump_g vcmref vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XP_d1m c1m dump_gb vcmref vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XN_d0p c0p dump_g vdmp vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; 2 x unit TG
+XP_d0p c0p dump_gb vdmp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XN_d0m c0m dump_g vdmp vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XP_d0m c0m dump_gb vdmp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XN_d1p c1p dump_g vdmp vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XP_d1p c1p dump_gb vdmp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XN_d1m c1m dump_g vdmp vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XP_d1m c1m dump_gb vdmp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * ---- drivers: in -> gb (first gate, drives the PMOS gates) -> g (second, NMOS gates) ----------
 * Loads, gate area x 8.5 fF/um2 plus overlap: unit TG PMOS gate about 26 fF, NMOS about 7 fF.

@@ -4,23 +4,27 @@
 * both its paths (proportional and integral) pass. ota joins senp to outp and senm to outm;
 * the cmfb bench drives them.
 *
-* Currents (tt, every one a mirror of ib = 10 uA or ib_cmfb = 5 uA, so they hold at
-* every corner): input tails 2 x 90 uA, output branches 2 x 90 uA, folding sources
-* 2 x (160 fixed + 30 CMFB share), PMOS bias stack 5 uA, CMFB sense 4 x 2.5 uA, sense
-* replica 5 uA, integrator copies 2 x 2.5 uA, steering pair 2 x 30 uA (20 uA of it from the
-* fold nodes, 40 uA from vdd). From vdd: 380 + 5 + 10 + 5 + 5 + 40 = 445 uA designed,
-* 447 uA simulated at tt (ib and ib_cmfb are counted in bias).
+* Currents (tt, every one a mirror of ib = 10 uA or ib_cmfb = 5 uA, so they hold at every
+* corner): input tails 2 x 90 uA, output branches 2 x 90 uA, folding sources 2 x (120 fixed +
+* about 60 CMFB share), PMOS bias stack 10 uA, CMFB sense 4 x 2.5 uA, control pair 10 uA,
+* integrator under 0.2 uA. From vdd about 390 uA awake (ib and ib_cmfb are counted in bias).
 *
 * Gm_ota = i_out per side / Vid = 1/(2/gm + Rs), Rs between the split tails' sources.
 *
+* The common-mode loop is a PI controller (doc/cmfb.md). The proportional path mirrors the
+* sense pairs' vcmref-side current (diode cms) into a share of the folding sources. The
+* integral path reads the outputs against vcmref with a low-current DDA of its own, integrates
+* on ni, and a control pair adds a current of 0 to 10 uA into cms, so that the share spans
+* 30 to 90 uA a side and the fold balance sits near the middle at every corner and part.
+*
 * pwr low puts the amplifier to sleep (doc/sleep.md): switches in the drains of the tails, the
-* sinks, the steering tails and the folding sources cut 420 uA, and the PMOS bias stack, the
-* CMFB sense pairs, the replica and the integrator copies stay on (24 uA). Every cut device has
-* its gate on a held net (nbh, ibh, pbh, pch, csh), joined to its diode by a transmission gate
-* that opens before the cut, so the charge the net gives up at the cut comes back at wake.
-* The outputs rest at vcmref, and the copies are switched from ni to vcmref, so ni holds.
+* sinks and the folding sources cut about 360 uA, and the bias stacks, the CMFB sense pairs,
+* the control pair and the DDA stay on (about 30 uA). Every cut device has its gate on a held
+* net (nbh, ibh, pbh, pch, csh), joined to its diode by a transmission gate that opens before
+* the cut, so the charge the net gives up at the cut comes back at wake. The outputs rest at
+* vdmp, and the DDA's outputs are switched from ni to vdmp, so ni holds.
 
-.subckt ota_loop vdd vss inp inn outp outm vcmref ib ib_cmfb senp senm pwr
+.subckt ota_loop vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb senp senm pwr
 
 * ---------------- sleep driver ----------------
 * psw (one stage after awake) and nsw (two) cross together, so the PMOS and NMOS halves of
@@ -55,9 +59,10 @@ XDN9 hold  holdb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58
 XDP9 hold  holdb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------- parked outputs ----------------
+* on vdmp, the dump's reference, so that what the outputs give up there never reaches vcmref
 * lvt W=2: the outputs on Cp are within 2 mV of vcmref 15 ns into the sleep (ss_hot)
-XKP outp park vcmref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKM outm park vcmref vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKP outp park vdmp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKM outm park vdmp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------- held gate nets ----------------
 * lvt transmission gates: they carry no DC current, and off they leak about 40 pA at ss 125 C
@@ -72,7 +77,7 @@ XHGN pbg hold pbh vss sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.49 as=
 XHGP pbg holdb pbh vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XHCN pbc hold pch vss sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XHCP pbc holdb pch vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* csh is inside the common-mode loop, so its gate is wider: 0.45 pF of share gates behind it
+* csh is inside the common-mode loop, so its gate is wider: 0.9 pF of share gates behind it
 XHSN cms hold csh vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHSP cms holdb csh vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -107,27 +112,30 @@ XT2  t2  nbh  vss  vss sky130_fd_pr__nfet_01v8 W=45 L=1 nf=9 ad=13.05 as=13.05 p
 XST1 s1  nsw  t1   vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XST2 s2  nsw  t2   vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* ---------------- PMOS bias stack, 5 uA from ib_cmfb ----------------
+* ---------------- PMOS bias stack, 10 uA from the NMOS reference ----------------
 * ib_cmfb diode: 2 units of W=8 L=2 nfet_01v8 (0.31 uA/um, weak inversion), wide so that
 * the CMFB sense tails cut to the same density reach saturation at Vds ~0.06 V (ss_cold)
 XNC   ib_cmfb ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-* 5 uA into the PMOS stack (2 units)
-XNP   pbc  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-* PMOS main unit: gm/ID=10 at L=1 (pfet_01v8_lvt tt 27C table, 0.75 uA/um): W=6.5 for 5 uA
-XPB   pbs  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
-* PMOS cascode unit: gm/ID~12 at L=0.5 (pfet_01v8_lvt tt 27C table, 0.75 uA/um): W=6.5
-XPBC  pbg  pbc  pbs  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
-* 60.7 kohm: 5 uA x R = 0.30 V is the Vsd of the folding sources
-XRPB  pbg  pbc  vss sky130_fd_pr__res_high_po W=0.35 L=60
+* The stack's 10 uA is a copy of XNB, the unit of every sink and tail, so that the folding
+* sources and the sinks share one reference. From ib_cmfb, bias's two PMOS outputs put 4% of
+* mismatch sigma on the fold balance.
+XNP   pnc  nbg  vss  vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNPC  pbc  ib   pnc  vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS main: 2 units of gm/ID=10 at L=1 (pfet_01v8_lvt tt 27C table, 0.75 uA/um, W=6.5 for
+* 5 uA); one unit alone was the largest term of the fold balance's mismatch
+XPB   pbs  pbg  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=13 L=1 nf=2 ad=3.77 as=3.77 pd=27.16 ps=27.16
+* PMOS cascode: 2 units of gm/ID~12 at L=0.5 (pfet_01v8_lvt tt 27C table, 0.75 uA/um)
+XPBC  pbg  pbc  pbs  vdd sky130_fd_pr__pfet_01v8_lvt W=13 L=0.5 nf=2 ad=3.77 as=3.77 pd=27.16 ps=27.16
+* 30.5 kohm: 10 uA x R = 0.30 V is the Vsd of the folding sources
+XRPB  pbg  pbc  vss sky130_fd_pr__res_high_po W=0.35 L=30
 
-* ---------------- folding sources: 160 uA fixed (32 units) + 30 uA CMFB share ----------
-* 10 uA a side over the 180 uA of the fold node goes back out through the CMFB steering pair
-XP1  q1  pbh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=1 nf=32 ad=60.32 as=60.32 pd=434.56 ps=434.56
-XP2  q2  pbh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=208 L=1 nf=32 ad=60.32 as=60.32 pd=434.56 ps=434.56
-* share: 6 units of the 5 uA sense diode XPY, 30 uA a side (1/6 of the folding current)
-XPS1 q1  csh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
-XPS2 q2  csh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=39 L=1 nf=6 ad=11.31 as=11.31 pd=81.48 ps=81.48
-* fold switches, 190 uA: standard threshold, because off an lvt switch of this width leaked
+* ---------------- folding sources: 120 uA fixed (24 units) + about 60 uA CMFB share ----------
+XP1  q1  pbh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=162.5 L=1 nf=25 ad=47.13 as=47.13 pd=339.50 ps=339.50
+XP2  q2  pbh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=162.5 L=1 nf=25 ad=47.13 as=47.13 pd=339.50 ps=339.50
+* share: 6 times the cms diode's current (12 units of the 2-unit XPY), 30 to 90 uA a side
+XPS1 q1  csh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=78 L=1 nf=12 ad=22.62 as=22.62 pd=162.96 ps=162.96
+XPS2 q2  csh  vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=78 L=1 nf=12 ad=22.62 as=22.62 pd=162.96 ps=162.96
+* fold switches, 180 uA: standard threshold, because off an lvt switch of this width leaked
 * enough at ss 125 C to lift the floating fp by 0.12 V in a half-frame. W=32 with Vsg = vdd
 * takes 42 mV of the folding sources' 0.40 V of Vsd (ss_hot).
 XSF1 fp  psw  q1   vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
@@ -175,76 +183,70 @@ XTB1 sb1 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd
 XTB2 sb2 ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * sense diodes
-* 5 uA each, pfet_01v8_lvt gm/ID=10 at L=1 (0.75 uA/um): W=6.5 (unit of the share),
-* each with a cascode of the output cascode's density on pbc, so that the diode's Vsd equals
-* the share's (the fold node's): without it the share/diode ratio read 3.7 instead of 4 at
-* ss_cold (Vsd 0.82 V against 0.35 V) and the output CM sat 290 mV low.
-XPY  ysd cms vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
-XPYC cms pbc ysd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+* pfet_01v8_lvt gm/ID=10 at L=1 (0.75 uA/um), each with a cascode of the output cascode's
+* density on pbc, so that the diode's Vsd equals the share's (the fold node's): without it the
+* share/diode ratio read 3.7 instead of 4 at ss_cold (Vsd 0.82 V against 0.35 V) and the
+* output CM sat 290 mV low. cms carries the sense pairs' 5 uA and the control pair's 0 to
+* 10 uA, so XPY is 2 units (W=13); cmx carries 5 uA into one unit.
+XPY  ysd cms vdd vdd sky130_fd_pr__pfet_01v8_lvt W=13 L=1 nf=2 ad=3.77 as=3.77 pd=27.16 ps=27.16
+XPYC cms pbc ysd vdd sky130_fd_pr__pfet_01v8_lvt W=13 L=0.5 nf=2 ad=3.77 as=3.77 pd=27.16 ps=27.16
 XPX  xsd cmx vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
 XPXC cmx pbc xsd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
 
 * ---------------- CMFB integral path ----------------
-* ni integrates copy(cmz) - copy(cms) and steers a bounded slow share out of fp and fm.
-* At rest cms carries what the replica carries, so both pairs are balanced and the CM error
-* is their offset alone. The integrator reads cms only, as the share does: at full swing
-* both paths then lose the same gain, and the integral corner stays under the crossover.
+* A differential-difference amplifier of its own reads senp and senm against vcmref, so the
+* loop's zero is set by its input devices and three weak-inversion mirrors: 3 mV sigma of
+* output common mode, against 65 mV for copies of the degenerated sense currents. Its tails
+* are tens of nA, which keeps its gain about 2 uA/V and the integral corner near 1 MHz with
+* 1 pF on ni.
 
-* sense replica: the vcmref side of both pairs at balance (XSA2 + XSB2, two tails, XPY)
-XSZ  cmz vcmref sz vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.80 as=5.80 pd=42.32 ps=42.32
-XTZ  sz ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XPZ  zsd cmz vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=1 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
-XPZC cmz pbc zsd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+* DDA input pairs: pair A senp/vcmref, pair B senm/vcmref
+XIA1 iy  senp   sia vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIA2 ix  vcmref sia vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIB1 iy  senm   sib vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIB2 ix  vcmref sib vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tails: about 50 nA each, W/L = 1/95 of the ib_cmfb diode
+XTIA sia ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.52 ps=2.52
+XTIB sib ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.52 ps=2.52
 
-* copies: half of the 5 uA diodes (L=2), cascoded on pbc like the diodes
-XPI1  i1sd cmz vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=2 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
-XPI1C i1d  pbc i1sd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
-XPI2  i2sd cms vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=2 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
-XPI2C nd   pbc i2sd vdd sky130_fd_pr__pfet_01v8_lvt W=6.5 L=0.5 nf=1 ad=1.89 as=1.89 pd=13.58 ps=13.58
+* DDA load: the vcmref side (ix) is copied into ni, the output side (iy) out of it
+* regular Vt, W=4 L=4: 1.5 mV sigma a device; lvt had 2.7 mV at that area
+XQX  ix  ix  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ1  i1d ix  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQY  iy  iy  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ2  nd  iy  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XND  nd  nd  vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNI  i2d nd  vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keep-alive: a few nA in each load diode, so that a side the DDA leaves empty stays within
+* about 0.1 V of its working point; without it iy rose to 1.5 V at start-up, and 50 nA took
+* microseconds to pull its 0.3 pF of mirror gates back. Equal on both sides, so they cancel in ni.
+XKX  ix  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.52 ps=2.52
+XKY  iy  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.52 ps=2.52
 
-* mirror of the cms copy into ni
-* L=4 for matching; cascodes on ib (as XNBC) hold both drains at ~0.35 V, so ni's own
-* swing (0.74 to 1.35 V over the corners) does not unbalance the copies
-XND  nds nd vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNDC nd  ib nds vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNI  nis nd vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNIC i2d ib nis vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* hold of ni: asleep the copies run on into vcmref, so they keep their state, and ni keeps its
-* charge. 1 mV on ni moves the output common mode by about 6 mV, so the switches on ni are
-* the smallest lvt devices, NMOS and PMOS, whose charges partly cancel.
+* hold of ni: asleep the DDA runs on into vdmp, so it keeps its state, and ni keeps its
+* charge. The switches are the smallest lvt devices, NMOS and PMOS, whose charges partly cancel.
 XIH1 i1d psw   ni     vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIH2 i1d awake vcmref vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIH2 i1d awake vdmp   vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIH3 ni  nsw   i2d    vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIH4 i2d park  vcmref vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIH4 i2d park  vdmp   vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * integrator capacitor
-* 0.5 pF as one MIM unit to vdd and one to vss, so that ni comes up at vdd/2 with the supply,
-* near its operating point, and the integrator has little to unwind at start-up.
-* Integral corner about 1 MHz, under the 1.6 to 6 MHz crossover of the 1 pF cases.
-XCIP ni vdd sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-XCIN ni vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+* 1 pF from ni to vcmref: the control pair reads ni against vcmref, so a step of the reference
+* or of the supply moves both alike and never reaches the integral current
+XCI  ni vdmp sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 
-* steering pair
-* ni against ib; XLP and XLM sink the slow share from fp and fm, XLR returns the rest to
-* vdd. Range 0 to 30 uA a side, 10 uA nominal; the fold nodes need 5 (ss_cold) to 25 uA
-* (ff, 1.98 V, 125 C). RL ~9.5 kohm limits gm to ~80 uS, so ni stays within 0.74 to 1.35 V.
-* XLR takes ib (an NMOS Vgs + 0.26 V), not vcmref: on vcmref a step of the reference went
-* straight into the slow share and the CM overshot it by 80% (cm_step, tt). ib also tracks
-* the pair's own Vgs, which keeps XTL1 in saturation at ss_cold.
-XLP fp  ni     sl vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
-XLM fm  ni     sl vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
-XLR vdd ibh    sr vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.80 as=5.80 pd=42.32 ps=42.32
-XRL sl sr vss sky130_fd_pr__res_high_po W=0.35 L=9
-* tails: 3 units of XNB each (30 uA)
-XTL1 l1 nbh vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XTL2 l2 nbh vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-* steering switches, 30 uA: W=4
-XSL1 sl nsw l1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSL2 sr nsw l2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* control pair
+* ni against vcmref sinks 0 to 10 uA from cms, 5 uA at balance; the fold balance needs 4 to
+* 6 uA of it over eleven corners. Rt + 2/gm ~ 78 kohm: 4 uA for 0.3 V of ni - vcmref.
+XLT  cms ni     lta vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XLU  vdd vdmp   ltb vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XRT  lta ltb vss sky130_fd_pr__res_high_po W=0.35 L=55
+* tails: half an XNB unit each (5 uA)
+XTT1 lta nbg vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
+XTT2 ltb nbg vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
 .ends ota_loop
 
-.subckt ota vdd vss inp inn outp outm vcmref ib ib_cmfb pwr
+.subckt ota vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb pwr
 * the CMFB loop closed: the sense gates on the outputs
-XL vdd vss inp inn outp outm vcmref ib ib_cmfb outp outm pwr ota_loop
+XL vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb outp outm pwr ota_loop
 .ends ota
