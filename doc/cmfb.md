@@ -1,154 +1,85 @@
 # Common-mode loop of the transconductor
 
-## What was wrong
+The loop is a PI controller on the folding current. Its proportional path is fast and has a
+wide linear range but no accuracy. Its integral path is slow and accurate, and it has the
+range to take up the fold balance of every part at every corner. The output common mode at
+rest is then the integral path's own offset, a few mV, whatever the mirrors do.
 
-The first CMFB held the output common mode 108 mV under vcmref at ss_cold and 77 mV over it
-at ff_cold, and 116 to 128 mV over it at the hot and high-supply crossings. The loop was
-proportional only. Two degenerated differential-difference sense pairs steer 5 uA into the
-diode cms, and a share of the folding sources (6 units, 30 uA a side) mirrors it, about
-46 uS from output CM to share current. Every error in the other currents of the fold node
-then showed up as CM error = imbalance / 46 uS. The imbalance comes from mirror ratios that
-move with Vds over the corners: the fixed folding sources (+4% to +7% hot), the split tails
-(+2%) and the CMFB sense tails (-8% at ss_cold), 4 to 7 uA at the extremes.
+## Proportional path
 
-More proportional gain does not help. With only Cp on the outputs (inh on) the loop crosses
-over at gm_loop / (2 pi Cp), 22 MHz at 46 uS with 77 deg. A share of 300 uS brought the
-error under 30 mV but the margin down to 25 deg, since the cms node then sits under the
-crossover.
+Two degenerated differential-difference pairs (XSA1/XSA2 on outp and vcmref, XSB1/XSB2 on
+outm and vcmref, 2.5 uA tails, 200 kohm between the sources) are linear to about +-350 mV a
+side. Their vcmref-side currents meet in the diode cms, and the share XPS1/XPS2 mirrors six
+times the diode's current into the fold nodes. A rise of the common mode takes current from
+cms, the share falls and the outputs come down. The gain is about 46 uS from output common
+mode to share current, which puts the crossover near 22 MHz with only Cp on the outputs.
+More gain costs margin on that load, so this path alone leaves a common-mode error of the
+fold imbalance over 46 uS.
 
-## The loop as built
-
-The proportional path is kept as it was, and an integral path beside it makes the loop a
-PI controller. The integrator compares the vcmref-side sense current (cms) with a replica of
-what that current is when both pairs are balanced (cmz). Its output ni steers a bounded slow
-share out of the fold nodes. At rest the pairs are balanced, so the CM error is their own
-offset, whatever the tails, mirrors and folding sources do.
+## Integral path
 
 | group | devices | what it does |
 |---|---|---|
-| sense pairs | XSA1/XSA2, XSB1/XSB2 (nfet_01v8_lvt W=10 L=0.5), XRCA/XRCB 200 kohm | unchanged; gates senp and senm |
-| sense tails | XTA1, XTA2, XTB1, XTB2 (nfet_01v8 W=8 L=2), 2.5 uA each | wider, Vdsat 0.06 V at ss_cold |
-| ib_cmfb diode | XNC, XNP (W=16 L=2 nf=2) | scaled with the tails, still 5 uA into pbc |
-| sense diodes | XPY/XPYC (cms), XPX/XPXC (cmx) | unchanged |
-| proportional share | XPS1/XPS2, 6 units on cms, 30 uA a side | unchanged |
-| fixed folding | XP1/XP2, 32 units (160 uA), was 30 | 10 uA a side for the steering pair to take back |
-| sense replica | XSZ (W=20, gate vcmref), XTZ (2 tail units), XPZ/XPZC | 5 uA into cmz, the cms current of two balanced pairs |
-| copies | XPI1 (cmz), XPI2 (cms), pfet_01v8_lvt W=6.5 L=2, cascodes XPI1C/XPI2C on pbc | about 2 uA each |
-| mirror | XND/XNI (nfet_01v8 W=4 L=4), cascodes XNDC/XNIC on ib | cms copy into ni, both drains held at 0.35 V |
-| integrator | XCIP (ni to vdd), XCIN (ni to vss), one 250 fF MIM unit each | ni comes up at vdd/2 with the supply |
-| steering pair | XLP, XLM (W=10 each, drains fp, fm, gate ni), XLR (W=20, gate ib), XRL about 9.5 kohm, tails XTL1/XTL2 3 units each (30 uA) | slow share 0 to 30 uA a side, 10 uA nominal |
+| DDA input | XIA1/XIA2 (senp, vcmref), XIB1/XIB2 (senm, vcmref), nfet_01v8_lvt W=4 L=1 | reads the outputs against vcmref with no degeneration |
+| DDA tails | XTIA, XTIB, nfet_01v8 W=0.84 L=4 on ib_cmfb | about 100 nA a pair |
+| DDA load | XQX/XQ1 and XQY/XQ2 (pfet_01v8 W=4 L=4), XND/XNI (nfet_01v8 W=2 L=8) | a symmetric load: the vcmref side into ni, the output side out of it |
+| keep-alive | XKX, XKY, as the tails | hold both load diodes near their working point when one side is empty |
+| hold | XIH1 to XIH4 | awake the DDA drives ni; asleep it runs into vdmp and ni floats |
+| integrator | XCI, 0.65 pF MIM from ni to vdmp | the integral corner near 1 MHz |
+| control pair | XLT (ni) and XLU (vdmp), nfet_01v8_lvt W=16 L=0.5, 55 kohm between the sources, XTT1/XTT2 5 uA each | pulls 0 to 10 uA out of cms |
 
-The integrator reads cms alone, the same node the proportional share reads. At full swing
-at ss_cold the low output pulls its pair's source to about 20 mV and that pair's tail
-leaves saturation. Both paths then lose the same gain, so the integral corner stays under
-the crossover. An integrator that read cmx against cms gained relative to the share there,
-and its margin at full swing fell to 47 deg at ss_cold (`python3 pm.py v4.spice ss_cold` in
-build/scratch/cmfb, an earlier version with copies of cmx and cms).
+The control pair's current adds to what cms carries, so the share spans 6 x (5 + 0 to
+10 uA), 30 to 90 uA a side. The fixed folding sources XP1/XP2 are 25 units (125 uA), which
+puts the balance near the middle of that span: over eleven corners and crossings the
+nominal part needs 3.3 to 5.2 uA of the control pair's 10 uA, and ni sits -170 to +48 mV
+from vdmp (operating points of bias and ota with the outputs held at vcmref, schematic).
 
-XLR compares ni with ib rather than with vcmref. A step of vcmref then reaches the loop
-only through the sense pairs, and ib, an NMOS Vgs plus 0.26 V, tracks the steering pair's
-own Vgs, so ni sits where the pair's tails stay in saturation.
+The zero of the loop is the DDA's offset. Its input pairs run at about 50 nA a device in
+weak inversion, so three load mirrors in weak inversion add about their own Vt mismatch
+each, and nothing else enters. The copies of the degenerated sense currents that the loop
+had before had about 65 mV of sigma at its zero, since a degenerated pair changes its
+current by only 1.7 parts in a thousand per mV. The DDA's currents set its gain: about
+3 uA/V against 0.65 pF keeps the integral corner under the crossover with the 1 pF pairs on
+the outputs.
 
-The supply current of the transconductor rises from 377 to 447 uA at tt: 20 uA of fixed
-folding current, 40 uA through XLR, 5 uA in the replica and 4 uA in the copies.
+The control pair reads ni against vdmp, and ni's capacitor goes to vdmp too. A step of
+vdmp (each dump) or of the supply moves both ends alike, and the integral current does not
+see it. The cm_step bench steps the loop's vcmref alone, which the control pair never sees.
+
+The PMOS bias stack (XPB, 2 units) takes 10 uA from XNP, a copy of XNB, the unit of every
+sink and tail. The folding sources and the sinks then share one reference. From ib_cmfb,
+the bias block's two PMOS outputs had added about 4% of mismatch sigma to the fold balance.
+
+## Range against mismatch
+
+The fold balance of a part, in share current a side, has about 6 uA of sigma: XPB 4.1, XNP
+2.6, the cms diode XPY 2.1, XNB 1.5 and the bias block 1.8 uA at ss_cold (a 1 mV gate source
+in series with each device in turn, scaled by the kit's Vt mismatch, outputs held at vcmref).
+In control-pair current that is about 1 uA, against a range of 10 uA centred on the nominal
+need, so three sigma leaves a quarter of the range on either side.
 
 ## Figures
 
-All figures are on the schematic netlist (cells/ota.spice). The signoff commands run from
-the project root. Scratch decks live in build/scratch/cmfb/ (dc.py: operating point, pm.py:
-benches/cmfb.sp under the scratch corner headers, st.py: the start-up deck, cs.py:
-benches/cm_step.sp).
+Runs on the schematic netlist unless a row says otherwise. "Reset state" is the operating
+point of bias and ota with pwr high and the outputs shorted, over the first 30 of the kit's
+mismatch seeds; the loop bench (benches/loop.sp) gives the same state on the drawn core.
 
-### Rows at the four corners
+| corner | CM error at rest, mV (30 samples) | ni, V (30 samples) | pm inh, deg | pm int0, deg | pm full, deg | cm_step settle, ns | startup, ns |
+|---|---|---|---|---|---|---|---|
+| tt | -14.2 to 10.2 | 0.77 to 1.04 | 91.9 | 85.5 | 89.0 | 7.2 | 557.5 |
+| ss_cold | -14.0 to 10.8 | 0.73 to 1.07 | 80.2 | 84.4 | 103.5 | 141.2 | 850.2 |
+| ss_hot | -15.0 to 10.9 | 0.71 to 0.99 | 91.2 | 88.6 | 107.2 | 8.7 | 742.5 |
+| ff_cold | -14.0 to 10.0 | 0.83 to 1.10 | 93.3 | 80.8 | 84.4 | 87.2 | 307.5 |
 
-| corner | CM error, mV | pm inh, deg | pm int0, deg | pm full, deg | start-up, ns | gm_eff, uS | ramp, % | pulse, % | cm_step settle, ns / overshoot, % |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.86 | 78.4 | 75.2 | 68.7 | 528 | 379.1 | 1.05 | 4.72 | 20 / 13.4 |
-| ss_cold | -0.04 | 84.1 | 78.3 | 75.6 | 744 | 351.1 | 2.03 | 4.37 | 100 / 29.2 |
-| ss_hot | -1.00 | 84.1 | 76.0 | 69.3 | 698 | 281.6 | 1.42 | 3.26 | 24 / 12.8 |
-| ff_cold | 3.34 | 76.0 | 74.3 | 72.8 | 398 | 496.4 | 1.00 | 6.61 | 47 / 14.1 |
+Runs: `signoff sim signoff/sawgrass.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --schematic`
+for cmfb, cm_step and startup.
 
-Runs: `signoff sim signoff/sawgrass.toml BENCH --corner CORNER` for BENCH in gm (CM error
-and gm_eff), cmfb, startup, ramp, pulse and cm_step. Decode at tt (`signoff sim
-signoff/sawgrass.toml decode --corner tt`) reads 16/16 at 0.943 mW (was 0.818 mW), and
-188.6 pJ a bit against the 120 pJ stretch row, which was already missed at 163.7 pJ.
-The decision offset at tt is 11.0 mV, |mean| + 3 sigma of 30 mismatch samples, against
-15 mV (`signoff sim signoff/sawgrass.toml offset --corner tt`), and offset_case_s1 reads
-11.6 mV, within its 9 to 15 mV.
+## Known limits
 
-### Crossings
-
-| crossing | CM error, mV | gm_eff, uS |
-|---|---|---|
-| ff_hot_low | 2.65 | 388.8 |
-| ss_cold_high | -1.10 | 352.0 |
-| tt_rc_high | 0.81 | 322.8 |
-| tt_rc_low | 0.90 | 447.9 |
-| ss_cold_rc_low | -1.53 | 489.7 |
-| ff_cold_rc_high | 3.30 | 352.2 |
-
-Run: `signoff sim signoff/crossings/crossings.toml gm --corner C`.
-
-### Scratch checks
-
-The DC CM error over 13 corners and crossings, with the loop closed and the outputs at
-rest (`python3 dc.py final.spice`, final.spice a copy of cells/ota.spice), is -4.0 mV at
-ss_cold, -3.3 mV at ss_cold_high, 0.9 mV at tt, 4.4 mV at ff_cold, 4.5 mV at ff_hot_low and
-6.7 mV at ff with 1.98 V, 125 C and res/cap high, the worst. ni sits between 0.74 V
-(ss_cold) and 1.35 V (ff, 1.98 V, 125 C).
-
-The margins and start-up where the signoff benches do not run (`python3 pm.py final.spice
-C` and `python3 st.py final.spice C`):
-
-| case | pm inh, deg | pm int0, deg | pm full, deg | start-up, ns |
-|---|---|---|---|---|
-| ff_hot_low (ff, 1.62 V, 125 C, low) | 80.1 | 73.0 | 70.7 | 482 |
-| ss_cold_high (ss, 1.98 V, -40 C, high) | 79.7 | 77.2 | 70.0 | 652 |
-| ff, 1.98 V, 125 C, high | 82.1 | 76.2 | 81.5 | 782 |
-| ss, 1.62 V, -40 C, low | 75.3 | 76.5 | 73.6 | 450 |
-| tt, res and cap high | 82.4 | 76.5 | 70.3 | |
-| tt, res and cap low | 74.2 | 73.1 | 67.4 | |
-
-The scratch start-up deck (bias, ota, bpnet and comparator, read as benches/startup.sp is
-read) gives 527 ns at tt and 742 ns at ss_cold against 528 and 744 ns from the bench.
-
-At the full differential (0.64 V, int0 on, held by a DC Vid) the common mode moves away from
-its rest value at ss_cold. `python3 dc.py final.spice C VOD` gives:
-
-| case | Vod, V | CM error, mV |
-|---|---|---|
-| ss_cold | 0.44 | -10.9 |
-| ss_cold | 0.54 | -28.1 |
-| ss_cold | 0.64 | -67.7 |
-| ss_hot | 0.64 | -12.6 |
-| ss_cold_high | 0.64 | -7.2 |
-| tt | 0.64 | -3.6 |
-| ff_cold | 0.64 | 1.2 |
-| ff, 1.98 V, 125 C, high | 0.64 | 4.0 |
-
-The ramp bench ends its window at 437 mV at ss_cold, where the shift is about 11 mV.
-
-## Review
-
-The first PI proposal (an integrator on cmx against cms into a MOS capacitor to vss, and a
-PMOS slow share gated by ni) was reviewed before it was built. The review found six faults.
-
-| fault | found | what was done | run that shows it |
-|---|---|---|---|
-| C1, high | Start-up missed its row at 6 of 8 corners (1399 ns at tt, over 3100 ns at ff, 1.98 V, 125 C). The capacitor held ni at 0 V while the supply rose, the PMOS slow share came fully on and drove the CM high, and 1.25 uA copies recharged 3.4 pF. | The slow share is a steering pair with a bounded range (0 to 30 uA a side), so a wrong ni costs at most a bounded CM error. The integrator capacitor is 0.5 pF split between vdd and vss, so ni comes up at vdd/2, within 0.4 V of its operating point at every corner. The integral corner is about 1 MHz. | startup at the four corners, 398 to 744 ns; st.py at ff_hot_low, ss_cold_high, ss low and ff 1.98 V 125 C high, 450 to 782 ns |
-| C2, medium-high | Tian's formula on the outp side alone is wrong at full swing. | The cmfb bench breaks both sense gates with one common injection and reads the mean return. A series injection on each gate, with CM means, was tried first: it closes a second loop through the open-loop differential mode, whose low-frequency gain turned T negative at DC at ff_cold. The gates now get the output differential through a 1e9 s low-pass, so they sit at outp and outm at DC but see common mode alone in AC. The sweep starts at 1 Hz, since a PI loop is near -180 deg at 10 kHz and the old start read it as positive feedback. | cmfb at the four corners; pm.py on six more cases |
-| C3, medium | At full swing at ss_cold the tail of the low-side sense pair collapses (Vds 40 mV) and the integrator moved the CM by +38.9 mV. | Partly done. The sense tails are four times wider (Vdsat 0.06 V). The integrator reads cms, as the share does, so the collapse no longer costs margin (75.6 deg full at ss_cold). The collapse itself stays: an output 350 mV under vcmref at ss_cold is at 0.46 V, and the sense device's Vgs is 0.55 to 0.59 V at any usable current, so its source would have to sit below ground. The CM shift at Vod = 0.64 V at ss_cold is now -68 mV, -11 mV at the 0.44 V the ramp reaches. Following an output at 0.46 V needs another sense structure, such as native devices or a complementary sense. | dc.py at 0.44 to 0.64 V; ramp and pulse at ss_cold, 2.0% and 4.4% |
-| C4, medium | XNI and XND were not cascoded: a 29 nA copy imbalance, 7.5 mV at ss_cold and 14.5 mV at ff, 1.98 V, 125 C, high, and finite DC gain. | Both are cascoded on ib (XNDC, XNIC), which holds their drains at 0.35 V while ni moves. The worst DC CM error over 13 cases is 6.7 mV at ff, 1.98 V, 125 C, high, where XPI1C is at the edge of saturation (Vsd 0.13 V, Vdsat 0.14 V). | dc.py at 13 cases; gm at the four corners and six crossings, under 3.4 mV |
-| C5, low-medium | ni ran out of range at 1.98 V and hot (XPI1C Vsd 0.16 V, slow share down to 5.9 uA). | ni drives the steering pair against ib, so its range is 0.74 to 1.35 V over the corners, and the slow share spans the 5 to 25 uA the fold nodes need within its 30 uA. | dc.py at 13 cases |
-| C6, low | XPL1/XPL2 were in triode at every corner, 1.7% of the signal current lost through them. | They are gone. The slow share is sunk by XLP/XLM in saturation (Vds 0.8 to 1.3 V), whose drains add about 10 fF to fp and fm. gm_eff reads 281.6 uS at ss_hot. | gm at the four corners and six crossings |
-
-One more fault turned up while building the loop. With XLR on vcmref, a step of vcmref went
-straight into the slow share, and the cm_step bench read 80% overshoot and 527 ns at tt
-(83% and 435 ns at ff_cold). XLR now takes ib, and cm_step reads 13% and 20 ns at tt.
-
-## Open points
-
-- The full-swing CM shift at ss_cold (C3) needs another sense structure.
-- The loop adds 70 uA at tt, so energy per bit rises from 163.7 to 188.6 pJ on a stretch
-  row that was already missed. A PMOS slow share that replaces part of the fixed folding
-  current, instead of an NMOS one that takes it back, would save about 50 uA.
+- At the full 0.64 V differential at ss_cold the low output sits under what the proportional
+  sense pair can follow: its tail leaves saturation and the proportional path reads a false
+  common-mode rise. The DDA, undegenerated, saturates symmetrically there and only loses
+  gain, so ni holds.
+- The DDA slews at its tail current, about 0.15 V/us on ni. A part whose balance needs ni far
+  from vdmp settles more slowly after power-up than the nominal one (three sigma is about
+  0.25 V of ni).

@@ -359,6 +359,48 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   against 0.94514 mW in 255 against 300 s (tt). Decks run by ngspice -b on copies of the run
   folders of the last CI run.
 
+## Common-mode loop under mismatch
+
+### Decode over mismatch at ss_cold: 3 parts of 10 wrong
+- Symptom: the whole analog top with the generator, 16 PRBS7 symbols at 50 mV, ten mismatch
+  parts at ss_cold: 7 decoded 16 of 16, the others 13, 9 and 10, with their smallest signed
+  Vcin at -0.03, -2.5 and -0.8 mV against about +15 mV nominal. In reset the same parts held
+  the output common mode -627 to +80 mV about vcmref, and ni sat within 0.1 V of ground in
+  half of them. Every part decoded at ss_hot and ff_cold. In running, each dump handed the
+  pairs' low common mode to vcmref, which fell from 0.806 to 0.41 V over ten bits and took the
+  comparator's input common mode under its pair's headroom.
+- Cause: the steering pair took 0 to 30 uA a side out of the fold nodes, and the nominal part
+  needed 2.5 uA of it at ss_cold and 24.5 uA at ff 1.98 V 125 C, so the range was not centred
+  at any corner. The fold balance had about 11 uA of sigma a side (XPB alone 7.8 uA, the bias
+  block's two PMOS outputs 4.6 and 2 x 2.4 uA). The integrator compared copies of the
+  degenerated sense current with a replica through weak-inversion PMOS diodes of 6.5 um2,
+  which put 65 mV of sigma on its zero. The dump and the loop shared vcmref.
+  Scratch runs: operating points of bias and ota with 1 mV gate sources in series with each
+  device in turn, and the same over the kit's mismatch seeds, schematic (hsa compatibility, as
+  signoff runs ngspice: without it the nominal part's operating point at ss_cold sat on a
+  second, low solution).
+- Fix (doc/cmfb.md): a DDA of its own for the integral path, a control pair that adds 0 to
+  10 uA into cms so the share spans 30 to 90 uA a side with the nominal need near the middle
+  at eleven corners, the PMOS bias stack from a copy of XNB, and vdmp for the dump and the park.
+  Reset state over 30 parts: -15 to +11 mV of common mode, ni at least 0.55 V from either rail.
+
+### New loop: tried and not kept
+- The integrator capacitor from ni to vcmref, with the control pair against vcmref, so that a
+  step of the reference moves both: the integrator's own current then flowed into vcmref's
+  100 kohm and moved the reference by up to 20 mV at start-up. ni and the control pair now go
+  to vdmp, which the loop's step bench does not move.
+- The control pair on a single source resistor to ground: ni sat 1.15 V at ss_cold and 0.8 V
+  at ff_cold, and the capacitor's start at vdd/2 was 0.3 V from it at both, so start-up was
+  slew-bound. The pair against vdmp keeps ni within 0.17 V of vdmp at every corner.
+- Eight times the DDA's current on half the capacitor (integral corner about 8 times higher):
+  the margin with int0 on fell to 22 deg at tt and 30 deg at ss_cold (`signoff sim
+  signoff/sawgrass.toml cmfb --corner tt,ss_cold --schematic`). At twice the current on
+  0.65 pF it reads 80 to 89 deg.
+- No keep-alive in the DDA's load: at start-up the output side emptied, its diode rose to
+  1.5 V, and 50 nA took microseconds to pull 0.3 pF of mirror gates back; start-up read
+  1477 ns at ss_cold. With a keep-alive of one tail unit it reads 850 ns; half a unit read
+  1024 ns (the DDA's zero improved from 5.3 to 4.3 mV sigma, not kept).
+
 ## Model
 
 ### Noise estimate dominated by the band above 1 GHz
