@@ -181,6 +181,41 @@ def cm_step_figures(cols, t_step, band=1e-3):
     return {"cm_settle_ns": (last - t_step) * 1e9, "cm_overshoot_pct": max(peak, 0.0) / abs(step) * 100}
 
 
+def loop_figures(cols, vdd, reset, t0, nbits):
+    """cols: time, outp, outm, vcmref, ni, inh gate. reset: the span (s) read in reset, ending
+    where pwr first falls. The bits start at t0, each with one window in each half-frame,
+    opening where inh's gate falls through vdd/2.
+
+    cm_reset_mv is the output common mode minus vcmref averaged over the reset span, cm_run_mv
+    the same from 5 to 25 ns after each window opens, and vcmref_walk_mv vcmref at each opening
+    against its value at the end of reset; each of the last two is the signed value of largest
+    magnitude over the windows. ni_margin_v is min(ni, vdd - ni) over the whole run."""
+    t, outp, outm, vcmref, ni, inh = cols
+    if nbits < 1:
+        raise MeasureError("no bit to read")
+    if not reset[0] < reset[1] <= t0:
+        raise MeasureError("the reset span does not end before the first bit")
+    falls = sum(1 for a, b in zip(inh, inh[1:]) if a > vdd / 2 >= b)
+    if falls != 2 * nbits:
+        raise MeasureError(f"inh opens {falls} times, not {2 * nbits}")
+    opens = []
+    for k in range(2 * nbits):
+        start = t0 + k * BIT / 2
+        t_open = crossing(t, inh, vdd / 2, "fall", after=start)
+        if t_open >= start + BIT / 2:
+            raise MeasureError(f"bit {k // 2}: no window opens in half-frame {k % 2}")
+        opens.append(t_open)
+    cm = [(a + b) / 2 - c for a, b, c in zip(outp, outm, vcmref)]
+    ref_reset = value_at(t, vcmref, reset[1])
+    cm_run = [average(t, cm, a + 5e-9, a + 25e-9) for a in opens]
+    walk = [value_at(t, vcmref, a) - ref_reset for a in opens]
+    windows = [(a * 1e9, c * 1e3, w * 1e3) for a, c, w in zip(opens, cm_run, walk)]
+    return {"cm_reset_mv": average(t, cm, *reset) * 1e3,
+            "cm_run_mv": max(cm_run, key=abs) * 1e3,
+            "vcmref_walk_mv": max(walk, key=abs) * 1e3,
+            "ni_margin_v": min(min(x, vdd - x) for x in ni)}, windows
+
+
 def ramp_figures(cols, vdd):
     """cols: time, C0p, C0m, inh gate, int0 gate. The window runs from inh falling to int0
     falling (vdd/2). Error of Vod at the window's end against the line fitted from 3 to 10 ns
@@ -477,6 +512,15 @@ def run(bench):
     elif bench == "cm_step":
         cols = read_columns(os.path.join(folder, "cm_step_meas.txt"), ["v(outp)", "v(outm)", "v(vcmref)"])
         figures = cm_step_figures(cols, 100e-9)
+    elif bench == "loop":
+        cols = read_columns(os.path.join(folder, "loop_meas.txt"),
+                            ["v(outp)", "v(outm)", "v(vcmref)", "v(xcore.xota.xl.ni)", "v(xcore.xbp.inh_g)"])
+        p = read_params(os.path.join("build", "stim", "loop.inc"),
+                        ["loop_reset_read", "loop_reset_end", "loop_t0", "loop_bits"])
+        figures, windows = loop_figures(cols, vdd, (p["loop_reset_read"], p["loop_reset_end"]),
+                                        p["loop_t0"], int(p["loop_bits"]))
+        for k, (at, cm, walk) in enumerate(windows):
+            print(f"window {k} opens {at:.3f} ns: cm {cm:.3f} mV, vcmref walk {walk:.3f} mV")
     elif bench == "ramp":
         cols = read_columns(os.path.join(folder, "ramp_meas.txt"),
                             ["v(xcore.xbp.c0p)", "v(xcore.xbp.c0m)", "v(xcore.xbp.inh_g)",

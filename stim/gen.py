@@ -20,6 +20,8 @@ Files written into the output folder (see README.txt written beside them):
   offset_search_sq.inc   the search's Vid (node sar_vid) over window 0 of each of those bits
   offset_bits_case_s1.inc, offset_search_case_s1_sq.inc   the same with window 1 3 ns
                     longer and a common input over both windows (second review, case 1)
+  loop.inc          the reset state, then successive bits of the phase table with the
+                    comparator idle, the decode's first symbols as pulses, the reading times
   pulse_<s><mV>.inc one pulse in that window, s = p (inp high) or n (inn high)
 """
 import argparse
@@ -103,6 +105,14 @@ DECISION_AT = 180e-9               # dec read, as the logic captures it
 # a time reversal. dec holds from the latch's decision until clamp.
 SEARCH_STEP_AT = 192.5e-9
 SEARCH_RESET = (5e-9, 10e-9)       # the search's reset pulse, before the first bit
+
+# Common-mode loop bench: the reset state read over its last LOOP_RESET_READ, then LOOP_BITS bits
+# of the table with the decode's first symbols. The comparator's own phases are held idle.
+# Two bits, because the bench runs 31 times at each of four corners in CI and three bits took
+# 1.4 times as many iterations; the second bit already starts from a dump.
+LOOP_BITS = 2
+LOOP_RESET_READ = 10e-9
+LOOP_IDLE = {"save": "0", "clamp": "{vdd}", "latch": "0"}
 
 
 def prbs7(nbits, seed=0x7F):
@@ -270,6 +280,27 @@ def search_squarer(common=None, nbits=SEARCH_LEAD + SEARCH_STEPS):
                    f"Bsar_n sq_n sq_cm V = -{expr}/2\n")
 
 
+def loop_bits(edges=BIT_EDGES, nbits=LOOP_BITS):
+    """Phases, squarer and reading times of the common-mode loop bench."""
+    phases = repeated_edges({k: v for k, v in edges.items() if k not in LOOP_IDLE}, nbits)
+    text = "".join(step_source(f"Vph_{name}", name, times, start)
+                   for name, (start, times) in phases.items())
+    text += "".join(f"Vph_{name} {name} 0 {level}\n" for name, level in LOOP_IDLE.items())
+
+    # reset lasts until pwr first falls (20 ns at TB = 80 ns); the operating point is its
+    # settled state, so a short stretch of it is enough to read
+    reset_end = min(times[0] for _, times in phases.values())
+    if reset_end <= LOOP_RESET_READ:
+        raise ValueError("reset shorter than its reading")
+    # the run ends as the last window closes: the rest of that bit is read by nothing
+    t_end = TB + (nbits - 1) * BIT + max(edges["inh"][1]) * 1e-9
+    pulses = [sin2_pulse(c, DECODE_MV) for c in pulse_centres(prbs7(nbits, DECODE_SEED), TB)]
+    text += squarer_sources("sq", pwl_points(pulses, t_end))
+    params = [("loop_reset_read", reset_end - LOOP_RESET_READ), ("loop_reset_end", reset_end),
+              ("loop_t0", TB), ("loop_bit", BIT), ("loop_bits", nbits), ("loop_end", t_end)]
+    return text + "".join(f".csparam {name} = {value:.6g}\n" for name, value in params)
+
+
 def write_all(out):
     os.makedirs(out, exist_ok=True)
     bits = prbs7(NBITS, DECODE_SEED)
@@ -297,6 +328,7 @@ def write_all(out):
     files["offset_bits_case_s1.inc"] = header + search_bits(BIT_EDGES_CASE_S1)
     files["offset_search_sq.inc"] = header + search_squarer()
     files["offset_search_case_s1_sq.inc"] = header + search_squarer("vcom")
+    files["loop.inc"] = header + loop_bits()
     for mv in (150, 10):
         for sign in ("p", "n"):
             peak = mv if sign == "p" else -mv
@@ -318,7 +350,10 @@ def write_all(out):
         "times (.csparam) and DAC range (.param search_range).\n"
         "offset_search_sq.inc: sq_p/sq_n = +-v(sar_vid)/2 over window 0 of each of those bits.\n"
         "offset_bits_case_s1.inc, offset_search_case_s1_sq.inc: the same with window 1 3 ns longer (int "
-        "opens at 143 ns, inh closes at 148 ns) and a common DC input {vcom} over both windows of each bit.\n")
+        "opens at 143 ns, inh closes at 148 ns) and a common DC input {vcom} over both windows of each bit.\n"
+        f"loop.inc: reset until pwr falls, then {LOOP_BITS} bits of the same table from {TB * 1e9:g} ns with "
+        f"save = latch = 0 and clamp = vdd throughout, the decode's first {LOOP_BITS} symbols as {DECODE_MV:g} mV "
+        "pulses on sq_p, sq_n, and the reading times (.csparam loop_*).\n")
     for name, text in files.items():
         with open(os.path.join(out, name), "w") as f:
             f.write(text)

@@ -526,3 +526,107 @@ def test_read_columns_extracted_names(tmp_path):
     assert (p, n) == ([1.0, 3.0, 5.0], [2.0, 4.0, 6.0])
     with pytest.raises(m.MeasureError):
         m.read_columns(str(f), ["v(xcore.xbp.c1p)"])
+
+
+# ---- loop ------------------------------------------------------------------------------------
+
+def loop_cols(cm_reset, cm_win, walk, ni_at=None, t0=80 * NS, vdd=1.8, skip=None):
+    """Two half-frames a bit from t0, a window 10 to 45 ns into each (inh's gate falling over
+    200 ps). The output common mode about vcmref is cm_reset over 9.5 to 20.5 ns, cm_win[j]
+    around 5 to 25 ns into window j and 50 mV elsewhere; vcmref is 0.903 V until 15 ns, 0.9 V
+    until 20.5 ns, 0.9 + walk[j] for 40 ns from half-frame j's start and 0.902 V elsewhere. ni is 0.9 V but
+    for {time: V} held 1 ns. skip: a window left shut."""
+    t = grid(t0 + len(cm_win) * 100 * NS)
+    ni_at = ni_at or {}
+    outp, outm, ref, ni, inh = [], [], [], [], []
+    for a in t:
+        j = min(int((a - t0) // (100 * NS)), len(cm_win) - 1) if a >= t0 else -1
+        x = a - t0 - j * 100 * NS
+        if j < 0:
+            cm = cm_reset if 9.5 * NS <= a < 20.5 * NS else 0.05
+            v = 0.903 if a < 15 * NS else 0.9 if a < 20.5 * NS else 0.902
+        else:
+            cm = cm_win[j] if 14.5 * NS <= x <= 35.6 * NS else 0.05
+            v = 0.9 + walk[j] if x < 40 * NS else 0.902
+        vd = 0.2 * math.sin(a / (7 * NS))
+        outp.append(v + cm + vd / 2)
+        outm.append(v + cm - vd / 2)
+        ref.append(v)
+        ni.append(next((w for at, w in ni_at.items() if abs(a - at) <= 0.5 * NS), 0.9))
+        shut = j < 0 or j == skip or x >= 45 * NS
+        inh.append(vdd if shut else vdd * min(1.0, max(0.0, (10.2 * NS - x) / (0.2 * NS))))
+    return [t, outp, outm, ref, ni, inh]
+
+
+def loop_figures(cols, nbits=2, reset=(10 * NS, 20 * NS)):
+    return m.loop_figures(cols, 1.8, reset, 80 * NS, nbits)
+
+
+def test_loop_known_answers():
+    f, windows = loop_figures(loop_cols(-0.012, [0.005, -0.020, 0.012, -0.003], [0.001, -0.004, 0.003, 0.002],
+                                        ni_at={150 * NS: 0.35, 300 * NS: 1.55}))
+    assert f["cm_reset_mv"] == pytest.approx(-12, abs=1e-6)
+    assert f["cm_run_mv"] == pytest.approx(-20, abs=1e-6)
+    assert f["vcmref_walk_mv"] == pytest.approx(-4, abs=1e-6)
+    assert f["ni_margin_v"] == pytest.approx(0.25)
+    assert [w[0] for w in windows] == pytest.approx([90.1, 190.1, 290.1, 390.1], abs=1e-3)
+
+
+def test_loop_worst_in_both_orders():
+    f, _ = loop_figures(loop_cols(0.007, [0.020, -0.005, -0.012, 0.003], [0.004, -0.001, 0.002, -0.003],
+                                  ni_at={150 * NS: 1.55, 300 * NS: 0.35}))
+    assert f["cm_reset_mv"] == pytest.approx(7, abs=1e-6)
+    assert f["cm_run_mv"] == pytest.approx(20, abs=1e-6)
+    assert f["vcmref_walk_mv"] == pytest.approx(4, abs=1e-6)
+    assert f["ni_margin_v"] == pytest.approx(0.25)
+    # the rail nearer to ni counts: 0.3 V from ground against 0.4 V from vdd, in both orders
+    for at in ({150 * NS: 0.3, 300 * NS: 1.4}, {150 * NS: 1.4, 300 * NS: 0.3}):
+        g, _ = loop_figures(loop_cols(0, [0] * 4, [0] * 4, ni_at=at))
+        assert g["ni_margin_v"] == pytest.approx(0.3)
+
+
+def test_loop_missing_or_extra_window_fails():
+    with pytest.raises(m.MeasureError):
+        loop_figures(loop_cols(0, [0] * 4, [0] * 4, skip=3))
+    with pytest.raises(m.MeasureError):
+        loop_figures(loop_cols(0, [0] * 4, [0] * 4), nbits=3)
+    with pytest.raises(m.MeasureError):
+        loop_figures(loop_cols(0, [0] * 6, [0] * 6), nbits=2)
+    with pytest.raises(m.MeasureError):
+        loop_figures(loop_cols(0, [0] * 4, [0] * 4), reset=(20 * NS, 90 * NS))
+
+
+LOOP_NAMES = "time v(outp) v(outm) v(vcmref) v(xcore.xota_xl_ni) v(xcore.xbp_inh_g)"
+
+
+def loop_run(tmp_path, monkeypatch, rows, params=True):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "loop_meas.txt").write_text(LOOP_NAMES + "\n" + "\n".join(rows) + "\n")
+    if params:
+        (tmp_path / "build" / "stim").mkdir(parents=True)
+        (tmp_path / "build" / "stim" / "loop.inc").write_text(
+            ".csparam loop_reset_read = 1e-08\n.csparam loop_reset_end = 2e-08\n"
+            ".csparam loop_t0 = 8e-08\n.csparam loop_bits = 2\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return m.main(["measure.py", "loop"])
+
+
+def loop_rows():
+    cols = loop_cols(-0.012, [0.005, -0.020, 0.012, -0.003], [0.001, -0.004, 0.003, 0.002])
+    return [" ".join(f"{c[k]:.12g}" for c in cols) for k in range(len(cols[0]))]
+
+
+def test_loop_post_step(tmp_path, monkeypatch, capsys):
+    assert loop_run(tmp_path, monkeypatch, loop_rows()) == 0
+    out = capsys.readouterr().out
+    assert "cm_run_mv = -20" in out and "vcmref_walk_mv = -4" in out
+
+
+def test_loop_post_step_garbled_or_missing_input_fails(tmp_path, monkeypatch):
+    rows = loop_rows()
+    rows[500] = rows[500].replace(" ", " x", 1)
+    assert loop_run(tmp_path / "a", monkeypatch, rows) == 1
+    assert loop_run(tmp_path / "b", monkeypatch, loop_rows(), params=False) == 1
+    assert loop_run(tmp_path / "c", monkeypatch, loop_rows()[:2]) == 1

@@ -359,6 +359,19 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   against 0.94514 mW in 255 against 300 s (tt). Decks run by ngspice -b on copies of the run
   folders of the last CI run.
 
+### Loop bench: the common mode in the windows moved with the time step
+- Symptom: the first draft of the loop bench (three bits, steps up to 0.5 ns) read cm_run_mv
+  -15.10, -13.48, -12.55, -9.31 and -12.25 mV with steps up to 0.5, 1, 0.2, 0.1 and 0.05 ns,
+  and vcmref_walk_mv from 6.96 to 8.42 mV. The first window agreed within 1.5 mV, later ones
+  differed by up to 6.5 mV (tt, extracted core, no mismatch).
+- Cause: the step control at ngspice's default tolerances. The error is not monotonic in the
+  step, and it grows from window to window because vcmref carries it from bit to bit (1.3 mV
+  apart between runs before the fourth window).
+- Fix: `.option trtol=1`. Steps up to 2 ns then read -12.61 and 7.56 mV against -12.25 and
+  7.47 mV of the 50 ps run, and on two bits 2 ns and 0.5 ns steps agree within 0.1 mV.
+  reltol=1e-4 converged as well but took more iterations. Decks run by ngspice -b on copies of
+  the run folder of `signoff sim signoff/sawgrass.toml loop --corner tt`.
+
 ## Model
 
 ### Noise estimate dominated by the band above 1 GHz
