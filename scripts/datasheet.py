@@ -37,6 +37,7 @@ NETLIST = {
     "offset_sch": "schematic",
     "cmfb": "schematic",
     "comparator": "schematic",
+    "loop": "extracted core",
     "logic": "RTL",
     "flow": "flow (sky130hd)",
 }
@@ -69,6 +70,10 @@ GROUPS = [
         ("sawgrass", ("cmfb_stability",), "CMFB phase margin, worst of three loads", 1),
         ("sawgrass", ("cm_settle",), "CM settling to 1 mV after a 20 mV vcmref step, Cp only", 1),
         ("sawgrass", ("startup",), "Start-up, supply at 90% to CM and preamplifier within 20 mV", 1),
+        ("sawgrass", ("loop_cm_reset",), "CM minus vcmref in reset, every mismatch sample", 2),
+        ("sawgrass", ("loop_cm_run",), "CM minus vcmref in the windows of two bits, every mismatch sample", 2),
+        ("sawgrass", ("loop_ni",), "Integrator node ni from its nearest rail, every mismatch sample", 3),
+        ("sawgrass", ("vcmref_walk",), "vcmref at each window's opening against reset, every mismatch sample", 3),
     ]),
     ("Comparator", [
         ("sawgrass", ("comparator_resolution",), "+-1 mV from 1 pF decided 0 1 1 0 (1 = yes)", 0),
@@ -264,6 +269,33 @@ def per_corner(values, name, corners, path):
     return {corner: found[corner] for corner in corners}
 
 
+def per_sample(values, name, corners, samples, path):
+    """A row held by every mismatch sample: its nominal value at each corner and every value,
+    nominal and samples, in one list. Each corner must have its nominal value and exactly
+    `samples` samples, numbered 1 to `samples`."""
+    nominal, found = {}, {}
+    for where, value, _ in values.get(name, []):
+        corner, _, number = where.partition(" sample ")
+        if corner not in corners:
+            raise DatasheetError(f"{path}: row {name} at '{where}', which is not one of its corners")
+        key = (corner, number)
+        if key in found:
+            raise DatasheetError(f"{path}: row {name} at {where} twice")
+        found[key] = value
+        if not number:
+            nominal[corner] = value
+    if name not in values:
+        raise DatasheetError(f"{path}: no row {name}")
+    wanted = {(corner, str(k) if k else "") for corner in corners for k in range(samples + 1)}
+    missing = sorted(wanted - set(found))
+    extra = sorted(set(found) - wanted)
+    if missing or extra:
+        names = [f"{c} sample {k}" if k else c for c, k in missing + extra]
+        raise DatasheetError(f"{path}: row {name} has {'no value' if missing else 'an unexpected value'} "
+                             f"at {', '.join(names)}")
+    return {corner: nominal[corner] for corner in corners}, list(found.values())
+
+
 def spread(by_corner):
     """Least, typical (tt) and greatest of a row's values."""
     if "tt" not in by_corner:
@@ -419,6 +451,11 @@ def characteristic(run, names, label, digits, netlist):
     if row.get("statistic") == "3sigma":
         least = greatest = None
         typical = bound_from_row(run.values, name, run.values_path)
+    elif row.get("samples"):
+        nominal, every = per_sample(run.values, name, run.corners_of(name), row["samples"], run.values_path)
+        if "tt" not in nominal:
+            raise DatasheetError(f"row {name}: no value at tt")
+        least, typical, greatest = min(every), nominal["tt"], max(every)
     else:
         values = run.by_corner(name)
         if list(values) == ["tt"] and name in SPREAD_FROM_BENCH:

@@ -38,6 +38,42 @@ def test_spread_keeps_signs():
     assert d.spread(d.per_corner(values, "cm_error", CORNERS, "values.csv")) == (-3.5, 1.5, 2.0)
 
 
+def sample_values(tmp_path, rows):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"loop_ni,{w},{v},V,schematic\n" for w, v in rows))
+    return d.read_values(str(path))
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_per_sample_known_answer_in_both_orders(tmp_path, low_first):
+    rows = [("tt", 0.8), ("tt sample 1", 0.7), ("tt sample 2", 0.9),
+            ("ss_cold", 0.6), ("ss_cold sample 1", 0.55), ("ss_cold sample 2", 0.65)]
+    if not low_first:
+        rows[1], rows[2] = ("tt sample 1", 0.9), ("tt sample 2", 0.7)
+        rows[4], rows[5] = ("ss_cold sample 1", 0.65), ("ss_cold sample 2", 0.55)
+    nominal, every = d.per_sample(sample_values(tmp_path, rows), "loop_ni", ["tt", "ss_cold"], 2, "v")
+    assert nominal == {"tt": 0.8, "ss_cold": 0.6}
+    assert (min(every), max(every)) == (0.55, 0.9)
+
+
+def test_per_sample_missing_sample_fails(tmp_path):
+    rows = [("tt", 0.8), ("tt sample 1", 0.7)]
+    with pytest.raises(d.DatasheetError, match="tt sample 2"):
+        d.per_sample(sample_values(tmp_path, rows), "loop_ni", ["tt"], 2, "v")
+
+
+def test_per_sample_missing_nominal_fails(tmp_path):
+    rows = [("tt sample 1", 0.7), ("tt sample 2", 0.9)]
+    with pytest.raises(d.DatasheetError, match="no value at tt"):
+        d.per_sample(sample_values(tmp_path, rows), "loop_ni", ["tt"], 2, "v")
+
+
+def test_per_sample_unknown_corner_fails(tmp_path):
+    rows = [("tt", 0.8), ("tt sample 1", 0.7), ("ff_hot sample 1", 0.7)]
+    with pytest.raises(d.DatasheetError, match="not one of its corners"):
+        d.per_sample(sample_values(tmp_path, rows), "loop_ni", ["tt"], 1, "v")
+
+
 def test_spread_needs_tt():
     with pytest.raises(d.DatasheetError):
         d.spread({"ss_cold": 1.0, "ff_cold": 2.0})

@@ -1,10 +1,9 @@
 # Sleeping transconductor
 
-The ota drew 447 uA for the whole bit, although its outputs are used only from 5 to 40 and
-105 to 140 ns. With the phase pwr (high 0-40 and 100-140 ns, and throughout reset) it cuts
-every main branch while pwr is low and wakes 10 ns before each window opens. The PMOS bias
-stack, the CMFB sense pairs, their replica and the integrator copies stay on, 24.6 uA at tt.
-Over a bit the ota averages 198.5 uA at tt instead of 447 uA.
+The ota's outputs are used only from 5 to 40 and 105 to 140 ns of a bit. With the phase pwr
+(high 0-40 and 100-140 ns, and throughout reset) it cuts every main branch while pwr is low
+and wakes 10 ns before each window opens. The bias stacks, the CMFB sense pairs, the
+integral path's DDA and its control pair stay on.
 
 ## Design
 
@@ -20,29 +19,29 @@ common mode fell to -758 mV (scratch run A below). So:
   window ended, and both windows see the same wake.
 - Each switch sits in the drain of its source, so the source's own Vgs never moves. A
   source-side switch also moves the held gate through Cgs (pbh -188 mV in a scratch run).
-- The outputs are parked at vcmref through two lvt switches, and inh still shorts them.
-- ni is held: asleep, both integrator copies run on into vcmref instead of ni, so they keep
-  their state and ni keeps its charge. The steering pair's channel charge (ni rises 15 to
-  20 mV while asleep) returns at wake.
+- The outputs are parked at vdmp through two lvt switches, and inh still shorts them. vdmp
+  is the dump's reference, so what the outputs give up at each park never reaches the loop's
+  vcmref.
+- ni is held: asleep, both outputs of the integral path's DDA run on into vdmp instead of ni,
+  so the DDA keeps its state and ni keeps its charge. ni only drives the control pair's gate,
+  whose source does not move at the cut.
 
 | switch | where | device | cut |
 |---|---|---|---|
 | XST1, XST2 | drain of the input tails | nfet_01v8_lvt W=10 | 2 x 90 uA |
 | XSK1, XSK2 | drain of the output sinks | nfet_01v8_lvt W=10 | 2 x 90 uA |
-| XSL1, XSL2 | drain of the steering tails | nfet_01v8_lvt W=4 | 2 x 30 uA (XLR's 40 uA from vdd with them) |
-| XSF1, XSF2 | joined drains of the fixed folding sources and the share, to fp, fm | pfet_01v8 W=32 | 2 x 190 uA |
+| XSF1, XSF2 | joined drains of the fixed folding sources and the share, to fp, fm | pfet_01v8 W=32 | 2 x 180 uA |
 | XSM1, XSM2 | drain of the input pair, to fm, fp | pfet_01v8_lvt W=10 | none; the rising tail node does not draw on the fold nodes |
-| XKP, XKM | outp, outm to vcmref | nfet_01v8_lvt W=2 | on while asleep |
-| XIH1 to XIH4 | copy outputs to ni or to vcmref | smallest lvt | none; hold ni |
+| XKP, XKM | outp, outm to vdmp | nfet_01v8_lvt W=2 | on while asleep |
+| XIH1 to XIH4 | DDA outputs to ni or to vdmp | smallest lvt | none; hold ni |
 
-Held nets: nbh (tails, sinks, steering tails), ibh (NMOS cascodes and XLR), pbh (XP1, XP2),
+Held nets: nbh (tails, sinks), ibh (NMOS cascodes), pbh (XP1, XP2),
 pch (PMOS cascodes) and csh (the proportional share, behind a wider gate because it is inside
 the common-mode loop).
 
 The held nets took away the soft bias nodes that the common-mode loop's margin leaned on, so
 a 40 fF MIM capacitor across each sense pair's degeneration resistor puts a zero at 20 MHz,
-near the 22 MHz crossover on Cp. The loop's worst margin reads 70.7 to 82.2 deg over the
-four corners.
+near the 22 MHz crossover on Cp.
 
 A small driver makes the phases in the ota. pwr goes through two inverters (sleep, awake),
 then splits: one inverter to the PMOS switches (psw) and two to the NMOS switches (nsw), so
