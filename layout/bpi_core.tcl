@@ -55,8 +55,8 @@ proc core::draw {} {
     # ---------------------------------------------------------------- pins of the two cells
     lassign [bbox ota] ox1 oy1 ox2 oy2
     lassign [bbox bpnet] bx1 by1 bx2 by2
-    foreach name {outp outm vcmref inp inn ib ib_cmfb pwr vdd vss} { set O($name) [pin ota $name] }
-    foreach name {outp outm vcmref cinp cinm int hsel inh cmp dump vdd vss} { set B($name) [pin bpnet $name] }
+    foreach name {outp outm vcmref vdmp inp inn ib ib_cmfb pwr vdd vss} { set O($name) [pin ota $name] }
+    foreach name {outp outm vdmp cinp cinm int hsel inh cmp dump vdd vss} { set B($name) [pin bpnet $name] }
 
     # ---------------------------------------------------------------- placement
     # bpnet sits GAP to the right, raised so that its outp meets the ota's outp
@@ -84,9 +84,9 @@ proc core::draw {} {
     r metal2 [expr {$xm-.14}] [expr {min($y1,$y2)-.14}] [expr {$xm+.14}] [expr {max($y1,$y2)+.14}]
     r metal2 [expr {$xm-.14}] [expr {$y2-.14}] $x2 [expr {$y2+.14}]
 
-    # ---------------------------------------------------------------- vcmref
-    # down the gap on met3, clear of the met2 outputs
-    lassign $O(vcmref) x1 y1; lassign $B(vcmref) x2 y2
+    # ---------------------------------------------------------------- vdmp
+    # from the ota's bus at its east edge, up the gap on met3 to bpnet's dump switches
+    lassign $::ota::EXIT(vdmp) x1 y1; lassign $B(vdmp) x2 y2
     set xv [expr {$ox2 + 2.0}]
     r metal2 $x1 [expr {$y1-.15}] [expr {$xv+.2}] [expr {$y1+.15}]
     v2 $xv $y1
@@ -105,7 +105,7 @@ proc core::draw {} {
     }
 
     # ---------------------------------------------------------------- ports of the top cell
-    foreach name {inp inn ib ib_cmfb} {
+    foreach name {inp inn ib ib_cmfb vcmref vdmp} {
         lassign $O($name) x y
         label_port $name metal2 $x $y -1.0 0
     }
@@ -125,8 +125,6 @@ proc core::draw {} {
         lassign $O($name) x y
         label_port $name metal2 $x $y 1.0 0 0.28
     }
-    lassign $O(vcmref) x y
-    label_port vcmref metal2 $x $y 1.0 0
     lassign $O(vdd) x y
     label_port vdd metal1 [expr {$ox2 - 0.5}] $y 0.5 0 1.2
     lassign $O(vss) x y

@@ -7,7 +7,7 @@ namespace eval bpnet {
     array set track {
         int0_s -1.6  int1_s -1.6  hselb -0.4
         vss 0.8  vdd 2.0  int 3.2  cmp 4.4  dump 5.6  hsel 6.8  inh 8.0
-        shield_w1 9.2  vcmref 10.4  shield_w2 11.6  cinp 12.8  cinm 14.0  shield_w3 15.2
+        shield_w1 9.2  vdmp 10.4  shield_w2 11.6  cinp 12.8  cinm 14.0  shield_w3 15.2
         int0_g 16.4  int1_g 16.4  cmp_g 16.4  dump_g 16.4  shield_w4 17.3
         outp 18.8  outm 20.9  shield_w5 22.4
     }
@@ -420,7 +420,7 @@ proc bpnet::column {} {
     # The dump driver sits below its switches, so that the plate trunks end at the last one.
     foreach plate {c0p c0m c1p c1m} {
         set y [expr {$y - $pitch}]
-        tg d_$plate $y 1 4 vcmref $plate dump_g dump_gb
+        tg d_$plate $y 1 4 vdmp $plate dump_g dump_gb
     }
     set bottom $y
     driver dump [expr {$bottom - $pitch}] 1 4 8 2
@@ -520,10 +520,10 @@ proc bpnet::pins {} {
     foreach cin {cinp cinm} {
         reach $cin 0.3
     }
-    set yvcmref [expr {$bottom + 3 * $pitch + 0.45}]
+    set yvdmp [expr {$bottom + 3 * $pitch + 0.45}]
     feed outp [expr {$axis + 1.4}] 0
     feed outm [expr {$axis - 1.4}] 0
-    feed vcmref $yvcmref 0
+    feed vdmp $yvdmp 0
 
     match c0p c0m c1p c1m
     match outp outm
@@ -532,7 +532,7 @@ proc bpnet::pins {} {
 
     set pins [list vdd metal1 0.3 [expr {$top - 1.7}] vss metal1 0.3 0.8 \
         outp metal2 0.3 [expr {$axis + 1.4}] outm metal2 0.3 [expr {$axis - 1.4}] \
-        vcmref metal2 0.3 $yvcmref]
+        vdmp metal2 0.3 $yvdmp]
     foreach pin {cinp cinm} {
         lappend pins $pin metal2 $track($pin) 0.3
     }

@@ -294,24 +294,30 @@ proc ota::res {l nx x y} {
 
 # Block of small devices (the CMFB): rows side by side from x, every device's fingers in a
 # row of its kind (dev), each row's tracks joined by met3 to the bus BUS above all rows.
-# devs: {drain gate source nf W L} per device.  Returns the x after the row.  yb: the row's
-# bottom if not the block's; dummies 0: none (a MOS capacitor).
-proc ota::brow {name dev x devs {yb ""} {dummies 1}} {
+# devs: {drain gate source nf W L} per device, a 7th element for a device of another kind.
+# Returns the x after the row.  yb: the row's bottom if not the block's; dummies 0: none (a MOS
+# capacitor); order: the devices' indices finger by finger, if not each device's nf in turn.
+proc ota::brow {name dev x devs {yb ""} {dummies 1} {order {}}} {
     variable BY; variable BROWS
     if {$yb eq ""} {set yb $BY}
     set rail [expr {[string match *pfet* $dev] ? "vdd" : "vss"}]
     set dm [expr {$dummies ? "d" : ""}]
     set pat [concat t $dm]; set map {}; set sd {}; set g {}; set wm 0; set lm 0; set ln 99; set i 0
+    set letters {}
     foreach dv $devs {
-        lassign $dv dn gn sn nf w l
+        lassign $dv dn gn sn nf w l own
         set L [lindex {A B C E F G H I J K M N O P Q R S U V W X Y Z} $i]; incr i
         set wf [expr {$w/double($nf)}]
-        dict set map $L [list $sn $dn $gn 1 $wf $l]
-        for {set k 0} {$k < $nf} {incr k} { lappend pat $L }
+        set f [list $sn $dn $gn 1 $wf $l]
+        if {$own ne ""} {lappend f $own}
+        dict set map $L $f
+        lappend letters $L
+        if {$order eq ""} { for {set k 0} {$k < $nf} {incr k} { lappend pat $L } }
         foreach n [list $sn $dn] { if {$n ni $sd} {lappend sd $n} }
         if {$gn ni $g} {lappend g $gn}
         set wm [expr {max($wm,$wf)}]; set lm [expr {max($lm,$l)}]; set ln [expr {min($ln,$l)}]
     }
+    foreach k $order { lappend pat [lindex $letters $k] }
     if {$rail ni $sd} {lappend sd $rail}
     # room for one met3 link a track, 0.8 apart, over the row (gaps added at its end)
     set ncol [expr {[llength $sd] + [llength $g]}]
@@ -332,60 +338,28 @@ proc ota::brow {name dev x devs {yb ""} {dummies 1}} {
     foreach n $g  { lappend BROWS [list $n [expr {$x+0.5+$k*0.8}] ${name}g]; incr k }
     return [expr {$x + $wid + 3.0}]
 }
-# a resistor of the block (nx strips of l in series) between nets a and b, from x
-proc ota::bres {name a b l nx x} {
-    variable BY; variable BROWS; variable BTOP
-    set xc [expr {$x + 0.5 + ($nx-1)*0.83/2}]
-    set yc [expr {$BY + $l/2.0 + 2.3}]
-    lassign [res $l $nx $xc $yc] xa ya xb yb
-    pad $name $a $xa $ya; pad ${name}b $b $xb $yb
-    lappend BROWS [list $a $xa $name] [list $b $xb ${name}b]
-    set BTOP [expr {max($BTOP, $yc + $l/2.0 + 2.2)}]
-    return [expr {$xc + ($nx-1)*0.83/2 + 2.5}]
-}
-# MIM capacitors of the block (cap_mim_m3_1, W = L = 11.03) above the bus y from x: caps
-# {top bottom}, those with the same bottom net stacked in a column, columns 14.6 um apart.  Each
-# bottom plate (met3) goes down by via2 and a met1 drop to the bus; the top plates (met4)
-# of a column are joined down its middle, past the lowest cap, by via3 and met3 to the bus;
-# the columns' top plates are joined on met4 below the caps.
-proc ota::bmims {x y caps} {
-    set cols {}
-    foreach c $caps {
-        lassign $c t b
-        if {![dict exists $cols $b]} { dict set cols $b {} }
-        dict lappend cols $b $t
-    }
-    set xs {}
-    foreach b [dict keys $cols] {
-        set yk [expr {$y + 3.0 + 5.8}]
-        foreach t [dict get $cols $b] {
-            box 0 0 0 0
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ota_tmp w 11.03 l 11.03 bconnect 0
-            set d [instance list celldef ota_tmp]
-            delete
-            getcell $d child 0 0 parent [u $x] [u $yk]
-            # bottom plate: via2 on its right margin (clear of the capm), met1 down to the bus
-            set xd [expr {$x + 5.6}]
-            v2 $xd $yk; v1 $xd $yk
-            set yb [reach BUS $b $xd]
-            v1 $xd $yb
-            r metal1 [expr {$xd-.13}] $yb [expr {$xd+.13}] $yk
-            set top $t
-            set yk [expr {$yk + 12.4}]
-        }
-        set ylast [expr {$yk - 12.4}]
-        r metal4 [expr {$x-2.0}] [expr {$y + 1.2}] [expr {$x-1.0}] [expr {$ylast}]
-        r metal4 [expr {$x-1.7}] [expr {$y + 0.9}] [expr {$x-1.3}] [expr {$y + 1.6}]
-        r via3   [expr {$x-1.66}] [expr {$y + 1.09}] [expr {$x-1.34}] [expr {$y + 1.41}]
-        set yt [reach BUS $top [expr {$x-1.5}]]
-        v2 [expr {$x-1.5}] $yt
-        r metal3 [expr {$x-1.7}] [expr {$yt - 0.19}] [expr {$x-1.3}] [expr {$y + 1.6}]
-        lappend xs $x
-        set x [expr {$x + 14.6}]
-    }
-    if {[llength $xs] > 1} {
-        r metal4 [expr {[lindex $xs 0]-2.0}] [expr {$y + 2.0}] [expr {[lindex $xs end]-1.0}] [expr {$y + 2.6}]
-    }
+# The integrator's MIM capacitor (cap_mim_m3_1, W = L = w) with its capm centred at x y, in
+# the band under the bus. The top plate leaves by a met4 tab up to a via3 past the capm
+# (capm.11: other met3 stays 1.34 um off it), the bottom plate by a met3 tab from its right
+# margin; both go up to their tracks of the bus on met3.
+proc ota::bmim {top bot w x y} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ota_tmp w $w l $w bconnect 0
+    set d [instance list celldef ota_tmp]
+    delete
+    # the generator's capm sits 0.73 um left of the cell's centre
+    getcell $d child 0 0 parent [u [expr {$x + 0.73}]] [u $y]
+    set h [expr {$w/2.0}]
+    set yv [expr {$y + $h + 1.6}]
+    r metal4 [expr {$x-.3}] [expr {$y+$h-1.0}] [expr {$x+.3}] [expr {$yv+.2}]
+    r via3   [expr {$x-.16}] [expr {$yv-.16}] [expr {$x+.16}] [expr {$yv+.16}]
+    set yb [reach BUS $top $x]
+    v2 $x $yb
+    r metal3 [expr {$x-.2}] [expr {$yv-.2}] [expr {$x+.2}] [expr {$yb+.19}]
+    set xr [expr {$x + $h + 1.1}]
+    set yb [reach BUS $bot $xr]
+    v2 $xr $yb
+    r metal3 [expr {$xr-.2}] [expr {$y+$h}] [expr {$xr+.2}] [expr {$yb+.19}]
 }
 # the bus above the block's rows, and the links of the rows' tracks to it
 proc ota::bus {nets} {
@@ -445,7 +419,7 @@ proc ota::driver {} {
     strap DN vss r
     strap DP vdd r
     set x [expr {$xe + 1.2}]
-    foreach {net rows} {sleep {DN DP DNg} nswb {DN DP DNg} awake {DN DP DNg BUS} \
+    foreach {net rows} {sleep {DN DP DNg} nswb {DN DP DNg} awake {QPg DN DP DNg BUS} \
                         nsw {DN DP DNg BUS} hold {DN DP DNg BUS} holdb {DN DP DNg BUS}} {
         link $net $x $rows
         set x [expr {$x + 0.8}]
@@ -455,7 +429,7 @@ proc ota::driver {} {
     link cm   [expr {$W-6.0}] {BUS DN DP}
     link csh  [expr {$W-6.8}] {DN DP PF1g PF2g}
     link vdd  [expr {$W-7.6}] {BUS DP PS PF1 PF2}
-    link psw  [expr {$W-8.4}] {DN DP BUS PSg}
+    link psw  [expr {$W-8.4}] {QPg DN DP BUS PSg}
     link park [expr {$W-10.0}] {DN DP BUS N4ag}
 }
 
@@ -472,10 +446,10 @@ proc ::ota_draw {} {
     set P  sky130_fd_pr__pfet_01v8
     set PL sky130_fd_pr__pfet_01v8_lvt
 
-    # device counts and finger sizes that the CMFB work may change (cells/ota.spice)
-    set nXP  32          ;# XP1, XP2 fingers (W = 6.5 each, L = 1)
-    set nXPS 6           ;# XPS1, XPS2 fingers (the CMFB share)
-    set wNB  8           ;# XNC, XNP finger width (W/nf), L = 2
+    # device counts and finger sizes (cells/ota.spice)
+    set nXP  25          ;# XP1, XP2 fingers (W = 6.5 each, L = 1)
+    set nXPS 12          ;# XPS1, XPS2 fingers (the CMFB share)
+    set wNB  8           ;# XNC finger width (W/nf), L = 2
     set wCT  8           ;# XTA*, XTB* finger width, L = 2
     set wCS  5           ;# XSA*, XSB* finger width (2 fingers each)
     set lCS  0.5
@@ -492,49 +466,57 @@ proc ::ota_draw {} {
     set Y9  {B A B A B A B A B}
 
     # ================================================================ CMFB (one group)
-    # CMFB devices (cells/ota.spice after build/scratch/CMFB_FINAL): the share XPS1/XPS2 are C/D
-    # in the folding-source rows; the sense pairs XSA*/XSB* with the replica XSZ (row CS, near
-    # the outputs), their resistors XRCA/XRCB and tails XTA*/XTB* with XTZ (row CT) in the right
-    # band (ota::cmfb); everything else in a block of small rows at the bottom of the cell
-    # (cmfb_block, on a bus of its own) with the MIM capacitors above its bus (cmfb_mim).
+    # The share XPS1/XPS2 are C/D in the folding-source rows. The sense pairs XSA*/XSB* and
+    # the DDA's input pairs XIA*/XIB* share row CS near the outputs, with the sense resistors
+    # XRCA/XRCB and tails XTA*/XTB* (row CT) in the right band (ota::cmfb). The rest is a
+    # block of small rows at the bottom of the cell on a bus of its own, with the integrator's
+    # capacitor over the right half of QN and the control pair in a row above the bus (QL).
     # Net cm is the schematic's cms; senp/senm are outp/outm (subckt ota).
     set cmfb_pf_share {C {vdd q1 csh} D {vdd q2 csh}}
-    # the block at the bottom of the cell: {drain gate source nf W L} a device, one row a kind
+    # the rows under the bus: {drain gate source nf W L} a device, one row a kind, and the
+    # fingers' order. The devices' order sets their tracks' order: ix and iy, the DDA's load
+    # nodes, lie side by side with like neighbours and away from the phase nets.
     set cmfb_block {
-        QP sky130_fd_pr__pfet_01v8_lvt {
-            {ysd cm  vdd 1 6.5 1}   {cm  pbc ysd 1 6.5 0.5}
-            {xsd cmx vdd 1 6.5 1}   {cmx pbc xsd 1 6.5 0.5}
-            {zsd cmz vdd 1 6.5 1}   {cmz pbc zsd 1 6.5 0.5}
-            {i1sd cmz vdd 1 6.5 2}  {i1d pbc i1sd 1 6.5 0.5}
-            {i2sd cm  vdd 1 6.5 2}  {nd pbc i2sd 1 6.5 0.5}
-            {i1d psw ni 1 0.42 0.35} {i1d awake vcmref 1 0.42 0.35}
-        }
         QN sky130_fd_pr__nfet_01v8 {
-            {nds nd vss 1 4 4}  {nis nd vss 1 4 4}
-            {l1 nbh vss 3 15 1} {l2 nbh vss 3 15 1}
-        }
-        QL sky130_fd_pr__nfet_01v8_lvt {
-            {nd ib nds 1 2 0.5} {i2d ib nis 1 2 0.5}
-            {fp ni sl 1 5 0.5}  {fm ni sl 1 5 0.5} {fm ni sl 1 5 0.5} {fp ni sl 1 5 0.5}
-            {vdd ibh sr 4 20 0.5}
-            {sl nsw l1 1 4 0.15} {sr nsw l2 1 4 0.15}
-            {ni nsw i2d 1 0.42 0.15} {i2d park vcmref 1 0.42 0.15}
-        }
+            {sia ib_cmfb vss 1 0.84 4} {ix  ib_cmfb vss 1 0.84 4}
+            {iy  ib_cmfb vss 1 0.84 4} {sib ib_cmfb vss 1 0.84 4}
+            {nd  nd vss 1 2 8}         {i2d nd vss 1 2 8}
+        } {}
+        QP sky130_fd_pr__pfet_01v8_lvt {
+            {cm  pbc ysd 2 13 0.5}
+            {ix  ix vdd 1 4 4 sky130_fd_pr__pfet_01v8} {iy  iy vdd 1 4 4 sky130_fd_pr__pfet_01v8}
+            {i1d ix vdd 1 4 4 sky130_fd_pr__pfet_01v8} {nd  iy vdd 1 4 4 sky130_fd_pr__pfet_01v8}
+            {ysd cm  vdd 2 13 1}
+            {xsd cmx vdd 1 6.5 1}   {cmx pbc xsd 1 6.5 0.5}
+            {i1d psw ni 1 0.42 0.35} {i1d awake vdmp 1 0.42 0.35}
+        } {1 3 2 4 5 5 0 0 6 7 8 9}
     }
-    set cmfb_res {RL sl sr 4.5 2}                ;# XRL: nets, l, strips (9 um as 2 x 4.5)
-    set cmfb_mim {{ni vdd} {ni vss}}             ;# XCIP, XCIN: top plate, bottom plate
-    set cmfb_bus {vdd vss cm cmx cmz pbc ni nd nds nis sl sr l1 l2 ib ibh nbh vcmref fp fm
+    set cmfb_mim {ni vdmp 18}                    ;# XCI: top plate, bottom plate, W = L
+    # the row above the bus: the tails XTT1/XTT2, the control pair XLT/XLU (ABBA) and the hold
+    # switches XIH3/XIH4, then XRT (55 um as 4 x 13.75)
+    set cmfb_upper {
+        {cm  ni   lta 2 16 0.5} {vdd vdmp ltb 2 16 0.5}
+        {ni  nsw  i2d 1 0.42 0.15} {i2d park vdmp 1 0.42 0.15}
+        {lta nbg  vss 1 2.5 1 sky130_fd_pr__nfet_01v8} {ltb nbg vss 1 2.5 1 sky130_fd_pr__nfet_01v8}
+    }
+    set cmfb_res {lta ltb 13.75 4}
+    # The DDA's nets lie high on the bus, because their links down from the right band share
+    # x with QP's links up. ix and iy run between vss and vcmref, vcmref between iy and vdd.
+    set cmfb_bus {pbc cm cmx nd i2d ni vdmp ib_cmfb sia sib vss ix iy vcmref vdd
         psw awake nsw park hold holdb}
     proc ota::cmfb {wCT wCS lCS} {
         variable XC; variable W; variable Y; variable RB
         set N sky130_fd_pr__nfet_01v8; set NL sky130_fd_pr__nfet_01v8_lvt
-        # sense pairs (2 fingers each): XSA1 P, XSA2 Q, XSB1 R, XSB2 S, gates above, just below
-        # the output tracks of N4b
+        # sense pairs (2 fingers each): XSA1 P, XSA2 Q, XSB1 R, XSB2 S; the DDA's input pairs
+        # XIA1/XIA2 (E F) and XIB1/XIB2 (G H), one a translated copy of the other; gates
+        # above, just below the output tracks of N4b
         set h [expr {$wCS/2.0}]
         set ycs [expr {$Y(N4b) - 4.6 - 0.8 - ($h + 1.0 + 1.4 + 0.3)}]
-        set sdcs {vss sa1 sa2 sb1 sb2 cmx cm cmz sz}
-        row CS $NL $wCS $lCS [list [expr {$XC+$RB+12.0}] 0] 1.4 $ycs -1 {t d P Q Q P R S S R Z Z Z Z d t} \
-            {P {sa1 cmx outp} Q {sa2 cm vcmref} R {sb1 cmx outm} S {sb2 cm vcmref} Z {sz cmz vcmref}} \
+        set sdcs {vss sa1 sa2 sb1 sb2 cmx cm sia ix iy sib}
+        row CS $NL $wCS $lCS [list [expr {$XC+$RB+12.0}] 0] 1.4 $ycs -1 \
+            {t d P Q Q P R S S R d E F G H d t} \
+            {P {sa1 cmx outp} Q {sa2 cm vcmref} R {sb1 cmx outm} S {sb2 cm vcmref}
+             E {iy sia outp 1 4 1} F {sia ix vcmref 1 4 1} G {iy sib outm 1 4 1} H {sib ix vcmref 1 4 1}} \
             $sdcs {outp vcmref outm} vss
         strap CS vss r
         # source resistors XRCA (sa1-sa2), XRCB (sb1-sb2): 200 um as 16 strips of 12.5
@@ -545,9 +527,9 @@ proc ::ota_draw {} {
         pad RCB sb1 $xa $ya; pad RCB sb2 $xb $yb
         # sense tails XTA1/2, XTB1/2 (ib_cmfb): one finger each
         set yct [expr {$yr - 8.75 - ($wCT/2.0 + 4.6)}]
-        row CT $N $wCT 2 [list [expr {$XC+$RB+11.5}] 0] 2.9 $yct 1 {t d P Q R S Z Z d t} \
-            {P {vss sa1 ib_cmfb} Q {vss sa2 ib_cmfb} R {vss sb1 ib_cmfb} S {vss sb2 ib_cmfb} \
-             Z {vss sz ib_cmfb}} {vss sa1 sa2 sb1 sb2 sz} {ib_cmfb} vss
+        row CT $N $wCT 2 [list [expr {$XC+$RB+11.5}] 0] 2.9 $yct 1 {t d P Q R S d t} \
+            {P {vss sa1 ib_cmfb} Q {vss sa2 ib_cmfb} R {vss sb1 ib_cmfb} S {vss sb2 ib_cmfb}} \
+            {vss sa1 sa2 sb1 sb2} {ib_cmfb} vss
         strap CT vss r
         # the 40 fF leads across the sense resistors: XCLA under RCA, XCLB under RCB
         set ycl [expr {$yct - $wCT/2.0 - 1.0 - 0.15 - 3.6}]
@@ -558,17 +540,22 @@ proc ::ota_draw {} {
         }
         lead sa1 sa2 {*}$xcl(RCA) $ycl
         lead sb1 sb2 {*}$xcl(RCB) $ycl
-        link ib_cmfb [expr {$XC+10.4}] {CTg IBC}
-        link sz [expr {$XC+$RB+36.5}] {CT CS}
-        # outputs down to the sense gates, vcmref pin
+        link ib_cmfb [expr {$XC+8.9}] {CTg IBC}
+        # The DDA down to its tails and loads in the block, left of the right band's rows and
+        # right of the ends of N0 and N1, so that ix and iy cross the same lines. The columns
+        # are those of QP's links that stop lower on the bus.
+        link sia [expr {$XC+9.7}] {BUS CS}
+        link ix  [expr {$XC+10.5}] {BUS CS}
+        link iy  [expr {$XC+11.3}] {BUS CS}
+        link sib [expr {$XC+12.1}] {BUS CS}
+        # outputs down to the sense gates
         link outp [expr {$XC+9.6}] {N4b CSg}
         link outm [expr {$XC+11.2}] {N4b CSg}
-        pin CSg vcmref r
-        # the block's bus: cm and cmx up to the sense pairs (cm also to the share's hold gate)
+        # the block's bus: cm and cmx up to the sense pairs (cm also to the share's hold gate),
+        # vcmref to the gates of CS
         link cm     [expr {$W-6.0}] {BUS CS}
         link cmx    [expr {$W-5.0}] {BUS CS}
-        link cmz    [expr {$W-4.0}] {BUS CS}
-        link vcmref [expr {$W-3.2}] {BUS CSg N4a}
+        link vcmref [expr {$W-3.2}] {BUS CSg}
     }
 
     # ================================================================ main rows, bottom up
@@ -583,22 +570,38 @@ proc ::ota_draw {} {
     set ota::BROWS {}
     set ota::BTOP 0
     set xb 4.0
-    foreach {name dev devs} $cmfb_block {
-        set xb [ota::brow $name $dev $xb $devs]
-        if {$name eq "QP"} {
-            # after the PMOS row: the resistor, then x 32-35 left free for the pbc link
-            set xb [ota::bres {*}$cmfb_res [expr {$xb - 1.0}]]
-            set xb [expr {max($xb, 35.4)}]
-        }
+    foreach {name dev devs order} $cmfb_block {
+        set xb [ota::brow $name $dev $xb $devs "" 1 $order]
+        if {$name eq "QN"} { set xmim [expr {$xb - 3.0 - 4.1 - [lindex $cmfb_mim 2]/2.0}] }
     }
+    # The hold switches' psw and awake leave QP at its east end, on the driver's own links, so
+    # that no phase link crosses ix or iy.
+    set ota::BROWS [lsearch -all -inline -not -regexp $ota::BROWS {^(psw|awake) .* QPg$}]
     # the cell is wide enough for the block and the links at its right edge (x > W - 7), and
     # for the driver and the right band beside the main rows
     if {$xb + 8.0 > $W} { set W [set ota::W [expr {$xb + 8.0}]]; set XC [set ota::XC [expr {$W/2.0}]] }
     if {$W < 104.0} { set W [set ota::W 104.0]; set XC [set ota::XC [expr {$W/2.0}]] }
     ota::bus $cmfb_bus
     set ota::TOPBUS $ota::TOP
-    ota::bmims 11.05 $ota::TOP $cmfb_mim
-    set ota::MIMTOP [expr {$ota::TOP + 8.8 + 5.8}]
+    ota::bmim {*}$cmfb_mim $xmim [expr {$ota::BY + 0.4 + [lindex $cmfb_mim 2]/2.0}]
+
+    # the row above the bus, left of the main rows, where its links to the bus are clear of
+    # those of QN below; the hold gates sit on top of it
+    set n0 [llength $ota::BROWS]
+    set ota::BTOP 0
+    set yq [expr {$ota::TOPBUS + 0.7}]
+    set xr [ota::brow QL $NL 12.5 $cmfb_upper $yq 1 {4 5 0 1 1 0 2 3}]
+    foreach b [lrange $ota::BROWS $n0 end] {
+        lassign $b n x row
+        if {$n in $cmfb_bus} { ota::link $n $x [list $row BUS] }
+    }
+    lassign $cmfb_res a b l nx
+    set yrt [expr {$yq + $l/2.0 + 2.3}]
+    lassign [ota::res $l $nx [expr {$xr - 1.5 + ($nx-1)*0.83/2}] $yrt] xa ya xb yb
+    ota::pad RT $a $xa $ya; ota::pad RTb $b $xb $yb
+    ota::link $a $xa [list RT QL]
+    ota::link $b $xb [list RTb QL]
+    set ota::MIMTOP [expr {max($ota::BTOP, $yrt + $l/2.0 + 1.3)}]
     foreach rail {vss vdd} { if {[info exists ota::T(BUS,$rail)]} { ota::strap BUS $rail lr } }
     # sinks and tails on the held nbh; their drain switches (lvt, C and D) one finger a row
     set mapS [list A {vss k1 nbh} B {vss k2 nbh} \
@@ -608,12 +611,11 @@ proc ::ota_draw {} {
     set mapM {A {s1 dm1 inp} B {s2 dm2 inn}}
     # NMOS cascodes on the held ibh; the park switches XKP (K) and XKM (M) at the ends of N4a
     set mapC {A {ns1 outp ibh} B {ns2 outm ibh}
-        K {vcmref outp park 1 2 0.15} M {outm vcmref park 1 2 0.15}}
+        K {vdmp outp park 1 2 0.15} M {outm vdmp park 1 2 0.15}}
     set mapP {A {fp outp pch 2} B {fm outm pch 2}}
     # N0b, N0a: sinks XNS1 (A) / XNS2 (B), cross-coupled in two rows, with XSK1 (C) / XSK2 (D)
     ota::row N0b $N 5 1 [list $XC 7] 1.9 [ota::at N0b 5 1 5 2] 1 [concat t d C $Y9 D d t] $mapS \
         {vss k1 k2 ns1 ns2} {nbh nsw} vss
-    ota::strap N0b vss l
     ota::row N0a $N 5 1 [list $XC 7] 1.9 [ota::at N0a 5 1 5 2] 1 [concat t d D $X9 C d t] $mapS \
         {vss k1 k2 ns1 ns2} {nbh nsw} vss
     # N1b, N1a: tails XT1 (A) / XT2 (B), cross-coupled, with XST1 (C) / XST2 (D); the
@@ -642,13 +644,13 @@ proc ::ota_draw {} {
         {t d A B B A A B B A d t} $mapM {vss s1 s2 dm1 dm2} {inp inn} vss
     # N4b, N4a: NMOS cascodes XNC1 (A) / XNC2 (B), cross-coupled, back to back on one ibh track
     # with park's beside it; each row's outputs on its nearest tracks, with vss between outp and
-    # outm, and vcmref for the park switches farthest from them
+    # outm, and vdmp for the park switches farthest from them
     set oo {outp 0.28 outm 0.28 li 1}
     ota::row N4b $NL 2 0.5 [list $XC 6] 1.4 [ota::at N4b 2 -1 5 1] -1 [concat t d $Y9 d t] $mapC \
         {outm vss outp ns1 ns2} {ibh} vss $oo
     set ota::Y(N4a) [expr {$ota::Y(N4b) + 4.7}]
     ota::row N4a $NL 2 0.5 [list $XC 7] 1.4 $ota::Y(N4a) 1 [concat t d K $X9 M d t] $mapC \
-        {outp vss outm ns1 ns2 vcmref} {park ibh} vss $oo
+        {outp vss outm ns1 ns2 vdmp} {park ibh} vss $oo
 
     # ================================================================ PMOS rows
     # PC: cascodes XPC1 (A) / XPC2 (B) as two-finger units with the output drain in the middle
@@ -659,9 +661,9 @@ proc ::ota_draw {} {
         [concat t d $L9 . [ota::up [ota::mirror $L9]] d t] $mapP {outp - vdd - outm fp fm} {pch} vdd $oo
     ota::strap PC vdd l
     set ota::TOP [expr {$ota::Y(PC) + 3.25 + 1.0 + 0.3}]
-    # ZR, left of PC on free tracks of PC's channel: the bias cascode XPBC (X)
+    # ZR, left of PC on free tracks of PC's channel: the bias cascode XPBC (X, 2 fingers)
     ota::chan ZR [expr {$ota::Y(PC) - 3.25 - 0.8 - 3*0.7}] {pbg vdd pbs}
-    ota::row ZR $PL 6.5 0.5 {17.0 0} 1.4 $ota::Y(PC) -1 {t d X d t} {X {pbs pbg pbc}} \
+    ota::row ZR $PL 6.5 0.5 {17.0 0} 1.4 $ota::Y(PC) -1 {t d X X d t} {X {pbs pbg pbc}} \
         {} {pbc} vdd {sdrow ZR li 1}
     # PS: the fold switches XSF1 (A) / XSF2 (B) between the folding sources (q1, q2) and the
     # fold nodes, ABBA, with the input pair's drain switches XSM1 (C) / XSM2 (D, lvt) at the
@@ -674,7 +676,7 @@ proc ::ota_draw {} {
     ota::strap PS vdd lr
     # PF1, PF2: folding sources XP1 (A) / XP2 (B) on pbh with the share XPS1 (C) / XPS2 (D) on csh
     set mapF [dict merge {A {vdd q1 pbh} B {vdd q2 pbh} X {vdd pbs pbg}} $cmfb_pf_share]
-    # (ota::fold); XPB (X) at the right end of PF1, on pbg
+    # (ota::fold); XPB (X, 2 fingers) at the right end of PF1, on pbg
     set anc [list [expr {$XC - ($nC == 1 ? 0 : 0.95)}] [expr {2 + $nL - ($nC == 0 ? 1 : 0)}]]
     # their gate channels: csh nearest the fingers, then a vdd line, then pbh and pbg, so that
     # the held csh, which the folding sources' drains move while asleep, stays off pbh (1 mV
@@ -682,11 +684,11 @@ proc ::ota_draw {} {
     # drain pbs runs the length of PF1 nearest the row, a vdd line away from q1 and q2, which
     # swing 0.35 V at each sleep: beside q2 it had moved pbg by 40 mV at each edge.
     ota::row PF1 $PL 6.5 1 $anc 1.9 [ota::at PF1 6.5 -1 4 4] -1 \
-        [concat t d $PF1pat X d t] $mapF {pbs vdd q1 q2} {csh vdd pbh pbg} vdd
+        [concat t d $PF1pat X X d t] $mapF {pbs vdd q1 q2} {csh vdd pbh pbg} vdd
     ota::strap PF1 vdd lr
     ota::strap PF1g vdd lr
     ota::row PF2 $PL 6.5 1 $anc 1.9 [ota::at PF2 6.5 1 3 3] 1 \
-        [concat t d $PF2pat d d t] $mapF {vdd q1 q2} {csh vdd pbh} vdd
+        [concat t d $PF2pat d d d t] $mapF {vdd q1 q2} {csh vdd pbh} vdd
     ota::strap PF2 vdd lr
     ota::strap PF2g vdd lr
     set H [expr {$ota::TOP + 0.4 + 1.2}]
@@ -694,33 +696,38 @@ proc ::ota_draw {} {
         [expr {$ota::Y(PF2)+3.25+1.2}]
 
     # ================================================================ bias (left band)
-    # XNC (A, diode) and XNP (B) on ib_cmfb, beside the input pair
+    # the ib_cmfb diode XNC (A), beside the input pair
     set ynb [expr {$ota::Y(N2) - 4.6 + $wNB/2.0 + 1.0}]   ;# its gate track 1.4 um above inp's
-    ota::row NB $N $wNB 2 {6.0 0} 2.9 $ynb 1 {t d A B B A d t} \
-        {A {vss ib_cmfb ib_cmfb} B {vss pbc ib_cmfb}} {vss ib_cmfb pbc} {ib_cmfb} vss
+    ota::row NB $N $wNB 2 {6.0 0} 2.9 $ynb 1 {t d A A d t} \
+        {A {vss ib_cmfb ib_cmfb}} {vss ib_cmfb} {ib_cmfb} vss
     ota::strap NB vss l
     # ib_cmfb to the CMFB tails: a line across row N2 over its devices (no met2 there)
     ota::track IBC ib_cmfb [expr {$ota::Y(N2) + 2.0}]
     ota::link ib_cmfb 4.5 {NB NBg IBC}
-    # XRNB ib-nbg (25 um as 2 x 12.5), XRPB pbg-pbc (60 um as 4 x 15)
+    ota::link ib_cmfb 3.7 {BUS NBg}
+    # XRNB ib-nbg (25 um as 2 x 12.5), XRPB pbg-pbc (30 um as 2 x 15). Each strip in series
+    # adds a head and 0.25 um of body (about 0.9 kohm), and pbc is XRPB's drop, so XRPB is
+    # kept to two strips.
     set yres [expr {max($ynb + $wNB/2.0 + 0.8 + 1.4 + 0.3 + 9.9, $ota::Y(N2) + 11.6)}]  ;# pads clear of IBC
     lassign [ota::res 12.5 2 8.0 [expr {$yres - 1.0}]] xa ya xb yb
     ota::pad RNB ib $xa $ya; ota::pad RNB nbg $xb $yb
-    lassign [ota::res 15 4 16.0 $yres] xa ya xb yb
+    lassign [ota::res 15 2 16.0 $yres] xa ya xb yb
     ota::pad RPB pbg $xa $ya; ota::pad RPB pbc $xb $yb
-    # the NMOS bias units beside them: XNB (nbg diode, through XNBC) and its cascode XNBC
-    ota::row BN $N 5 1 {21.0 0} 1.9 [expr {$yres - 5.0}] 1 {t d X d t} {X {vss nbs nbg}} \
-        {vss nbs} {nbg} vss
+    # the NMOS bias units beside them: XNB (X, the nbg diode through XNBC) with its copy XNP
+    # (P) for the PMOS stack, and their cascodes XNBC and XNPC in the same order above
+    ota::row BN $N 5 1 {21.0 0} 1.9 [expr {$yres - 5.0}] 1 {t d X P d t} \
+        {X {vss nbs nbg} P {vss pnc nbg}} {vss nbs pnc} {nbg} vss
     ota::strap BN vss l
-    ota::row BC $NL 2 0.5 {21.0 0} 1.4 [expr {$yres + 5.0}] 1 {t d X d t} {X {nbs nbg ib}} \
-        {vss nbs nbg} {ib} vss
+    ota::row BC $NL 2 0.5 {21.0 0} 1.4 [expr {$yres + 5.0}] 1 {t d X P d t} \
+        {X {nbs nbg ib} P {pnc pbc ib}} {vss nbs nbg pnc pbc} {ib} vss
     ota::strap BC vss l
     ota::link nbs 30.0 {BN BC}
     ota::link nbg 30.8 {BNg BC}
+    ota::link pnc 31.6 {BN BC}
 
     # ================================================================ hold gates (left band)
     # The transmission gates of the held nets beside their diodes, above the integrator's
-    # capacitors: NMOS (HN, on hold) and PMOS (HP, on holdb) rows facing each other on one
+    # control pair's row: NMOS (HN, on hold) and PMOS (HP, on holdb) rows facing each other on one
     # channel, so that each gate's two halves share their tracks.
     set yhn [expr {$ota::MIMTOP + 3.1}]
     set hch {vss nbg nbh ib ibh pbg pbh pbc pch vdd}
@@ -741,22 +748,22 @@ proc ::ota_draw {} {
     set c $XC
     ota::link inn  [expr {$c-6.5}] {N2g N3g}
     ota::link inp  [expr {$c-5.5}] {N2g N3g}
-    ota::link vss  [expr {$c-4.5}] {N0b N0a N1b N1a N2 N3 N4b N4a}
+    ota::link vss  [expr {$c-4.5}] {BUS N0b N0a N1b N1a N2 N3 N4b N4a}
     ota::link ns1  [expr {$c-3.5}] {N0b N0a N4b N4a}
     ota::link k1   [expr {$c-2.5}] {N0b N0a}
     ota::link t1   [expr {$c-2.5}] {N1b N1a}
     ota::link dm1  [expr {$c-2.5}] {N2 N3 PS}
     ota::link s1   [expr {$c-1.5}] {N1b N1a N2 N3}
     ota::link q1   [expr {$c-1.5}] {PS PF1 PF2}
-    ota::link fm   [expr {$c-0.5}] {BUS PC PS}
-    ota::link fp   [expr {$c+0.5}] {BUS PC PS}
+    ota::link fm   [expr {$c-0.5}] {PC PS}
+    ota::link fp   [expr {$c+0.5}] {PC PS}
     ota::link s2   [expr {$c+1.5}] {N1b N1a N2 N3}
     ota::link q2   [expr {$c+1.5}] {PS PF1 PF2}
     ota::link dm2  [expr {$c+2.5}] {N2 N3 PS}
     ota::link t2   [expr {$c+2.5}] {N1b N1a}
     ota::link k2   [expr {$c+2.5}] {N0b N0a}
     ota::link ns2  [expr {$c+3.5}] {N0b N0a N4b N4a}
-    ota::link nbh  [expr {$c+4.5}] {BUS N0bg N0ag N1bg N1ag}
+    ota::link nbh  [expr {$c+4.5}] {N0bg N0ag N1bg N1ag}
     ota::link nsw  [expr {$c+5.5}] {BUS N0bg N0ag N1bg N1ag}
     ota::link hold [expr {$c+6.5}] {BUS N1ag}
     ota::link holdb [expr {$c+7.5}] {BUS N1ag}
@@ -764,14 +771,15 @@ proc ::ota_draw {} {
     ota::link outm [expr {$c+7.5}] {N4b N4a PC}
     # bias and held nets in the left band
     ota::link ib   [lindex $ota::T(RNB,ib) 1] {HN RNB BCg}
-    ota::link nbg  [lindex $ota::T(RNB,nbg) 1] {HN RNB BC}
+    ota::link nbg  [lindex $ota::T(RNB,nbg) 1] {QLg HN RNB BC}
     ota::link pbg  [lindex $ota::T(RPB,pbg) 1] {HN RPB ZR PF1g}
-    ota::link pbc  [lindex $ota::T(RPB,pbc) 1] {HN NB RPB ZRg}
+    ota::link pbc  [lindex $ota::T(RPB,pbc) 1] {HN RPB BC ZRg}
     # a vss line between ibh, which swings 0.3 V at each wake, and the PMOS bias
     ota::link vss  34.4 {BUS NB}
-    ota::link pbc  35.2 {BUS NB}
-    ota::link ib   2.8 {BUS BCg}
-    ota::link ibh  33.6 {BUS HN N4bg}
+    ota::link pbc  35.2 {BUS BC}
+    ota::link ibh  33.6 {HN N4bg}
+    # vdmp up to the park switches, on the left, well away from vcmref's link on the right
+    ota::link vdmp 37.3 {BUS N4a}
     ota::link pbh  12.6 {HN PF1g PF2g}
     ota::link pch  22.6 {HN PCg}
     ota::link nbh  23.4 {HN N1ag}
@@ -808,6 +816,10 @@ proc ::ota_draw {} {
     ota::pin N2g  inn l
     ota::pin BCg  ib  l
     ota::pin NBg  ib_cmfb l
+    ota::pin BUS  vcmref l
+    ota::pin BUS  vdmp l
+    # vdmp also leaves on the right, for bpnet's dump switches (no label: one port a net)
+    set ota::EXIT(vdmp) [list $W [ota::reach BUS vdmp $W]]
     ota::draw_tracks
     box 0 0 [ota::u $W] [ota::u 1.2];           label vss c metal1; port make
     box 0 [ota::u [expr {$H-1.2}]] [ota::u $W] [ota::u $H]; label vdd c metal1; port make
