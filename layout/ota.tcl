@@ -572,6 +572,7 @@ proc ::ota_draw {} {
     set xb 4.0
     foreach {name dev devs order} $cmfb_block {
         set xb [ota::brow $name $dev $xb $devs "" 1 $order]
+        # XCI's capm ends 4.1 um short of QN's last tap, which keeps its plate and tabs off QP
         if {$name eq "QN"} { set xmim [expr {$xb - 3.0 - 4.1 - [lindex $cmfb_mim 2]/2.0}] }
     }
     # The hold switches' psw and awake leave QP at its east end, on the driver's own links, so
@@ -601,7 +602,7 @@ proc ::ota_draw {} {
     ota::pad RT $a $xa $ya; ota::pad RTb $b $xb $yb
     ota::link $a $xa [list RT QL]
     ota::link $b $xb [list RTb QL]
-    set ota::MIMTOP [expr {max($ota::BTOP, $yrt + $l/2.0 + 1.3)}]
+    set ota::QLTOP [expr {max($ota::BTOP, $yrt + $l/2.0 + 1.3)}]
     foreach rail {vss vdd} { if {[info exists ota::T(BUS,$rail)]} { ota::strap BUS $rail lr } }
     # sinks and tails on the held nbh; their drain switches (lvt, C and D) one finger a row
     set mapS [list A {vss k1 nbh} B {vss k2 nbh} \
@@ -729,7 +730,7 @@ proc ::ota_draw {} {
     # The transmission gates of the held nets beside their diodes, above the integrator's
     # control pair's row: NMOS (HN, on hold) and PMOS (HP, on holdb) rows facing each other on one
     # channel, so that each gate's two halves share their tracks.
-    set yhn [expr {$ota::MIMTOP + 3.1}]
+    set yhn [expr {$ota::QLTOP + 3.1}]
     set hch {vss nbg nbh ib ibh pbg pbh pbc pch vdd}
     ota::row HN $NL 1.68 0.15 {11.0 0} 1.4 $yhn 1 {t d B I G C d t} \
         {B {nbg nbh hold} I {ib ibh hold} G {pbg pbh hold} C {pbc pch hold}} $hch {hold} vss

@@ -256,6 +256,40 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   its origin since its west lane holds the select gates' lines; every join was 1.9 um short.
 - Fix: bpnet placed by its origin (layout/bpi_core.tcl).
 
+### Common-mode loop redrawn: the DDA's links shorted to QP's on the bus
+- Symptom: `signoff extract signoff/core.toml bpi_core` merged ix with sia, iy with ib_cmfb
+  and nd with sib.
+- Cause: the links from the right band down to the CMFB bus stood in the same columns as
+  QP's links up, and their tracks lay lower on the bus, so the two overlapped.
+- Fix: the DDA's nets high on the bus, above every QP net whose column they share, and a
+  scratch check of the met3 links for overlaps while drawing.
+
+### Common-mode loop redrawn: met2 width at a gate stub under a link
+- Symptom: m2.1 (KLayout) and met2.1 (Magic) at the end of QL's nsw gate track.
+- Cause: XIH3's gate via and the nsw link's via2 stood 0.1 um apart at the track's end, and
+  their pads of unequal height left slivers.
+- Fix: XTT1/XTT2 first in the row, which moves the fingers off the link columns.
+
+### Common-mode loop redrawn: ix coupled to the phase nets
+- Symptom: the first extraction gave ix 4.3 fF to the sleep driver's nets (2.7 fF of it to
+  awake), 3.6 fF to sb1 and 3.3 fF to sib; iy had at most 0.5 fF to any one of the driver's
+  nets, under 0.2 fF to sb1 and 0.6 fF to sib. ix and iy are the DDA's load nodes (0.3 pF,
+  tens of nA), and a charge on one alone goes into ni.
+- Cause: ix's gate track in QP ran beside awake's and its link beside awake's link, and its
+  link down from CS ran beside sb1's, which swings with outm.
+- Fix: the block's tracks ordered so that ix and iy run side by side with like neighbours,
+  psw and awake taken out of QP at its east end on the driver's links, and the links from
+  CS down to the bus moved left of the right band's rows: 0.2 fF each to the phase nets.
+
+### Common-mode loop redrawn: XRPB as four strips, pbc 30 mV low
+- Symptom: pbc 447.5 mV at ss_cold on the extracted core against 477.1 mV on the schematic
+  (operating point of gm_core, scratch deck with the ota's nodes saved), which moved ni's
+  working point from 1057 to 840 mV.
+- Cause: the kit's res_high_po model gives each instance a head and 0.25 um more body, about
+  0.96 kohm at tt. XRPB (30 um) drawn as 4 x 7.5 came out about 9% high, and its 10 uA
+  drop is pbc.
+- Fix: 2 x 15: pbc 468.1 mV.
+
 ## Benches and tools
 
 ### ngspice control: `>` in a `let` is a redirection

@@ -8,23 +8,33 @@ cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into
 ## Floorplan
 
 ```
-  y ^   vdd (met1 rail, joined by met3 straps)                  int0 int1 inh cmp dump (top edge)
-    |  +---------------------------+ +----------+-------------------------------+
-    |  | PMOS: bias stack, folding | | drivers  |  dummy ring of MIM units       |
-    |  |  sources + CMFB share,    | | (5 alike)|   +---+---+---+---+          |
-    |  |  PMOS cascodes, CMFB diodes| |          |   | A | B | C | D |          |
-    |  |------- axis x = xc -------| | int0 TGs |   | C | D | A | B |          |
- inp|  | NMOS: input pair ABBA x 2  |=outp/outm=| inh TG   |   | B | A | D | C |--> cinp cinm
- inn|  |  rows, tails, degeneration| | int1 TGs |   | D | C | B | A |          |
-  ib|  |  R on the axis, sinks,    | | cmp TGs  |   +---+---+---+---+          |
-    |  |  NMOS cascodes, CMFB pairs| | dump TGs |                               |
-    |  +---------------------------+ +----------+-------------------------------+
-    |   vss (met1 rail)                                  A = C0p, B = C0m, C = C1p, D = C1m
-    +--------------------------------------------------------------------------> x
+       y ^  vdd (met1 rail, joined by met3 straps)        pwr int hsel inh cmp dump (top edge)
+         |  +--------------------------------+ +----------+---------------------------+
+         |  | PMOS: folding sources + share, | | drivers  |  dummy ring of MIM units  |
+         |  |   fold switches, cascodes      | | (5 alike)|   +---+---+---+---+       |
+         |  |---------- axis x = xc ---------| |          |   | A | B | C | D |       |
+         |  | bias,   | NMOS: cascodes, | CS | | int0 TGs |   | C | D | A | B |       |
+     inp |  | hold    | input pair,     | CT |=| inh TG   |   | B | A | D | C |       |--> cinp, cinm
+     inn |  | gates   | tails and XRS,  |    | | int1 TGs |   | D | C | B | A |       |
+      ib |  |---------| sinks           | drv| | cmp TGs  |   +---+---+---+---+       |
+ ib_cmfb |  | QL, XRT |                 |    | | dump TGs |                           |
+  vcmref |  |====== CMFB bus (met2) =========|-|          |                           |
+    vdmp |  | QN (XCI over it)   | QP        | +----------+---------------------------+
+         |  +--------------------------------+
+         |   vss (met1 rail)                            A = C0p, B = C0m, C = C1p, D = C1m
+         +--------------------------------------------------------------------------------> x
 ```
 
-- The ota is symmetric about its vertical axis. PMOS devices sit in one n-well at the top,
-  NMOS devices below, each row with its own substrate or well taps.
+- The ota's main rows are symmetric about its vertical axis. PMOS devices sit in one n-well
+  at the top, NMOS devices below, each row with its own substrate or well taps.
+- The ota's left band holds the bias units and resistors, the hold gates and, just above
+  the CMFB bus, the control row QL with XRT. Its right band holds the sense row CS (with
+  the DDA's input pairs), the sense resistors and their leads, the sense tails CT and the
+  sleep driver.
+- The rest of the CMFB sits in two rows under its own bus at the bottom of the ota: QN
+  (the DDA's tails and keep-alives, XND and XNI) and QP (the sense diodes, the DDA's loads
+  and the hold switches XIH1/XIH2). The integrator capacitor XCI (18 x 18 um) lies over the
+  right half of QN, where no link rises.
 - bpnet holds the 13 transmission gates and the five phase drivers in one column beside
   the ota, and the 4 x 4 MIM array with its dummy ring to the right.
 
@@ -40,6 +50,21 @@ cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into
   drawn in two rows, cross-coupled (A B A B ... A over B A B A ... B), at its own finger
   width: halving the fingers to make the count even would move the device into another
   model bin and break its ratio to the bias unit.
+- The folding sources XP1/XP2 (25 fingers each) and the share XPS1/XPS2 (12 each) fill
+  the rows PF1 and PF2 (ota::fold). A row is a left half, one centre finger and the left
+  half mirrored with A and B, C and D exchanged; PF2 is PF1 with the same exchange, so the
+  centre finger is XP1's in one row and XP2's in the other and every centroid lies on the
+  axis. XPB (2 fingers) ends PF1, and XPBC (2 fingers) stands in row ZR left of the PMOS
+  cascodes.
+- XNB and its copy XNP, the PMOS stack's reference, are side by side in row BN, and their
+  cascodes XNBC and XNPC in the same order in row BC above them.
+- The DDA's input pairs sit in CS beside the sense pairs, after a dummy: XIA1 XIA2 XIB1
+  XIB2, pair B a translated copy of pair A, with a dummy at the row's end. Its tails and
+  keep-alives stand together in QN (XTIA XKX XKY XTIB) with XND and XNI beside them, and
+  its loads in QP as XQX XQ1 XQY XQ2 (one mirror a translated copy of the other). These
+  devices set the loop's zero.
+- The control pair is drawn ABBA in QL, XLT XLU XLU XLT with one 8 um finger each, and
+  its tails XTT1/XTT2 stand side by side at the row's start.
 - Capacitors: 16 units of 250 fF (cap_mim_m3_1 W = L = 11.03) in the common-centroid
   pattern of the figure. Each of C0p, C0m, C1p and C1m appears once in every row and every
   column, and its four units have their centroid at the array's centre. A ring of 20 dummy
@@ -59,7 +84,8 @@ cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into
 | metal | carries |
 |---|---|
 | li, met1 | device terminals, short local wiring, vdd and vss rails along each row |
-| met2 | horizontal signals: outp/outm (a parallel pair of equal length, ota to the switch column), the plate nets from the switches to the array, inp/inn/ib/ib_cmfb/vcmref at the edges |
+| met2 | horizontal signals: outp/outm (a parallel pair of equal length, ota to the switch column), the plate nets from the switches to the array, the ota's row tracks and its CMFB bus, inp/inn/ib/ib_cmfb/vcmref/vdmp at the west edge |
+| met3 | vertical links between the ota's tracks, one column a net |
 | met3 | vertical straps of vdd and vss; the MIM bottom plates, one sheet tied to vss |
 | met4 | the MIM top plates and the four plate buses inside the array |
 | met5 | not used |
@@ -87,7 +113,18 @@ cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into
   switch column. cmp's gate lines matter most: a charge they couple into cinp or cinm
   stays on the 2 pF redistribution node (1 fF of one-sided coupling is 1.8 mV referred to
   one half-frame).
-- vcmref runs on met2 from the ota's edge to the dump switches, with vss on both sides.
+- vcmref and vdmp enter at the ota's west edge on the CMFB bus and stay apart. vcmref is
+  the quiet reference of the sense pairs and the DDA: it runs between iy and vdd on the
+  bus and up the ota's east edge to the gates of CS. vdmp takes the dump's and the park's
+  charge: it runs beside ni on the bus, up the ota's west side to the park switches in
+  N4a, and leaves the bus at the ota's east edge for the dump switches, up the gap on met3.
+- ix and iy, the DDA's load nodes, run side by side on every stretch, with like
+  neighbours (vss and vcmref on the bus, sia and sib in CS), and cross the same lines. No
+  phase net runs beside them: psw and awake leave QP at its east end on the driver's
+  links, and their links from CS down to the bus stand left of the right band's rows,
+  away from the sense resistors' ends.
+- The DDA's nets lie high on the CMFB bus: their links down from CS share columns with
+  QP's links up, which stop lower on the bus.
 
 ## Review
 
@@ -102,50 +139,43 @@ core by `signoff extract signoff/core.toml bpi_core`, and by `signoff run signof
 
 ## As drawn
 
-The plan above is what was reviewed. The drawing departs from it where the rules or the
-wire budget asked for it; each departure is listed here with the reason.
+The drawing departs from the plan where the rules or the wire budget asked for it; each
+departure is given here with its reason.
 
-- The ota is 94 x 156 um and bpnet 130 x 155 um, 8 um apart; the core is 38,974 um2
-  (`signoff run signoff/core.toml`, figure bpi_core.area_um2). outp and outm cross the gap
-  as straight met2, vcmref on met3, and met1 bars join the supplies.
+- The ota is 104 x 190 um and bpnet 132 x 175 um, 8 um apart, bpnet placed by its origin
+  (its west lane lies left of it). The core is 46,899 um2 (`signoff run
+  signoff/core.toml`, figure bpi_core.area_um2). outp and outm cross the gap as straight
+  met2, vdmp on met3, and met1 bars join the supplies.
 - Every ota transistor is drawn finger by finger (nf = 1 generator cells), with met2 tracks
   horizontal and met3 links vertical. The pairs with nine fingers (tails, sinks, NMOS
-  cascodes) sit in two cross-coupled rows, so their centroids meet on the axis exactly. The
-  CMFB's integral path sits in a block of small rows at the bottom of the ota, its two
-  250 fF MIM units beside it.
+  cascodes) sit in two cross-coupled rows, so their centroids meet on the axis exactly.
+- The CMFB block's rows QN and QP lie side by side, each with its links to the bus at its
+  west end. QN comes first, so that the control row QL above the bus takes its links down
+  at x = 13 to 23 um, clear of QN's (x = 4.5 to 11 um). XCI covers QN's devices east of
+  those links; its bottom plate (vdmp) lies between them and its top plate (ni).
+- Each res_high_po strip in series adds a head and 0.25 um of body to the model, about
+  0.96 kohm at tt. Resistors whose drop sets a bias are drawn in few strips: XRPB (30 um,
+  its 10 uA drop is pbc) as 2 x 15 and XRNB as 2 x 12.5, about 3% high. XRT (55 um) is
+  4 x 13.75 to fit the control row, about 5% high, and the sense resistors XRCA/XRCB
+  (200 um) are 16 x 12.5, about 7% high.
 - In bpnet the switch column holds, top down, the inh driver, int0's window (driver and two
   switches), the inh switch, int1's window, then the cmp and dump switches with their
   drivers. int1's window is int0's flipped about the inh switch. The flip keeps each
   switch on the same output (the outp switch is the outer one in both windows), so p and m
   are not exchanged and the window-symmetry fault L3 does not arise: what differs between
-  the two windows is the devices' vertical orientation only. A translated copy was tried; it
-  passed DRC and LVS but ran int1's input across both output spines with no vss line between
-  them (0.37 fF into outm, in window 1 only), and was not kept.
+  the two windows is the devices' vertical orientation only. A translated copy would run
+  int1's input across both output spines with no vss line between them (0.37 fF into outm,
+  in window 1 only).
 - The plate buses enter between unit rows rather than columns, one bus per column in a
   staircase, so that no met4 bus crosses another, with a vss met4 line above each bus. The
   four trunks are met3 lines beside the switch column, vss between them; met5 is not used.
   The met3 vss sheet lies in a band under each row of units only, out of the bus channels.
 - Phase lines run down on met3 at the west side of the column, away from the plates.
 
-Extracted wire capacitance (`signoff extract signoff/core.toml bpi_core`, C only):
-
-| net | wire capacitance | budget |
-|---|---|---|
-| c0p, c0m, c1p, c1m | 100.6 to 101.0 fF each, within 0.4 fF of each other; about 50 fF of it is the MIM units' own met4 edges | 25 fF |
-| outp, outm | 34.2 and 38.4 fF in the ota, 20.8 and 19.3 fF in bpnet | 15 fF |
-| plate to plate | at most 0.9 fF for any pair | |
-
-Both budgets are missed. The cascodes' own drains give about 10 fF of each output's total,
-and the units' edges half of each plate's. Gm was raised to make up for it: the degeneration
-resistor XRS went from W = 2 to W = 2.5 um (same length, so the drawn ends stay put), which
-took gm_eff at ss_hot from 255.5 to 280.5 uS on the extracted core (`signoff sim
-signoff/sawgrass.toml gm --corner ss_hot`) and pulse_linearity at ff_cold from 6.1 to 7.8%.
-
 ### Sleep devices
 
 The sleeping transconductor (doc/sleep.md) is drawn in the same script, in the same rows
-where it could be. The ota is now 104 x 194 um, bpnet is placed by its origin (its west
-lane lies left of it), and the core is 47,929 um2 (from 38,974).
+where it could be.
 
 - The tail and sink switches (XST1/2, XSK1/2, lvt, L = 0.15) are one finger at each end of
   the rows N1a/N1b and N0a/N0b, at the rows' finger pitch and cross-coupled (C D ... D C), so
@@ -154,36 +184,46 @@ lane lies left of it), and the core is 47,929 um2 (from 38,974).
 - The fold switches XSF1/XSF2 (ABBA, L = 0.15) share one row PS with the input pair's drain
   switches XSM1/XSM2 (lvt, L = 0.35) at its ends, cross-coupled, between PC and PF1.
 - The park switches XKP and XKM are the end fingers of N4a, mirror images on outp and outm.
-  vcmref is N4a's farthest track, and park shares the cascodes' gate channel with ibh.
+  vdmp is N4a's farthest track, and park shares the cascodes' gate channel with ibh.
 - The hold gates of nbh, ibh, pbh and pch are one NMOS and one PMOS row in the left band, above
-  the integrator's capacitors and below the bias stack, facing each other on one channel.
-  Their fingers are 1.68 um wide, widened from 0.42 um for start-up at ss_cold
-  (doc/failures.md); the rows moved 0.6 um up for it and the core kept its size. The
-  share's hold gate (csh) is a column of the driver. The driver itself is an NMOS and a PMOS
-  row in the right band, above the bus, with one column a stage.
-- The integrator's hold switches XIH1 to XIH4 and the steering switches XSL1/XSL2 are fingers
-  of the block's rows QP and QL. The 40 fF leads XCLA and XCLB sit under RCA and RCB, between
-  the columns of their two nets.
+  the control row QL and below the bias stack, facing each other on one channel. Their
+  fingers are 1.68 um wide for start-up at ss_cold (doc/failures.md). The share's hold gate
+  (csh) is a column of the driver. The driver itself is an NMOS and a PMOS row in the right
+  band, above the bus, with one column a stage.
+- The hold switches of ni are fingers of the block's rows: XIH1/XIH2 in QP, XIH3/XIH4 in
+  QL. The 40 fF leads XCLA and XCLB sit under RCA and RCB, between the columns of their two
+  nets.
 - pwr comes up on met3 from the driver to the top edge, where bpi_core labels it beside the
   phases of bpnet.
+- Held nets are kept off the lines that move at each sleep and wake: csh lies beside cm
+  with a vdd line on its other side, pbs runs nearest PF1 with a vdd line between it and
+  q1/q2, a vss line separates ibh from pbc, and in the PF gate channels a vdd line keeps csh
+  off pbh and pbg. On the extracted core such couplings moved the common mode after each
+  wake by 20 to 40 mV (doc/failures.md).
 
-Three couplings in the first drawing moved the common mode after each wake by 20 to 40 mV
-on the extracted core (doc/failures.md): the held csh between two phase columns, pbs beside
-q2 in PF1, and ibh beside pbc in the left band. csh now lies beside cm with a vdd line on
-its other side, pbs runs nearest PF1 with a vdd line between it and q1/q2, a vss line
-separates ibh from pbc, and in the PF gate channels a vdd line keeps csh off pbh and pbg.
+### Extracted wire capacitance
 
-Extracted wire capacitance (`signoff extract signoff/core.toml bpi_core`, C only):
+C only. Core: `signoff extract signoff/core.toml bpi_core`; ota: `signoff extract` of the
+ota alone on a scratch configuration.
 
-| net | ota | core | before the sleep devices (ota, core) |
+| net | ota | core | budget |
 |---|---|---|---|
-| outp | 35.9 fF | 57.6 fF | 34.2, 55.0 fF |
-| outm | 40.6 fF | 60.8 fF | 38.4, 57.7 fF |
-| outp to outm | 2.2 fF | 6.2 fF | |
+| outp | 37.8 fF | 59.5 fF | 15 fF |
+| outm | 42.4 fF | 62.6 fF | 15 fF |
+| outp to outm | 2.4 fF | 6.3 fF | |
+| c0p, c0m, c1p, c1m | | 102.1 to 102.6 fF each; about 50 fF of it is the MIM units' own met4 edges | 25 fF |
+| plate to plate | | at most 0.9 fF for any pair | |
 | park to outp, outm | 0.27, 0.22 fF | | |
 | pwr | 30.4 fF | 30.5 fF | |
-| pbh (held, 1 mV is 35 mV of output common mode) | 125 fF, of which 14 fF to pbg, 12 fF each to q1 and q2, 6.5 fF to csh | | |
+| pbh (held) | 107 fF, of which 13 fF to pbg, 10 fF each to q1 and q2, 6.6 fF to csh | | |
+| ni | 60 fF, of which 40 fF to vdmp (XCI's edges) | | |
+| ix, iy | 56.5 and 58.4 fF, of which 20.8 fF between them | | |
+| vcmref | 34.3 fF | 34.4 fF | |
+| vdmp | 95.3 fF | 136.3 fF | |
+| vcmref to vdmp | | 0.17 fF | |
 
-The outputs gained 1.7 and 2.2 fF: the park fingers and the longer tracks of N4a, and the
-8 um that the cell grew in width, which the output tracks cross to their pins. At ss_hot that
-is about 0.15% of Gm_eff.
+Both budgets are missed. The cascodes' own drains give about 10 fF of each output's total,
+and the units' edges half of each plate's. Gm is sized for it: the degeneration resistor
+XRS is 2.5 um wide (at 2 um gm_eff read 255.5 uS at ss_hot on the extracted core). On the
+extracted core gm_core reads 373.1, 355.3, 278.9 and 485.0 uS at tt, ss_cold, ss_hot and
+ff_cold (`signoff run signoff/core.toml`).
