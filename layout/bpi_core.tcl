@@ -105,9 +105,17 @@ proc core::draw {} {
     }
 
     # ---------------------------------------------------------------- ports of the top cell
-    foreach name {inp inn ib ib_cmfb vcmref vdmp} {
+    foreach name {inp inn ib ib_cmfb} {
         lassign $O($name) x y
         label_port $name metal2 $x $y -1.0 0
+    }
+    # vcmref and vdmp run on the ota's bus, which a port on it would take into the pin up to
+    # the first via: their ports are met3 stubs behind a via2 at the edge
+    foreach name {vcmref vdmp} {
+        lassign $O($name) x y
+        r metal2 [expr {$x - 0.5}] [expr {$y-.15}] $x [expr {$y+.15}]
+        v2 [expr {$x - 0.5}] $y
+        label_port $name metal3 [expr {$x - 0.5}] $y -0.35 0
     }
     foreach name {int hsel inh cmp dump} {
         lassign $B($name) x y

@@ -84,9 +84,8 @@ cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into
 | metal | carries |
 |---|---|
 | li, met1 | device terminals, short local wiring, vdd and vss rails along each row |
-| met2 | horizontal signals: outp/outm (a parallel pair of equal length, ota to the switch column), the plate nets from the switches to the array, the ota's row tracks and its CMFB bus, inp/inn/ib/ib_cmfb/vcmref/vdmp at the west edge |
-| met3 | vertical links between the ota's tracks, one column a net |
-| met3 | vertical straps of vdd and vss; the MIM bottom plates, one sheet tied to vss |
+| met2 | horizontal signals: outp/outm (a parallel pair of equal length, ota to the switch column), the plate nets from the switches to the array, the ota's row tracks and its CMFB bus, inp/inn/ib/ib_cmfb at the west edge |
+| met3 | vertical straps of vdd and vss; vertical links between the ota's tracks, one column a net; the vcmref and vdmp ports; the MIM bottom plates (in bpnet one sheet tied to vss) |
 | met4 | the MIM top plates and the four plate buses inside the array |
 | met5 | not used |
 
@@ -118,6 +117,8 @@ cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into
   bus and up the ota's east edge to the gates of CS. vdmp takes the dump's and the park's
   charge: it runs beside ni on the bus, up the ota's west side to the park switches in
   N4a, and leaves the bus at the ota's east edge for the dump switches, up the gap on met3.
+  Their ports are met3 stubs behind a via2 at the core's west edge, so that an abstract
+  view takes the stub alone as the pin and not the bus track up to its first via.
 - ix and iy, the DDA's load nodes, run side by side on every stretch, with like
   neighbours (vss and vcmref on the bus, sia and sib in CS), and cross the same lines. No
   phase net runs beside them: psw and awake leave QP at its east end on the driver's
