@@ -283,8 +283,7 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
 
 ### Common-mode loop redrawn: XRPB as four strips, pbc 30 mV low
 - Symptom: pbc 447.5 mV at ss_cold on the extracted core against 477.1 mV on the schematic
-  (operating point of gm_core, scratch deck with the ota's nodes saved), which moved ni's
-  working point from 1057 to 840 mV.
+  (operating point of gm_core, scratch deck with the ota's nodes saved).
 - Cause: the kit's res_high_po model gives each instance a head and 0.25 um more body, about
   0.96 kohm at tt. XRPB (30 um) drawn as 4 x 7.5 came out about 9% high, and its 10 uA
   drop is pbc.
