@@ -398,7 +398,7 @@ proc ota::driver {} {
     set N sky130_fd_pr__nfet_01v8; set P sky130_fd_pr__pfet_01v8
     set NL sky130_fd_pr__nfet_01v8_lvt; set PL sky130_fd_pr__pfet_01v8_lvt
     set mn [list a {vss sleep pwr 1 0.5 0.15} b {vss awake sleep 1 1 0.15} \
-        c {vss psw awake 1 2 0.15} e {vss nswb awake 1 0.5 0.15} f {vss nsw nswb 1 1.5 0.15} \
+        c {vss psw awake 1 1 0.15} e {vss nswb awake 1 0.5 0.15} f {vss nsw nswb 1 1.5 0.15} \
         g {vss park nsw 1 0.5 0.15} i {vss hx nsw 1 0.42 2} h {hx holdb pwr 1 1 0.15} \
         j {vss hold holdb 1 2 0.15} k [list cm csh hold 1 2 0.15 $NL]]
     set mp [list a {vdd sleep pwr 1 1 0.15} b {vdd awake sleep 1 2 0.15} \
