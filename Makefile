@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 JOBS ?= $(shell nproc)
 
-.PHONY: help all venv gmid stim rtl unit test demo signoff layout crossings offset-200 datasheet clean
+.PHONY: help all venv gmid stim rtl unit test demo signoff layout crossings offset-200 decode-mismatch datasheet clean
 
 help:
 	@echo "make gmid    gm/ID sizing tables and plots into build/gmid/"
@@ -19,6 +19,7 @@ help:
 	@echo "make layout  the drawn core: build/layout/bpi_core.gds and a PNG of it"
 	@echo "make crossings   each block's shortest bench at the crossings of the ranges (outside CI)"
 	@echo "make offset-200  the offset benches over 200 mismatch samples at tt (outside CI)"
+	@echo "make decode-mismatch  the decode over 10 mismatch samples at every corner (outside CI)"
 	@echo "make datasheet   doc/datasheet.md and its plots from the runs in build/signoff/"
 
 all: stim rtl
@@ -91,6 +92,22 @@ offset-200: all
 	$(SIGNOFF) sim signoff/sawgrass.toml offset offset_sch --corner tt --samples 200 -j $(JOBS) --out build/offset200
 	@echo "== offset (signoff/sawgrass.toml)"; $(PYTHON) scripts/offset_stats.py build/offset200/spec/offset
 	@echo "== offset_sch (schematic)"; $(PYTHON) scripts/offset_stats.py build/offset200/spec/offset_sch
+
+# The decode on the nominal part and on 10 fixed-seed mismatch samples at each corner, into
+# doc/decode_mismatch.md. signoff sim exits non-zero when a sample misses the row, so its
+# status is ignored here; the script fails on a run that left no figures. The commit is taken
+# before the runs, so that the page names the sources they were made from.
+DECODE_CORNERS := tt,ss_cold,ss_hot,ff_cold
+DECODE_NOMINAL := $(SIGNOFF) sim signoff/mismatch/decode.toml decode --corner $(DECODE_CORNERS) -j $(JOBS) --out build/decode_mismatch/nominal
+DECODE_SAMPLES := $(SIGNOFF) sim signoff/mismatch/decode.toml decode --corner $(DECODE_CORNERS) --samples 10 -j $(JOBS) --out build/decode_mismatch/samples
+decode-mismatch: all layout venv
+	rm -rf build/decode_mismatch
+	@mkdir -p build/decode_mismatch
+	git describe --always --dirty > build/decode_mismatch/commit.txt
+	-$(DECODE_NOMINAL)
+	-$(DECODE_SAMPLES)
+	$(PYTHON) scripts/decode_mismatch.py build/decode_mismatch doc/decode_mismatch.md \
+	  --command "$(DECODE_NOMINAL)" --command "$(DECODE_SAMPLES)"
 
 # The datasheet reads the sign-off runs as they stand and runs no simulation itself.
 datasheet: $(VENV)/.installed

@@ -9,6 +9,8 @@ decode: the whole circuit decodes 16 PRBS7 2-PPM symbols at 50 mV differential p
 * window0_ns and window1_ns (inh_g falling to int0_g / int1_g falling, the analog switch edges
 * inside bpnet, first bit; design review R1), window_diff_ns (the largest |window1 - window0| of
 * the 16 bits), residual_mv (the largest |Vcin| 149.5 ns into a bit, just before cmp closes),
+* vcin_margin_mv (the smallest Vcin 169 ns into a bit, just before the latch regenerates, signed
+* toward the symbol sent),
 * power_mw (average vdd power over the 16 bits, the 10 uA reference included: it is drawn
 * from vdd) and energy_pj (power / 5 Mbit/s).
 .include cells/bpi_core.spice

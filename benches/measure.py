@@ -299,6 +299,11 @@ def bisection_flip(steps, vdd, lo, hi):
     return (a + b) / 2
 
 
+# Vcin is read 169 ns into a bit. cmp and save have joined the pairs to the preamp since 150 and
+# 155 ns, and the clamp holds the latch until 170 ns, when it regenerates and kicks its inputs.
+VCIN_AT = 169e-9
+
+
 def decode_figures(cols, sent, t0, vdd):
     """Figures of the 16-symbol decode.
 
@@ -308,7 +313,9 @@ def decode_figures(cols, sent, t0, vdd):
     falling to int0_g (int1_g) falling, through vdd/2; window0_ns and window1_ns are the first
     bit's, window_diff_ns the largest |window1 - window0| of any bit. residual_mv is the largest
     |V(cinp) - V(cinm)| just before cmp closes (149.5 ns into each bit after the first), what the
-    comparator's inputs keep of the bit before.
+    comparator's inputs keep of the bit before. vcin_margin_mv is the smallest V(cinp) - V(cinm)
+    at VCIN_AT over the bits, signed so that it is positive toward the symbol sent (Vcin > 0
+    decides a 1): a bit heading for the wrong decision reads negative.
     """
     t, out, valid, inh, int0, int1, cinp, cinm, ivdd = cols
     half = vdd / 2
@@ -330,6 +337,9 @@ def decode_figures(cols, sent, t0, vdd):
         windows.append((close0 - open0, close1 - open1))
     residual = max(abs(value_at(t, cinp, t0 + k * BIT + 149.5e-9) - value_at(t, cinm, t0 + k * BIT + 149.5e-9))
                    for k in range(1, len(sent)))
+    margin = min((1 if s else -1) * (value_at(t, cinp, t0 + k * BIT + VCIN_AT)
+                                     - value_at(t, cinm, t0 + k * BIT + VCIN_AT))
+                 for k, s in enumerate(sent))
     power = -average(t, ivdd, t0, t0 + len(sent) * BIT) * vdd
     return {
         "correct": correct,
@@ -337,6 +347,7 @@ def decode_figures(cols, sent, t0, vdd):
         "window1_ns": windows[0][1] * 1e9,
         "window_diff_ns": max(abs(b - a) for a, b in windows) * 1e9,
         "residual_mv": residual * 1e3,
+        "vcin_margin_mv": margin * 1e3,
         "power_mw": power * 1e3,
         "energy_pj": power * BIT * 1e12,
     }, decided

@@ -303,11 +303,13 @@ def test_offset_readings_from_the_log(tmp_path):
 
 # ---- decode ---------------------------------------------------------------------------------
 
-def decode_cols(decided, valid=None, ivdd=-1e-3, t0=400 * NS, late1=None, vcin=None):
+def decode_cols(decided, valid=None, ivdd=-1e-3, t0=400 * NS, late1=None, vcin=None, compared=None):
     """late1: {bit: ns} by which int1 closes late in that bit; vcin: {bit: V} held on
-    cinp - cinm before that bit's comparison."""
+    cinp - cinm before that bit's comparison; compared: {bit: V} on cinp - cinm from cmp closing
+    (150 ns) until the latch regenerates (170 ns), after which the latch kicks it 0.2 V the
+    other way."""
     n = len(decided)
-    late1, vcin = late1 or {}, vcin or {}
+    late1, vcin, compared = late1 or {}, vcin or {}, compared or {}
     t = grid(t0 + n * 200 * NS + 20 * NS)
     out, val, inh, i0, i1, cp, cm = [], [], [], [], [], [], []
     for a in t:
@@ -319,7 +321,9 @@ def decode_cols(decided, valid=None, ivdd=-1e-3, t0=400 * NS, late1=None, vcin=N
         inh.append(0.0 if k >= 0 and (10 * NS <= x < 45 * NS or 110 * NS <= x < 145 * NS) else 1.8)
         i0.append(1.8 if k >= 0 and 5 * NS <= x < 40 * NS else 0.0)
         i1.append(1.8 if k >= 0 and 105 * NS <= x < (140 + late1.get(k, 0)) * NS else 0.0)
-        held = vcin.get(k, 0.0) if x < 150 * NS else 0.0
+        held = vcin.get(k, 0.0) if x < 150 * NS else compared.get(k, 0.0)
+        if k in compared and x >= 170 * NS:
+            held = -math.copysign(0.2, compared[k])
         cp.append(0.9 + held / 2)
         cm.append(0.9 - held / 2)
     return [t, out, val, inh, i0, i1, cp, cm, [ivdd] * len(t)]
@@ -350,6 +354,73 @@ def test_decode_residual_is_the_largest_held_vcin_after_the_first_bit():
     assert f["residual_mv"] == pytest.approx(4.0, abs=1e-6)      # bit 0 comes from reset
     cols = decode_cols([0, 0, 0], vcin={1: 0.001, 2: -0.002})
     assert m.decode_figures(cols, [0, 0, 0], 400 * NS, 1.8)[0]["residual_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_decode_vcin_margin_known_answer_and_sign():
+    # sent 1 0 1 1: the third bit is the closest call, 12 mV toward its 1
+    cols = decode_cols([1, 0, 1, 1], compared={0: 0.030, 1: -0.020, 2: 0.012, 3: 0.025})
+    f, _ = m.decode_figures(cols, [1, 0, 1, 1], 400 * NS, 1.8)
+    assert f["vcin_margin_mv"] == pytest.approx(12.0, abs=1e-6)
+    # a sent 0 with Vcin above zero is heading for a 1: the margin goes negative
+    cols = decode_cols([1, 1], compared={0: 0.030, 1: 0.005})
+    assert m.decode_figures(cols, [1, 0], 400 * NS, 1.8)[0]["vcin_margin_mv"] == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_decode_vcin_margin_smallest_in_both_orders():
+    a = decode_cols([0, 0, 0], compared={0: -0.040, 1: -0.007, 2: -0.019})
+    b = decode_cols([0, 0, 0], compared={0: -0.040, 1: -0.019, 2: -0.007})
+    assert m.decode_figures(a, [0, 0, 0], 400 * NS, 1.8)[0]["vcin_margin_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert m.decode_figures(b, [0, 0, 0], 400 * NS, 1.8)[0]["vcin_margin_mv"] == pytest.approx(7.0, abs=1e-6)
+
+
+DECODE_NAMES = ["v(bit_out)", "v(bit_valid)", "v(xcore.xbp.inh_g)", "v(xcore.xbp.int0_g)",
+                "v(xcore.xbp.int1_g)", "v(cinp)", "v(cinm)", "i(vdd)"]
+
+
+def write_decode_run(root, cols, sent, names=DECODE_NAMES, garble=None):
+    """A run folder and build/stim/decode_bits.inc under root, as the deck and stim/gen.py
+    write them; garble = (row, column) puts an unparsed value there."""
+    run = root / "run"
+    run.mkdir()
+    lines = [" ".join(["time"] + names)]
+    for r, row in enumerate(zip(*cols)):
+        values = [f"{x:.9g}" for x in row[:len(names) + 1]]
+        if garble and garble[0] == r:
+            values[garble[1]] = "0.9x"
+        lines.append(" ".join(values))
+    (run / "decode_meas.txt").write_text("\n".join(lines) + "\n")
+    stim = root / "build" / "stim"
+    stim.mkdir(parents=True)
+    word = sum(b << k for k, b in enumerate(sent))
+    (stim / "decode_bits.inc").write_text(f".csparam t0 = 4e-07\n.csparam nbits = {len(sent)}\n"
+                                          f".csparam sent_word = {word}\n")
+    return run
+
+
+def test_decode_post_step_prints_the_margin(tmp_path, monkeypatch, capsys):
+    cols = decode_cols([1, 0], compared={0: 0.030, 1: -0.009})
+    run = write_decode_run(tmp_path, cols, [1, 0])
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert m.main(["measure.py", "decode"]) == 0
+    out = capsys.readouterr().out
+    assert "correct = 2\n" in out and "vcin_margin_mv = 9\n" in out
+
+
+@pytest.mark.parametrize("case", ["no_cinm", "garbled_cinp"])
+def test_decode_post_step_without_a_good_vcin_fails(tmp_path, monkeypatch, capsys, case):
+    cols = decode_cols([1, 0], compared={0: 0.030, 1: -0.009})
+    if case == "no_cinm":
+        run = write_decode_run(tmp_path, cols[:7] + cols[8:], [1, 0],
+                               names=[n for n in DECODE_NAMES if n != "v(cinm)"])
+    else:
+        run = write_decode_run(tmp_path, cols, [1, 0], garble=(5000, 6))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert m.main(["measure.py", "decode"]) == 1
+    assert "vcin_margin_mv" not in capsys.readouterr().out
 
 
 def test_decode_needs_bit_valid():
