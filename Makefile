@@ -94,11 +94,12 @@ offset-200: all
 	@echo "== offset_sch (schematic)"; $(PYTHON) scripts/offset_stats.py build/offset200/spec/offset_sch
 
 # The decode on the nominal part and on 10 fixed-seed mismatch samples at each corner, into
-# doc/decode_mismatch.md. signoff sim exits non-zero when a sample misses the row, so its
-# status is ignored here; the script fails on a run that left no figures. The commit is taken
-# before the runs, so that the page names the sources they were made from.
+# doc/decode_mismatch.md. Without --samples, signoff sim would take the row's 10 samples, so the
+# nominal run asks for none. A sample that misses the row can end signoff sim non-zero, so its
+# status is ignored here, and the script fails on a run that left no figures. The commit is
+# taken before the runs, so that the page names the sources they were made from.
 DECODE_CORNERS := tt,ss_cold,ss_hot,ff_cold
-DECODE_NOMINAL := $(SIGNOFF) sim signoff/mismatch/decode.toml decode --corner $(DECODE_CORNERS) -j $(JOBS) --out build/decode_mismatch/nominal
+DECODE_NOMINAL := $(SIGNOFF) sim signoff/mismatch/decode.toml decode --corner $(DECODE_CORNERS) --samples 0 -j $(JOBS) --out build/decode_mismatch/nominal
 DECODE_SAMPLES := $(SIGNOFF) sim signoff/mismatch/decode.toml decode --corner $(DECODE_CORNERS) --samples 10 -j $(JOBS) --out build/decode_mismatch/samples
 decode-mismatch: all layout venv
 	rm -rf build/decode_mismatch
