@@ -474,3 +474,22 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
 - Fix: the wake deck has a twin of the circuit that never sleeps, and prints its time as
   ref_ns and what the sleep leaves as twin_cm_mv and twin_vd_pct. wake_ns is under ref_ns at
   every corner (doc/sleep.md); the 10 ns aim cannot be met at ss_cold and ss_hot in this bench.
+
+## Decode over mismatch
+
+### ss_cold: three of ten samples decode fewer than 16 symbols
+- Symptom: samples 1, 2 and 3 at ss_cold decode 15, 8 and 12 of 16, while every sample at tt,
+  ss_hot and ff_cold and the nominal part at every corner decode 16 (`make decode-mismatch
+  JOBS=4` at commit e562bd0, extracted core, doc/decode_mismatch.md).
+- What the runs show (decode_waves.txt of those runs, V0d and V1d read 4 ns after each window
+  closes, Vcin at 169 ns):
+  - Sample 1 decides bit 15 (a 1) as 0 with Vcin at +12.98 mV, although bit 13 (a 1) was
+    decided right at +14.03 mV.
+  - Sample 3 decides bits 7 and 8 (both 0) as 1 with Vcin at -13.14 and -11.00 mV. From bit 9
+    the pair readings no longer follow the symbol and settle at about -8.5 and -15.5 mV.
+  - In sample 2 the pair readings settle by bit 3 at about 8.4 and 14.7 mV whatever the symbol
+    (Vcin +2.7 mV), so every bit is decided 1.
+- Cause: not found. Two effects are seen, decisions against about 13 mV of Vcin (samples 1
+  and 3) and an integrator that stops following the input (samples 2 and 3). The comparator's
+  and the transconductor's internal nodes were not saved in these runs.
+- Fix: open.
