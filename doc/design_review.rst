@@ -422,7 +422,7 @@ review was read.
        reset and no node rails, but at ss_cold the steering pair keeps only 2.4 uA a side
        (49 mV across the fold switch). A wider fold switch is the likely fix and was not tried.
      - cm_error, startup, gm_eff and decode at every corner (extracted).
-     - rows met: cm_error -10.62 to 1.16 mV, startup 845.7 ns at ss_cold, gm_eff 279.4 uS at ss_hot, decode 16 of 16 (extracted); the steering range at ss_cold is open
+     - met: the steering pair is gone; the loop's range is the control pair's (X1, X2 below)
    * - W2
      - The two wakes start from different states: dump pulls vcmref down, and window 0 wakes
        right after it. One mismatch sample at tt slid over 15 bits to an offset 3.8 mV worse.
@@ -434,7 +434,7 @@ review was read.
        the loop that dump does not load is left for later.
      - offset and offset_schematic (30 samples, each searched over eight successive bits of
        continuous operation); decode at every corner.
-     - met: offset 11.49 mV and offset_schematic 9.37 mV at tt (clean-clone run of commit 14053e5); the vcmref path is open
+     - met: dump and park now go to vdmp, which the loop does not use (X1, X2 below)
    * - W3
      - The output switches add about 75 fF to each output, not 8 fF: -5.2% of Gm_eff at
        ss_hot.
@@ -479,3 +479,25 @@ review was read.
      - Does not apply with the project's model sections: every ff_cold run completes.
      - decode and the block benches at ff_cold.
      - does not apply: decode 16 of 16 and every block bench at ff_cold (extracted)
+
+Sleeping IP under mismatch (X1 to X6)
+-------------------------------------
+
+X3 to X6 are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+     - status
+   * - X1, X2
+     - ss_cold mismatch: loop out of range, 3 of 10 parts misdecode; dumps walk vcmref.
+     - high
+     - DDA integral path, centred control pair, vdmp for dump and park.
+     - loop rows, 30 samples a corner; make decode-mismatch.
+     - met (README)

@@ -60,26 +60,49 @@ need, so three sigma leaves a quarter of the range on either side.
 
 ## Figures
 
-Runs on the schematic netlist unless a row says otherwise. "Reset state" is the operating
-point of bias and ota with pwr high and the outputs shorted, over the first 30 of the kit's
-mismatch seeds; the loop bench (benches/loop.sp) gives the same state on the drawn core.
+The loop bench (benches/loop.sp) reads the loop in reset, from an operating point with pwr
+high and the outputs shorted by inh, and then in the windows of two bits of the phase table
+with the decode's first two symbols. Its four rows hold every one of 30 mismatch samples at
+each corner (`signoff sim signoff/sawgrass.toml loop --corner tt,ss_cold,ss_hot,ff_cold
+--samples 30`, extracted core):
 
-| corner | CM error at rest, mV (30 samples) | ni, V (30 samples) | pm inh, deg | pm int0, deg | pm full, deg | cm_step settle, ns | startup, ns |
-|---|---|---|---|---|---|---|---|
-| tt | -14.2 to 10.2 | 0.77 to 1.04 | 91.9 | 85.5 | 89.0 | 7.2 | 557.5 |
-| ss_cold | -14.0 to 10.8 | 0.73 to 1.07 | 80.2 | 84.4 | 103.5 | 141.2 | 850.2 |
-| ss_hot | -15.0 to 10.9 | 0.71 to 0.99 | 91.2 | 88.6 | 107.2 | 8.7 | 742.5 |
-| ff_cold | -14.0 to 10.0 | 0.83 to 1.10 | 93.3 | 80.8 | 84.4 | 87.2 | 307.5 |
+| corner | CM in reset, mV | CM in the windows, mV | ni from its nearest rail, V | vcmref walk, mV |
+|---|---|---|---|---|
+| tt | -9.6 to 11.5 | -14.3 to 18.8 | 0.76 to 0.89 | -0.41 to -0.31 |
+| ss_cold | -9.2 to 11.9 | -6.4 to 18.7 | 0.65 to 0.80 | -0.32 to -0.11 |
+| ss_hot | -10.0 to 12.0 | -17.1 to 10.4 | 0.68 to 0.80 | -0.37 to -0.29 |
+| ff_cold | -9.4 to 11.1 | -12.0 to 27.3 | 0.84 to 0.98 | -0.35 to -0.27 |
 
-Runs: `signoff sim signoff/sawgrass.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --schematic`
-for cmfb, cm_step and startup.
+The nominal part reads -0.9, -0.5, -0.9 and -1.0 mV in reset and -6.8, 6.6, -9.0 and
+11.6 mV in the windows. Before this loop, the same rows read -648 to +91 mV in reset and ni
+within 0.07 V of ground in 14 of 30 samples at ss_cold, and vcmref walked -319 to +34 mV.
+
+| corner | pm inh, deg | pm int0, deg | pm full, deg | cm_step settle, ns | startup, ns |
+|---|---|---|---|---|---|
+| tt | 91.9 | 85.5 | 89.0 | 137.7 | 612.5 |
+| ss_cold | 80.2 | 84.4 | 103.5 | 186.7 | 987.8 |
+| ss_hot | 91.2 | 88.6 | 107.2 | 20.7 | 832.5 |
+| ff_cold | 93.3 | 80.8 | 84.4 | 123.7 | 372.5 |
+
+Runs: `signoff sim signoff/sawgrass.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` for cmfb
+(schematic: the bench opens the loop inside ota_loop), cm_step and startup (extracted core).
 
 ## Known limits
 
-- At the full 0.64 V differential at ss_cold the low output sits under what the proportional
-  sense pair can follow: its tail leaves saturation and the proportional path reads a false
-  common-mode rise. The DDA, undegenerated, saturates symmetrically there and only loses
-  gain, so ni holds.
-- The DDA slews at its tail current, about 0.15 V/us on ni. A part whose balance needs ni far
-  from vdmp settles more slowly after power-up than the nominal one (three sigma is about
-  0.25 V of ni).
+- The windows' common mode moves over the first bits of running and settles after about
+  five. In six bits of the loop bench's phases (scratch runs of its deck, nominal part) it
+  ends at +23 mV at ff_cold and +14 mV at tt on the extracted core, and at -6, -11, -14 and
+  -17 mV at ff_cold, tt, ss_cold and ss_hot on the schematic. Within each window the
+  common mode ramps by up to 25 mV, and the integrator, which sees the whole awake time,
+  zeroes its mean rather than the window's. The loop bench reads two bits only, so its rows
+  do not cover this.
+- Start-up at ss_cold reads 987.8 ns against the 1000 ns row. During the supply ramp the
+  outputs fall about 0.6 V below vcmref, the DDA's output side empties, and its load diode
+  takes about 0.3 us to come back, while which ni overshoots. The keep-alive sets that time.
+- The DDA slews at its tail current, about 0.15 V/us on ni. A part whose balance needs ni
+  far from vdmp settles more slowly after power-up than the nominal one (three sigma is
+  about 0.25 V of ni).
+- At the full 0.64 V differential at ss_cold the low output sits under what the
+  proportional sense pair can follow: its tail leaves saturation and the proportional path
+  reads a false common-mode rise. The DDA, undegenerated, saturates symmetrically there and
+  only loses gain.

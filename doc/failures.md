@@ -396,12 +396,14 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
 
 ### Decode over mismatch at ss_cold: 3 parts of 10 wrong
 - Symptom: the whole analog top with the generator, 16 PRBS7 symbols at 50 mV, ten mismatch
-  parts at ss_cold: 7 decoded 16 of 16, the others 13, 9 and 10, with their smallest signed
-  Vcin at -0.03, -2.5 and -0.8 mV against about +15 mV nominal. In reset the same parts held
-  the output common mode -627 to +80 mV about vcmref, and ni sat within 0.1 V of ground in
-  half of them. Every part decoded at ss_hot and ff_cold. In running, each dump handed the
-  pairs' low common mode to vcmref, which fell from 0.806 to 0.41 V over ten bits and took the
-  comparator's input common mode under its pair's headroom.
+  parts at ss_cold: 7 decoded 16 of 16, the others 15, 8 and 12 (`make decode-mismatch
+  JOBS=4` at commit e562bd0, extracted core). Sample 1 decided a 1 as 0 with Vcin at
+  +13 mV; in samples 2 and 3 the pair readings stopped following the symbol after a few bits.
+  Every part decoded 16 of 16 at tt, ss_hot and ff_cold. The loop bench on the same circuit
+  (`signoff sim signoff/sawgrass.toml loop --corner tt,ss_cold,ss_hot,ff_cold --samples 30`,
+  extracted core, commit 1a6ed4d) read the output common mode in reset -648 to +91 mV about
+  vcmref at ss_cold, ni within 0.2 V of a rail in 14 of 30 parts, and vcmref walking up to
+  -319 mV by the second bit, as each dump handed the pairs' common-mode error to it.
 - Cause: the steering pair took 0 to 30 uA a side out of the fold nodes, and the nominal part
   needed 2.5 uA of it at ss_cold and 24.5 uA at ff 1.98 V 125 C, so the range was not centred
   at any corner. The fold balance had about 11 uA of sigma a side (XPB alone 7.8 uA, the bias
@@ -433,6 +435,22 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   1.5 V, and 50 nA took microseconds to pull 0.3 pF of mirror gates back; start-up read
   1477 ns at ss_cold. With a keep-alive of one tail unit it reads 850 ns; half a unit read
   1024 ns (the DDA's zero improved from 5.3 to 4.3 mV sigma, not kept).
+
+### Drawn core: a 190 mV common-mode kick at each wake
+- Symptom: on the redrawn core the loop bench's windows read +26 mV at ss_cold and +12 to
+  +14 mV elsewhere (nominal), and gm's cm_err +19.4 mV at ss_cold, against -1.4 mV on the
+  schematic. The wake bench showed the outputs 190 mV over vcmref 3 ns after pwr rose at
+  ss_cold (47 mV on the schematic).
+- Cause: the fold sources restart on psw and the sinks on nsw, one inverter later. With the
+  drawn wiring nsw crossed vdd/2 0.47 ns after psw at ss_cold and 0.28 ns at tt (0.19 ns on
+  the schematic), and the fold sources' 180 uA a side ran into the parked outputs meanwhile.
+  The old loop had the same skew; its integrator, linear over hundreds of mV, took much of
+  the aftermath, where the new DDA saturates.
+- Fix: XDN3, psw's pull-down, from W=2 to W=1 in both views. Scratch runs of the loop deck
+  on the extracted netlist with XDN3 at W=1.25, 1.1 and 1.0 put the worst window at 14.6,
+  9.9 and 6.6 mV at ss_cold and 12.5, 12.1 and 11.8 mV at ff_cold; W=1.0 was kept. The
+  hold switches of ni on hold/holdb (2 to 4 ns later at wake) moved the windows by under
+  1 mV and were not kept.
 
 ### Loop bench: the common mode in the windows moved with the time step
 - Symptom: the first draft of the loop bench (three bits, steps up to 0.5 ns) read cm_run_mv
@@ -562,22 +580,3 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
 - Fix: the wake deck has a twin of the circuit that never sleeps, and prints its time as
   ref_ns and what the sleep leaves as twin_cm_mv and twin_vd_pct. wake_ns is under ref_ns at
   every corner (doc/sleep.md); the 10 ns aim cannot be met at ss_cold and ss_hot in this bench.
-
-## Decode over mismatch
-
-### ss_cold: three of ten samples decode fewer than 16 symbols
-- Symptom: samples 1, 2 and 3 at ss_cold decode 15, 8 and 12 of 16, while every sample at tt,
-  ss_hot and ff_cold and the nominal part at every corner decode 16 (`make decode-mismatch
-  JOBS=4` at commit e562bd0, extracted core, doc/decode_mismatch.md).
-- What the runs show (decode_waves.txt of those runs, V0d and V1d read 4 ns after each window
-  closes, Vcin at 169 ns):
-  - Sample 1 decides bit 15 (a 1) as 0 with Vcin at +12.98 mV, although bit 13 (a 1) was
-    decided right at +14.03 mV.
-  - Sample 3 decides bits 7 and 8 (both 0) as 1 with Vcin at -13.14 and -11.00 mV. From bit 9
-    the pair readings no longer follow the symbol and settle at about -8.5 and -15.5 mV.
-  - In sample 2 the pair readings settle by bit 3 at about 8.4 and 14.7 mV whatever the symbol
-    (Vcin +2.7 mV), so every bit is decided 1.
-- Cause: not found. Two effects are seen, decisions against about 13 mV of Vcin (samples 1
-  and 3) and an integrator that stops following the input (samples 2 and 3). The comparator's
-  and the transconductor's internal nodes were not saved in these runs.
-- Fix: open.
