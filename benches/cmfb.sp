@@ -37,7 +37,7 @@ Vph_save save 0 DC 0
 Vph_clamp clamp 0 DC {vdd}
 Vph_latch latch 0 DC 0
 xbias vdd 0 iref vcmref vdmp ib_ota ib_cmfb ib_cmp bias
-xota vdd 0 inp inn outp outm vcmref vdmp ib_ota ib_cmfb senp senm pwr ota_loop
+xota vdd 0 inp inn outp outm vcmref vdmp ib_ota ib_cmfb senp senm pwr dump ota_loop
 xbp vdd 0 outp outm cinp cinm vdmp int hsel inh cmp dump bpnet
 xcmp vdd 0 cinp cinm ib_cmp save clamp latch dec decb comparator
 

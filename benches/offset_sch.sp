@@ -5,7 +5,7 @@ offset_sch: decision offset with the integrator core kept as its schematic
 .include cells/ota.spice
 .include cells/bpnet.spice
 .subckt core_sch vdd vss inp inn outp outm cinp cinm vcmref vdmp ib ib_cmfb int hsel inh pwr cmp dump
-xota vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb pwr ota
+xota vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb pwr dump ota
 xbp vdd vss outp outm cinp cinm vdmp int hsel inh cmp dump bpnet
 .ends core_sch
 xbias vdd 0 iref vcmref vdmp ib_ota ib_cmfb ib_cmp bias

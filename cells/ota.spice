@@ -24,7 +24,7 @@
 * the cut, so the charge the net gives up at the cut comes back at wake. The outputs rest at
 * vdmp, and the DDA's outputs are switched from ni to vdmp, so ni holds.
 
-.subckt ota_loop vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb senp senm pwr
+.subckt ota_loop vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb senp senm pwr dump
 
 * ---------------- sleep driver ----------------
 * psw (one stage after awake) and nsw (two) cross together, so the PMOS and NMOS halves of
@@ -211,6 +211,21 @@ XIB2 ix  vcmref sib vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16
 XTIA sia ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.52 ps=2.52
 XTIB sib ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.52 ps=2.52
 
+* reset boost: pwr and dump are both high only in reset, and there two more tail units join
+* each pair, so that ni settles from wherever a long sleep left it (0.05 V at ss_hot after an
+* operating point taken asleep) within the reset. Seven more units took the margin with inh on
+* to 13 deg at ff_cold. In running the corner stays where the 1 pF pairs on the outputs need it.
+XRN1 rstb pwr  rsx vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN2 rsx  dump vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRP1 rstb pwr  vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRP2 rstb dump vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN3 rst  rstb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRP3 rst  rstb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBSA sia  rst  bta vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBSB sib  rst  btb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBTA bta  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=4 nf=2 ad=0.49 as=0.49 pd=4.52 ps=4.52
+XBTB btb  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=4 nf=2 ad=0.49 as=0.49 pd=4.52 ps=4.52
+
 * DDA load: the vcmref side (ix) is copied into ni, the output side (iy) out of it
 * regular Vt, W=4 L=4: 1.5 mV sigma a device; lvt had 2.7 mV at that area
 XQX  ix  ix  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -248,7 +263,7 @@ XTT1 lta nbg vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.72 as=0.72 pd=5
 XTT2 ltb nbg vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
 .ends ota_loop
 
-.subckt ota vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb pwr
+.subckt ota vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb pwr dump
 * the CMFB loop closed: the sense gates on the outputs
-XL vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb outp outm pwr ota_loop
+XL vdd vss inp inn outp outm vcmref vdmp ib ib_cmfb outp outm pwr dump ota_loop
 .ends ota
