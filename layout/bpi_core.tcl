@@ -55,7 +55,7 @@ proc core::draw {} {
     # ---------------------------------------------------------------- pins of the two cells
     lassign [bbox ota] ox1 oy1 ox2 oy2
     lassign [bbox bpnet] bx1 by1 bx2 by2
-    foreach name {outp outm vcmref vdmp inp inn ib ib_cmfb pwr vdd vss} { set O($name) [pin ota $name] }
+    foreach name {outp outm vcmref vdmp inp inn ib ib_cmfb pwr dump vdd vss} { set O($name) [pin ota $name] }
     foreach name {outp outm vdmp cinp cinm int hsel inh cmp dump vdd vss} { set B($name) [pin bpnet $name] }
 
     # ---------------------------------------------------------------- placement
@@ -93,6 +93,19 @@ proc core::draw {} {
     r metal3 [expr {$xv-.2}] [expr {min($y1,$y2)}] [expr {$xv+.2}] [expr {max($y1,$y2)}]
     v2 $xv $y2
     r metal2 [expr {$xv-.2}] [expr {$y2-.15}] $x2 [expr {$y2+.15}]
+
+    # ---------------------------------------------------------------- dump
+    # The ota's reset logic takes dump at its east edge under the bus. It is joined to the
+    # foot of bpnet's dump line, which comes down beside its own driver, by met3 down that
+    # line's column and met2 under bpnet, so that it passes no net of the signal path.
+    lassign $O(dump) x1 y1
+    set xd [expr {$xb + $::bpnet::track(dump)}]
+    set ys {}
+    foreach tap $::bpnet::spine(dump) { lappend ys [lindex $tap 0] }
+    set yd [expr {$yb + [tcl::mathfunc::min {*}$ys]}]
+    r metal2 $x1 [expr {$y1-.15}] [expr {$xd+.2}] [expr {$y1+.15}]
+    v2 $xd $y1
+    r metal3 [expr {$xd-.3}] [expr {$y1-.2}] [expr {$xd+.3}] $yd
 
     # ---------------------------------------------------------------- supplies
     # met1 bars in the gap join each rail of the ota (full width) to bpnet's (at its left edge)

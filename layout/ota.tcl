@@ -297,6 +297,7 @@ proc ota::res {l nx x y} {
 # devs: {drain gate source nf W L} per device, a 7th element for a device of another kind.
 # Returns the x after the row.  yb: the row's bottom if not the block's; dummies 0: none (a MOS
 # capacitor); order: the devices' indices finger by finger, if not each device's nf in turn.
+# The dummies take the shortest L of the row's own kind.
 proc ota::brow {name dev x devs {yb ""} {dummies 1} {order {}}} {
     variable BY; variable BROWS
     if {$yb eq ""} {set yb $BY}
@@ -315,7 +316,8 @@ proc ota::brow {name dev x devs {yb ""} {dummies 1} {order {}}} {
         if {$order eq ""} { for {set k 0} {$k < $nf} {incr k} { lappend pat $L } }
         foreach n [list $sn $dn] { if {$n ni $sd} {lappend sd $n} }
         if {$gn ni $g} {lappend g $gn}
-        set wm [expr {max($wm,$wf)}]; set lm [expr {max($lm,$l)}]; set ln [expr {min($ln,$l)}]
+        set wm [expr {max($wm,$wf)}]; set lm [expr {max($lm,$l)}]
+        if {$own eq ""} { set ln [expr {min($ln,$l)}] }
     }
     foreach k $order { lappend pat [lindex $letters $k] }
     if {$rail ni $sd} {lappend sd $rail}
@@ -408,7 +410,7 @@ proc ota::driver {} {
     set gn  {pwr sleep awake nswb nsw hold holdb}
     set sdn {vss sleep awake psw nswb nsw park hx holdb hold cm csh}
     set sdp {vdd sleep awake psw nswb nsw park holdb hold cm csh}
-    set x0 [expr {$XC + 14.5}]
+    set x0 [expr {$W - 37.5}]                     ;# so that awake's link clears QP's east end
     set xe [expr {$x0 + 13*1.4 + 2.9}]            ;# the last tap: XDN8's long finger takes 2.9
     set ydn [expr {$TOPBUS + 1.3 + ([llength $sdn]-1)*0.7 + 0.8 + 1.0}]
     row DN $N 2 0.15 [list $x0 0] 1.4 $ydn -1 {t d a b c . e f g i h j k d t} $mn $sdn $gn vss
@@ -431,6 +433,35 @@ proc ota::driver {} {
     link vdd  [expr {$W-7.6}] {BUS DP PS PF1 PF2}
     link psw  [expr {$W-8.4}] {QPg DN DP BUS PSg}
     link park [expr {$W-10.0}] {DN DP BUS N4ag}
+}
+
+# The reset logic (cells/ota.spice): the NAND XRN1/XRN2, XRP1/XRP2 of pwr and dump (m, n)
+# and the inverter XRN3/XRP3 (o), an NMOS row LN and a PMOS row LP on one gate channel in the
+# corner right of QP, under the bus. dump comes in at the east edge on its gate track, and rst
+# leaves on a line of its own along the foot of the cell, 0.7 um under QP's gate tracks, to the
+# boost switches at the east end of QN (xq), so that neither passes a held or a sensitive net.
+proc ota::reset {xq} {
+    variable W; variable BY
+    set N sky130_fd_pr__nfet_01v8; set P sky130_fd_pr__pfet_01v8
+    set x0 [expr {$W - 7.6}]
+    set yn [expr {$BY + 0.3 + 0.25 + 0.8 + 3*0.7}]    ;# LN's farthest track level with QP's lowest
+    row LN $N 0.5 0.15 [list $x0 0] 1.4 $yn -1 {t m n o t} \
+        {m {vss rsx dump} n {rsx rstb pwr} o {vss rst rstb}} {vss rsx rstb rst} {pwr dump rstb} vss
+    set yp [expr {$yn + 0.25 + 0.5 + 2.0 + 2*0.7}]
+    row LP $P 1 0.15 [list $x0 0] 1.4 $yp 1 {t m n o t} \
+        {m {vdd rstb dump 1 0.5 0.15} n {rstb vdd pwr 1 0.5 0.15} o {vdd rst rstb}} \
+        {vdd rstb rst} {rstb dump pwr} vdd
+    r nwell [expr {$x0-0.6}] [expr {$yp-0.5-0.6}] [expr {$x0+5.6+1.0}] [expr {$yp+0.5+1.2}]
+    strap LN vss r
+    strap LP vdd r
+    # The foot line is met2 alone, because a met1 stub down to it would touch the vss rail.
+    track RST rst [expr {$BY - 0.4}]
+    link rst  $x0 {RST LN LP}
+    link rstb [expr {$x0+0.8}] {LN LNg LP}
+    # rst steps up to QN's gate track between QN and QP
+    set y1 [reach RST rst $xq]
+    set y2 [reach QNg rst $xq]
+    r metal2 [expr {$xq-.15}] [expr {$y1-.15}] [expr {$xq+.15}] [expr {$y2+.15}]
 }
 
 # ================================================================ the cell
@@ -475,13 +506,20 @@ proc ::ota_draw {} {
     set cmfb_pf_share {C {vdd q1 csh} D {vdd q2 csh}}
     # the rows under the bus: {drain gate source nf W L} a device, one row a kind, and the
     # fingers' order. The devices' order sets their tracks' order: ix and iy, the DDA's load
-    # nodes, lie side by side with like neighbours and away from the phase nets.
+    # nodes, lie side by side with like neighbours and away from the phase nets. In QN the
+    # boost tails XBTA/XBTB are fingers of the DDA's tail unit on either side of XTIA/XTIB,
+    # mirrored about XKX XKY, and their switches XBSA/XBSB stand at the east end, where rst
+    # comes in along the bottom of the cell. bta and btb, which step at each reset, lie next
+    # to vss and away from nd and i2d, because beside nd btb coupled 1.4 fF into it.
     set cmfb_block {
         QN sky130_fd_pr__nfet_01v8 {
+            {bta ib_cmfb vss 2 1.68 4} {btb ib_cmfb vss 2 1.68 4}
             {sia ib_cmfb vss 1 0.84 4} {ix  ib_cmfb vss 1 0.84 4}
             {iy  ib_cmfb vss 1 0.84 4} {sib ib_cmfb vss 1 0.84 4}
             {nd  nd vss 1 2 8}         {i2d nd vss 1 2 8}
-        } {}
+            {sia rst bta 1 0.42 0.15 sky130_fd_pr__nfet_01v8_lvt}
+            {sib rst btb 1 0.42 0.15 sky130_fd_pr__nfet_01v8_lvt}
+        } {0 2 0 3 4 1 5 1 6 7 8 9}
         QP sky130_fd_pr__pfet_01v8_lvt {
             {cm  pbc ysd 2 13 0.5}
             {ix  ix vdd 1 4 4 sky130_fd_pr__pfet_01v8} {iy  iy vdd 1 4 4 sky130_fd_pr__pfet_01v8}
@@ -500,8 +538,8 @@ proc ::ota_draw {} {
         {lta nbg  vss 1 2.5 1 sky130_fd_pr__nfet_01v8} {ltb nbg vss 1 2.5 1 sky130_fd_pr__nfet_01v8}
     }
     set cmfb_res {lta ltb 13.75 4}
-    # The DDA's nets lie high on the bus, because their links down from the right band share
-    # x with QP's links up. ix and iy run between vss and vcmref, vcmref between iy and vdd.
+    # The DDA's nets lie high on the bus, so that their links up to the right band cross few
+    # of its tracks. ix and iy run between vss and vcmref, vcmref between iy and vdd.
     set cmfb_bus {pbc cm cmx nd i2d ni vdmp ib_cmfb sia sib vss ix iy vcmref vdd
         psw awake nsw park hold holdb}
     proc ota::cmfb {wCT wCS lCS} {
@@ -542,8 +580,8 @@ proc ::ota_draw {} {
         lead sb1 sb2 {*}$xcl(RCB) $ycl
         link ib_cmfb [expr {$XC+8.9}] {CTg IBC}
         # The DDA down to its tails and loads in the block, left of the right band's rows and
-        # right of the ends of N0 and N1, so that ix and iy cross the same lines. The columns
-        # are those of QP's links that stop lower on the bus.
+        # right of the ends of N0 and N1, so that ix and iy cross the same lines. They stand over
+        # the east end of QN, where only XCI's bottom-plate tab rises, and it stops at vdmp.
         link sia [expr {$XC+9.7}] {BUS CS}
         link ix  [expr {$XC+10.5}] {BUS CS}
         link iy  [expr {$XC+11.3}] {BUS CS}
@@ -573,15 +611,18 @@ proc ::ota_draw {} {
     foreach {name dev devs order} $cmfb_block {
         set xb [ota::brow $name $dev $xb $devs "" 1 $order]
         # XCI's capm ends 4.1 um short of QN's last tap, which keeps its plate and tabs off QP
-        if {$name eq "QN"} { set xmim [expr {$xb - 3.0 - 4.1 - [lindex $cmfb_mim 2]/2.0}] }
+        if {$name eq "QN"} {
+            set xmim [expr {$xb - 3.0 - 4.1 - [lindex $cmfb_mim 2]/2.0}]
+            set xrst [expr {$xb - 1.5}]
+        }
     }
     # The hold switches' psw and awake leave QP at its east end, on the driver's own links, so
     # that no phase link crosses ix or iy.
     set ota::BROWS [lsearch -all -inline -not -regexp $ota::BROWS {^(psw|awake) .* QPg$}]
-    # the cell is wide enough for the block and the links at its right edge (x > W - 7), and
-    # for the driver and the right band beside the main rows
-    if {$xb + 8.0 > $W} { set W [set ota::W [expr {$xb + 8.0}]]; set XC [set ota::XC [expr {$W/2.0}]] }
-    if {$W < 104.0} { set W [set ota::W 104.0]; set XC [set ota::XC [expr {$W/2.0}]] }
+    # the cell is wide enough for the block, the reset logic and the links at its right edge
+    # (x > W - 9), and for the driver and the right band beside the main rows
+    set W [set ota::W [expr {max($W, $xb + 8.9, 104.0)}]]
+    set XC [set ota::XC [expr {$W/2.0}]]
     ota::bus $cmfb_bus
     set ota::TOPBUS $ota::TOP
     ota::bmim {*}$cmfb_mim $xmim [expr {$ota::BY + 0.4 + [lindex $cmfb_mim 2]/2.0}]
@@ -744,6 +785,7 @@ proc ::ota_draw {} {
 
     ota::cmfb $wCT $wCS $lCS
     ota::driver
+    ota::reset $xrst
 
     # ================================================================ links (met3)
     set c $XC
@@ -800,11 +842,12 @@ proc ::ota_draw {} {
         ota::v1 $x $yr; ota::v2 $x $yr
         ota::r metal3 [expr {$x-.3}] [expr {min($yr,$ye)-.3}] [expr {$x+.3}] [expr {max($yr,$ye)+.3}]
     }
-    # pwr from the driver's gate channel up to a pin on the top edge
+    # pwr from the driver's gate channel up to a pin on the top edge, and down to the reset logic
     set xp [expr {$W-9.2}]
     set yp [ota::reach DNg pwr $xp]
     ota::v2 $xp $yp
     ota::r metal3 [expr {$xp-.2}] [expr {$yp-.19}] [expr {$xp+.2}] [expr {$H-.2}]
+    ota::link pwr $xp {DNg LNg}
     ota::v2 $xp [expr {$H-.4}]
     ota::r metal2 [expr {$xp-.15}] [expr {$H-.6}] [expr {$xp+.15}] $H
     box [ota::u [expr {$xp-.15}]] [ota::u [expr {$H-.3}]] [ota::u [expr {$xp+.15}]] [ota::u $H]
@@ -819,6 +862,7 @@ proc ::ota_draw {} {
     ota::pin NBg  ib_cmfb l
     ota::pin BUS  vcmref l
     ota::pin BUS  vdmp l
+    ota::pin LNg  dump r
     # vdmp also leaves on the right, for bpnet's dump switches (no label: one port a net)
     set ota::EXIT(vdmp) [list $W [ota::reach BUS vdmp $W]]
     ota::draw_tracks

@@ -289,6 +289,23 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   drop is pbc.
 - Fix: 2 x 15: pbc 468.1 mV.
 
+### Reset boost: rst on vss in LVS
+- Symptom: `signoff extract signoff/core.toml bpi_core` left xota/xl/rst unmatched, with the
+  boost switches' gates and the inverter's drains on vss.
+- Cause: rst's line along the foot of the cell (y = 1.2 um) was the farthest track of the
+  logic's NMOS row, so the inverter's met1 drain stub came down to it and its via1 pad lay
+  on the met1 vss rail.
+- Fix: the row one track higher, and the foot line a met2 track of its own, joined to the
+  row's rst track by the link's via2.
+
+### Reset boost: btb beside nd
+- Symptom: the first extraction gave btb 1.4 fF to nd against 0.09 fF from bta. btb steps
+  at each reset, and nd is the gate of the DDA's mirror XND/XNI.
+- Cause: the boost tails came after XTIB in QN's device list, which put btb's track between
+  sib's and nd's.
+- Fix: the boost tails first in the list, so that bta and btb run between vss and sia:
+  0.07 fF from btb to nd (`signoff extract signoff/core.toml bpi_core`).
+
 ## Benches and tools
 
 ### ngspice control: `>` in a `let` is a redirection

@@ -19,7 +19,7 @@ cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into
       ib |  |---------| sinks           | drv| | cmp TGs  |   +---+---+---+---+       |
  ib_cmfb |  | QL, XRT |                 |    | | dump TGs |                           |
   vcmref |  |====== CMFB bus (met2) =========|-|          |                           |
-    vdmp |  | QN (XCI over it)   | QP        | +----------+---------------------------+
+    vdmp |  | QN (XCI over it)   | QP  | rst | +----------+---------------------------+
          |  +--------------------------------+
          |   vss (met1 rail)                            A = C0p, B = C0m, C = C1p, D = C1m
          +--------------------------------------------------------------------------------> x
@@ -32,9 +32,10 @@ cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into
   the DDA's input pairs), the sense resistors and their leads, the sense tails CT and the
   sleep driver.
 - The rest of the CMFB sits in two rows under its own bus at the bottom of the ota: QN
-  (the DDA's tails and keep-alives, XND and XNI) and QP (the sense diodes, the DDA's loads
-  and the hold switches XIH1/XIH2). The integrator capacitor XCI (18 x 18 um) lies over the
-  right half of QN, where no link rises.
+  (the DDA's tails with their reset boost, the keep-alives, XND and XNI) and QP (the sense
+  diodes, the DDA's loads and the hold switches XIH1/XIH2). The integrator capacitor XCI
+  (18 x 18 um) lies over the right half of QN, where no link rises. The reset logic (rst)
+  stands in the corner right of QP, under the bus.
 - bpnet holds the 13 transmission gates and the five phase drivers in one column beside
   the ota, and the 4 x 4 MIM array with its dummy ring to the right.
 
@@ -59,10 +60,12 @@ cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into
 - XNB and its copy XNP, the PMOS stack's reference, are side by side in row BN, and their
   cascodes XNBC and XNPC in the same order in row BC above them.
 - The DDA's input pairs sit in CS beside the sense pairs, after a dummy: XIA1 XIA2 XIB1
-  XIB2, pair B a translated copy of pair A, with a dummy at the row's end. Its tails and
-  keep-alives stand together in QN (XTIA XKX XKY XTIB) with XND and XNI beside them, and
-  its loads in QP as XQX XQ1 XQY XQ2 (one mirror a translated copy of the other). These
-  devices set the loop's zero.
+  XIB2, pair B a translated copy of pair A, with a dummy at the row's end. Its tails, their
+  reset boost and the keep-alives stand together in QN as XBTA XTIA XBTA XKX XKY XBTB XTIB
+  XBTB, every finger the same W = 0.84, L = 4 unit in the same orientation. Each boost
+  tail has its centroid on its own pair's tail, and the two sides mirror about XKX XKY.
+  XND and XNI follow, then the boost switches XBSA XBSB. The loads stand in QP as XQX XQ1
+  XQY XQ2 (one mirror a translated copy of the other). These devices set the loop's zero.
 - The control pair is drawn ABBA in QL, XLT XLU XLU XLT with one 8 um finger each, and
   its tails XTT1/XTT2 stand side by side at the row's start.
 - Capacitors: 16 units of 250 fF (cap_mim_m3_1 W = L = 11.03) in the common-centroid
@@ -124,8 +127,9 @@ cells/bpi_core.spice is labelled on metal. GDS goes to build/layout/, never into
   phase net runs beside them: psw and awake leave QP at its east end on the driver's
   links, and their links from CS down to the bus stand left of the right band's rows,
   away from the sense resistors' ends.
-- The DDA's nets lie high on the CMFB bus: their links down from CS share columns with
-  QP's links up, which stop lower on the bus.
+- The DDA's nets lie high on the CMFB bus, so that their links down from CS cross few of
+  its tracks. The links stand over the east end of QN, where only XCI's bottom-plate tab
+  rises, and it stops at vdmp.
 
 ## Review
 
@@ -143,16 +147,19 @@ core by `signoff extract signoff/core.toml bpi_core`, and by `signoff run signof
 The drawing departs from the plan where the rules or the wire budget asked for it; each
 departure is given here with its reason.
 
-- The ota is 104 x 190 um and bpnet 132 x 175 um, 8 um apart, bpnet placed by its origin
-  (its west lane lies left of it). The core is 46,899 um2 (`signoff run
+- The ota is 126.4 x 190 um and bpnet 132 x 175 um, 8 um apart, bpnet placed by its origin
+  (its west lane lies left of it). The core is 51,104 um2 (`signoff run
   signoff/core.toml`, figure bpi_core.area_um2). outp and outm cross the gap as straight
   met2, vdmp on met3, and met1 bars join the supplies.
+- The ota's width is set by the rows under the bus: QN, QP, and the reset logic with the
+  links at the right edge. The main rows stay centred at W/2, and the driver keeps its
+  place from the right edge, so that awake's link still comes down past QP's east end.
 - Every ota transistor is drawn finger by finger (nf = 1 generator cells), with met2 tracks
   horizontal and met3 links vertical. The pairs with nine fingers (tails, sinks, NMOS
   cascodes) sit in two cross-coupled rows, so their centroids meet on the axis exactly.
 - The CMFB block's rows QN and QP lie side by side, each with its links to the bus at its
   west end. QN comes first, so that the control row QL above the bus takes its links down
-  at x = 13 to 23 um, clear of QN's (x = 4.5 to 11 um). XCI covers QN's devices east of
+  at x = 13 to 23 um, clear of QN's (x = 4.5 to 12.5 um). XCI covers QN's devices east of
   those links; its bottom plate (vdmp) lies between them and its top plate (ni).
 - Each res_high_po strip in series adds a head and 0.25 um of body to the model, about
   0.96 kohm at tt. Resistors whose drop sets a bias are drawn in few strips: XRPB (30 um,
@@ -195,12 +202,31 @@ where it could be.
   QL. The 40 fF leads XCLA and XCLB sit under RCA and RCB, between the columns of their two
   nets.
 - pwr comes up on met3 from the driver to the top edge, where bpi_core labels it beside the
-  phases of bpnet.
+  phases of bpnet. The same column goes down through the bus to the reset logic.
 - Held nets are kept off the lines that move at each sleep and wake: csh lies beside cm
   with a vdd line on its other side, pbs runs nearest PF1 with a vdd line between it and
   q1/q2, a vss line separates ibh from pbc, and in the PF gate channels a vdd line keeps csh
   off pbh and pbg. On the extracted core such couplings moved the common mode after each
   wake by 20 to 40 mV (doc/failures.md).
+
+### Reset boost
+
+The DDA's reset boost (two more tail units a pair while pwr and dump are high) is drawn in
+the CMFB block, with its logic in the corner under the bus, so that neither net that
+switches at every reset (dump, rst) passes a held or sensitive net of the ota.
+
+- The boost tails XBTA/XBTB are fingers of the DDA's tail unit in QN (see Matching). Their
+  switches XBSA/XBSB (lvt, L = 0.15) stand at QN's east end, under XCI. A row's dummies take
+  the shortest L of the row's own kind, so QN's dummies stay at L = 4 beside the lvt
+  switches. bta and btb run between vss and sia, away from nd and i2d.
+- The NAND of pwr and dump (XRN1/XRN2, XRP1/XRP2) and the inverter XRN3/XRP3 are an NMOS
+  row LN and a PMOS row LP on one gate channel, one column a stage, right of psw's link.
+- dump is an ota pin on LN's gate track at the east edge (y = 7.0 um). bpi_core joins it
+  to the foot of bpnet's dump line by met3 down that line's column and met2 under bpnet,
+  clear of vdmp's column in the gap.
+- rst leaves LN on a met2 line along the foot of the cell (y = 1.2 um, over the vss rail
+  and 0.7 um under QP's gate tracks) and steps up between QN and QP to the lowest of QN's
+  gate tracks, which reaches the two switches alone.
 
 ### Extracted wire capacitance
 
@@ -209,22 +235,25 @@ ota alone on a scratch configuration.
 
 | net | ota | core | budget |
 |---|---|---|---|
-| outp | 37.8 fF | 59.5 fF | 15 fF |
-| outm | 42.4 fF | 62.6 fF | 15 fF |
-| outp to outm | 2.4 fF | 6.3 fF | |
+| outp | 38.7 fF | 60.4 fF | 15 fF |
+| outm | 43.2 fF | 63.5 fF | 15 fF |
+| outp to outm | 2.6 fF | 6.5 fF | |
 | c0p, c0m, c1p, c1m | | 102.1 to 102.6 fF each; about 50 fF of it is the MIM units' own met4 edges | 25 fF |
 | plate to plate | | at most 0.9 fF for any pair | |
 | park to outp, outm | 0.27, 0.22 fF | | |
-| pwr | 30.4 fF | 30.5 fF | |
-| pbh (held) | 107 fF, of which 13 fF to pbg, 10 fF each to q1 and q2, 6.6 fF to csh | | |
-| ni | 60 fF, of which 40 fF to vdmp (XCI's edges) | | |
-| ix, iy | 56.5 and 58.4 fF, of which 20.8 fF between them | | |
-| vcmref | 34.3 fF | 34.4 fF | |
-| vdmp | 95.3 fF | 136.3 fF | |
-| vcmref to vdmp | | 0.17 fF | |
+| pwr | 38.9 fF | 39.0 fF | |
+| pbh (held) | 110 fF, of which 14 fF to pbg, 10 fF each to q1 and q2, 6.6 fF to csh | | |
+| ni | 63 fF, of which 42 fF to vdmp (XCI's edges) | | |
+| ix, iy | 60.8 and 62.6 fF, of which 22.8 fF between them | | |
+| vcmref | 38.6 fF | 38.8 fF | |
+| vdmp | 103.3 fF | 144.4 fF | |
+| vcmref to vdmp | | 0.18 fF | |
+| dump | 1.8 fF, none to ni, vcmref, csh, pbh, ix, iy or the outputs | 35.3 fF | |
+| rst | 13.6 fF, of which 1.1 fF to psw and 0.41 fF to cmx, 0.07 and 0.01 fF to ix and iy, 0.006 fF to ni, none to vcmref, csh, pbh or the outputs | | |
+| bta, btb | 10.9 and 8.1 fF, at most 0.23 fF to nd or i2d | | |
 
 Both budgets are missed. The cascodes' own drains give about 10 fF of each output's total,
 and the units' edges half of each plate's. Gm is sized for it: the degeneration resistor
 XRS is 2.5 um wide (at 2 um gm_eff read 255.5 uS at ss_hot on the extracted core). On the
-extracted core gm_core reads 373.1, 355.3, 278.9 and 485.0 uS at tt, ss_cold, ss_hot and
+extracted core gm_core reads 373.4, 355.6, 279.1 and 485.3 uS at tt, ss_cold, ss_hot and
 ff_cold (`signoff run signoff/core.toml`).
