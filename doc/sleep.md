@@ -72,7 +72,18 @@ The common mode must also move by less than half its band over those 4 ns. A twi
 circuit whose pwr stays high gives ref_ns by the same rule from the same edge, and twin_cm_mv
 and twin_vd_pct are what the sleep leaves when the window opens.
 
-{{WAKE_TABLE}}
+| corner | wake_ns | ref_ns | common mode, ns | differential, ns | peak CM, mV | twin_cm_mv | twin_vd_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 30.3 | 20.5 | 30.3 | 24.1 | -28.9 | +7.9 | +2.6 |
+| ss_cold | 21.3 | 19.1 | 7.9 | 21.3 | +88.6 | +9.1 | +7.1 |
+| ss_hot | 30.2 | 24.0 | 30.2 | 25.8 | +38.5 | +6.9 | +2.1 |
+| ff_cold | no figure | | | | | | |
+
+Run: `signoff sim signoff/sawgrass.toml wake --corner tt,ss_cold,ss_hot,ff_cold`, extracted
+core. At ff_cold the common mode still moves by more than half its band over the last 4 ns
+before the window opens, so the bench gives no figure there: after each wake the common mode
+drifts through the window (doc/cmfb.md, Known limits). The wake bench holds no row and runs
+outside CI.
 
 ## Risks and open points
 
