@@ -469,6 +469,21 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   hold switches of ni on hold/holdb (2 to 4 ns later at wake) moved the windows by under
   1 mV and were not kept.
 
+### Decode at ss_hot: seven bits of low margin after the reset
+- Symptom: with the new loop the decode at ss_hot still decided 16 of 16, but its smallest
+  margin read 4.8 mV against 11.8 mV before (extracted, nominal). Bits 0 to 6 carried 4.8 to
+  9.5 mV of Vcin, the later bits 11.8 to 12.2 mV.
+- Cause: the decode's operating point has every phase at 0, so the transconductor is asleep
+  and ni floats. At 125 C it leaked to 0.05 V. In reset the DDA, slewing at its 100 nA tails,
+  raised it at about 0.2 V/us, and the outputs sat 350 to 630 mV under vcmref through the reset
+  and the first bits (scratch run of the decode deck with the outputs and ni saved).
+- Fix: while pwr and dump are both high, which happens only in reset, two more tail units join
+  each of the DDA's pairs. The same boost of seven units took the loop's margin with inh on to
+  33 deg at tt and 13 deg at ff_cold (`signoff sim signoff/sawgrass.toml cmfb --corner
+  tt,ss_cold,ss_hot,ff_cold --schematic`), two units keep it at 80.8 to 94.3 deg. On the
+  schematic the decode at ss_hot then reads 13.0 mV of margin, and start-up 157.5 to 532.5 ns
+  (was 307.5 to 850.2 ns).
+
 ### Loop bench: the common mode in the windows moved with the time step
 - Symptom: the first draft of the loop bench (three bits, steps up to 0.5 ns) read cm_run_mv
   -15.10, -13.48, -12.55, -9.31 and -12.25 mV with steps up to 0.5, 1, 0.2, 0.1 and 0.05 ns,
