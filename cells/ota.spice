@@ -211,10 +211,11 @@ XIB2 ix  vcmref sib vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16
 XTIA sia ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.52 ps=2.52
 XTIB sib ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.52 ps=2.52
 
-* reset boost: pwr and dump are both high only in reset, and there two more tail units join
-* each pair, so that ni settles from wherever a long sleep left it (0.05 V at ss_hot after an
+* reset boost: pwr and dump are both high only in reset, and there a tail of two half-width
+* fingers joins each pair, so that ni settles from wherever a long sleep left it (0.05 V at ss_hot after an
 * operating point taken asleep) within the reset. Seven more units took the margin with inh on
-* to 13 deg at ff_cold. In running the corner stays where the 1 pF pairs on the outputs need it.
+* to 13 deg at ff_cold; two left the first bits after reset 12 mV off, since the boosted DDA
+* settles ni a little away from where the plain one holds it.
 XRN1 rstb pwr  rsx vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRN2 rsx  dump vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRP1 rstb pwr  vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -223,8 +224,8 @@ XRN3 rst  rstb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.1
 XRP3 rst  rstb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBSA sia  rst  bta vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBSB sib  rst  btb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XBTA bta  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=4 nf=2 ad=0.49 as=0.49 pd=4.52 ps=4.52
-XBTB btb  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=4 nf=2 ad=0.49 as=0.49 pd=4.52 ps=4.52
+XBTA bta  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=2 ad=0.24 as=0.24 pd=2.84 ps=2.84
+XBTB btb  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=2 ad=0.24 as=0.24 pd=2.84 ps=2.84
 
 * DDA load: the vcmref side (ix) is copied into ni, the output side (iy) out of it
 * regular Vt, W=4 L=4: 1.5 mV sigma a device; lvt had 2.7 mV at that area
@@ -240,12 +241,14 @@ XNI  i2d nd  vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.5
 XKX  ix  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.52 ps=2.52
 XKY  iy  ib_cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.52 ps=2.52
 
-* hold of ni: asleep the DDA runs on into vdmp, so it keeps its state, and ni keeps its
-* charge. The switches are the smallest lvt devices, NMOS and PMOS, whose charges partly cancel.
+* hold of ni: asleep the DDA's two outputs are joined to each other and run on there, so they
+* stay near ni and ni keeps its charge. Parked on vdmp they met ni 0.03 to 0.25 V away at each
+* wake, which walked ni by up to 2 mV a wake and the windows' common mode by 20 mV over five
+* bits at ff_cold (drawn core). The switches are the smallest lvt devices.
 XIH1 i1d psw   ni     vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIH2 i1d awake vdmp   vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIH2 i1d awake i2d    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIH3 ni  nsw   i2d    vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIH4 i2d park  vdmp   vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIH4 i2d park  i1d    vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * integrator capacitor
 * 1 pF from ni to vcmref: the control pair reads ni against vcmref, so a step of the reference

@@ -507,13 +507,13 @@ proc ::ota_draw {} {
     # the rows under the bus: {drain gate source nf W L} a device, one row a kind, and the
     # fingers' order. The devices' order sets their tracks' order: ix and iy, the DDA's load
     # nodes, lie side by side with like neighbours and away from the phase nets. In QN the
-    # boost tails XBTA/XBTB are fingers of the DDA's tail unit on either side of XTIA/XTIB,
+    # boost tails XBTA/XBTB, two half-width fingers each, stand on either side of XTIA/XTIB,
     # mirrored about XKX XKY, and their switches XBSA/XBSB stand at the east end, where rst
     # comes in along the bottom of the cell. bta and btb, which step at each reset, lie next
     # to vss and away from nd and i2d, because beside nd btb coupled 1.4 fF into it.
     set cmfb_block {
         QN sky130_fd_pr__nfet_01v8 {
-            {bta ib_cmfb vss 2 1.68 4} {btb ib_cmfb vss 2 1.68 4}
+            {bta ib_cmfb vss 2 0.84 4} {btb ib_cmfb vss 2 0.84 4}
             {sia ib_cmfb vss 1 0.84 4} {ix  ib_cmfb vss 1 0.84 4}
             {iy  ib_cmfb vss 1 0.84 4} {sib ib_cmfb vss 1 0.84 4}
             {nd  nd vss 1 2 8}         {i2d nd vss 1 2 8}
@@ -526,7 +526,7 @@ proc ::ota_draw {} {
             {i1d ix vdd 1 4 4 sky130_fd_pr__pfet_01v8} {nd  iy vdd 1 4 4 sky130_fd_pr__pfet_01v8}
             {ysd cm  vdd 2 13 1}
             {xsd cmx vdd 1 6.5 1}   {cmx pbc xsd 1 6.5 0.5}
-            {i1d psw ni 1 0.42 0.35} {i1d awake vdmp 1 0.42 0.35}
+            {i1d psw ni 1 0.42 0.35} {i1d awake i2d 1 0.42 0.35}
         } {1 3 2 4 5 5 0 0 6 7 8 9}
     }
     set cmfb_mim {ni vdmp 18}                    ;# XCI: top plate, bottom plate, W = L
@@ -534,13 +534,13 @@ proc ::ota_draw {} {
     # switches XIH3/XIH4, then XRT (55 um as 4 x 13.75)
     set cmfb_upper {
         {cm  ni   lta 2 16 0.5} {vdd vdmp ltb 2 16 0.5}
-        {ni  nsw  i2d 1 0.42 0.15} {i2d park vdmp 1 0.42 0.15}
+        {ni  nsw  i2d 1 0.42 0.15} {i2d park i1d 1 0.42 0.15}
         {lta nbg  vss 1 2.5 1 sky130_fd_pr__nfet_01v8} {ltb nbg vss 1 2.5 1 sky130_fd_pr__nfet_01v8}
     }
     set cmfb_res {lta ltb 13.75 4}
     # The DDA's nets lie high on the bus, so that their links up to the right band cross few
     # of its tracks. ix and iy run between vss and vcmref, vcmref between iy and vdd.
-    set cmfb_bus {pbc cm cmx nd i2d ni vdmp ib_cmfb sia sib vss ix iy vcmref vdd
+    set cmfb_bus {pbc cm cmx nd i1d i2d ni vdmp ib_cmfb sia sib vss ix iy vcmref vdd
         psw awake nsw park hold holdb}
     proc ota::cmfb {wCT wCS lCS} {
         variable XC; variable W; variable Y; variable RB

@@ -24,7 +24,7 @@ fold imbalance over 46 uS.
 | DDA tails | XTIA, XTIB, nfet_01v8 W=0.84 L=4 on ib_cmfb | about 100 nA a pair |
 | DDA load | XQX/XQ1 and XQY/XQ2 (pfet_01v8 W=4 L=4), XND/XNI (nfet_01v8 W=2 L=8) | a symmetric load: the vcmref side into ni, the output side out of it |
 | keep-alive | XKX, XKY, as the tails | hold both load diodes near their working point when one side is empty |
-| hold | XIH1 to XIH4 | awake the DDA drives ni; asleep it runs into vdmp and ni floats |
+| hold | XIH1 to XIH4 | awake the DDA drives ni; asleep its two outputs are joined to each other and ni floats |
 | integrator | XCI, 0.65 pF MIM from ni to vdmp | the integral corner near 1 MHz |
 | control pair | XLT (ni) and XLU (vdmp), nfet_01v8_lvt W=16 L=0.5, 55 kohm between the sources, XTT1/XTT2 5 uA each | pulls 0 to 10 uA out of cms |
 

@@ -22,8 +22,9 @@ common mode fell to -758 mV (scratch run A below). So:
 - The outputs are parked at vdmp through two lvt switches, and inh still shorts them. vdmp
   is the dump's reference, so what the outputs give up at each park never reaches the loop's
   vcmref.
-- ni is held: asleep, both outputs of the integral path's DDA run on into vdmp instead of ni,
-  so the DDA keeps its state and ni keeps its charge. ni only drives the control pair's gate,
+- ni is held: asleep, the two outputs of the integral path's DDA are joined to each other
+  instead of ni, so the DDA keeps its state, the joined node stays near ni, and ni keeps its
+  charge. ni only drives the control pair's gate,
   whose source does not move at the cut.
 
 | switch | where | device | cut |
@@ -33,7 +34,7 @@ common mode fell to -758 mV (scratch run A below). So:
 | XSF1, XSF2 | joined drains of the fixed folding sources and the share, to fp, fm | pfet_01v8 W=32 | 2 x 180 uA |
 | XSM1, XSM2 | drain of the input pair, to fm, fp | pfet_01v8_lvt W=10 | none; the rising tail node does not draw on the fold nodes |
 | XKP, XKM | outp, outm to vdmp | nfet_01v8_lvt W=2 | on while asleep |
-| XIH1 to XIH4 | DDA outputs to ni or to vdmp | smallest lvt | none; hold ni |
+| XIH1 to XIH4 | DDA outputs to ni, or joined to each other while asleep | smallest lvt | none; hold ni |
 
 Held nets: nbh (tails, sinks), ibh (NMOS cascodes), pbh (XP1, XP2),
 pch (PMOS cascodes) and csh (the proportional share, behind a wider gate because it is inside
