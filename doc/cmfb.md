@@ -25,6 +25,7 @@ fold imbalance over 46 uS.
 | DDA load | XQX/XQ1 and XQY/XQ2 (pfet_01v8 W=4 L=4), XND/XNI (nfet_01v8 W=2 L=8) | a symmetric load: the vcmref side into ni, the output side out of it |
 | keep-alive | XKX, XKY, as the tails | hold both load diodes near their working point when one side is empty |
 | hold | XIH1 to XIH4 | awake the DDA drives ni; asleep its two outputs are joined to each other and ni floats |
+| reset boost | XRN1 to XRP3 (NAND of pwr and dump, inverter), XBSA/XBSB, XBTA/XBTB | a tail of two half-width fingers more on each pair while pwr and dump are both high, which is only in reset |
 | integrator | XCI, 0.65 pF MIM from ni to vdmp | the integral corner near 1 MHz |
 | control pair | XLT (ni) and XLU (vdmp), nfet_01v8_lvt W=16 L=0.5, 55 kohm between the sources, XTT1/XTT2 5 uA each | pulls 0 to 10 uA out of cms |
 
@@ -64,44 +65,40 @@ The loop bench (benches/loop.sp) reads the loop in reset, from an operating poin
 high and the outputs shorted by inh, and then in the windows of two bits of the phase table
 with the decode's first two symbols. Its four rows hold every one of 30 mismatch samples at
 each corner (`signoff sim signoff/sawgrass.toml loop --corner tt,ss_cold,ss_hot,ff_cold
---samples 30`, extracted core):
+--samples 30`, extracted core, commit 08c6856):
 
 | corner | CM in reset, mV | CM in the windows, mV | ni from its nearest rail, V | vcmref walk, mV |
 |---|---|---|---|---|
-| tt | -9.6 to 11.5 | -14.3 to 18.8 | 0.76 to 0.89 | -0.41 to -0.31 |
-| ss_cold | -9.2 to 11.9 | -6.4 to 18.7 | 0.65 to 0.80 | -0.32 to -0.11 |
-| ss_hot | -10.0 to 12.0 | -17.1 to 10.4 | 0.68 to 0.80 | -0.37 to -0.29 |
-| ff_cold | -9.4 to 11.1 | -12.0 to 27.3 | 0.84 to 0.98 | -0.35 to -0.27 |
+| tt | -9.3 to 4.5 | -21.9 to -5.9 | 0.67 to 0.89 | -0.27 to -0.20 |
+| ss_cold | -9.3 to 5.2 | -14.3 to 12.8 | 0.57 to 0.79 | -0.24 to 0.39 |
+| ss_hot | -9.5 to 4.9 | -23.3 to -5.9 | 0.60 to 0.80 | 0.17 to 0.29 |
+| ff_cold | -9.3 to 4.3 | -29.4 to -6.6 | 0.75 to 0.96 | -0.31 to -0.21 |
 
-The nominal part reads -0.9, -0.5, -0.9 and -1.0 mV in reset and -6.8, 6.6, -9.0 and
-11.6 mV in the windows. Before this loop, the same rows read -648 to +91 mV in reset and ni
-within 0.07 V of ground in 14 of 30 samples at ss_cold, and vcmref walked -319 to +34 mV.
+Before this loop the same rows read -648 to +91 mV in reset at ss_cold, ni within 0.07 V of
+ground in 14 of 30 samples there, and vcmref walking by up to -319 mV.
 
 | corner | pm inh, deg | pm int0, deg | pm full, deg | cm_step settle, ns | startup, ns |
 |---|---|---|---|---|---|
-| tt | 91.9 | 85.5 | 89.0 | 137.7 | 612.5 |
-| ss_cold | 80.2 | 84.4 | 103.5 | 186.7 | 987.8 |
-| ss_hot | 91.2 | 88.6 | 107.2 | 20.7 | 832.5 |
-| ff_cold | 93.3 | 80.8 | 84.4 | 123.7 | 372.5 |
+| tt | 92.3 | 85.5 | 88.9 | 151.7 | 562.5 |
+| ss_cold | 80.5 | 84.4 | 103.4 | 191.7 | 792.0 |
+| ss_hot | 91.6 | 88.6 | 107.2 | 196.7 | 787.5 |
+| ff_cold | 93.8 | 80.8 | 84.4 | 130.2 | 297.5 |
 
 Runs: `signoff sim signoff/sawgrass.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` for cmfb
-(schematic: the bench opens the loop inside ota_loop), cm_step and startup (extracted core).
+(schematic: the bench opens the loop inside ota_loop), cm_step and startup (extracted core),
+commit 08c6856.
 
 ## Known limits
 
-- The windows' common mode moves over the first bits of running and settles after about
-  five. In six bits of the loop bench's phases (scratch runs of its deck, nominal part) it
-  ends at +23 mV at ff_cold and +14 mV at tt on the extracted core, and at -6, -11, -14 and
-  -17 mV at ff_cold, tt, ss_cold and ss_hot on the schematic. Within each window the
-  common mode ramps by up to 25 mV, and the integrator, which sees the whole awake time,
-  zeroes its mean rather than the window's. The loop bench reads two bits only, so its rows
-  do not cover this.
-- Start-up at ss_cold reads 987.8 ns against the 1000 ns row. During the supply ramp the
-  outputs fall about 0.6 V below vcmref, the DDA's output side empties, and its load diode
-  takes about 0.3 us to come back, while which ni overshoots. The keep-alive sets that time.
-- The DDA slews at its tail current, about 0.15 V/us on ni. A part whose balance needs ni
-  far from vdmp settles more slowly after power-up than the nominal one (three sigma is
-  about 0.25 V of ni).
+- The windows' common mode in the first bits after reset sits about 8 mV under vcmref at
+  ff_cold and tt (nominal) and comes back over three to five bits: the boosted DDA of the reset
+  settles ni a little away from where the plain one holds it. Over 30 samples the loop bench's
+  windows reach -29.4 mV at ff_cold against the 30 mV row.
+- cm_step at ss_cold and ss_hot settles in 191.7 and 196.7 ns against 200 ns. The step of
+  vcmref saturates the DDA for a few ns, and the charge that puts on ni leaves about 1 mV of
+  common mode, which the integral path takes a few hundred ns to remove.
+- The DDA slews at its tail current, about 0.15 V/us on ni in running and about twice that in
+  reset.
 - At the full 0.64 V differential at ss_cold the low output sits under what the
   proportional sense pair can follow: its tail leaves saturation and the proportional path
   reads a false common-mode rise. The DDA, undegenerated, saturates symmetrically there and

@@ -484,6 +484,21 @@ Each failure met while building sawgrass-ppm: symptom, cause, fix. Figures name 
   schematic the decode at ss_hot then reads 13.0 mV of margin, and start-up 157.5 to 532.5 ns
   (was 307.5 to 850.2 ns).
 
+### Loop bench over mismatch: the windows 37 mV off at ff_cold
+- Symptom: `.ci/run` on a clean clone of cc28d0e failed loop_cm_run at ff_cold sample 16
+  (37.1 mV against 30 mV). The windows' common mode spread with 17 mV of sigma at ff_cold and
+  13 mV at tt, against 4 mV in reset, and in the nominal part it rose over the bits, +20.6 mV
+  after six at ff_cold (scratch runs of the loop deck on the extracted netlist).
+- Cause: asleep, the DDA's two outputs were parked on vdmp. ni sits 0.03 to 0.25 V from vdmp,
+  by corner and part, and at each wake about 30 fF of those nodes met ni, which walked it by up
+  to 2 mV a wake. With ni held by an ideal source the windows stayed put; with the outputs
+  parked on a copy of ni they ended at +6.6 mV; with ideal hold switches they were no better.
+- Fix: asleep the two outputs are joined to each other, so they stay near ni. Extracted, 30
+  samples: windows -29.4 to 12.8 mV. The reset boost then set what was left: two tail units
+  left the first bits after reset 12 mV low, a tail of two half-width fingers about 8 mV, none
+  about 5 mV (scratch, nominal), and without it the decode at ss_hot starts slowly (the note
+  before).
+
 ### Loop bench: the common mode in the windows moved with the time step
 - Symptom: the first draft of the loop bench (three bits, steps up to 0.5 ns) read cm_run_mv
   -15.10, -13.48, -12.55, -9.31 and -12.25 mV with steps up to 0.5, 1, 0.2, 0.1 and 0.05 ns,
